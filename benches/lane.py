@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+# ============================================================================
+# lane.py  PRBS7 lane bench, transistor slice through long channel
+# ============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from dipdrive import measure, prbs  # noqa: E402
+
+CELLS = ["tx_clkbuf", "tx_dcc", "tx_clkdist", "tx_div2", "tx_latch", "tx_mux2",
+         "tx_tapgen", "tx_predrv", "tx_drvcore", "tx_bias", "tx_dcd"]
+
+# ----------------------------------------------------------------------------
+# Lane settings
+# ----------------------------------------------------------------------------
+
+BIT_RATE = 3.0e9
+UI = 1.0 / BIT_RATE
+CLOCK_PERIOD = 2 * UI
+CLOCK_DUTY = 0.45
+CLOCK_EDGE = 50e-12
+WORD_PERIOD = 16 * UI
+WORDS = 24
+STOP = 128e-9
+START_COMPARE = 28e-9
+
+# Register values, fixed until the calibration logic and the model choose
+# them. The DCC code centres the 45 % bench clock at tt. The taps give the
+# largest peak-distortion eye of the long channel's pulse response (its
+# scikit-rf network with 1.1 pF at each pad and 200 fF at the far end): pre 3,
+# post 15 open about 166 mV where no equalisation leaves the eye shut.
+DCC_CODE = 32
+POST_CODE = 15
+PRE_CODE = 3
+SWING_CODE = 4
+
+# Power-up state of the TSPC dividers, which have no reset.
+DIVIDER_IC = {}
+
+# Launch delay of the stand-in word source after the clk187 rising edge.
+WORD_LAUNCH = 1.0e-9
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def pwl(levels, period, first, edge, high):
+    """A PWL source text holding each level for one period, from time first."""
+    points = [(0.0, levels[0] * high)]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            time = first + index * period
+            points.append((time - edge / 2, levels[index - 1] * high))
+            points.append((time + edge / 2, levels[index] * high))
+    return "pwl(" + " ".join(f"{time:.5e} {level:.4g}" for time, level in points) + ")"
+
+
+def kit_cells(names, folder):
+    """The kit's standard cells that the stand-in logic uses, cut out of its netlist."""
+    text = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
+    parts = []
+    for name in names:
+        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", text)
+        if not match:
+            raise SystemExit(f"lane: the kit has no cell {name}")
+        parts.append(match[0])
+    path = folder / "stand_in_cells.spice"
+    path.write_text("\n".join(parts) + "\n")
+    return path
+
+
+def bits_of(code, width):
+    return [(code >> index) & 1 for index in range(width)]
+
+
+def deck(header, netlist, folder, vdd, clock_phase, behavioural):
+    bits = prbs.prbs7(WORDS * 16)
+    words = bits.reshape(WORDS, 16)
+    lines = [f"* dipdrive lane, PRBS7 over the long channel",
+             f".include {header}"]
+    if behavioural:
+        lines.append(f".include {ROOT / 'benches/lane_behavioural.sp'}")
+    lines += [f".include {netlist}",
+              f".include {ROOT / 'circuits/tx_ser16.sp'}",
+              f".include {ROOT / 'circuits/tx_lane.sp'}",
+              f".include {ROOT / 'channel/long.sp'}",
+              f".include {kit_cells(['sky130_fd_sc_hd__buf_2'], folder)}",
+              ""]
+
+    lines += ["* supplies: IP on vdd, stand-in logic on vddl",
+              f"vdd  vdd  0 {vdd}",
+              f"vddl vddl 0 {vdd}",
+              ""]
+
+    high = CLOCK_DUTY * CLOCK_PERIOD - CLOCK_EDGE
+    lines += ["* bench clock, 45 % duty, 50 ohm sources",
+              f"vckp ckp_src 0 pulse(0 {vdd} {clock_phase:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {high:.5e} {CLOCK_PERIOD:.5e})",
+              f"vckn ckn_src 0 pulse({vdd} 0 {clock_phase:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {high:.5e} {CLOCK_PERIOD:.5e})",
+              "rckp ckp_src ck_p 50",
+              "rckn ckn_src ck_n 50",
+              ""]
+
+    lines += ["* 100 uA reference current into iref",
+              "iiref 0 iref 100u",
+              ""]
+
+    first = clock_phase + WORD_LAUNCH
+    lines.append("* stand-in logic: PRBS7 words through kit buffers on vddl")
+    for bit in range(16):
+        lines.append(f"vw{bit} w{bit} 0 {pwl(words[:, bit], WORD_PERIOD, first, 100e-12, vdd)}")
+        lines.append(f"xbw{bit} w{bit} 0 0 vddl vddl d{bit} sky130_fd_sc_hd__buf_2")
+    lines.append("")
+
+    controls = {f"code{index}": level for index, level in enumerate(bits_of(DCC_CODE, 6))}
+    controls |= {f"swing{index}": level for index, level in enumerate(bits_of(SWING_CODE, 3))}
+    controls |= {f"post{index}": level for index, level in enumerate(bits_of(POST_CODE, 4))}
+    controls |= {f"pre{index}": level for index, level in enumerate(bits_of(PRE_CODE, 2))}
+    controls |= {"bias_en": 1, "idle": 0, "dcd_sel0": 0, "dcd_sel1": 0, "swap": 0, "strobe": 0}
+    lines.append("* static register bits")
+    lines += [f"v{name} {name} 0 {level * vdd}" for name, level in controls.items()]
+    lines.append("")
+
+    ports = " ".join(f"d{bit}" for bit in range(16))
+    lines += ["xlane " + ports,
+              "+ ck_p ck_n iref code0 code1 code2 code3 code4 code5 swing0 swing1 swing2 bias_en idle",
+              "+ post0 post1 post2 post3 pre0 pre1 dcd_sel0 dcd_sel1 swap strobe dcd_out clk187",
+              "+ txp txn vdd 0 tx_lane",
+              "cclk187 clk187 0 20f",
+              ""]
+
+    lines += ["* pads, long channel and far end",
+              "cpadp txp 0 200f",
+              "cpadn txn 0 200f",
+              "xchp txp rxp channel_long",
+              "xchn txn rxn channel_long",
+              "rfarp rxp rxc 50",
+              "rfarn rxn rxc 50",
+              "cfarp rxp 0 200f",
+              "cfarn rxn 0 200f",
+              ""]
+
+    if DIVIDER_IC and not behavioural:
+        lines.append(".ic " + " ".join(f"v({node})={value * vdd:.3g}" for node, value in DIVIDER_IC.items()))
+
+    lines += [f".tran 1p {STOP:.4e}",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=7",
+              "save v(rxp) v(rxn) v(txp) v(txn) i(vdd) v(clk187)",
+              "run",
+              "linearize",
+              f"wrdata {folder / 'lane.dat'} v(rxp,rxn) v(txp,txn) i(vdd) v(clk187)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def read_waveforms(path):
+    rows = path.read_text().split("\n")
+    names = rows[0].split()
+    if names[:1] != ["time"] or len(names) != 5:
+        raise SystemExit(f"lane: {path} has columns {names}, not time and four vectors")
+    data = numpy.loadtxt(rows[1:])
+    if data.ndim != 2 or data.shape[1] != 5 or len(data) < 1000:
+        raise SystemExit(f"lane: {path} holds {data.shape} values, not a whole run")
+    return data.T
+
+
+def measure_lane(path, vdd, plot=None):
+    time, far, pads, supply, clk187 = read_waveforms(path)
+    reference = prbs.prbs7(127)
+
+    # eye centre from the decisions alone, then PRBS alignment there
+    centre = START_COMPARE + measure.eye(time, far, UI, START_COMPARE, STOP)["best_phase"]
+    count = int((STOP - centre) / UI)
+    received = measure.sample_bits(time, far, UI, centre - START_COMPARE, START_COMPARE, count)
+    offset, errors, compared, _ = measure.align_prbs(received, reference)
+
+    # eye of the sent bits, one UI frame around each decision
+    frame = centre - UI / 2
+    frames = int((STOP - frame) / UI)
+    sent = reference[(offset + numpy.arange(frames)) % reference.size]
+    eye = measure.eye(time, far, UI, frame, frame + frames * UI, bits=sent)
+
+    even, odd = measure.ui_widths(time, pads, UI, START_COMPARE, STOP)
+    energy = measure.energy_per_bit(time, -supply, vdd, BIT_RATE, START_COMPARE, STOP)
+
+    figures = {"prbs_errors": errors, "prbs_bits": compared,
+               "eye_height_mv": eye["height"] * 1e3, "eye_width_ui": eye["width_ui"],
+               "ui_skew_ps": abs(even - odd) * 1e12, "energy_pj_per_bit": energy * 1e12}
+    if plot:
+        draw_eye(time, far, frame + eye["best_phase"], plot)
+    return figures
+
+
+def draw_eye(time, far, phase, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=100)
+    mask = time >= START_COMPARE
+    folded = ((time[mask] - phase + UI) % (2 * UI)) - UI
+    order = numpy.argsort(time[mask])
+    axes.plot(folded[order] * 1e12, far[mask][order] * 1e3, ",", color="tab:blue", alpha=0.4)
+    axes.set_xlabel("time from eye centre (ps)")
+    axes.set_ylabel("far-end differential (mV)")
+    axes.set_xlim(-UI * 1e12, UI * 1e12)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def own_header(folder, corner):
+    """A header for a run outside signoff, tt only."""
+    path = folder / "header.spice"
+    kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    path.write_text(f".lib {kit} {corner}\n.temp 27\n.param vdd=1.8\n")
+    return path
+
+
+def own_netlist(folder, behavioural):
+    path = folder / "cells.spice"
+    path.write_text("".join((ROOT / "circuits" / f"{name}.sp").read_text()
+                            for name in CELLS if name not in behavioural))
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description="PRBS7 lane bench")
+    parser.add_argument("mode", choices=["lane"])
+    parser.add_argument("--behavioural", default="", help="blocks to run as behavioural models, comma separated")
+    parser.add_argument("--plot", default=os.environ.get("LANE_PLOT", ""))
+    parser.add_argument("--folder", default="")
+    arguments = parser.parse_args()
+
+    behavioural = [name for name in arguments.behavioural.split(",") if name]
+    if unknown := set(behavioural) - set(CELLS):
+        raise SystemExit(f"lane: no such block {sorted(unknown)}")
+
+    if "SIGNOFF_DIR" in os.environ and not behavioural:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        folder = Path(arguments.folder or ROOT / "build/lane")
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist, vdd = own_header(folder, "tt"), own_netlist(folder, behavioural), 1.8
+
+    (folder / "lane.sp").write_text(deck(header, netlist, folder, vdd, 0.2e-9, behavioural))
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not (folder / "lane.dat").is_file():
+        sys.stdout.write(done.stdout[-3000:] + done.stderr[-3000:])
+        raise SystemExit(f"lane: ngspice failed (exit {done.returncode}); see {folder / 'ngspice.log'}")
+
+    figures = measure_lane(folder / "lane.dat", vdd, arguments.plot or None)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

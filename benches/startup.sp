@@ -1,0 +1,82 @@
+* dipdrive start-up: clock path from reset with the driver bias off
+* ============================================================================
+* startup.sp  clk187 must run with bias_en low
+* ============================================================================
+
+.include ../circuits/tx_clkbuf.sp
+.include ../circuits/tx_dcc.sp
+.include ../circuits/tx_clkdist.sp
+.include ../circuits/tx_div2.sp
+.include ../circuits/tx_latch.sp
+.include ../circuits/tx_mux2.sp
+.include ../circuits/tx_ser16.sp
+.include ../circuits/tx_tapgen.sp
+.include ../circuits/tx_bias.sp
+
+.param vdd=1.8
+
+* ----------------------------------------------------------------------------
+* Supply, reference, bench clock
+* ----------------------------------------------------------------------------
+
+vdd   vdd 0 {vdd}
+iiref 0 iref 100u
+
+* 1.5 GHz at 45 % duty, 50 ps edges, 50 ohm sources
+vckp ckp_src 0 pulse(0 {vdd} 0.2n 50p 50p 250p 666.67p)
+vckn ckn_src 0 pulse({vdd} 0 0.2n 50p 50p 250p 666.67p)
+rckp ckp_src ck_p 50
+rckn ckn_src ck_n 50
+
+* ----------------------------------------------------------------------------
+* Register bits at reset
+* ----------------------------------------------------------------------------
+
+* bias_en low, DCC code at its reset value 32, swing code 4
+vbias_en bias_en 0 0
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+vcode5 code5 0 {vdd}
+vswing0 swing0 0 0
+vswing1 swing1 0 0
+vswing2 swing2 0 {vdd}
+vdata data 0 0
+
+* ----------------------------------------------------------------------------
+* Clock path with its real loads
+* ----------------------------------------------------------------------------
+
+xbias    iref swing0 swing1 swing2 bias_en vbp ibias vcmref vdd 0             tx_bias
+xclkbuf  ck_p ck_n ckb_p ckb_n vdd 0                                          tx_clkbuf
+xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 ibias c15_p c15_n vdd 0 tx_dcc
+xclkdist c15_p c15_n clk1500 clk1500b vdd 0                                   tx_clkdist
+xdiv750  clk1500 clk750 clk750b vdd 0                                         tx_div2
+xdiv375  clk750 clk375 clk375b vdd 0                                          tx_div2
+xdiv187  clk375 clk187 clk187b vdd 0                                          tx_div2
+xser16 data data data data data data data data data data data data data data data data
++ clk187 clk187b clk375 clk375b clk750 clk750b clk1500 clk1500b e o vdd 0      tx_ser16
+xtapgen e o clk1500 clk1500b pre preb main mainb post postb vdd 0             tx_tapgen
+
+* logic clock tree input and the tap generator's fan-out
+cclk187 clk187 0 20f
+cmain   main   0 60f
+cmainb  mainb  0 60f
+cpost   post   0 30f
+cpostb  postb  0 30f
+cpre    pre    0 15f
+cpreb   preb   0 15f
+
+* ----------------------------------------------------------------------------
+* Measurement
+* ----------------------------------------------------------------------------
+
+.tran 2p 50n
+.meas tran clk187_first when v(clk187)={vdd/2} rise=1 from=10n
+.meas tran clk187_last  when v(clk187)={vdd/2} rise=7 from=10n
+.meas tran clk187_period_ns param='(clk187_last-clk187_first)/6*1e9'
+.meas tran vbp_off_v find v(vbp) at=45n
+
+.end

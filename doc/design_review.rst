@@ -1,0 +1,150 @@
+=====================================
+dipdrive design review of the plan
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed before any design work by reviewers who had no part in it.
+Each finding below was shown with a concrete failing case and then fixed in the
+plan. The last column names the bench or run that shows the fault gone, or
+says that the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Idle bridged the pads
+     - With all four switches of every unit on, 48 units put about 19 ohm across
+       the pads and the return loss fell to 2.8 dB.
+     - serious
+     - Idle is a balanced data state: main split into 17 + 17 units, 26 units
+       each way, one PMOS and one NMOS switch on in every unit.
+     - driver bench (idle_vdiff_mv, idle set through the predrivers) and
+       driver_ac bench (rl_idle_db)
+   * - 2
+     - Pad capacitance left out the switches and the source and sink drains
+     - At ss a 0.15 V switch drop needs up to 1.2 mm of PMOS a pad, which with
+       the drains behind it puts 1.3 to 2.9 pF on a pad and 7.4 to 11.7 dB of
+       return loss at 1.5 GHz.
+     - serious
+     - 0.9 pF on-die budget a pad including every drain, lvt switches sized for
+       a 0.2 V drop. The 14 dB stretch is expected to stay unmet.
+     - driver_ac bench (rl_data_db, rl_1g5_db, pad capacitance of each state)
+   * - 3
+     - Miller capacitor on a switched sink drain
+     - The drain moved 0.29 V between data and idle, which kicked the common
+       mode to about 1.14 V for some 50 ns.
+     - serious
+     - Miller capacitor from the OTA output to vcm, the termination centre.
+     - driver bench (vcm_excursion_mv, pads alone and long channel)
+   * - 4
+     - Sign-only decisions with input swapping left the offset uncancelled
+     - With 25 mV of detector offset both input orders agree within about
+       9.8 ps of balance, so the loop could stop anywhere in that band.
+     - serious
+     - Find the flip code in each input order and set their mean; a tie is
+       defined.
+     - not built yet (logic bench); dcc bench measures the offset
+   * - 5
+     - The lane never ran ss at -40 C
+     - The largest rise and fall asymmetry of the kit's gates is at ss and
+       -40 C, where the DCC residual is worst.
+     - moderate
+     - Fourth corner ss_cold.
+     - every bench runs at ss_cold
+   * - 6
+     - DCC range and step could not both hold over the corners
+     - A gate-starved delay differs 1.7 to 2.3 times between ss hot and ff
+       cold, so 4 ps steps at ss leave only 54 to 75 ps of range at ff.
+     - moderate
+     - Starving currents mirrored from iref, at least 90 ps each way in steps
+       of at most 3 ps at every corner.
+     - clock bench (rows dcc_range_low, dcc_range_high, dcc_step)
+   * - 7
+     - Stage 3 to the tap generator had no setup at ss
+     - clk750 lags its clk1500 edge by 0.2 to 0.3 ns at ss, so a half-bit
+       capture landed in the transition.
+     - moderate
+     - Capture a full clk1500 period after launch or retime; at least 0.15 ns
+       of setup and hold on every hop at ss and ff.
+     - serializer bench (rows serializer_setup, serializer_hold) and the lane
+   * - 8
+     - The transistor detector never closed the loop in sign-off
+     - An inverted dcd_out or swap switches that did not swap changed no row.
+     - moderate
+     - The DCC plant takes the detector's decisions from transistors at each
+       corner in both input orders.
+     - not built yet (model and logic)
+   * - 9
+     - The sequencer's time-outs had nothing to observe
+     - A CM loop stuck at a rail passed calibration and entered data with no
+       status.
+     - moderate
+     - The detector's input select compares vcm with vcmref +-75 mV; on a
+       time-out the driver stays idle and a status bit is set.
+     - dcc bench (window decisions); logic not built yet
+   * - 10
+     - The de-emphasis top step needed 2.5 % group matching
+     - With 48 units the top step was 0.915 dB and a 2.5 % group error made it
+       1.00 dB.
+     - moderate
+     - 52 units, every group from one unit cell.
+     - driver bench (deemph_step_db, with 8 mismatch samples)
+   * - 11
+     - The long line's common-mode load is resonant
+     - The open-ended pair is a quarter wave near 20 MHz for the common mode,
+       and peaks near 180 ohm at 42 MHz.
+     - moderate
+     - The CM loop is checked with pads alone, the short and the long channel.
+     - driver_ac bench (cm_pm_deg)
+
+2. Second review
+================
+
+A second reading of the plan and the specification gave three more cases.
+Nothing was simulated for them at the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Start-up deadlock between the logic clock and the bias enable
+     - With bias_en low at reset, a DCC starved from a gated bias passes no
+       clock, so clk187 and the logic that would raise bias_en stand still.
+     - serious
+     - ibias and vcmref stay on whenever iref is present and bias_en gates the
+       driver sources alone. The DCC code resets asynchronously to 32.
+     - startup bench (row startup_clock); the asynchronous reset is not built
+       yet (logic)
+   * - 13
+     - Calibration had no settling wait for the 150 ns RC
+     - Strobing every 43 ns lags the averages by about three codes, which moves
+       both flips the same way and leaves about 20 ps.
+     - serious
+     - At least 1 us of wait after starting 1010 and after every code, input
+       select or swap change; the logic bench's plant uses the slow-corner
+       time constant.
+     - not built yet (logic and model)
+   * - 14
+     - The calibration plant had no detector offset
+     - A plant with a matched detector flips both orders at the same code, so
+       logic that uses one order only passes.
+     - serious
+     - The plant adds the dcc bench's 3-sigma offset with both signs, and the
+       lane's ui_skew run uses the worse resulting code.
+     - not built yet (logic and model)
