@@ -30,25 +30,29 @@ CLOCK_PERIOD = 2 * UI
 CLOCK_DUTY = 0.45
 CLOCK_EDGE = 50e-12
 WORD_PERIOD = 16 * UI
-WORDS = 24
-STOP = 128e-9
-START_COMPARE = 28e-9
+WORDS = 22
+STOP = 110e-9
+START_COMPARE = 21e-9
+TIME_STEP = 10e-12
 
 # Register values, fixed until the calibration logic and the model choose
 # them. The DCC code centres the 45 % bench clock at tt. The taps give the
 # largest peak-distortion eye of the long channel's pulse response (its
 # scikit-rf network with 1.1 pF at each pad and 200 fF at the far end): pre 3,
 # post 15 open about 166 mV where no equalisation leaves the eye shut.
-DCC_CODE = 32
+DCC_CODE = 52
 POST_CODE = 15
 PRE_CODE = 3
 SWING_CODE = 4
 
-# Power-up state of the TSPC dividers, which have no reset.
-DIVIDER_IC = {}
+# Power-up state of the TSPC dividers, which have no reset. With the bench
+# clock low at t = 0 all three toggle on the first clk1500 rising edge, so
+# clk187 first rises about 1.2 ns into the run at tt.
+DIVIDER_IC = {"xlane.xdiv750.state": 0, "xlane.xdiv375.state": 0, "xlane.xdiv187.state": 0}
 
-# Launch delay of the stand-in word source after the clk187 rising edge.
-WORD_LAUNCH = 1.0e-9
+# The stand-in words change about 1 ns after each clk187 rising edge, inside
+# the 0.3 to 2.0 ns window that the logic promises at the tree.
+WORD_LAUNCH = 2.1e-9
 
 
 # ----------------------------------------------------------------------------
@@ -80,6 +84,21 @@ def kit_cells(names, folder):
     return path
 
 
+def behavioural_models(names, folder):
+    """The shared models and the behavioural subcircuits of the named blocks only."""
+    text = (ROOT / "benches/lane_behavioural.sp").read_text()
+    models = re.findall(r"(?m)^\.model .*$", text)
+    parts = []
+    for name in names:
+        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends {name}", text)
+        if not match:
+            raise SystemExit(f"lane: no behavioural model of {name}")
+        parts.append(match[0])
+    path = folder / "behavioural.spice"
+    path.write_text("\n".join(models + parts) + "\n")
+    return path
+
+
 def bits_of(code, width):
     return [(code >> index) & 1 for index in range(width)]
 
@@ -90,7 +109,7 @@ def deck(header, netlist, folder, vdd, clock_phase, behavioural):
     lines = [f"* dipdrive lane, PRBS7 over the long channel",
              f".include {header}"]
     if behavioural:
-        lines.append(f".include {ROOT / 'benches/lane_behavioural.sp'}")
+        lines.append(f".include {behavioural_models(behavioural, folder)}")
     lines += [f".include {netlist}",
               f".include {ROOT / 'circuits/tx_ser16.sp'}",
               f".include {ROOT / 'circuits/tx_lane.sp'}",
@@ -150,17 +169,19 @@ def deck(header, netlist, folder, vdd, clock_phase, behavioural):
               "cfarn rxn 0 200f",
               ""]
 
-    if DIVIDER_IC and not behavioural:
+    if "tx_div2" not in behavioural:
         lines.append(".ic " + " ".join(f"v({node})={value * vdd:.3g}" for node, value in DIVIDER_IC.items()))
 
-    lines += [f".tran 1p {STOP:.4e}",
+    # KLU and a 10 ps largest step halve the run; the step control still
+    # resolves every edge, and the raw time points are kept (no linearize).
+    lines += [".options klu",
+              f".tran {TIME_STEP:.3g} {STOP:.4e}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=7",
               "save v(rxp) v(rxn) v(txp) v(txn) i(vdd) v(clk187)",
               "run",
-              "linearize",
               f"wrdata {folder / 'lane.dat'} v(rxp,rxn) v(txp,txn) i(vdd) v(clk187)",
               ".endc",
               ".end"]
@@ -179,7 +200,12 @@ def read_waveforms(path):
     data = numpy.loadtxt(rows[1:])
     if data.ndim != 2 or data.shape[1] != 5 or len(data) < 1000:
         raise SystemExit(f"lane: {path} holds {data.shape} values, not a whole run")
-    return data.T
+
+    # ngspice can store a breakpoint twice; keep the first of equal times
+    keep = numpy.concatenate(([True], numpy.diff(data[:, 0]) > 0))
+    if numpy.any(numpy.diff(data[keep, 0]) <= 0):
+        raise SystemExit(f"lane: the time column of {path} runs backwards")
+    return data[keep].T
 
 
 def measure_lane(path, vdd, plot=None):
@@ -209,16 +235,16 @@ def measure_lane(path, vdd, plot=None):
     return figures
 
 
-def draw_eye(time, far, phase, path):
+def draw_eye(time, far, centre, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=100)
-    mask = time >= START_COMPARE
-    folded = ((time[mask] - phase + UI) % (2 * UI)) - UI
-    order = numpy.argsort(time[mask])
-    axes.plot(folded[order] * 1e12, far[mask][order] * 1e3, ",", color="tab:blue", alpha=0.4)
+    first = centre + numpy.ceil((START_COMPARE - centre) / UI) * UI
+    for middle in numpy.arange(first, STOP - UI, UI):
+        mask = (time >= middle - UI) & (time <= middle + UI)
+        axes.plot((time[mask] - middle) * 1e12, far[mask] * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
     axes.set_xlabel("time from eye centre (ps)")
     axes.set_ylabel("far-end differential (mV)")
     axes.set_xlim(-UI * 1e12, UI * 1e12)
@@ -270,10 +296,12 @@ def main():
     (folder / "lane.sp").write_text(deck(header, netlist, folder, vdd, 0.2e-9, behavioural))
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not (folder / "lane.dat").is_file():
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    trouble = re.findall(r"(?mi)^.*(?:^\s*error\b|timestep too small|simulation\(s\) aborted|singular matrix).*$", log)
+    if done.returncode != 0 or trouble or not (folder / "lane.dat").is_file():
         sys.stdout.write(done.stdout[-3000:] + done.stderr[-3000:])
-        raise SystemExit(f"lane: ngspice failed (exit {done.returncode}); see {folder / 'ngspice.log'}")
+        raise SystemExit(f"lane: ngspice failed (exit {done.returncode}, {trouble[:2]}); see {folder / 'ngspice.log'}")
 
     figures = measure_lane(folder / "lane.dat", vdd, arguments.plot or None)
     for name, value in figures.items():

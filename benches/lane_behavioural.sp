@@ -117,10 +117,10 @@ rr2 gp_r gn_r 1
 .subckt tx_drvcore gpl0 gpr0 gnl0 gnr0 gpl1 gpr1 gnl1 gnr1 gpl2 gpr2 gnl2 gnr2 gpl3 gpr3 gnl3 gnr3
 + gpl4 gpr4 gnl4 gnr4 gpl5 gpr5 gnl5 gnr5 gpl6 gpr6 gnl6 gnr6 gpl7 gpr7 gnl7 gnr7 vbp vcmref vcm txp txn vdd vss
 .param unit=154u
-bsp vdd txp i = unit*(17*(v(gpl0)<0.9)+17*(v(gpl1)<0.9)+(v(gpl2)<0.9)+2*(v(gpl3)<0.9)+4*(v(gpl4)<0.9)+8*(v(gpl5)<0.9)+(v(gpl6)<0.9)+2*(v(gpl7)<0.9))
-bsn vdd txn i = unit*(17*(v(gpr0)<0.9)+17*(v(gpr1)<0.9)+(v(gpr2)<0.9)+2*(v(gpr3)<0.9)+4*(v(gpr4)<0.9)+8*(v(gpr5)<0.9)+(v(gpr6)<0.9)+2*(v(gpr7)<0.9))
-bkp txp vss i = unit*(17*(v(gnl0)>0.9)+17*(v(gnl1)>0.9)+(v(gnl2)>0.9)+2*(v(gnl3)>0.9)+4*(v(gnl4)>0.9)+8*(v(gnl5)>0.9)+(v(gnl6)>0.9)+2*(v(gnl7)>0.9))
-bkn txn vss i = unit*(17*(v(gnr0)>0.9)+17*(v(gnr1)>0.9)+(v(gnr2)>0.9)+2*(v(gnr3)>0.9)+4*(v(gnr4)>0.9)+8*(v(gnr5)>0.9)+(v(gnr6)>0.9)+2*(v(gnr7)>0.9))
+bsp vdd txp i = {unit}*(17*(v(gpl0)<0.9)+17*(v(gpl1)<0.9)+(v(gpl2)<0.9)+2*(v(gpl3)<0.9)+4*(v(gpl4)<0.9)+8*(v(gpl5)<0.9)+(v(gpl6)<0.9)+2*(v(gpl7)<0.9))
+bsn vdd txn i = {unit}*(17*(v(gpr0)<0.9)+17*(v(gpr1)<0.9)+(v(gpr2)<0.9)+2*(v(gpr3)<0.9)+4*(v(gpr4)<0.9)+8*(v(gpr5)<0.9)+(v(gpr6)<0.9)+2*(v(gpr7)<0.9))
+bkp txp vss i = {unit}*(17*(v(gnl0)>0.9)+17*(v(gnl1)>0.9)+(v(gnl2)>0.9)+2*(v(gnl3)>0.9)+4*(v(gnl4)>0.9)+8*(v(gnl5)>0.9)+(v(gnl6)>0.9)+2*(v(gnl7)>0.9))
+bkn txn vss i = {unit}*(17*(v(gnr0)>0.9)+17*(v(gnr1)>0.9)+(v(gnr2)>0.9)+2*(v(gnr3)>0.9)+4*(v(gnr4)>0.9)+8*(v(gnr5)>0.9)+(v(gnr6)>0.9)+2*(v(gnr7)>0.9))
 rtp txp vcm 50
 rtn txn vcm 50
 rcm vcm vcmref 20

@@ -1,0 +1,141 @@
+* ============================================================================
+* tx_tapgen.sp  pre, main and post streams at full rate
+* ============================================================================
+
+.subckt tx_tapgen e o clk1500 clk1500b pre preb main mainb post postb vdd vss
+
+* ----------------------------------------------------------------------------
+* Input
+* ----------------------------------------------------------------------------
+
+XMP1 en  e  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ one latch input and 40 um of wire
+XMN1 en  e  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half the PMOS width
+
+* ----------------------------------------------------------------------------
+* Registers
+* ----------------------------------------------------------------------------
+* e and o are captured on the clk1500 rising edge one full period after the
+* edge that moved them through the first divider and stage 3.
+* Each delay of one period is a rising-edge flip-flop followed by a
+* falling-edge one, so every register hop has half a period of hold and half
+* a period less one clock-to-output delay of setup. A chain of same-edge
+* flip-flops would leave only the clock-to-output delay as hold.
+* The falling-edge flip-flops have a second slave fed through an inverter.
+* Both slaves open on the same edge, so the true and complement outputs
+* move together.
+
+* e one period back (eb, ebn)
+Xe1m   e      clk1500b clk1500  e1mid  vdd vss tx_tapgen_latch
+Xe1s   e1mid  clk1500  clk1500b e1     vdd vss tx_tapgen_latch
+Xe2m   e1     clk1500  clk1500b e2mid  vdd vss tx_tapgen_latch
+Xe2s   e2mid  clk1500b clk1500  eb     vdd vss tx_tapgen_latch
+Xe2sn  e2midn clk1500b clk1500  ebn    vdd vss tx_tapgen_latch
+XMP2 e2midn e2mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ must settle before the slave opens at ss
+XMN2 e2midn e2mid vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half the PMOS width
+
+* o one period back (ob, obn)
+Xo1m   o      clk1500b clk1500  o1mid  vdd vss tx_tapgen_latch
+Xo1s   o1mid  clk1500  clk1500b o1     vdd vss tx_tapgen_latch
+Xo2m   o1     clk1500  clk1500b o2mid  vdd vss tx_tapgen_latch
+Xo2s   o2mid  clk1500b clk1500  ob     vdd vss tx_tapgen_latch
+Xo2sn  o2midn clk1500b clk1500  obn    vdd vss tx_tapgen_latch
+XMP3 o2midn o2mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ as in the e register
+XMN3 o2midn o2mid vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ as in the e register
+
+* o two periods back (oc, ocn)
+Xo3m   ob     clk1500b clk1500  o3mid  vdd vss tx_tapgen_latch
+Xo3s   o3mid  clk1500  clk1500b o3     vdd vss tx_tapgen_latch
+Xo4m   o3     clk1500  clk1500b o4mid  vdd vss tx_tapgen_latch
+Xo4s   o4mid  clk1500b clk1500  oc     vdd vss tx_tapgen_latch
+Xo4sn  o4midn clk1500b clk1500  ocn    vdd vss tx_tapgen_latch
+XMP4 o4midn o4mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ as in the e register
+XMN4 o4midn o4mid vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ as in the e register
+
+* ----------------------------------------------------------------------------
+* Final multiplexers
+* ----------------------------------------------------------------------------
+
+Xpre   ob  e   clk1500 clk1500b pre   vdd vss tx_tapgen_mux
+Xpreb  obn en  clk1500 clk1500b preb  vdd vss tx_tapgen_mux
+Xmain  eb  ob  clk1500 clk1500b main  vdd vss tx_tapgen_mux
+Xmainb ebn obn clk1500 clk1500b mainb vdd vss tx_tapgen_mux
+Xpost  oc  eb  clk1500 clk1500b post  vdd vss tx_tapgen_mux
+Xpostb ocn ebn clk1500 clk1500b postb vdd vss tx_tapgen_mux
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+CWe    e    vss 4f   $ 40 um to the e register and the pre multiplexer
+CWen   en   vss 4f   $ 40 um to the preb multiplexer
+CWo    o    vss 3f   $ 30 um to the o register
+CWe1   e1   vss 1f   $ 10 um between flip-flops
+CWo1   o1   vss 1f   $ 10 um between flip-flops
+CWo3   o3   vss 1f   $ 10 um between flip-flops
+CWeb   eb   vss 5f   $ 50 um to two multiplexers
+CWebn  ebn  vss 5f   $ 50 um to two multiplexers
+CWob   ob   vss 6f   $ 60 um to two multiplexers and a register
+CWobn  obn  vss 5f   $ 50 um to two multiplexers
+CWoc   oc   vss 3f   $ 30 um to one multiplexer
+CWocn  ocn  vss 3f   $ 30 um to one multiplexer
+CWclk  clk1500  vss 25f  $ 250 um spine over 33 latches and 12 switches
+CWclkb clk1500b vss 25f  $ 250 um spine over 33 latches and 12 switches
+
+.ends tx_tapgen
+
+* ============================================================================
+* Register latch, transparent while clk is high
+* ============================================================================
+* Twice the widths of tx_latch, because every register hop gets only half a
+* period less this latch's clock-to-output delay as setup.
+
+.subckt tx_tapgen_latch d clk clkb q vdd vss
+
+* input clocked inverter
+XMP1 pin  d    vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ 1.5x the NMOS for equal edges
+XMP2 x    clkb pin vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ stacked with MP1, same width
+XMN2 x    clk  nin vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ stack turns x in about 30 ps at tt
+XMN1 nin  d    vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ stacked with MN2, same width
+
+* output inverter
+XMP3 q    x    vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ three latch inputs and 60 um of wire
+XMN3 q    x    vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ half the PMOS width
+
+* keeper, on while clk is low
+XMP4 pfb  q    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, only holds x
+XMP5 x    clk  pfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, adds little load on x
+XMN5 x    clkb nfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, adds little load on x
+XMN4 nfb  q    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, only holds x
+
+.ends tx_tapgen_latch
+
+* ============================================================================
+* Final multiplexer with output driver
+* ============================================================================
+
+.subckt tx_tapgen_mux d0 d1 clk clkb q vdd vss
+
+* d0 held while clk is high, d1 through a flip-flop
+Xhold0   d0    clkb clk  held0  vdd vss tx_latch
+Xmaster1 d1    clkb clk  mid1   vdd vss tx_latch
+Xslave1  mid1  clk  clkb held1  vdd vss tx_latch
+
+* select, d0 while clk is high
+XMN10 held0 clk  sel vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ as in tx_mux2
+XMP10 held0 clkb sel vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as in tx_mux2
+XMN11 held1 clkb sel vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ as in tx_mux2
+XMP11 held1 clk  sel vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as in tx_mux2
+
+* output driver, sized for 60 fF
+XMP12 selb  sel  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ fan-out of 3 into the last stage
+XMN12 selb  sel  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half the PMOS width
+XMP13 q     selb vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6  $ 60 fF of predriver inputs in 60 ps
+XMN13 q     selb vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ half the PMOS width
+
+* wiring inside the cell
+CWheld0 held0 vss 1f    $ 10 um latch to switch
+CWheld1 held1 vss 1f    $ 10 um latch to switch
+CWsel   sel   vss 0.5f  $ 5 um switches to driver
+CWselb  selb  vss 1f    $ 10 um along the driver fingers
+
+.ends tx_tapgen_mux

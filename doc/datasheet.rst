@@ -1,0 +1,218 @@
+==========================================
+dipdrive 3 Gb/s NRZ transmitter slice
+==========================================
+
+1. Description
+==============
+
+dipdrive is a 3 Gb/s NRZ current-mode transmitter slice in SKY130 at 1.8 V
+(1.71 to 1.89 V, -40 to 105 C). Words of 16 bits at 187.5 MHz enter a 16:2
+tree of CMOS latch muxes clocked by TSPC dividers. A tap generator makes the
+pre-, main and post-cursor streams at 3 Gb/s, eight predrivers steer the
+segments of a push-pull current-mode driver, and res_high_po terminations of
+50 ohm a side match the pads to a doubly terminated 100 ohm channel. An OTA
+loop holds the output common mode, Miller-compensated to the termination
+centre. The 1.5 GHz half-rate input clock passes a duty-cycle corrector whose
+StrongARM detector compares the averages of main and mainb.
+
+Every figure in this sheet comes from schematic simulation with junction
+areas and estimated wire loads, unless it says otherwise. No block is drawn
+yet.
+
+2. Blocks and ports
+===================
+
+The slice is built from the leaf blocks below, one subcircuit a file in
+circuits/. Every block has the supply pins vdd and vss last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Block
+     - Function
+     - Ports
+   * - tx_clkbuf
+     - restores complementary CMOS edges of the input clock
+     - ck_p ck_n ckb_p ckb_n
+   * - tx_dcc
+     - current-starved duty-cycle corrector, 6-bit code, starving currents
+       mirrored from ibias
+     - ckb_p ckb_n code0..code5 ibias c15_p c15_n
+   * - tx_clkdist
+     - clk1500 buffers for the tap generator and the first divider
+     - c15_p c15_n clk1500 clk1500b
+   * - tx_div2
+     - TSPC divide-by-2, buffered complementary outputs, no reset
+     - clk q qb
+   * - tx_latch
+     - CMOS latch, transparent while clk is high
+     - d clk clkb q
+   * - tx_mux2
+     - half-rate 2:1 latch mux, d0 out first
+     - d0 d1 clk clkb q
+   * - tx_tapgen
+     - retiming registers and six matched final muxes
+     - e o clk1500 clk1500b pre preb main mainb post postb
+   * - tx_predrv
+     - tap select, idle polarity and switch drive of one segment
+       (parameter units)
+     - main mainb tap tapb sel idle idlepol gp_l gp_r gn_l gn_r
+   * - tx_drvcore
+     - 52 unit segments, terminations, CM OTA and Miller capacitor
+     - gpl0 gpr0 gnl0 gnr0 ... gpl7 gpr7 gnl7 gnr7 vbp vcmref vcm txp txn
+   * - tx_bias
+     - reference mirrors, swing scaling, DCC bias, common-mode reference
+     - iref swing0 swing1 swing2 bias_en vbp ibias vcmref
+   * - tx_dcd
+     - RC averages, input select, swap, StrongARM and SR latch
+     - main mainb vcm vcmref dcd_sel0 dcd_sel1 swap strobe dcd_out
+
+The parents tx_ser16 (stages 1 to 3) and tx_lane (the slice) hold no devices
+of their own. The ports of tx_lane are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 66
+
+   * - Port
+     - Dir
+     - Description
+   * - d0..d15
+     - in
+     - word from the logic, launched on clk187 rising, bit 0 sent first
+   * - clk187
+     - out
+     - word clock of the logic (187.5 MHz)
+   * - ck_p, ck_n
+     - in
+     - 1.5 GHz complementary half-rate clock, CMOS levels
+   * - iref
+     - in
+     - 100 uA reference current into the pin
+   * - code0..code5
+     - in
+     - DCC code, 32 at reset; a higher code lengthens the high time of clk1500
+   * - swing0..swing2
+     - in
+     - unit current 154 uA x (0.6 + 0.1 code), code 4 gives 8 mA in all
+   * - bias_en
+     - in
+     - enables the driver sources and the CM loop; ibias and vcmref stay on
+   * - idle
+     - in
+     - balanced idle: 26 units steer each way, the common mode is held
+   * - post0..post3
+     - in
+     - post-cursor code; a set bit moves its 1, 2, 4 or 8 units to inverted post
+   * - pre0, pre1
+     - in
+     - pre-cursor code; a set bit moves its 1 or 2 units to inverted pre
+   * - dcd_sel0, dcd_sel1
+     - in
+     - detector inputs: 00 main and mainb, 01 vcm against vcmref + 75 mV,
+       10 vcm against vcmref - 75 mV
+   * - swap, strobe
+     - in
+     - detector input swap and decision clock (187.5 MHz or slower)
+   * - dcd_out
+     - out
+     - detector decision, valid 1 ns after strobe rises
+   * - txp, txn
+     - out
+     - pads, 200 fF each of pad and ESD capacitance outside the slice
+
+3. Clocking and timing
+======================
+
+The dividers toggle on the rising edge of their input. Stages 1 and 2 sample
+on the falling edge of their clock, half a period after the edge that moved
+their inputs, and stage 3 samples on the rising edge of clk750. The tap
+generator captures stage 3 a full clk1500 period after launch. A word
+launched on clk187 rising shows its bit 0 on main 20 UI after the clk1500
+edge that made that clk187 edge (6.1 ns at tt). The TSPC stages have no
+reset, so the word framing is fixed only to within the divider phase, and a
+receiver's PRBS checker aligns itself.
+
+4. Driver
+=========
+
+The driver has 52 unit segments of 154 uA. Each unit has its own PMOS source,
+lvt PMOS and NMOS switches to each pad, and its own NMOS sink whose gate the
+CM OTA drives. Groups are built from one unit cell, so tap weights are device
+ratios.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Group
+     - Units
+     - Data
+     - Idle
+   * - main A, main B
+     - 17, 17
+     - main
+     - A positive, B negative
+   * - post ladder
+     - 1, 2, 4, 8
+     - main or inverted post
+     - 8 and 1 positive, 4 and 2 negative
+   * - pre ladder
+     - 1, 2
+     - main or inverted pre
+     - negative
+
+In idle exactly one PMOS and one NMOS switch is on in every unit, so the
+output impedance is that of the data state and the differential current
+cancels to unit mismatch. The common-mode reference vcmref is a kit-resistor
+tap at 0.41 vdd, which leaves the sources and the sinks about 0.4 V each at
+1.71 V. The Miller capacitor (5 pF, cap_mim_m3_1) runs from the OTA output to
+vcm, which carries only the common mode.
+
+5. Duty-cycle correction and common-mode check
+==============================================
+
+The corrector interpolates between an early and a late current-starved edge,
+with the 6-bit code splitting the starving current between them. Its currents
+are mirrored from ibias, so range and step follow capacitance and supply.
+During calibration the logic sends 1010 with the driver in idle and the
+detector compares the RC averages of main and mainb (poles at 7 ns and
+143 ns). The code is stepped until the decision flips in each input order,
+and the mean of the two flip codes is set, which cancels the detector offset
+to half a step. The same detector compares vcm with vcmref +-75 mV for the
+sequencer's common-mode check.
+
+The calibration logic must keep these rules, which are not built yet:
+
+* The DCC code resets asynchronously to 32, and ibias runs whenever iref is
+  present, so clk187 runs from reset with bias_en low.
+* A decision is used only after at least 1 us of settling after 1010 starts
+  and after every change of code, input select or swap.
+* The logic bench's plant uses the slow-corner RC time constant and adds the
+  detector offset of the dcc bench (3 sigma, both signs); the lane's ui_skew
+  run uses the worse of the two resulting codes.
+
+6. Channels and far end
+=======================
+
+The channels are scikit-rf FR-4 microstrips (H 0.254 mm, er 4.5, tan d 0.02,
+35 um copper, W 0.456 mm). The short channel is 40 mm. The long channel is a
+100 mm launch trace, a connector of series 0.3 nH, shunt 0.6 pF and series
+0.3 nH, and a host trace of 1806.6 mm that brings the loss to 14.0 dB at
+1.5 GHz. Each trace is fitted with its delay taken out and written as SPICE
+behind a lossless T line (channel/build.py). The far end is 50 ohm from each
+side to a floating centre and 200 fF on each pad. No compliance with a
+standard is claimed.
+
+.. image:: plots/channel_loss.png
+
+7. Performance
+==============
+
+PERFORMANCE_TABLE
+
+8. Verification
+===============
+
+VERIFICATION_TEXT
