@@ -45,10 +45,25 @@ lane: venv
 	mkdir -p build/matplotlib
 	LANE_PLOT=$(CURDIR)/doc/plots/lane_eye_tt.png signoff sim $(CONFIG) lane --corner tt
 
+# Blocks go from behavioural to transistors in this order, one step a run.
+SWAPS := tx_bias,tx_drvcore tx_predrv tx_dcd tx_clkbuf tx_clkdist tx_dcc tx_div2 tx_latch,tx_mux2 tx_tapgen
+ALL_BLOCKS := tx_clkbuf,tx_dcc,tx_clkdist,tx_div2,tx_latch,tx_mux2,tx_tapgen,tx_predrv,tx_drvcore,tx_bias,tx_dcd
+
 lane-behavioural: venv
 	mkdir -p build/matplotlib
-	$(PYTHON) benches/lane.py lane --folder build/lane_behavioural \
-	  --behavioural tx_clkbuf,tx_dcc,tx_clkdist,tx_div2,tx_latch,tx_mux2,tx_tapgen,tx_predrv,tx_drvcore,tx_bias,tx_dcd
+	$(PYTHON) benches/lane.py lane --folder build/lane_behavioural --behavioural $(ALL_BLOCKS)
+
+# Every step of the swap sequence as its own run, JOBS at a time
+JOBS ?= 4
+lane-swaps: venv
+	mkdir -p build/matplotlib build/lane_swaps
+	behavioural=$(ALL_BLOCKS); step=0; \
+	for swap in $(SWAPS); do \
+	  step=$$((step + 1)); \
+	  for block in $$(echo $$swap | tr , ' '); do behavioural=$$(echo ,$$behavioural, | sed "s/,$$block,/,/; s/^,//; s/,$$//"); done; \
+	  echo "$$step $$swap $$behavioural"; \
+	done > build/lane_swaps/plan.txt
+	xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) benches/lane.py lane --folder build/lane_swaps/step$$0 --behavioural "$$2" > build/lane_swaps/step$$0.txt 2>&1; echo "step $$0 ($$1 on transistors): $$(tr "\n" " " < build/lane_swaps/step$$0.txt)"' < build/lane_swaps/plan.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

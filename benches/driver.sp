@@ -492,7 +492,9 @@ while code < 16
   meas tran low_edge find vdiff at=$&ts > /dev/null
   let ts = tp + 6.25 * ui
   meas tran low_flat find vdiff at=$&ts > /dev/null
-  let deemph[code] = 20 * log10((high_edge - low_edge) / (high_flat - low_flat))
+  * The offsets keep the ratio defined when a broken driver has no swing,
+  * so swing_vppd still prints and fails its row.
+  let deemph[code] = 20 * log10(abs(high_edge - low_edge) / (abs(high_flat - low_flat) + 1e-6) + 1e-6)
   if code eq 0
     let swing_vppd = high_flat - low_flat
   end

@@ -85,9 +85,9 @@ def kit_cells(names, folder):
 
 
 def behavioural_models(names, folder):
-    """The shared models and the behavioural subcircuits of the named blocks only."""
+    """The shared latches and the behavioural subcircuits of the named blocks only."""
     text = (ROOT / "benches/lane_behavioural.sp").read_text()
-    models = re.findall(r"(?m)^\.model .*$", text)
+    models = re.findall(r"(?ms)^\.subckt beh_\w+ .*?^\.ends \w+", text)
     parts = []
     for name in names:
         match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends {name}", text)
@@ -257,11 +257,11 @@ def draw_eye(time, far, centre, path):
 # Run
 # ----------------------------------------------------------------------------
 
-def own_header(folder, corner):
-    """A header for a run outside signoff, tt only."""
+def own_header(folder, process, vdd, temperature):
+    """A header for a run outside signoff. The resistor and capacitor corners stay typical."""
     path = folder / "header.spice"
     kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    path.write_text(f".lib {kit} {corner}\n.temp 27\n.param vdd=1.8\n")
+    path.write_text(f".lib {kit} {process}\n.temp {temperature}\n.param vdd={vdd}\n.options reltol=1e-3\n")
     return path
 
 
@@ -278,6 +278,9 @@ def main():
     parser.add_argument("--behavioural", default="", help="blocks to run as behavioural models, comma separated")
     parser.add_argument("--plot", default=os.environ.get("LANE_PLOT", ""))
     parser.add_argument("--folder", default="")
+    parser.add_argument("--process", default="tt", choices=["tt", "ss", "ff"])
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--temp", type=float, default=27)
     arguments = parser.parse_args()
 
     behavioural = [name for name in arguments.behavioural.split(",") if name]
@@ -291,7 +294,9 @@ def main():
     else:
         folder = Path(arguments.folder or ROOT / "build/lane")
         folder.mkdir(parents=True, exist_ok=True)
-        header, netlist, vdd = own_header(folder, "tt"), own_netlist(folder, behavioural), 1.8
+        vdd = arguments.vdd
+        header = own_header(folder, arguments.process, vdd, arguments.temp)
+        netlist = own_netlist(folder, behavioural)
 
     (folder / "lane.sp").write_text(deck(header, netlist, folder, vdd, 0.2e-9, behavioural))
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")

@@ -4,17 +4,37 @@
 *
 * Every subcircuit has the ports of its transistor cell, so the lane script can
 * run any mix of the two (lane.py --behavioural NAME,...). These models use
-* B-sources and XSPICE gates and are never part of a signed-off run.
+* B-sources alone and are never part of a signed-off run.
 
 * ----------------------------------------------------------------------------
-* Shared models
+* Shared latches
 * ----------------------------------------------------------------------------
 
-.model beh_adc   adc_bridge(in_low=0.85 in_high=0.95)
-.model beh_dac   dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=20p t_fall=20p)
-.model beh_dff   d_dff(clk_delay=30p set_delay=30p reset_delay=30p rise_delay=10p fall_delay=10p)
-.model beh_latch d_dlatch(data_delay=30p enable_delay=30p set_delay=30p reset_delay=30p rise_delay=10p fall_delay=10p)
-.model beh_inv   d_inverter(rise_delay=10p fall_delay=10p)
+* Track and hold: the source follows d while the latch is open and its own
+* output while it is closed. The leak gives the hold loop a DC solution.
+.subckt beh_latch_high d clk q vdd vss
+bhold x vss v = v(clk,vss) > 0.5*v(vdd,vss) ? v(d,vss) : v(q,vss)
+rhold x q 1k
+chold q vss 10f
+rleak q vss 1g
+.ends beh_latch_high
+
+.subckt beh_latch_low d clk q vdd vss
+bhold x vss v = v(clk,vss) < 0.5*v(vdd,vss) ? v(d,vss) : v(q,vss)
+rhold x q 1k
+chold q vss 10f
+rleak q vss 1g
+.ends beh_latch_low
+
+.subckt beh_flop_rise d clk q vdd vss
+xmaster d clk master vdd vss beh_latch_low
+xslave master clk q vdd vss beh_latch_high
+.ends beh_flop_rise
+
+.subckt beh_flop_fall d clk q vdd vss
+xmaster d clk master vdd vss beh_latch_high
+xslave master clk q vdd vss beh_latch_low
+.ends beh_flop_fall
 
 * ----------------------------------------------------------------------------
 * Clock path
@@ -49,10 +69,12 @@ cn clk1500b vss 15f
 .ends tx_clkdist
 
 .subckt tx_div2 clk q qb vdd vss
-aclk [clk] [dclk] beh_adc
-aff dnext dclk null null dq dqb beh_dff
-ainv dq dnext beh_inv
-aout [dq dqb] [q qb] beh_dac
+xflop next clk state vdd vss beh_flop_rise
+binv nextx vss v = v(vdd,vss)-v(state,vss)
+rinv nextx next 1k
+cinv next vss 10f
+bq q vss v = v(state,vss)
+bqb qb vss v = v(vdd,vss)-v(state,vss)
 .ends tx_div2
 
 * ----------------------------------------------------------------------------
@@ -60,42 +82,34 @@ aout [dq dqb] [q qb] beh_dac
 * ----------------------------------------------------------------------------
 
 .subckt tx_latch d clk clkb q vdd vss
-ain [d clk] [dd dclk] beh_adc
-alat dd dclk null null dq dqb beh_latch
-aout [dq] [q] beh_dac
+xlatch d clk q vdd vss beh_latch_high
 .ends tx_latch
 
 * three latches and a select, as the transistor cell: d0 goes out while clk is high
 .subckt tx_mux2 d0 d1 clk clkb q vdd vss
-ain [d0 d1 clk clkb] [dd0 dd1 dclk dclkb] beh_adc
-alata dd0 dclkb null null qa qab beh_latch
-alatb dd1 dclkb null null qb1 qb1b beh_latch
-alatc qb1 dclk null null qb2 qb2b beh_latch
-aout [qa qb2] [a0 a1] beh_dac
-bsel x vss v = v(clk,vss) > 0.5*v(vdd,vss) ? v(a0) : v(a1)
+xfirst d0 clk a0 vdd vss beh_latch_low
+xsecond d1 clk b1 vdd vss beh_latch_low
+xthird b1 clk a1 vdd vss beh_latch_high
+bsel x vss v = v(clk,vss) > 0.5*v(vdd,vss) ? v(a0,vss) : v(a1,vss)
 rq x q 1k
 cq q vss 10f
 .ends tx_mux2
 
+* e and o are taken on the falling edge, half a clk1500 period after they move
 .subckt tx_tapgen e o clk1500 clk1500b pre preb main mainb post postb vdd vss
-ain [e o clk1500 clk1500b] [de do dclk dclkb] beh_adc
-afe de dclkb null null ef efb beh_dff
-afo do dclkb null null of ofb beh_dff
-aea ef dclk null null ea eab beh_dff
-aeb ea dclk null null eb ebb beh_dff
-aoa of dclk null null oa oab beh_dff
-aob oa dclk null null ob obb beh_dff
-aoc ob dclk null null oc ocb beh_dff
-aout [ea eb oa ob oc] [vea veb voa vob voc] beh_dac
-xpre  vob vea clk1500 clk1500b pre  vdd vss tx_mux2
-xmain veb vob clk1500 clk1500b main vdd vss tx_mux2
-xpost voc veb clk1500 clk1500b post vdd vss tx_mux2
-bpreb  xpb vss v = v(vdd,vss)-v(pre,vss)
-bmainb xmb vss v = v(vdd,vss)-v(main,vss)
-bpostb xqb vss v = v(vdd,vss)-v(post,vss)
-rpb xpb preb 1
-rmb xmb mainb 1
-rqb xqb postb 1
+xef e clk1500 ef vdd vss beh_flop_fall
+xof o clk1500 of vdd vss beh_flop_fall
+xea ef clk1500 ea vdd vss beh_flop_rise
+xeb ea clk1500 eb vdd vss beh_flop_rise
+xoa of clk1500 oa vdd vss beh_flop_rise
+xob oa clk1500 ob vdd vss beh_flop_rise
+xoc ob clk1500 oc vdd vss beh_flop_rise
+xpre  ob ea clk1500 clk1500b pre  vdd vss tx_mux2
+xmain eb ob clk1500 clk1500b main vdd vss tx_mux2
+xpost oc eb clk1500 clk1500b post vdd vss tx_mux2
+bpreb  preb  vss v = v(vdd,vss)-v(pre,vss)
+bmainb mainb vss v = v(vdd,vss)-v(main,vss)
+bpostb postb vss v = v(vdd,vss)-v(post,vss)
 .ends tx_tapgen
 
 * ----------------------------------------------------------------------------

@@ -73,10 +73,10 @@ cpreb   preb   0 15f
 * Measurement
 * ----------------------------------------------------------------------------
 
-.tran 2p 50n
-.meas tran clk187_first when v(clk187)={vdd/2} rise=1 from=10n
-.meas tran clk187_last  when v(clk187)={vdd/2} rise=7 from=10n
-.meas tran clk187_period_ns param='(clk187_last-clk187_first)/6*1e9'
-.meas tran vbp_off_v find v(vbp) at=45n
+.tran 20p 36n
+.meas tran clk187_first when v(clk187)={vdd/2} rise=1 from=8n
+.meas tran clk187_last  when v(clk187)={vdd/2} rise=5 from=8n
+.meas tran clk187_period_ns param='(clk187_last-clk187_first)/4*1e9'
+.meas tran vbp_off_v find v(vbp) at=34n
 
 .end

@@ -1,0 +1,372 @@
+=====================
+dipdrive design notes
+=====================
+
+Each note records a failure met during design, with its symptom, its cause
+and the fix. All runs are schematic simulations at tt unless a note says
+otherwise.
+
+1. Lane
+=======
+
+1.1 Behavioural tree sent the word backwards
+--------------------------------------------
+
+Symptom: the first behavioural lane gave 123 errors in 299 bits, and the pads
+carried every word with bit 15 first.
+
+Cause: the behavioural latches and flip-flops were XSPICE gates behind
+analog-to-digital bridges. The latches passed their data one clock cycle late,
+so each mux stage took its inputs from the wrong half period.
+
+Fix: the behavioural latches are track-and-hold B-sources (a source that
+follows d while open and its own output while closed), with a 1 Gohm leak so
+that the hold loop has a DC solution. The behavioural lane is then error-free.
+
+1.2 The first transistor lane took 29 CPU minutes
+-------------------------------------------------
+
+Symptom: 110 ns of the lane at a 4 ps step ran for 29 minutes.
+
+Cause: about 1,900 BSIM4 devices cost 16 ms an iteration, and the 4 ps
+largest step forced 3.7 ps time points with 3.2 iterations each. The sparse
+solver took a third of the load time.
+
+Fix: a 10 ps largest step (the step control still refines every edge), KLU,
+and the raw time points in place of a linearised copy. A 6 ns sample of the
+lane ran 1.7 times faster with the larger step and 1.5 times faster again
+with KLU.
+
+2. Channels
+===========
+
+2.1 De-embedding by ABCD inverse left an unfittable remainder
+-------------------------------------------------------------
+
+Symptom: vector fits of the trace with a lossless 50 ohm line removed by its
+ABCD inverse stayed at 0.1 to 0.2 rms error at every order.
+
+Cause: removing a line at port 1 advances S11 by twice the delay, and the
+reflection of the 48 to 50 ohm microstrip then sits at negative time.
+
+Fix: the fitted remainder is a matched two-port carrying S21 alone, with the
+delay taken out. The microstrip's own impedance step (about -35 dB of S11) is
+left out of the SPICE, and the test compares the open-end reflection with the
+S-parameters within 0.05.
+
+2.2 The microstrip model is not causal
+--------------------------------------
+
+Symptom: the delay-free S21 still fitted at only 0.1 to 0.2.
+
+Cause: scikit-rf's MLine puts the skin-effect loss in the attenuation alone,
+with no matching phase (0.64 rad at 1.5 GHz on the long path).
+
+Fix: the traces add the conductor attenuation to the phase constant as well
+(surface impedance Rs(1 + j)). The insertion loss is unchanged.
+
+2.3 Phase unwrapping failed on a log grid
+-----------------------------------------
+
+Symptom: the host remainder fitted no better than a constant.
+
+Cause: the host trace turns more than 20 rad between log-grid points above a
+few GHz, so the unwrapped phase took the wrong branch.
+
+Fix: the phase delay is taken from the phase constant times the length.
+
+2.4 Removing all of the delay left too little room for the fit
+--------------------------------------------------------------
+
+Symptom: the fits stayed at 1e-2 to 1e-1 with the minimum-phase delay removed.
+
+Cause: the skin and dielectric dispersion need some delay to rise in.
+
+Fix: 50 ps of delay stays in the short and launch remainders and 200 ps in
+the host remainder, which brings the largest fit errors to 1.3e-3 to 2.7e-3.
+
+2.5 The short channel rang on 30 ps linear edges
+------------------------------------------------
+
+Symptom: the short channel's pulse differed from the FFT reference by 1.5 %
+of the peak.
+
+Cause: a 30 ps linear ramp carries energy above 20 GHz, where the fit was not
+constrained.
+
+Fix: the short trace is fitted to 40 GHz and the test pulse has Gaussian
+edges.
+
+3. Driver core and bias
+=======================
+
+3.1 A switch sized for 0.2 V put the high pad over budget
+---------------------------------------------------------
+
+Symptom: 154 uA at 0.25 V of drop needs about 7 um of lvt PMOS switch a unit
+at ss, which adds about 1.1 pF to the high pad.
+
+Cause: the lvt PMOS at minimum length is weak, and its capacitance per unit of
+conductance goes as L^2 over the overdrive.
+
+Fix: the PMOS switch takes about 0.4 V at ss (W 4 um), the NMOS switch 0.1 V,
+and vcmref moves to 0.41 vdd, so source and sink still keep about 0.4 V each
+at 1.71 V. The high pad in data carries 0.53 to 0.95 pF on-die over the
+corners.
+
+3.2 A long-channel lvt OTA pair starved its tail
+------------------------------------------------
+
+Symptom: 0.05 V across the tail at ss and -40 C, and the OTA gain collapsed.
+
+Cause: pfet_01v8_lvt has a strong reverse short-channel effect (VSG at 5 uA is
+0.96 V at L 4 um and 0.52 V at L 0.35 um).
+
+Fix: the pair is W 16 L 0.35 in weak inversion with its well tied to the tail,
+and 5 kohm of degeneration keeps the loop crossover near 1 to 2 MHz at -40 C.
+
+3.3 The unit current was 16 % low
+---------------------------------
+
+Symptom: 125 to 133 uA a unit at ss from a unit-width reference diode.
+
+Cause: the reference runs at about 1.3 V of VSD and the driver sources at
+0.45 V, and channel-length modulation at L 0.35 um separates them.
+
+Fix: the reference PMOS is 0.55 of the unit width, which gives 154.9 uA a
+unit at tt.
+
+3.4 The pad capacitance looked larger at low frequency
+------------------------------------------------------
+
+Symptom: the high pad read 1.15 pF at 100 MHz and 2.8 pF at 1 MHz.
+
+Cause: the sources' gate-drain capacitance let the pad move vbp, and the
+sources' 40 mS of transconductance turned that into pad current.
+
+Fix: 10 pF of cap_mim_m3_1 from vbp to vdd inside tx_drvcore. The same
+coupling would have made the swing depend on the pattern.
+
+3.5 Driving both pads gave negative capacitance
+-----------------------------------------------
+
+Symptom: the sink-side pad read a negative capacitance with vcm free.
+
+Cause: the Miller path from vcm through the OTA to the sinks is an active
+conductance at the pad.
+
+Fix: driver_ac drives one pad through 50 ohm and holds the other pad and vcm
+at AC ground, so the pad capacitance is the on-die value at 100 MHz.
+
+3.6 The kit's mismatch needs mult beside m
+------------------------------------------
+
+Symptom: a 17-unit group drew the mismatch of a single unit.
+
+Cause: the kit draws one sample an instance and scales it by
+1/sqrt(w l mult), and m alone does not enter that.
+
+Fix: every multiplied device carries mult equal to m.
+
+4. Duty-cycle detector
+======================
+
+4.1 The decision remembered its last state
+------------------------------------------
+
+Symptom: decisions were not monotonic in the input, and the same at
+reltol 1e-5.
+
+Cause: the SR latch hung directly on the StrongARM outputs, and its
+state-dependent load started each evaluation about 10 mV apart.
+
+Fix: an inverter on each StrongARM output ahead of a NOR latch.
+
+4.2 Swapping did not cancel the offset
+--------------------------------------
+
+Symptom: 15.4 mV of offset sigma over 16 samples, and 8.8 mV left after
+averaging both input orders.
+
+Cause: the tail kicked both comparator gates by about 160 mV through 20 kohm
+of select and swap switches, so switch mismatch became an offset that keeps
+its sign under swap.
+
+Fix: 0.25 pF of cap_mim_m3_1 on each comparator gate. The sigma fell to
+4.6 mV and the residual after swapping to 0.29 mV.
+
+4.3 The input pair went into triode before regeneration
+-------------------------------------------------------
+
+Symptom: the pair's drains reached ground before the outputs separated.
+
+Cause: long latch devices and heavy output nodes against a strong input pair.
+
+Fix: an 8 um by 0.25 um input pair and 1 um by 0.15 um latch devices.
+
+4.4 Comparisons in the bench wrote files
+----------------------------------------
+
+Symptom: ``let d = a > b`` wrote a file in the dcc bench.
+
+Cause: ngspice's control language reads ``>`` and ``<`` as redirection.
+
+Fix: gt, lt, eq and ne in every comparison.
+
+4.5 The window trip points sat low of the ladder taps
+-----------------------------------------------------
+
+Symptom: +70 and -80 mV trip points against taps at +75.6 and -76.1 mV.
+
+Cause: the reference side recovers from the strobe kick through the 23 kohm
+tap as well as the switches, more slowly than the vcm side.
+
+Fix: none. The window check at +-100 mV keeps 20 mV of margin beyond the trip
+points.
+
+5. Serializer and tap generator
+===============================
+
+5.1 The first serializer bench ran 14 minutes for 64 ns
+-------------------------------------------------------
+
+Symptom: the bench was stopped after 14 CPU minutes.
+
+Cause: ``.tran 2p`` caps ngspice's step at 2 ps, and the bench holds about
+1,100 BSIM4 devices at about 40 ms a time point.
+
+Fix: ``.tran 20p``, with the step control still refining the edges, and eight
+words instead of sixteen.
+
+5.2 One bit came out of main twice
+----------------------------------
+
+Symptom: the word 0x0001 gave two ones on main, the second two UI after the
+first.
+
+Cause: the falling-edge flip-flop of the tap generator took its complement
+from the latch's storage node, and the clocked inverter behind it slowed the
+slave to 280 ps, past the final mux's capture edge.
+
+Fix: the complement comes from a second slave latch fed through an inverter
+from the master, so both slaves open on the same edge.
+
+5.3 Stage 3 left 0.1 ns of setup into the tap generator
+-------------------------------------------------------
+
+Symptom: e arrived 0.41 ns after the clk1500 rising edge at tt.
+
+Cause: an inverter pair meant to centre the data added 140 ps, and the
+stage 3 select path took 180 ps.
+
+Fix: the pair was removed and the select switches and the mux output buffer
+enlarged. The tap generator captures stage 3 a full clk1500 period after
+launch.
+
+5.4 Stage 2 to stage 3 had 0.24 ns of setup
+-------------------------------------------
+
+Symptom: the hop from stage 2 into stage 3 was the tightest at tt.
+
+Cause: stage 3 sampled half a clk750 period after clk375 moved, less the
+divider and mux delays.
+
+Fix: stage 3 samples on the rising edge of clk750 (0.95 ns of setup and
+0.30 ns of hold at tt). The latency grew from 18 to 20 UI.
+
+5.5 Register hops in the tap generator had 0.20 ns of setup
+-----------------------------------------------------------
+
+Symptom: half a clk1500 period less 140 ps of latch delay.
+
+Cause: tx_latch drove three latch inputs.
+
+Fix: a register latch of twice the widths of tx_latch.
+
+5.6 The order check counted nothing
+-----------------------------------
+
+Symptom: the check printed zero errors while ngspice printed
+``vector ! is not available``.
+
+Cause: the control language has no ``!=``, so the comparison failed and left
+the count as it was.
+
+Fix: ``<>``. Any ngspice error now voids the run.
+
+6. Predriver
+============
+
+6.1 The idle gate could force one polarity only
+-----------------------------------------------
+
+Symptom: with idle high and idlepol low, one rail still followed the data.
+
+Cause: a NAND after the tap mux can only force its output high.
+
+Fix: idle gates the data enables as well, and a static force leg on each rail
+drives either level.
+
+6.2 The tap select made the pull-up depend on the unselected input
+------------------------------------------------------------------
+
+Symptom: the two rails differed by 30 ps on the rising edge.
+
+Cause: in an AOI select the unselected data PMOS sits in parallel with its
+enable, so the toggling post or pre stream changed the pull-up.
+
+Fix: two tristate legs with the enable device next to the output.
+
+6.3 m on a bench subcircuit did not reach the kit devices
+---------------------------------------------------------
+
+Symptom: a 17-unit switch load drew the gate charge of one unit.
+
+Cause: the kit's devices are subcircuits, and the outer multiplier did not
+reach them.
+
+Fix: m and mult on every kit device line, as tx_predrv does with m={units}.
+
+6.4 The common mode jumped 110 mV when idle was released
+--------------------------------------------------------
+
+Symptom: vcm_excursion_mv was 99 at the idle-to-data change at tt.
+
+Cause: the NMOS half of each data leg came on one gate before the PMOS half,
+so both rails of a segment sat low for about 300 ps and both NMOS switches
+turned off.
+
+Fix: overlap gates at the outputs (gp a NOR and gn a NAND of the own drive
+and a delayed copy of the other rail). Every switch is on whenever the rails
+disagree. The excursion fell to 5.5 mV, at about 60 % more predriver current.
+
+6.5 Weak bench buffers lost bits at 1010
+----------------------------------------
+
+Symptom: the common mode fell 300 mV in the 1010 part of the driver bench.
+
+Cause: a 2 um bench inverter gave 300 ps edges into the 82 fF of predriver
+inputs on main.
+
+Fix: bench inverters sized for about 60 ps edges.
+
+6.6 One post code was wrong at -40 C
+------------------------------------
+
+Symptom: deemph_step_db was 1.75 at tt and -40 C.
+
+Cause: the static enable gates were minimum size and not multiplied, so the
+8-unit segment changed over too slowly.
+
+Fix: the static gates are multiplied by units like the data path.
+
+6.7 The de-emphasis figure voided a run of a broken driver
+----------------------------------------------------------
+
+Symptom: with the CM OTA inputs swapped, the driver bench stopped on a
+logarithm of a negative ratio and printed no swing.
+
+Cause: a driver with no swing gives a zero or negative flat amplitude.
+
+Fix: the ratio takes magnitudes with a small offset, so swing_vppd prints and
+fails its row.
