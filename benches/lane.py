@@ -36,10 +36,13 @@ START_COMPARE = 21e-9
 TIME_STEP = 10e-12
 
 # Register values, fixed until the calibration logic and the model choose
-# them. The DCC code centres the 45 % bench clock at tt. The taps give the
-# largest peak-distortion eye of the long channel's pulse response (its
-# scikit-rf network with 1.1 pF at each pad and 200 fF at the far end): pre 3,
-# post 15 open about 166 mV where no equalisation leaves the eye shut.
+# them. DCC code 52 centres the UI widths at the pads at tt, six codes above
+# the code that centres clk1500 alone, because the tap generator and the
+# predrivers add their own distortion. Pre 3 and post 15 give the largest
+# worst-case eye of the long channel's pulse response (long_network() of
+# channel/build.py with 1.1 pF at each pad and 200 fF at the far end), found
+# by a sweep of all 64 tap pairs outside the project; the model's tap search
+# replaces it.
 DCC_CODE = 52
 POST_CODE = 15
 PRE_CODE = 3
@@ -224,12 +227,18 @@ def measure_lane(path, vdd, plot=None):
     sent = reference[(offset + numpy.arange(frames)) % reference.size]
     eye = measure.eye(time, far, UI, frame, frame + frames * UI, bits=sent)
 
-    even, odd = measure.ui_widths(time, pads, UI, START_COMPARE, STOP)
     energy = measure.energy_per_bit(time, -supply, vdd, BIT_RATE, START_COMPARE, STOP)
-
     figures = {"prbs_errors": errors, "prbs_bits": compared,
                "eye_height_mv": eye["height"] * 1e3, "eye_width_ui": eye["width_ui"],
-               "ui_skew_ps": abs(even - odd) * 1e12, "energy_pj_per_bit": energy * 1e12}
+               "energy_pj_per_bit": energy * 1e12}
+
+    # Pads whose crossings fit no UI grid have no UI widths. The figure is then
+    # left out, so its row fails as not measured while the others still print.
+    try:
+        even, odd = measure.ui_widths(time, pads, UI, START_COMPARE, STOP)
+        figures["ui_skew_ps"] = abs(even - odd) * 1e12
+    except ValueError as error:
+        print(f"lane: ui_skew_ps not measured: {error}", file=sys.stderr)
     if plot:
         draw_eye(time, far, frame + eye["best_phase"], plot)
     return figures

@@ -11,7 +11,8 @@
 
 * Stretch the evaluation window past the falling input edge by three gate
 * delays. At 1.71 V the slowest crossing comes after the input falls, and
-* without the stretch its set pulse never forms.
+* without the stretch its set pulse never forms. Minimum inverters set the
+* delay, the last one at fanout 3.5 into the window gate.
 XMD1N in_d1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD1P in_d1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMD2N in_d2 in_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -99,7 +100,7 @@ XMSL3 late_c late3 bit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 XMSL4 late_c late4 bit4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16
 XMSL5 late_c late5 bit5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32 mult=32
 
-* sense, threshold near 1 V so the crossing stays on the straight part of the ramp
+* sense NOR, threshold near 1 V so the crossing stays on the straight part of the ramp
 XMPN pulse edge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPP pulse edge pulse_m vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 

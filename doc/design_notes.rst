@@ -370,3 +370,115 @@ Cause: a driver with no swing gives a zero or negative flat amplitude.
 
 Fix: the ratio takes magnitudes with a small offset, so swing_vppd prints and
 fails its row.
+
+7. Clock path
+=============
+
+7.1 The interpolating node never reached the sense threshold
+------------------------------------------------------------
+
+Symptom: the DCC pulses stayed below 1.5 V.
+
+Cause: the interpolating node carried about 20 fF, twice the estimate, and
+its discharge slowed near 0.7 V where the switch and source ran out of
+headroom.
+
+Fix: sense inverters with a threshold near 1 V, so the crossing stays on the
+straight part of the ramp.
+
+7.2 The reference ramp collapsed at the clock crossing
+------------------------------------------------------
+
+Symptom: the ramp fell 1 V in a few picoseconds and then crawled, for a
+130 ps reference delay.
+
+Cause: the steering pair was driven by ckb_p and ckb_n, which cross at
+mid-rail, so both switches were half off and the source node collapsed.
+
+Fix: a cascode under each steering pair and a local complement of the input,
+so each pair makes before it breaks.
+
+7.3 The even-odd difference drifted 100 ps after start-up
+---------------------------------------------------------
+
+Symptom: the duty drifted for 10 ns after the clock started.
+
+Cause: the interpolating node discharged to ground after its crossing, every
+source left saturation once a cycle and kicked the bias through about 500 um
+of source width.
+
+Fix: a clamp NMOS on each steering node picks up the current once the node
+has crossed. The drift after 2.7 ns is under 2 ps.
+
+7.4 Binary step errors at codes 8, 16 and 32
+--------------------------------------------
+
+Symptom: steps 0.2 to 1.2 ps too large at the binary boundaries.
+
+Cause: the steering gates coupled into the code lines, whose complements came
+from minimum inverters.
+
+Fix: both polarities of every code bit are buffered inside the DCC, with
+drivers sized by bit weight.
+
+7.5 The step bowed across the code range
+----------------------------------------
+
+Symptom: 3.4 ps steps at code 0 against 2.9 ps mid-range, and 24 ps between
+the two phases at code 32.
+
+Cause: the precharge could not restore the interpolating node within the
+short low phase, and near the code ends one start crossed before the late
+branch took over.
+
+Fix: a larger precharge, a MIM on the interpolating node and fixed halves of
+32 early and 31 late units.
+
+7.6 The corrector lost its clock at ss
+--------------------------------------
+
+Symptom: no clock at codes 0 to 35 at ss and -40 C, and at codes 0 and 1 at
+ss and 105 C.
+
+Cause: at 1.71 V the p-phase crossing (330 ps after the rising input edge at
+code 0) came after the falling input edge, which reset the interpolating node
+before the set pulse formed.
+
+Fix: each phase evaluates in a window that closes three gate delays after the
+falling input edge, and the set pulse is cleared one gate after the window.
+The precharge devices grew and the interpolating MIM shrank. The clock now
+passes at every code and every corner.
+
+7.7 The range at ff_cold was short
+----------------------------------
+
+Symptom: 80.6 and 76.6 ps of range at ff_cold, short of 90 ps.
+
+Cause: at ff_cold the MIM sits at its low corner and the gates are fast, so
+the reference delay is short.
+
+Fix: the ramp source was cut from 87 to 56 devices, which lengthens the
+reference delay by about a third.
+
+7.8 The 3 ps step and the 90 ps range do not both hold
+------------------------------------------------------
+
+Symptom: the largest step is 4.0 ps at ff_cold, 5.6 ps at tt and 14.8 ps at
+ss_cold, against a row of 3 ps.
+
+Cause: from code 32 to 63 there are 31 steps that must add up to 90 ps, so
+each must lie between 2.90 and 3.00 ps, a 3.3 % window. The step is set by a
+reference delay made from a mirrored current into MIM and MOS capacitance,
+which moves by about 40 % between the capacitor corners alone. At the slow
+corners the low codes also leave c15_p high for only about 150 ps, which the
+output latch and tx_clkdist shorten unevenly.
+
+Attempts: (1) all 63 units steered with no fixed halves and no interpolating
+MIM gave 9.5 ps at code 0; (2) fixed halves with the evaluation window gave
+3.8 ps at tt but only 86 and 80 ps of range at ff_cold; (3) the present
+design meets the range everywhere with the steps above.
+
+Status: open. A reference delay locked to the clock period (a ramp current
+from a MIM switched once a period, so that the ramp time depends on a
+capacitor ratio, a voltage ratio and the period) would meet the row, and
+needs a change of the tx_dcc bias.
