@@ -58,11 +58,12 @@ JOBS ?= 4
 lane-swaps: venv
 	mkdir -p build/matplotlib build/lane_swaps
 	behavioural=$(ALL_BLOCKS); step=0; \
-	for swap in $(SWAPS); do \
-	  step=$$((step + 1)); \
-	  for block in $$(echo $$swap | tr , ' '); do behavioural=$$(echo ,$$behavioural, | sed "s/,$$block,/,/; s/^,//; s/,$$//"); done; \
-	  echo "$$step $$swap $$behavioural"; \
-	done > build/lane_swaps/plan.txt
+	{ echo "0 none $$behavioural"; \
+	  for swap in $(SWAPS); do \
+	    step=$$((step + 1)); \
+	    for block in $$(echo $$swap | tr , ' '); do behavioural=$$(echo ,$$behavioural, | sed "s/,$$block,/,/; s/^,//; s/,$$//"); done; \
+	    echo "$$step $$swap $$behavioural"; \
+	  done; } > build/lane_swaps/plan.txt
 	xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) benches/lane.py lane --folder build/lane_swaps/step$$0 --behavioural "$$2" > build/lane_swaps/step$$0.txt 2>&1; echo "step $$0 ($$1 on transistors): $$(tr "\n" " " < build/lane_swaps/step$$0.txt)"' < build/lane_swaps/plan.txt
 
 # ----------------------------------------------------------------------------

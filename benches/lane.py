@@ -177,7 +177,7 @@ def deck(header, netlist, folder, vdd, clock_phase, behavioural):
 
     # KLU and a 10 ps largest step halve the run; the step control still
     # resolves every edge, and the raw time points are kept (no linearize).
-    lines += [".options klu",
+    lines += [".options klu" if not behavioural else "* behavioural B-sources run with the default solver",
               f".tran {TIME_STEP:.3g} {STOP:.4e}",
               ".control",
               "set wr_singlescale",
@@ -301,7 +301,7 @@ def main():
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
-        folder = Path(arguments.folder or ROOT / "build/lane")
+        folder = Path(arguments.folder or ROOT / "build/lane").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         vdd = arguments.vdd
         header = own_header(folder, arguments.process, vdd, arguments.temp)

@@ -11,16 +11,17 @@
 * ----------------------------------------------------------------------------
 
 * Track and hold: the source follows d while the latch is open and its own
-* output while it is closed. The leak gives the hold loop a DC solution.
+* output while it is closed, blended smoothly so that the step control never
+* meets a jump. The leak gives the hold loop a DC solution.
 .subckt beh_latch_high d clk q vdd vss
-bhold x vss v = v(clk,vss) > 0.5*v(vdd,vss) ? v(d,vss) : v(q,vss)
+bhold x vss v = v(q,vss) + (v(d,vss)-v(q,vss))*(0.5+0.5*tanh(20*(v(clk,vss)-0.5*v(vdd,vss))))
 rhold x q 1k
 chold q vss 10f
 rleak q vss 1g
 .ends beh_latch_high
 
 .subckt beh_latch_low d clk q vdd vss
-bhold x vss v = v(clk,vss) < 0.5*v(vdd,vss) ? v(d,vss) : v(q,vss)
+bhold x vss v = v(q,vss) + (v(d,vss)-v(q,vss))*(0.5-0.5*tanh(20*(v(clk,vss)-0.5*v(vdd,vss))))
 rhold x q 1k
 chold q vss 10f
 rleak q vss 1g
@@ -49,9 +50,16 @@ cp ckb_p vss 15f
 cn ckb_n vss 15f
 .ends tx_clkbuf
 
+* The clock is smoothed and sliced at a threshold that the code moves, which
+* lengthens the high time of c15_p by about 1.5 ps a code above 32.
 .subckt tx_dcc ckb_p ckb_n code0 code1 code2 code3 code4 code5 ibias c15_p c15_n vdd vss
-bp xp vss v = v(vdd,vss)*(0.5+0.5*tanh(20*(v(ckb_p)-v(ckb_n))))
-bn xn vss v = v(vdd,vss)*(0.5-0.5*tanh(20*(v(ckb_p)-v(ckb_n))))
+bsmooth xs vss v = v(ckb_p,vss)
+rsmooth xs smooth 1k
+csmooth smooth vss 80f
+bcode code vss v = (v(code0,vss) > 0.9) + 2*(v(code1,vss) > 0.9) + 4*(v(code2,vss) > 0.9)
++ + 8*(v(code3,vss) > 0.9) + 16*(v(code4,vss) > 0.9) + 32*(v(code5,vss) > 0.9)
+bp xp vss v = v(vdd,vss)*(0.5+0.5*tanh(20*(v(smooth,vss)-v(vdd,vss)*0.5+0.0084*(v(code,vss)-32))))
+bn xn vss v = v(vdd,vss)-v(xp,vss)
 rp xp c15_p 1k
 rn xn c15_n 1k
 cp c15_p vss 15f
@@ -90,9 +98,9 @@ xlatch d clk q vdd vss beh_latch_high
 xfirst d0 clk a0 vdd vss beh_latch_low
 xsecond d1 clk b1 vdd vss beh_latch_low
 xthird b1 clk a1 vdd vss beh_latch_high
-bsel x vss v = v(clk,vss) > 0.5*v(vdd,vss) ? v(a0,vss) : v(a1,vss)
-rq x q 1k
-cq q vss 10f
+bsel x vss v = v(a1,vss) + (v(a0,vss)-v(a1,vss))*(0.5+0.5*tanh(20*(v(clk,vss)-0.5*v(vdd,vss))))
+rq x q 100
+cq q vss 100f
 .ends tx_mux2
 
 * e and o are taken on the falling edge, half a clk1500 period after they move
@@ -107,9 +115,12 @@ xoc ob clk1500 oc vdd vss beh_flop_rise
 xpre  ob ea clk1500 clk1500b pre  vdd vss tx_mux2
 xmain eb ob clk1500 clk1500b main vdd vss tx_mux2
 xpost oc eb clk1500 clk1500b post vdd vss tx_mux2
-bpreb  preb  vss v = v(vdd,vss)-v(pre,vss)
-bmainb mainb vss v = v(vdd,vss)-v(main,vss)
-bpostb postb vss v = v(vdd,vss)-v(post,vss)
+bpreb  xpb vss v = v(vdd,vss)-v(pre,vss)
+bmainb xmb vss v = v(vdd,vss)-v(main,vss)
+bpostb xqb vss v = v(vdd,vss)-v(post,vss)
+rpreb  xpb preb  100
+rmainb xmb mainb 100
+rpostb xqb postb 100
 .ends tx_tapgen
 
 * ----------------------------------------------------------------------------
@@ -119,13 +130,17 @@ bpostb postb vss v = v(vdd,vss)-v(post,vss)
 .subckt tx_predrv main mainb tap tapb sel idle idlepol gp_l gp_r gn_l gn_r vdd vss units=1
 bd x vss v = v(vdd,vss)*(v(idle,vss) > 0.9 ? (v(idlepol,vss) > 0.9) : (v(sel,vss) > 0.9 ? (v(tap,tapb) > 0) : (v(main,mainb) > 0)))
 rd x d 1k
-cd d vss 10f
+cd d vss 20f
 bl xl vss v = v(vdd,vss)-v(d,vss)
-rl xl gp_l 1
-rl2 gp_l gn_l 1
+rl xl left 1k
+cl left vss 20f
 br xr vss v = v(d,vss)
-rr xr gp_r 1
-rr2 gp_r gn_r 1
+rr xr right 1k
+cr right vss 20f
+bgpl gp_l vss v = v(left,vss)
+bgnl gn_l vss v = v(left,vss)
+bgpr gp_r vss v = v(right,vss)
+bgnr gn_r vss v = v(right,vss)
 .ends tx_predrv
 
 .subckt tx_drvcore gpl0 gpr0 gnl0 gnr0 gpl1 gpr1 gnl1 gnr1 gpl2 gpr2 gnl2 gnr2 gpl3 gpr3 gnl3 gnr3

@@ -150,24 +150,29 @@ Xtap e o clk1500 clk1500b pre preb main mainb post postb vdd 0 tx_tapgen
 * Loads: predriver inputs, detector and wiring
 * ----------------------------------------------------------------------------
 
-.subckt predriver_input in vdd vss
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-Cout out vss 2f
+* One predriver input an driver unit (1.6 fF), multiplied on each device
+* because a multiplier on the instance does not reach the kit's devices.
+.subckt predriver_input in vdd vss units=1
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m={units} mult={units}
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} mult={units}
+Cout out vss {units*1f}
 .ends predriver_input
 
-Xmain0  main  vdd 0 predriver_input  m=8
-Xmainb0 mainb vdd 0 predriver_input  m=8
-Xpost0  post  vdd 0 predriver_input  m=4
-Xpostb0 postb vdd 0 predriver_input  m=4
-Xpre0   pre   vdd 0 predriver_input  m=2
-Xpreb0  preb  vdd 0 predriver_input  m=2
-Cmain  main  0 20f
-Cmainb mainb 0 20f
-Cpost  post  0 10f
-Cpostb postb 0 10f
-Cpre   pre   0 5f
-Cpreb  preb  0 5f
+* 52 units on main and mainb, 15 on post, 3 on pre, as in the lane
+Xmain0  main  vdd 0 predriver_input units=52
+Xmainb0 mainb vdd 0 predriver_input units=52
+Xpost0  post  vdd 0 predriver_input units=15
+Xpostb0 postb vdd 0 predriver_input units=15
+Xpre0   pre   vdd 0 predriver_input units=3
+Xpreb0  preb  vdd 0 predriver_input units=3
+
+* wire to the predrivers, and the detector on main and mainb
+Cmain  main  0 14f
+Cmainb mainb 0 14f
+Cpost  post  0 6f
+Cpostb postb 0 6f
+Cpre   pre   0 3f
+Cpreb  preb  0 3f
 
 * ----------------------------------------------------------------------------
 * Analysis

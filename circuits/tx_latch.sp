@@ -5,7 +5,7 @@
 .subckt tx_latch d clk clkb q vdd vss
 
 * input clocked inverter
-XMP1 pin  d    vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 1.5x the NMOS for equal edges
+XMP1 pin  d    vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ twice MP2, the stack is slow at ss cold
 XMP2 x    clkb pin vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ stacked with MP1, same width
 XMN2 x    clk  nin vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ stack turns x in about 40 ps at tt
 XMN1 nin  d    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ stacked with MN2, same width

@@ -55,12 +55,13 @@ XMN4 o4midn o4mid vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29 
 * Final multiplexers
 * ----------------------------------------------------------------------------
 
-Xpre   ob  e   clk1500 clk1500b pre   vdd vss tx_tapgen_mux
-Xpreb  obn en  clk1500 clk1500b preb  vdd vss tx_tapgen_mux
-Xmain  eb  ob  clk1500 clk1500b main  vdd vss tx_tapgen_mux
-Xmainb ebn obn clk1500 clk1500b mainb vdd vss tx_tapgen_mux
-Xpost  oc  eb  clk1500 clk1500b post  vdd vss tx_tapgen_mux
-Xpostb ocn ebn clk1500 clk1500b postb vdd vss tx_tapgen_mux
+* The output driver inverts, so every multiplexer takes the complement data.
+Xpre   obn en  clk1500 clk1500b pre   vdd vss tx_tapgen_mux drive=1
+Xpreb  ob  e   clk1500 clk1500b preb  vdd vss tx_tapgen_mux drive=1
+Xmain  ebn obn clk1500 clk1500b main  vdd vss tx_tapgen_mux drive=3
+Xmainb eb  ob  clk1500 clk1500b mainb vdd vss tx_tapgen_mux drive=3
+Xpost  ocn ebn clk1500 clk1500b post  vdd vss tx_tapgen_mux drive=1
+Xpostb oc  eb  clk1500 clk1500b postb vdd vss tx_tapgen_mux drive=1
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -92,7 +93,7 @@ CWclkb clk1500b vss 25f  $ 250 um spine over 33 latches and 12 switches
 .subckt tx_tapgen_latch d clk clkb q vdd vss
 
 * input clocked inverter
-XMP1 pin  d    vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ 1.5x the NMOS for equal edges
+XMP1 pin  d    vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6  $ twice MP2, the stack is slow at ss cold
 XMP2 x    clkb pin vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ stacked with MP1, same width
 XMN2 x    clk  nin vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ stack turns x in about 30 ps at tt
 XMN1 nin  d    vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ stacked with MN2, same width
@@ -110,10 +111,14 @@ XMN4 nfb  q    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 .ends tx_tapgen_latch
 
 * ============================================================================
-* Final multiplexer with output driver
+* Final multiplexer with inverting output driver
 * ============================================================================
+* The last two driver stages scale with drive. main and mainb carry the main
+* inputs of all 52 driver units and the detector (about 150 fF with wire),
+* post and postb the tap inputs of 15 units (about 45 fF), pre and preb
+* those of 3 units (about 10 fF).
 
-.subckt tx_tapgen_mux d0 d1 clk clkb q vdd vss
+.subckt tx_tapgen_mux d0 d1 clk clkb q vdd vss drive=1
 
 * d0 held while clk is high, d1 through a flip-flop
 Xhold0   d0    clkb clk  held0  vdd vss tx_latch
@@ -126,16 +131,19 @@ XMP10 held0 clkb sel vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435
 XMN11 held1 clkb sel vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ as in tx_mux2
 XMP11 held1 clk  sel vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as in tx_mux2
 
-* output driver, sized for 60 fF
-XMP12 selb  sel  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ fan-out of 3 into the last stage
-XMN12 selb  sel  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half the PMOS width
-XMP13 q     selb vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6  $ 60 fF of predriver inputs in 60 ps
-XMN13 q     selb vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ half the PMOS width
+* output driver, three inverters at a fan-out of about 3
+XMP12 selb  sel  vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58                         $ keeps the load on sel small
+XMN12 selb  sel  vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58                         $ half the PMOS width
+XMP13 pull  selb vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 m={drive} mult={drive}  $ a third of the last stage
+XMN13 pull  selb vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m={drive} mult={drive}  $ half the PMOS width
+XMP14 q     pull vdd  vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6 m={drive} mult={drive}  $ 50 fF a unit of drive, 80 ps edges at ss
+XMN14 q     pull vss  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 m={drive} mult={drive}  $ half the PMOS width
 
 * wiring inside the cell
 CWheld0 held0 vss 1f    $ 10 um latch to switch
 CWheld1 held1 vss 1f    $ 10 um latch to switch
 CWsel   sel   vss 0.5f  $ 5 um switches to driver
-CWselb  selb  vss 1f    $ 10 um along the driver fingers
+CWselb  selb  vss 1f    $ 10 um to the middle stage
+CWpull  pull  vss {1f*drive}  $ 10 um along the last stage fingers for each unit of drive
 
 .ends tx_tapgen_mux

@@ -215,4 +215,75 @@ PERFORMANCE_TABLE
 8. Verification
 ===============
 
-VERIFICATION_TEXT
+Every figure is judged by ``signoff run signoff/dipdrive.toml`` against the
+locked limits of the specification and the project's own rows, at the corners
+below. Driver rows also run at -40 C and 105 C at every corner, and the
+mismatch rows draw fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 10 62
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature, resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C, typical
+   * - ss_hot
+     - ss
+     - 1.71 V
+     - 105 C, high
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -40 C, high
+   * - ff_cold
+     - ff
+     - 1.89 V
+     - -40 C, low
+
+The benches are plain ngspice decks in benches/, except the lane, which is a
+Python script that writes its own deck around the corner's models and the
+listed cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Bench
+     - What it runs and prints
+   * - lane
+     - the whole slice from bench clock and stand-in words to the far end of the
+       long channel, 110 ns of PRBS7; prbs_errors, prbs_bits, eye_height_mv,
+       eye_width_ui, ui_skew_ps, energy_pj_per_bit
+   * - driver
+     - tx_bias, tx_drvcore and eight tx_predrv into matched pads and the long
+       channel; swing, de-emphasis over all post codes, idle differential, CM
+       shift and excursion
+   * - driver_ac
+     - return loss in data and idle, pad capacitance of each state, CM loop
+       phase margin with pads alone, short and long channel
+   * - dcc
+     - detector offset in one input order by a search, swap and window checks
+   * - clock
+     - tx_clkbuf, tx_dcc and tx_clkdist over all 64 codes; range and largest
+       step of the even-odd difference
+   * - serializer
+     - dividers, tx_ser16 and tx_tapgen from bench clocks; least setup and hold
+       of every hop, bits out of place
+   * - startup
+     - the clock path from reset with bias_en low and the DCC code at 32;
+       clk187 period
+
+The measurements of the lane (bit decisions, PRBS alignment, eye, UI widths,
+energy) are Python functions in model/dipdrive with pytest cases, and the
+channels carry their own pytest cases in tests/. One planted fault is in place:
+tests/faults/cm_ota_swapped.patch swaps the CM OTA inputs in a copy of the
+project, and the swing row must fail on it.
+
+The lane can also run any set of blocks as behavioural stand-ins
+(benches/lane_behavioural.sp), and ``make lane-swaps`` runs the sequence from
+the whole behavioural lane to the whole transistor lane, one block at a time.
