@@ -210,7 +210,146 @@ standard is claimed.
 7. Performance
 ==============
 
-PERFORMANCE_TABLE
+The figures below come from the run of ``signoff run signoff/dipdrive.toml``
+on 2026-12-19 (verdict SIGNOFF OPEN). Each is the worst over the four corners,
+the driver rows' two temperatures and the mismatch samples, on schematics.
+The lane at tt draws 36.2 mW from the IP supply (12.08 pJ/bit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 24 18
+
+   * - Figure
+     - Limit
+     - Worst value
+     - At
+   * - PRBS7 errors, long channel
+     - 0
+     - 0 of 266 bits
+     - every corner
+   * - Far-end eye height, pre 3, post 15
+     - >= 80 mV
+     - 125.3 mV
+     - ss_cold
+   * - Far-end eye width
+     - >= 0.5 UI
+     - 0.737 UI
+     - ss_cold
+   * - Eye height at tt (stretch)
+     - >= 120 mV
+     - 157.8 mV
+     - tt
+   * - Even and odd UI difference
+     - <= 15 ps
+     - 43.8 ps, unmet
+     - ss_cold
+   * - Energy, clock buffers included
+     - <= 24 pJ/bit
+     - 12.08 pJ/bit
+     - tt
+   * - Low-frequency swing
+     - >= 0.6 Vppd
+     - 0.743 Vppd
+     - ff_cold, -40 C
+   * - De-emphasis at post code 0
+     - +-0.5 dB
+     - -0.09 dB
+     - ff_cold, 105 C
+   * - Largest de-emphasis
+     - >= 6 dB
+     - 7.25 dB
+     - ff_cold, 105 C
+   * - Largest de-emphasis step
+     - <= 1.0 dB
+     - 0.761 dB
+     - tt, mismatch
+   * - Idle differential
+     - <= 10 mV
+     - 0.076 mV
+     - tt, 105 C
+   * - CM excursion
+     - <= 50 mV
+     - 11.5 mV
+     - ss_hot, 105 C
+   * - CM shift
+     - <= 30 mV
+     - 14.4 mV
+     - ss_hot, 105 C
+   * - Return loss in data
+     - >= 10 dB
+     - 12.76 dB
+     - ff_cold, 105 C
+   * - Return loss in idle
+     - >= 10 dB
+     - 14.71 dB
+     - ff_cold, 105 C
+   * - Return loss at 1.5 GHz (stretch)
+     - >= 14 dB
+     - 12.86 dB, unmet
+     - ff_cold
+   * - CM loop phase margin
+     - >= 45 deg
+     - 82.2 deg
+     - ff_cold, -40 C
+   * - Detector offset, 3 sigma
+     - +-25 mV
+     - +13.4 / -12.7 mV
+     - tt
+   * - DCC range from code 32
+     - >= 90 ps
+     - 108.0 ps
+     - ff_cold
+   * - DCC largest step
+     - <= 3 ps
+     - 14.8 ps, unmet
+     - ss_cold
+   * - Serializer setup, hold
+     - >= 0.15 ns
+     - 0.157 / 0.198 ns
+     - ss_hot / ff_cold
+   * - clk187 period from reset
+     - 5.2 to 5.5 ns
+     - 5.333 ns
+     - every corner
+
+The lane at every corner used DCC code 52, pre code 3 and post code 15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - Corner
+     - Errors
+     - Eye height
+     - Eye width
+     - UI difference
+     - Energy
+   * - tt
+     - 0 of 266
+     - 157.8 mV
+     - 0.863 UI
+     - 1.2 ps
+     - 12.08 pJ/bit
+   * - ss_hot
+     - 0 of 266
+     - 149.5 mV
+     - 0.777 UI
+     - 13.3 ps
+     - 11.22 pJ/bit
+   * - ss_cold
+     - 0 of 266
+     - 125.3 mV
+     - 0.737 UI
+     - 43.8 ps
+     - 10.41 pJ/bit
+   * - ff_cold
+     - 0 of 266
+     - 147.8 mV
+     - 0.879 UI
+     - 3.4 ps
+     - 12.81 pJ/bit
+
+.. image:: plots/lane_eye_tt.png
 
 8. Verification
 ===============

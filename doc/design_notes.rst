@@ -482,3 +482,36 @@ Status: open. A reference delay locked to the clock period (a ramp current
 from a MIM switched once a period, so that the ramp time depends on a
 capacitor ratio, a voltage ratio and the period) would meet the row, and
 needs a change of the tx_dcc bias.
+
+8. Lane at the slow corner
+==========================
+
+8.1 main carried pulses that were no multiple of the UI
+-------------------------------------------------------
+
+Symptom: at ss (1.71 V, 105 C and -40 C) the pads carried pulses of 200 to
+460 ps and the pad eye closed, while the serializer bench passed at ss.
+
+Cause: the final mux driver of the tap generator (6/3 um) was sized for the
+bench's stand-in of about 40 fF, but main and mainb carry the main inputs of
+all 52 driver units and the detector, about 135 fF at ss and 105 C plus wire.
+main took 300 ps an edge and never reached the rails at 1010. The serializer
+bench's stand-in had a multiplier on a subcircuit instance, which did not
+reach the kit's devices (note 6.3).
+
+Fix: the final driver is three inverters at a fan-out of about 3, sized by a
+drive parameter (3 for main and mainb). The serializer bench now loads main
+and mainb with 52 predriver inputs, post with 15 and pre with 3.
+
+8.2 mainb lost bits at ss and -40 C
+-----------------------------------
+
+Symptom: with the stronger driver, mainb still had 4 errors in 39 bits at ss
+and -40 C.
+
+Cause: the latches' clocked inverters had a PMOS stack only 1.5 times the NMOS
+width, so falling data took twice as long as rising data at ss and -40 C and
+reached the final mux 131 ps before it closed.
+
+Fix: the data PMOS of tx_latch and of the tap generator's register latch is
+doubled. The falling data now arrives 217 ps before capture.

@@ -27,7 +27,48 @@ with junction areas and estimated wire loads. The datasheet is
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `signoff run signoff/dipdrive.toml`
+on 2026-12-19 (verdict SIGNOFF OPEN, 21 minutes on 8 cores), on schematics
+with junction areas and estimated wire loads at the four corners tt, ss_hot,
+ss_cold and ff_cold. Each value is the worst over the corners, the driver
+rows' two temperatures and the mismatch samples. No block is drawn yet.
+
+| Row | Limit | Worst value | At |
+|---|---|---|---|
+| PRBS7 errors over the long channel, tt alone and every corner | 0 | 0 of 266 bits | every corner |
+| Far-end eye height, pre 3 and post 15 | >= 80 mV | 125.3 mV | ss_cold |
+| Far-end eye width | >= 0.5 UI | 0.737 UI | ss_cold |
+| Eye height at tt (stretch) | >= 120 mV | 157.8 mV | tt |
+| Even and odd UI difference at the pads | <= 15 ps | 43.8 ps, **unmet** (fixed DCC code, no calibration yet) | ss_cold |
+| Energy | <= 24 pJ/bit | 12.08 pJ/bit | tt |
+| Low-frequency swing, nominal and 8 mismatch samples | >= 0.6 Vppd | 0.743 Vppd | ff_cold, -40 C |
+| De-emphasis at post code 0 | +-0.5 dB | -0.09 dB | ff_cold, 105 C |
+| Largest de-emphasis | >= 6 dB | 7.25 dB | ff_cold, 105 C |
+| Largest de-emphasis step, nominal and 8 mismatch samples | <= 1.0 dB | 0.761 dB | tt sample 4 |
+| Idle differential | <= 10 mV | 0.076 mV | tt, 105 C |
+| CM excursion, data to idle and back | <= 50 mV | 11.5 mV | ss_hot, 105 C |
+| CM shift between data, 1010 and idle | <= 30 mV | 14.4 mV | ss_hot, 105 C |
+| Return loss, 100 MHz to 1.5 GHz, data | >= 10 dB | 12.76 dB | ff_cold, 105 C |
+| Return loss, 100 MHz to 1.5 GHz, idle | >= 10 dB | 14.71 dB | ff_cold, 105 C |
+| Return loss at 1.5 GHz (stretch) | >= 14 dB | 12.86 dB, unmet | ff_cold |
+| CM loop phase margin, pads, short and long channel | >= 45 deg | 82.2 deg | ff_cold, -40 C |
+| Detector offset, mean +-3 sigma of 16 samples | +-25 mV | +13.4 / -12.7 mV | tt |
+| Statistical eye width at 1e-12 (model) | >= 0.25 UI | not built yet | |
+| Model against transistors, eye height and width | <= 20 % | not built yet | |
+| Logic bench, reset test and flow slack | | not built yet | |
+
+The project's own rows from the plan:
+
+| Row | Limit | Worst value | At |
+|---|---|---|---|
+| DCC range from code 32, each way | >= 90 ps | 108.0 ps | ff_cold |
+| DCC largest step | <= 3 ps | 14.8 ps, **unmet** | ss_cold |
+| Serializer setup and hold, every hop | >= 0.15 ns | 0.157 / 0.198 ns | ss_hot / ff_cold |
+| Serializer bits out of place | 0 | 0 | every corner |
+| clk187 period from reset with bias_en low | 5.2 to 5.5 ns | 5.333 ns | every corner |
+
+The planted fault (CM OTA inputs swapped) fails the swing row, as it must.
+Every open item is listed in signoff/pending.
 
 ## Getting started
 
