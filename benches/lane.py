@@ -73,32 +73,31 @@ def pwl(levels, period, first, edge, high):
     return "pwl(" + " ".join(f"{time:.5e} {level:.4g}" for time, level in points) + ")"
 
 
-def kit_cells(names, folder):
-    """The kit's standard cells that the stand-in logic uses, cut out of its netlist."""
-    text = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
+def cut_subcircuits(text, names, missing):
+    """The named subcircuits of a netlist, each from its .subckt line to its .ends line."""
     parts = []
     for name in names:
-        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", text)
+        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends[^\n]*", text)
         if not match:
-            raise SystemExit(f"lane: the kit has no cell {name}")
+            raise SystemExit(missing.format(name))
         parts.append(match[0])
+    return parts
+
+
+def kit_cells(names, folder):
+    """The kit's standard cells that the stand-in logic uses."""
+    text = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
     path = folder / "stand_in_cells.spice"
-    path.write_text("\n".join(parts) + "\n")
+    path.write_text("\n".join(cut_subcircuits(text, names, "lane: the kit has no cell {}")) + "\n")
     return path
 
 
 def behavioural_models(names, folder):
     """The shared latches and the behavioural subcircuits of the named blocks only."""
     text = (ROOT / "benches/lane_behavioural.sp").read_text()
-    models = re.findall(r"(?ms)^\.subckt beh_\w+ .*?^\.ends \w+", text)
-    parts = []
-    for name in names:
-        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends {name}", text)
-        if not match:
-            raise SystemExit(f"lane: no behavioural model of {name}")
-        parts.append(match[0])
+    shared = re.findall(r"(?ms)^\.subckt beh_\w+ .*?^\.ends[^\n]*", text)
     path = folder / "behavioural.spice"
-    path.write_text("\n".join(models + parts) + "\n")
+    path.write_text("\n".join(shared + cut_subcircuits(text, names, "lane: no behavioural model of {}")) + "\n")
     return path
 
 
@@ -249,12 +248,13 @@ def draw_eye(time, far, centre, path):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=100)
+    figure, axes = pyplot.subplots(figsize=(4.5, 3), dpi=80)
     first = centre + numpy.ceil((START_COMPARE - centre) / UI) * UI
     for middle in numpy.arange(first, STOP - UI, UI):
         mask = (time >= middle - UI) & (time <= middle + UI)
-        axes.plot((time[mask] - middle) * 1e12, far[mask] * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
-    axes.set_xlabel("time from eye centre (ps)")
+        axes.plot((time[mask] - middle) * 1e12, far[mask] * 1e3, color="tab:blue", alpha=0.2, linewidth=0.6,
+                  antialiased=False)
+    axes.set_xlabel("time from the decision point (ps)")
     axes.set_ylabel("far-end differential (mV)")
     axes.set_xlim(-UI * 1e12, UI * 1e12)
     axes.grid(True, alpha=0.3)

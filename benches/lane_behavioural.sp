@@ -32,11 +32,6 @@ xmaster d clk master vdd vss beh_latch_low
 xslave master clk q vdd vss beh_latch_high
 .ends beh_flop_rise
 
-.subckt beh_flop_fall d clk q vdd vss
-xmaster d clk master vdd vss beh_latch_high
-xslave master clk q vdd vss beh_latch_low
-.ends beh_flop_fall
-
 * ----------------------------------------------------------------------------
 * Clock path
 * ----------------------------------------------------------------------------
@@ -103,10 +98,11 @@ rq x q 100
 cq q vss 100f
 .ends tx_mux2
 
-* e and o are taken on the falling edge, half a clk1500 period after they move
+* e and o are taken on the rising edge a full clk1500 period after the edge
+* that moved them, as in the transistor cell
 .subckt tx_tapgen e o clk1500 clk1500b pre preb main mainb post postb vdd vss
-xef e clk1500 ef vdd vss beh_flop_fall
-xof o clk1500 of vdd vss beh_flop_fall
+xef e clk1500 ef vdd vss beh_flop_rise
+xof o clk1500 of vdd vss beh_flop_rise
 xea ef clk1500 ea vdd vss beh_flop_rise
 xeb ea clk1500 eb vdd vss beh_flop_rise
 xoa of clk1500 oa vdd vss beh_flop_rise

@@ -92,22 +92,22 @@ of their own. The ports of tx_lane are listed in the next table.
      - 100 uA reference current into the pin
    * - code0..code5
      - in
-     - DCC code, 32 at reset; a higher code lengthens the high time of clk1500
+     - DCC code, 32 at reset. A higher code lengthens the high time of clk1500
    * - swing0..swing2
      - in
      - unit current 154 uA x (0.6 + 0.1 code), code 4 gives 8 mA in all
    * - bias_en
      - in
-     - enables the driver sources and the CM loop; ibias and vcmref stay on
+     - enables the driver sources and the CM loop. ibias and vcmref stay on
    * - idle
      - in
      - balanced idle: 26 units steer each way, the common mode is held
    * - post0..post3
      - in
-     - post-cursor code; a set bit moves its 1, 2, 4 or 8 units to inverted post
+     - post-cursor code. A set bit moves its 1, 2, 4 or 8 units to inverted post
    * - pre0, pre1
      - in
-     - pre-cursor code; a set bit moves its 1 or 2 units to inverted pre
+     - pre-cursor code. A set bit moves its 1 or 2 units to inverted pre
    * - dcd_sel0, dcd_sel1
      - in
      - detector inputs: 00 main and mainb, 01 vcm against vcmref + 75 mV,
@@ -190,7 +190,7 @@ The calibration logic must keep these rules, which are not built yet:
 * A decision is used only after at least 1 us of settling after 1010 starts
   and after every change of code, input select or swap.
 * The logic bench's plant uses the slow-corner RC time constant and adds the
-  detector offset of the dcc bench (3 sigma, both signs); the lane's ui_skew
+  detector offset of the dcc bench (3 sigma, both signs). The lane's ui_skew
   run uses the worse of the two resulting codes.
 
 6. Channels and far end
@@ -204,6 +204,8 @@ The channels are scikit-rf FR-4 microstrips (H 0.254 mm, er 4.5, tan d 0.02,
 behind a lossless T line (channel/build.py). The far end is 50 ohm from each
 side to a floating centre and 200 fF on each pad. No compliance with a
 standard is claimed.
+
+The loss of both channels below is plotted by ``channel/build.py --plot``.
 
 .. image:: plots/channel_loss.png
 
@@ -349,6 +351,9 @@ The lane at every corner used DCC code 52, pre code 3 and post code 15.
      - 3.4 ps
      - 12.81 pJ/bit
 
+The far-end eye at tt below was written by ``make lane`` on 2026-12-19 from
+the same deck, with the figures of the first row above.
+
 .. image:: plots/lane_eye_tt.png
 
 8. Verification
@@ -396,11 +401,11 @@ listed cells.
      - What it runs and prints
    * - lane
      - the whole slice from bench clock and stand-in words to the far end of the
-       long channel, 110 ns of PRBS7; prbs_errors, prbs_bits, eye_height_mv,
+       long channel, 110 ns of PRBS7. Prints prbs_errors, prbs_bits, eye_height_mv,
        eye_width_ui, ui_skew_ps, energy_pj_per_bit
    * - driver
      - tx_bias, tx_drvcore and eight tx_predrv into matched pads and the long
-       channel; swing, de-emphasis over all post codes, idle differential, CM
+       channel. Prints swing, de-emphasis over all post codes, idle differential, CM
        shift and excursion
    * - driver_ac
      - return loss in data and idle, pad capacitance of each state, CM loop
@@ -408,14 +413,14 @@ listed cells.
    * - dcc
      - detector offset in one input order by a search, swap and window checks
    * - clock
-     - tx_clkbuf, tx_dcc and tx_clkdist over all 64 codes; range and largest
+     - tx_clkbuf, tx_dcc and tx_clkdist over all 64 codes. Prints the range and largest
        step of the even-odd difference
    * - serializer
-     - dividers, tx_ser16 and tx_tapgen from bench clocks; least setup and hold
+     - dividers, tx_ser16 and tx_tapgen from bench clocks. Prints the least setup and hold
        of every hop, bits out of place
    * - startup
-     - the clock path from reset with bias_en low and the DCC code at 32;
-       clk187 period
+     - the clock path from reset with bias_en low and the DCC code at 32.
+       Prints the clk187 period
 
 The measurements of the lane (bit decisions, PRBS alignment, eye, UI widths,
 energy) are Python functions in model/dipdrive with pytest cases, and the
@@ -426,3 +431,78 @@ project, and the swing row must fail on it.
 The lane can also run any set of blocks as behavioural stand-ins
 (benches/lane_behavioural.sp), and ``make lane-swaps`` runs the sequence from
 the whole behavioural lane to the whole transistor lane, one block at a time.
+The table below gives the runs of that sequence made on 2026-12-19 at tt
+outside signoff (``benches/lane.py --behavioural``, resistors and capacitors
+typical). The last step is the signoff run's tt lane. Steps 6 and 8 are
+misses of the behavioural stand-ins and stay on the list of open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 14 16 16 16
+
+   * - Step
+     - Blocks moved to transistors
+     - Errors of 266
+     - Eye height
+     - Eye width
+     - UI difference
+   * - 0
+     - none
+     - 0
+     - 170.1 mV
+     - 0.846 UI
+     - 6.8 ps
+   * - 1
+     - tx_bias, tx_drvcore
+     - 0
+     - 168.2 mV
+     - 0.840 UI
+     - 8.2 ps
+   * - 2
+     - tx_predrv
+     - 0
+     - 164.3 mV
+     - 0.844 UI
+     - 2.7 ps
+   * - 3
+     - tx_dcd
+     - 0
+     - 164.1 mV
+     - 0.843 UI
+     - 4.9 ps
+   * - 4
+     - tx_clkbuf
+     - 0
+     - 158.9 mV
+     - 0.858 UI
+     - 6.8 ps
+   * - 5
+     - tx_clkdist
+     - 0
+     - 159.1 mV
+     - 0.847 UI
+     - 7.8 ps
+   * - 6
+     - tx_dcc
+     - 2
+     - -21.2 mV
+     - 0 UI
+     - not measured
+   * - 7
+     - tx_div2
+     - 0
+     - 153.7 mV
+     - 0.799 UI
+     - 37.4 ps
+   * - 8
+     - tx_latch, tx_mux2
+     - 63
+     - -128.5 mV
+     - 0 UI
+     - 3.7 ps
+   * - 9
+     - tx_tapgen
+     - 0
+     - 157.8 mV
+     - 0.863 UI
+     - 1.2 ps

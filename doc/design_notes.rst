@@ -37,6 +37,47 @@ and the raw time points in place of a linearised copy. A 6 ns sample of the
 lane ran 1.7 times faster with the larger step and 1.5 times faster again
 with KLU.
 
+1.3 Behavioural runs stopped on a time step of 1e-23 s
+-----------------------------------------------------
+
+Symptom: every mixed run with transistor predrivers and a behavioural tree
+stopped with ``Timestep too small`` at 7.58 ns, the first change of the
+stand-in words.
+
+Cause: the behavioural latches and muxes switched with a ternary B-source,
+a jump in the source value, and KLU could not factor the step that followed.
+
+Fix: every behavioural latch and mux blends its two inputs with a tanh of the
+clock, and runs with behavioural blocks keep ngspice's default sparse solver.
+
+1.4 The behavioural tap generator took stage 3 on the wrong edge
+----------------------------------------------------------------
+
+Symptom: the transistor tree with a behavioural tap generator gave 64 errors
+in 266 bits.
+
+Cause: the behavioural tap generator took e and o on the falling clk1500
+edge, but the transistor stage 3 moves them 0.25 to 0.6 ns after the rising
+edge, so the capture fell in the transition.
+
+Fix: the behavioural tap generator takes e and o on the rising edge a full
+clk1500 period after the edge that moved them, as the transistor cell does.
+
+1.5 The transistor tree failed with the behavioural tap generator
+-----------------------------------------------------------------
+
+Symptom: in the swap run with every block on transistors but the tap
+generator, the lane gave 63 errors in 266 bits at tt. The eye at the pads was
+open (0.65 UI), and 34 bits stood out of the sent sequence at the best
+alignment.
+
+Cause: not found yet. The behavioural tap generator pairs e and o taken on
+the same clk1500 edge, which the transistor stage 3 evidently does not hand
+over in that order. The whole transistor lane, with the transistor tap
+generator, is error-free at every corner.
+
+Fix: none yet. The run stays on the list of open items.
+
 2. Channels
 ===========
 

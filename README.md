@@ -74,7 +74,7 @@ Every open item is listed in signoff/pending.
 
 Two commands set everything up on a fresh machine with the tools below:
 
-    make lane     # the lane at the typical corner; writes doc/plots/lane_eye_tt.png
+    make lane     # the lane at the typical corner, writes doc/plots/lane_eye_tt.png
     make test     # pytest, then signoff run on every configuration, then the open items
 
 `make test` is what CI runs (`.ci/run`). The signoff run takes about half an
@@ -106,6 +106,8 @@ that every failure is on the list of open items in
 | channel/ | the scikit-rf channel builder and the SPICE it writes |
 | model/ | the Python package of measurements and its pytest cases |
 | signoff/ | the configuration, the locked limits and the open items |
-| tests/ | pytest cases of the channels; tests/cases and tests/fixtures for inputs |
+| tests/ | pytest cases of the channels, and the planted faults in tests/faults |
 | doc/ | datasheet, design review, design notes and plots |
-| rtl/, tb/, flow/, layout/ | the logic, its bench, its flow and the drawn driver (not built yet) |
+
+The logic, its bench, its flow and the drawn driver will go in rtl/, tb/,
+flow/ and layout/. None of them is built yet.
