@@ -77,8 +77,8 @@ Two commands set everything up on a fresh machine with the tools below:
     make lane     # the lane at the typical corner, writes doc/plots/lane_eye_tt.png
     make test     # pytest, then signoff run on every configuration, then the open items
 
-`make test` is what CI runs (`.ci/run`). The signoff run takes about half an
-hour on 8 cores. `make lane-behavioural` runs the same lane on the behavioural
+`make test` is what CI runs (`.ci/run`). The signoff run takes about 20
+minutes on 8 cores. `make lane-behavioural` runs the same lane on the behavioural
 stand-ins of benches/lane_behavioural.sp, and `python3 benches/lane.py lane
 --behavioural tx_dcc,...` swaps any set of blocks.
 
