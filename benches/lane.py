@@ -108,7 +108,7 @@ def bits_of(code, width):
 def deck(header, netlist, folder, vdd, clock_phase, behavioural):
     bits = prbs.prbs7(WORDS * 16)
     words = bits.reshape(WORDS, 16)
-    lines = [f"* dipdrive lane, PRBS7 over the long channel",
+    lines = ["* dipdrive lane, PRBS7 over the long channel",
              f".include {header}"]
     if behavioural:
         lines.append(f".include {behavioural_models(behavioural, folder)}")
@@ -182,9 +182,9 @@ def deck(header, netlist, folder, vdd, clock_phase, behavioural):
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=7",
-              "save v(rxp) v(rxn) v(txp) v(txn) i(vdd) v(clk187)",
+              "save v(rxp) v(rxn) v(txp) v(txn) i(vdd)",
               "run",
-              f"wrdata {folder / 'lane.dat'} v(rxp,rxn) v(txp,txn) i(vdd) v(clk187)",
+              f"wrdata {folder / 'lane.dat'} v(rxp,rxn) v(txp,txn) i(vdd)",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -197,10 +197,10 @@ def deck(header, netlist, folder, vdd, clock_phase, behavioural):
 def read_waveforms(path):
     rows = path.read_text().split("\n")
     names = rows[0].split()
-    if names[:1] != ["time"] or len(names) != 5:
-        raise SystemExit(f"lane: {path} has columns {names}, not time and four vectors")
+    if names[:1] != ["time"] or len(names) != 4:
+        raise SystemExit(f"lane: {path} has columns {names}, not time and three vectors")
     data = numpy.loadtxt(rows[1:])
-    if data.ndim != 2 or data.shape[1] != 5 or len(data) < 1000:
+    if data.ndim != 2 or data.shape[1] != 4 or len(data) < 1000:
         raise SystemExit(f"lane: {path} holds {data.shape} values, not a whole run")
 
     # ngspice can store a breakpoint twice; keep the first of equal times
@@ -211,7 +211,7 @@ def read_waveforms(path):
 
 
 def measure_lane(path, vdd, plot=None):
-    time, far, pads, supply, clk187 = read_waveforms(path)
+    time, far, pads, supply = read_waveforms(path)
     reference = prbs.prbs7(127)
 
     # eye centre from the decisions alone, then PRBS alignment there
@@ -307,6 +307,7 @@ def main():
         header = own_header(folder, arguments.process, vdd, arguments.temp)
         netlist = own_netlist(folder, behavioural)
 
+    (folder / "lane.dat").unlink(missing_ok=True)
     (folder / "lane.sp").write_text(deck(header, netlist, folder, vdd, 0.2e-9, behavioural))
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
