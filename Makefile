@@ -11,7 +11,7 @@ export PATH        := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH  := $(CURDIR)/model
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv channel lane lane-behavioural pytest signoff pending test clean
+.PHONY: all venv channel lane model logic lane-behavioural lane-swaps trials pytest signoff pending test clean
 
 all: venv channel
 
@@ -49,13 +49,25 @@ lane: venv
 	cat build/lane_tt.txt
 	grep -q '^lane tt: prbs_errors=' build/lane_tt.txt
 
+# Model bench at the typical corner: block runs, tap search and the logic's
+# calibration; writes the statistical eye and bathtub of the long channel.
+model: venv
+	mkdir -p build/matplotlib
+	MODEL_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) model --corner tt > build/model_tt.txt 2>&1 || true
+	cat build/model_tt.txt
+	grep -q '^model tt: eye_width_ui=' build/model_tt.txt
+
+# Logic bench: cocotb cases around the plant and the reset test, in Icarus
+logic: venv
+	$(PYTHON) tb/logic.py
+
 # Blocks go from behavioural to transistors in this order, one step a run.
 SWAPS := tx_bias,tx_drvcore tx_predrv tx_dcd tx_clkbuf tx_clkdist tx_dcc tx_div2 tx_latch,tx_mux2 tx_tapgen
 ALL_BLOCKS := tx_clkbuf,tx_dcc,tx_clkdist,tx_div2,tx_latch,tx_mux2,tx_tapgen,tx_predrv,tx_drvcore,tx_bias,tx_dcd
 
 lane-behavioural: venv
 	mkdir -p build/matplotlib
-	$(PYTHON) benches/lane.py lane --folder build/lane_behavioural --behavioural $(ALL_BLOCKS)
+	$(PYTHON) benches/lane.py lane --fixed --folder build/lane_behavioural --behavioural $(ALL_BLOCKS)
 
 # Every step of the swap sequence as its own run, JOBS at a time
 JOBS ?= 4
@@ -68,7 +80,21 @@ lane-swaps: venv
 	    for block in $$(echo $$swap | tr , ' '); do behavioural=$$(echo ,$$behavioural, | sed "s/,$$block,/,/; s/^,//; s/,$$//"); done; \
 	    echo "$$step $$swap $$behavioural"; \
 	  done; } > build/lane_swaps/plan.txt
-	xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) benches/lane.py lane --folder build/lane_swaps/step$$0 --behavioural "$$2" > build/lane_swaps/step$$0.txt 2>&1; echo "step $$0 ($$1 on transistors): $$(tr "\n" " " < build/lane_swaps/step$$0.txt)"' < build/lane_swaps/plan.txt
+	xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) benches/lane.py lane --fixed --folder build/lane_swaps/step$$0 --behavioural "$$2" > build/lane_swaps/step$$0.txt 2>&1; echo "step $$0 ($$1 on transistors): $$(tr "\n" " " < build/lane_swaps/step$$0.txt)"' < build/lane_swaps/plan.txt
+
+# Trial copies of the detector with a deliberate slip (tests/trials), each
+# run as the tt lane in a copy of the tree; the results go to build/trials.
+TRIALS := $(basename $(notdir $(wildcard tests/trials/*.patch)))
+
+trials: venv
+	mkdir -p build/trials build/matplotlib
+	for trial in $(TRIALS); do \
+	  rm -rf build/trials/$$trial && mkdir -p build/trials/$$trial && \
+	  git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t build/trials/$$trial && \
+	  ln -s $(CURDIR)/$(VENV) build/trials/$$trial/$(VENV) && \
+	  patch -d build/trials/$$trial -p1 < tests/trials/$$trial.patch || exit 1; \
+	done
+	printf '%s\n' $(TRIALS) | xargs -P $(JOBS) -I{} sh -c 'cd build/trials/{} && signoff sim signoff/dipdrive.toml lane --corner tt > ../{}.txt 2>&1; echo "trial {}: $$(grep "^lane tt:" ../{}.txt)"'
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

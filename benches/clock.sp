@@ -3,7 +3,6 @@ clock path, duty-cycle corrector code sweep
 * clock.sp  Clock path and corrector range and step
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/tx_clkbuf.sp
 .include ../circuits/tx_dcc.sp
 .include ../circuits/tx_clkdist.sp

@@ -5,6 +5,7 @@ dcc detector offset, swap and common-mode window
 
 .param vdiff   = 0
 .param cmdelta = 0
+.param cmratio = 0.4175
 .param swapbit = 0
 .param sel0bit = 0
 .param sel1bit = 0
@@ -22,10 +23,10 @@ VMAINB mainbsrc 0  {vdd/2 - vdiff/2}
 RMAIN  mainsrc  main   200
 RMAINB mainbsrc mainb  200
 
-* vcmref as a resistor tap, vcm as the centre of two 50 ohm terminations
-VREF   refsrc   0  {vdd/2}
-RREF   refsrc   vcmref 10k
-VCM    cmsrc    0  {vdd/2 + cmdelta}
+* vcmref as tx_bias's divider, vcm as the centre of two 50 ohm terminations
+VREF   refsrc   0  {cmratio*vdd}
+RREF   refsrc   vcmref 14k
+VCM    cmsrc    0  {cmratio*vdd + cmdelta}
 RCM    cmsrc    vcm    25
 
 * register bits

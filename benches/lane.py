@@ -13,9 +13,12 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches"), str(ROOT / "tb")]
 
-from dipdrive import measure, prbs  # noqa: E402
+import dccplant  # noqa: E402
+import pulse  # noqa: E402
+from calibrate import calibrate  # noqa: E402
+from dipdrive import link, measure, prbs, stateye  # noqa: E402
 
 CELLS = ["tx_clkbuf", "tx_dcc", "tx_clkdist", "tx_div2", "tx_latch", "tx_mux2",
          "tx_tapgen", "tx_predrv", "tx_drvcore", "tx_bias", "tx_dcd"]
@@ -31,18 +34,18 @@ CLOCK_DUTY = 0.45
 CLOCK_EDGE = 50e-12
 WORD_PERIOD = 16 * UI
 WORDS = 22
-STOP = 110e-9
-START_COMPARE = 21e-9
+
+# The far end carries the first good bit about 17.2 ns into the run at tt
+# (clk187 start, 20 UI of tree latency, 35 UI of channel). Comparison starts
+# at 19 ns, which leaves room for the slow corners, and runs 256 UI so that
+# at least 255 bits are compared wherever the eye centre falls.
+START_COMPARE = 19e-9
+STOP = START_COMPARE + 256 * UI
 TIME_STEP = 10e-12
 
-# Register values, fixed until the calibration logic and the model choose
-# them. DCC code 52 centres the UI widths at the pads at tt, six codes above
-# the code that centres clk1500 alone, because the tap generator and the
-# predrivers add their own distortion. Pre 3 and post 15 give the largest
-# worst-case eye of the long channel's pulse response (long_network() of
-# channel/build.py with 1.1 pF at each pad and 200 fF at the far end), found
-# by a sweep of all 64 tap pairs outside the project; the model's tap search
-# replaces it.
+# Register values of runs that skip training (behavioural swap runs and
+# --fixed). Sign-off runs take the DCC code from the logic's calibration of
+# the corner's plant and the taps from the model's search.
 DCC_CODE = 52
 POST_CODE = 15
 PRE_CODE = 3
@@ -105,7 +108,7 @@ def bits_of(code, width):
     return [(code >> index) & 1 for index in range(width)]
 
 
-def deck(header, netlist, folder, vdd, clock_phase, behavioural):
+def deck(header, netlist, folder, vdd, clock_phase, behavioural, registers):
     bits = prbs.prbs7(WORDS * 16)
     words = bits.reshape(WORDS, 16)
     lines = ["* dipdrive lane, PRBS7 over the long channel",
@@ -114,6 +117,7 @@ def deck(header, netlist, folder, vdd, clock_phase, behavioural):
         lines.append(f".include {behavioural_models(behavioural, folder)}")
     lines += [f".include {netlist}",
               f".include {ROOT / 'circuits/tx_ser16.sp'}",
+              f".include {ROOT / 'circuits/tx_output.sp'}",
               f".include {ROOT / 'circuits/tx_lane.sp'}",
               f".include {ROOT / 'channel/long.sp'}",
               f".include {kit_cells(['sky130_fd_sc_hd__buf_2'], folder)}",
@@ -143,10 +147,10 @@ def deck(header, netlist, folder, vdd, clock_phase, behavioural):
         lines.append(f"xbw{bit} w{bit} 0 0 vddl vddl d{bit} sky130_fd_sc_hd__buf_2")
     lines.append("")
 
-    controls = {f"code{index}": level for index, level in enumerate(bits_of(DCC_CODE, 6))}
+    controls = {f"code{index}": level for index, level in enumerate(bits_of(registers["dcc"], 6))}
     controls |= {f"swing{index}": level for index, level in enumerate(bits_of(SWING_CODE, 3))}
-    controls |= {f"post{index}": level for index, level in enumerate(bits_of(POST_CODE, 4))}
-    controls |= {f"pre{index}": level for index, level in enumerate(bits_of(PRE_CODE, 2))}
+    controls |= {f"post{index}": level for index, level in enumerate(bits_of(registers["post"], 4))}
+    controls |= {f"pre{index}": level for index, level in enumerate(bits_of(registers["pre"], 2))}
     controls |= {"bias_en": 1, "idle": 0, "dcd_sel0": 0, "dcd_sel1": 0, "swap": 0, "strobe": 0}
     lines.append("* static register bits")
     lines += [f"v{name} {name} 0 {level * vdd}" for name, level in controls.items()]
@@ -177,7 +181,7 @@ def deck(header, netlist, folder, vdd, clock_phase, behavioural):
     # KLU and a 10 ps largest step halve the run; the step control still
     # resolves every edge, and the raw time points are kept (no linearize).
     lines += [".options klu" if not behavioural else "* behavioural B-sources run with the default solver",
-              f".tran {TIME_STEP:.3g} {STOP:.4e}",
+              f".tran {TIME_STEP:.3g} {STOP + 0.1e-9:.6e}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -240,7 +244,7 @@ def measure_lane(path, vdd, plot=None):
         print(f"lane: ui_skew_ps not measured: {error}", file=sys.stderr)
     if plot:
         draw_eye(time, far, frame + eye["best_phase"], plot)
-    return figures
+    return figures, sent
 
 
 def draw_eye(time, far, centre, path):
@@ -263,6 +267,76 @@ def draw_eye(time, far, centre, path):
 
 
 # ----------------------------------------------------------------------------
+# Training: block runs, model and the logic's calibration
+# ----------------------------------------------------------------------------
+
+def plant_skew(plant, code):
+    """Even-odd UI difference at main that the plant predicts at a code (ps)."""
+    return float(numpy.interp(code, plant["codes"], plant["skew_ps"]))
+
+
+def train(header, netlist, folder, vdd, corner, plots=None):
+    """Measures the blocks, runs the model and the logic; returns figures and registers."""
+    pulses = pulse.run(header, netlist, folder / "pulse", vdd, SWING_CODE)
+    training = stateye.train(pulses)
+    plant = dccplant.run(header, netlist, folder / "plant", vdd, corner)
+    dccplant.write(plant, folder / "plant.json")
+
+    # calibration with the detector offset at +3 sigma and -3 sigma
+    offset = plant["offset_3sigma_mv"]
+    runs = {sign: calibrate(plant, sign * offset, folder / f"calibrate_{name}")
+            for sign, name in ((+1, "plus"), (-1, "minus"))}
+    for sign, result in runs.items():
+        if not result["done"] or result["cm_timeout"] or result["bias_timeout"]:
+            raise SystemExit(f"lane: calibration at offset {sign * offset:+.1f} mV did not finish: {result}")
+
+    # the lane runs the code of the worse sign
+    worse = max(runs, key=lambda sign: abs(plant_skew(plant, runs[sign]["code"])))
+    long, short = training["long"], training["short"]
+    figures = {"eye_width_ui": long["eye"].width_ui,
+               "eye_height_mv": long["eye"].height * 1e3,
+               "pre_code": long["preset"][0],
+               "post_code": long["preset"][1],
+               "short_eye_width_ui": short["eye"].width_ui,
+               "short_eye_height_mv": short["eye"].height * 1e3,
+               "short_pre_code": short["preset"][0],
+               "short_post_code": short["preset"][1],
+               "dcc_code_plus": runs[+1]["code"],
+               "dcc_code_minus": runs[-1]["code"],
+               "dcc_code": runs[worse]["code"],
+               "dcc_range_flag": max(runs[sign]["range_flag"] for sign in runs),
+               "dcc_skew_at_code_ps": plant_skew(plant, runs[worse]["code"])}
+    for name, value in dccplant.figures(plant).items():
+        if name in ("dcc_range_low_ps", "dcc_range_high_ps", "dcc_step_max_ps", "dcc_balance_code") \
+                and value is not None:
+            figures[name] = value
+
+    if plots:
+        title = f"dipdrive model, long channel, {corner}, pre {long['preset'][0]} post {long['preset'][1]}"
+        stateye.plot_eye(long["eye"], Path(plots) / f"stateye_{corner}.png", title)
+        stateye.plot_bathtub(long["eye"], Path(plots) / f"bathtub_{corner}.png", title)
+
+    registers = {"dcc": runs[worse]["code"], "pre": long["preset"][0], "post": long["preset"][1]}
+    return figures, registers, long["taps"]
+
+
+def model_eye(taps, registers, sent):
+    """Model eye of the lane's own bits, no noise and no jitter, measured as the lane's."""
+    period = prbs.prbs7(127)
+    time, voltage = link.waveform(taps, period, registers["pre"], registers["post"], periodic=True)
+    repeats = int(numpy.ceil(sent.size / period.size)) + 2
+    step = time[1] - time[0]
+    time = time[0] + step * numpy.arange(voltage.size * repeats)
+    voltage = numpy.tile(voltage, repeats)
+    eye = measure.eye(time, voltage, UI, time[0] + UI, time[0] + (sent.size + 1) * UI)
+    return eye["height"], eye["width_ui"]
+
+
+def error_pct(model, transistors):
+    return abs(model - transistors) / abs(transistors) * 100 if transistors else float("inf")
+
+
+# ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
@@ -281,34 +355,9 @@ def own_netlist(folder, behavioural):
     return path
 
 
-def main():
-    parser = argparse.ArgumentParser(description="PRBS7 lane bench")
-    parser.add_argument("mode", choices=["lane"])
-    parser.add_argument("--behavioural", default="", help="blocks to run as behavioural models, comma separated")
-    parser.add_argument("--plot", default=os.environ.get("LANE_PLOT", ""))
-    parser.add_argument("--folder", default="")
-    parser.add_argument("--process", default="tt", choices=["tt", "ss", "ff"])
-    parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--temp", type=float, default=27)
-    arguments = parser.parse_args()
-
-    behavioural = [name for name in arguments.behavioural.split(",") if name]
-    if unknown := set(behavioural) - set(CELLS):
-        raise SystemExit(f"lane: no such block {sorted(unknown)}")
-
-    if "SIGNOFF_DIR" in os.environ and not behavioural:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        folder = Path(arguments.folder or ROOT / "build/lane").resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        vdd = arguments.vdd
-        header = own_header(folder, arguments.process, vdd, arguments.temp)
-        netlist = own_netlist(folder, behavioural)
-
+def run_lane(header, netlist, folder, vdd, behavioural, registers, plot):
     (folder / "lane.dat").unlink(missing_ok=True)
-    (folder / "lane.sp").write_text(deck(header, netlist, folder, vdd, 0.2e-9, behavioural))
+    (folder / "lane.sp").write_text(deck(header, netlist, folder, vdd, 0.2e-9, behavioural, registers))
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -317,8 +366,63 @@ def main():
     if done.returncode != 0 or trouble or not (folder / "lane.dat").is_file():
         sys.stdout.write(done.stdout[-3000:] + done.stderr[-3000:])
         raise SystemExit(f"lane: ngspice failed (exit {done.returncode}, {trouble[:2]}); see {folder / 'ngspice.log'}")
+    return measure_lane(folder / "lane.dat", vdd, plot)
 
-    figures = measure_lane(folder / "lane.dat", vdd, arguments.plot or None)
+
+def main():
+    parser = argparse.ArgumentParser(description="model and PRBS7 lane bench")
+    parser.add_argument("mode", choices=["model", "lane"])
+    parser.add_argument("--behavioural", default="", help="blocks to run as behavioural models, comma separated")
+    parser.add_argument("--fixed", action="store_true",
+                        help="skip training and run the lane on the fixed registers of this script")
+    parser.add_argument("--plot", default=os.environ.get("LANE_PLOT", ""))
+    parser.add_argument("--model-plots", default=os.environ.get("MODEL_PLOTS", ""))
+    parser.add_argument("--folder", default="")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--process", default="tt", choices=["tt", "ss", "ff"])
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--temp", type=float, default=27)
+    arguments = parser.parse_args()
+
+    behavioural = [name for name in arguments.behavioural.split(",") if name]
+    if unknown := set(behavioural) - set(CELLS):
+        raise SystemExit(f"lane: no such block {sorted(unknown)}")
+    if behavioural and not arguments.fixed:
+        raise SystemExit("lane: behavioural runs take --fixed, because training measures the transistor blocks")
+    if arguments.mode == "model" and (behavioural or arguments.fixed):
+        raise SystemExit("lane: the model mode measures every block on transistors")
+
+    if "SIGNOFF_DIR" in os.environ and not behavioural:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ.get("SIGNOFF_CORNER", arguments.corner)
+    else:
+        folder = Path(arguments.folder or ROOT / "build/lane").resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        vdd = arguments.vdd
+        corner = arguments.corner
+        header = own_header(folder, arguments.process, vdd, arguments.temp)
+        netlist = own_netlist(folder, behavioural)
+
+    if arguments.fixed:
+        figures = {}
+        registers = {"dcc": DCC_CODE, "pre": PRE_CODE, "post": POST_CODE}
+    else:
+        trained, registers, taps = train(header, netlist, folder, vdd, corner, arguments.model_plots or None)
+        if arguments.mode == "model":
+            for name, value in trained.items():
+                print(f"{name} = {value:.6g}")
+            return
+        figures = {"dcc_code": registers["dcc"], "pre_code": registers["pre"], "post_code": registers["post"]}
+
+    lane, sent = run_lane(header, netlist, folder, vdd, behavioural, registers, arguments.plot or None)
+    figures |= lane
+    if not arguments.fixed:
+        height, width = model_eye(taps, registers, sent)
+        figures |= {"model_eye_height_mv": height * 1e3, "model_eye_width_ui": width,
+                    "eye_height_error_pct": error_pct(height * 1e3, lane["eye_height_mv"]),
+                    "eye_width_error_pct": error_pct(width, lane["eye_width_ui"])}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -14,6 +14,7 @@
 .include ../circuits/tx_bias.sp
 
 .param vdd=1.8
+.param code=32
 
 * ----------------------------------------------------------------------------
 * Supply, reference, bench clock
@@ -32,14 +33,14 @@ rckn ckn_src ck_n 50
 * Register bits at reset
 * ----------------------------------------------------------------------------
 
-* bias_en low, DCC code at its reset value 32, swing code 4
+* bias_en low, swing code 4, DCC code from the sweep below
 vbias_en bias_en 0 0
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 0
-vcode5 code5 0 {vdd}
+vcode0 code0 0 {vdd*(floor(code/1)  - 2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2)  - 2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4)  - 2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8)  - 2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 vswing0 swing0 0 0
 vswing1 swing1 0 0
 vswing2 swing2 0 {vdd}
@@ -73,10 +74,34 @@ cpreb   preb   0 15f
 * Measurement
 * ----------------------------------------------------------------------------
 
-.tran 20p 36n
-.meas tran clk187_first when v(clk187)={vdd/2} rise=1 from=8n
-.meas tran clk187_last  when v(clk187)={vdd/2} rise=5 from=8n
-.meas tran clk187_period_ns param='(clk187_last-clk187_first)/4*1e9'
-.meas tran vbp_off_v find v(vbp) at=34n
+.save v(clk187) v(vbp) v(vdd)
+
+* The reset code 32 and both range ends, where the calibration parks when
+* its range runs out. A clock that stops leaves its measure empty, and the
+* ngspice error that follows voids the run.
+.control
+set noaskquit
+let codes = vector(3)
+let codes[0] = 32
+let codes[1] = 0
+let codes[2] = 63
+let k = 0
+while k lt 3
+  let value = codes[k]
+  alterparam code = $&value
+  reset
+  tran 20p 36n
+  let vmid = v(vdd)[0]/2
+  meas tran clk187_first when v(clk187)=$&vmid rise=1 from=8n
+  meas tran clk187_last when v(clk187)=$&vmid rise=5 from=8n
+  meas tran vbp_off find v(vbp) at=34n
+  let clk187_period_ns = (clk187_last - clk187_first)/4*1e9
+  echo startup_code $&value
+  echo clk187_period_ns = $&clk187_period_ns
+  echo vbp_off_v = $&vbp_off
+  destroy all
+  let k = k + 1
+end
+.endc
 
 .end

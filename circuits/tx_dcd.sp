@@ -29,16 +29,24 @@ CWAVGMB avgmb vss 3f
 * Window references
 * ----------------------------------------------------------------------------
 
-* vcmref sits in the middle of a symmetric ladder, so the taps are vcmref
-* plus or minus 1/12 of its distance to the rail (75 mV at 1.8 V). The ladder
-* carries no current into vcmref while vcmref is at vdd/2.
-XRL1   vdd      vhigh    vss sky130_fd_pr__res_high_po w=0.35 l=275.44 $ 275 k, 3 uA ladder
-XRL2   vhigh    vcmref   vss sky130_fd_pr__res_high_po w=0.35 l=24.16  $ 25 k, one twelfth
-XRL3   vcmref   vlow     vss sky130_fd_pr__res_high_po w=0.35 l=24.16
-XRL4   vlow     vss      vss sky130_fd_pr__res_high_po w=0.35 l=275.44
+* The ladder hangs on vcmref, which tx_bias holds at 0.41 of vdd. It has 14
+* units to vdd and 10 to ground, with one unit between vcmref and each tap,
+* so the taps sit at vcmref + (vdd - vcmref)/14 and vcmref - vcmref/10
+* (+-75 mV at 1.8 V). Both halves carry the same current, so none flows
+* into vcmref. Unit lengths include 0.97 um of head resistance.
+XRL1   vdd      vhigh    vss sky130_fd_pr__res_high_po w=0.35 l=325.72 $ 13 units, 300 k
+XRL2   vhigh    vcmref   vss sky130_fd_pr__res_high_po w=0.35 l=24.16  $ one unit, 23 k
+XRL3   vcmref   vlow     vss sky130_fd_pr__res_high_po w=0.35 l=24.16  $ one unit
+XRL4   vlow     vss      vss sky130_fd_pr__res_high_po w=0.35 l=225.20 $ 9 units, 3 uA at 1.8 V
 
-XTRH   vhigh vref dcd_sel0 sel0b vdd vss tx_dcd_tgate                 $ 01 picks vcmref + 75 mV
-XTRL   vlow  vref sel0b dcd_sel0 vdd vss tx_dcd_tgate                 $ 10 picks vcmref - 75 mV
+* The strobe kicks the comparator gates on every cycle, and the vcm side
+* recovers from a stiff source. These capacitors make the taps as stiff, so
+* the kick does not move the trip points.
+XCRH   vhigh vss             sky130_fd_pr__cap_mim_m3_1 w=22 l=22     $ 1 pF, four times the gate capacitor
+XCRL   vlow  vss             sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+XTRH   vhigh vref dcd_sel0 sel0b vdd vss tx_dcd_tgate                 $ 01 picks the upper tap
+XTRL   vlow  vref sel0b dcd_sel0 vdd vss tx_dcd_tgate                 $ 10 picks the lower tap
 
 CWVREF vref  vss 2f                                                   $ 20 um
 
@@ -82,12 +90,12 @@ XTSN   negsel inn swapb swap vdd vss tx_dcd_tgate
 XTXP   possel inn swap swapb vdd vss tx_dcd_tgate
 XTXN   negsel inp swap swapb vdd vss tx_dcd_tgate
 
-* The tail node drops 0.7 V at the strobe edge and kicks the gates by about
-* 160 mV behind two switches in series. These capacitors hold the gates
-* still, so neither switch mismatch nor the pair's own kick reaches the
-* decision. Their charge moves onto the averages at a swap or select change,
-* so decisions need about 1 us (ss, -40 C) to settle after one.
-XCINP  inp  vss              sky130_fd_pr__cap_mim_m3_1 w=11 l=11     $ 0.25 pF, ten times the gate node
+* The tail node jumps at the strobe edge and kicks the gates behind two
+* switches in series. These capacitors hold the gates still, so
+* neither switch mismatch nor the pair's own kick reaches the decision.
+* Their charge moves onto the averages at a swap or select change, so
+* decisions need about 1 us (ss, -40 C) to settle after one.
+XCINP  inp  vss              sky130_fd_pr__cap_mim_m3_1 w=11 l=11     $ 0.25 pF, over twice the gate capacitance
 XCINN  inn  vss              sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 CWINP  inp  vss 1f                                                    $ 10 um to the pair
@@ -97,26 +105,32 @@ CWINN  inn  vss 1f
 * StrongARM comparator
 * ----------------------------------------------------------------------------
 
+* A PMOS pair takes both the averages near vdd/2 and the window at vcmref,
+* 0.70 V at ss and -40 C, where an NMOS pair had no gate drive left. The
+* pair is lvt because a standard PMOS has |Vt| near 1 V at ss and -40 C.
+XISTB  strobe strobeb vdd vss tx_dcd_strobe_driver
+
 * input pair
-XM1    p   inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 um2 each for 3.4 mV sigma of dVt, short for gain at 0.9 V
-XM2    q   inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1    p   inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt for gate drive at 0.7 V, 12 um2 each for 4.5 mV sigma of dVt
+XM2    q   inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * tail
-XM0    tail strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop under the pair
+XM0    tail strobeb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low drop over the pair
 
 * regeneration
-XM3    x   y   p   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps x and y light for fast regeneration
-XM4    y   x   q   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM5    x   y   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same size as the nmos, trip near mid-rail
-XM6    y   x   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3    x   y   p   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps x and y light for fast regeneration
+XM4    y   x   q   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5    x   y   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos, trip near mid-rail
+XM6    y   x   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset
-XM7    x   strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ x and y back at vdd within 0.2 ns
-XM8    y   strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM9    p   strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the pair drains, no memory
-XM10   q   strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7    x   strobeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears x and y in the reset half
+XM8    y   strobeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9    p   strobeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the pair drains, no memory
+XM10   q   strobeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-CWSTB  strobe vss 4f                                                  $ 40 um along the comparator
+CWSTB  strobe  vss 1f                                                 $ 10 um to the buffer
+CWSTBB strobeb vss 4f                                                 $ 40 um along the comparator
 CWX    x    vss 1f                                                    $ 10 um to the latch
 CWY    y    vss 1f
 
@@ -126,10 +140,11 @@ CWY    y    vss 1f
 
 * Inverters isolate x and y from the latch state, whose gate load would
 * otherwise differ between the two sides and give the decision a memory.
-XIX    x        latchset   vdd vss tx_dcd_inv
-XIY    y        latchreset vdd vss tx_dcd_inv
-XNS    latchset   dcd_out outb    vdd vss tx_dcd_nor
-XNR    latchreset outb    dcd_out vdd vss tx_dcd_nor
+* y rises when inp is above inn, which sets dcd_out.
+XIX    x        latchresetb vdd vss tx_dcd_inv
+XIY    y        latchsetb   vdd vss tx_dcd_inv
+XNS    latchsetb   outb    dcd_out vdd vss tx_dcd_nand
+XNR    latchresetb dcd_out outb    vdd vss tx_dcd_nand
 
 CWOUT  dcd_out vss 2f                                                 $ 20 um to the pin
 
@@ -149,9 +164,14 @@ XMN    y  a  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XMP    y  a  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tx_dcd_inv
 
-.subckt tx_dcd_nor a b y vdd vss
-XMN1   y  a  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, a latch flips from a full-swing set
-XMN2   y  b  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMP1   y  a  n1  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, drives the logic input and its wire
-XMP2   n1 b  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends tx_dcd_nor
+.subckt tx_dcd_strobe_driver a y vdd vss
+XMN    y  a  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail and four reset gates
+XMP    y  a  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nmos for hole mobility
+.ends tx_dcd_strobe_driver
+
+.subckt tx_dcd_nand a b y vdd vss
+XMN1   y  a  n1  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair, drives the logic input and its wire
+XMN2   n1 b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1   y  a  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, a latch flips from a full-swing set
+XMP2   y  b  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends tx_dcd_nand

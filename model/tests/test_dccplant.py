@@ -1,0 +1,201 @@
+# ==============================================================================
+# test_dccplant.py  Known-answer cases for the duty-cycle plant measurements
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+
+from dccplant import (CLOCK_PERIOD, PlantError, balance_code, decision_threshold, edge_times,  # noqa: E402
+                      largest_step, period_widths, read_data, skew_and_vdiff, time_constants, trapezoid)
+
+VDD = 1.8
+EDGE = 40e-12
+
+
+def wave(first_rise, high, stop, edge=EDGE, step=1e-12, fall=None):
+    """1010 wave with linear 0 to VDD ramps centred on its crossings."""
+    fall = edge if fall is None else fall
+    corners_t, corners_v = [], []
+    start = first_rise - 2 * CLOCK_PERIOD
+    while start < stop + CLOCK_PERIOD:
+        corners_t += [start - edge / 2, start + edge / 2, start + high - fall / 2, start + high + fall / 2]
+        corners_v += [0.0, VDD, VDD, 0.0]
+        start += CLOCK_PERIOD
+    t = np.arange(0.0, stop, step)
+    return t, np.interp(t, corners_t, corners_v)
+
+
+# ------------------------------------------------------------------------------
+# Skew and averages
+# ------------------------------------------------------------------------------
+
+def test_known_duty_gives_known_skew_and_vdiff():
+    t, main = wave(0.1e-9, 300e-12, 5e-9)
+    _, mainb = wave(0.1e-9 + 290e-12, 380e-12, 5e-9)
+    skew, vdiff = skew_and_vdiff(t, main, mainb, VDD, 0.5e-9, 4.5e-9, CLOCK_PERIOD)
+    assert skew == pytest.approx(2 * 300 - CLOCK_PERIOD * 1e12, abs=0.05)
+    assert vdiff == pytest.approx(VDD * (300e-12 - 380e-12) / CLOCK_PERIOD * 1e3, abs=0.2)
+
+
+def test_swapped_inputs_flip_the_vdiff_sign():
+    t, main = wave(0.1e-9, 360e-12, 5e-9)
+    _, mainb = wave(0.1e-9 + 360e-12, 306.667e-12, 5e-9)
+    _, forward = skew_and_vdiff(t, main, mainb, VDD, 0.5e-9, 4.5e-9, CLOCK_PERIOD)
+    _, backward = skew_and_vdiff(t, mainb, main, VDD, 0.5e-9, 4.5e-9, CLOCK_PERIOD)
+    assert forward == pytest.approx(VDD * 53.333e-12 / CLOCK_PERIOD * 1e3, abs=0.2)
+    assert backward == pytest.approx(-forward, abs=0.05)
+
+
+def test_even_starts_at_the_rising_crossing():
+    # the window opens inside a high phase, which must not count as an even UI
+    t, main = wave(0.1e-9, 250e-12, 5e-9)
+    even, odd, first, _ = period_widths(t, main, VDD / 2, 0.2e-9, 4.5e-9, CLOCK_PERIOD)
+    assert first == pytest.approx(0.1e-9 + CLOCK_PERIOD, abs=1e-13)
+    assert np.allclose(even, 250e-12, atol=0.05e-12)
+    assert np.allclose(odd, CLOCK_PERIOD - 250e-12, atol=0.05e-12)
+
+
+def test_edge_times_tell_rise_from_fall():
+    t, main = wave(0.1e-9, 300e-12, 5e-9, edge=50e-12, fall=100e-12)
+    rise, fall = edge_times(t, main, 0.0, VDD, 0.5e-9, 4.5e-9)
+    assert rise == pytest.approx(0.6 * 50e-12, abs=0.1e-12)
+    assert fall == pytest.approx(0.6 * 100e-12, abs=0.1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Balance, steps and decision thresholds
+# ------------------------------------------------------------------------------
+
+def test_balance_between_unequal_neighbours_both_orders():
+    codes = [28, 30, 31, 32, 36]
+    assert balance_code(codes, [-30.0, -10.0, -4.0, 2.0, 20.0]) == pytest.approx(31 + 4 / 6)
+    assert balance_code(codes, [30.0, 10.0, 4.0, -2.0, -20.0]) == pytest.approx(31 + 4 / 6)
+
+
+def test_balance_needs_one_sign_change():
+    with pytest.raises(PlantError):
+        balance_code([0, 1, 2], [1.0, 2.0, 3.0])
+    with pytest.raises(PlantError):
+        balance_code([0, 1, 2, 3], [-1.0, 1.0, -1.0, 1.0])
+
+
+def test_largest_step_takes_adjacent_codes_only():
+    codes = [0, 16, 40, 41, 42, 43]
+    skew = [-100.0, -20.0, 10.0, 13.0, 19.0, 21.0]
+    assert largest_step(codes, skew) == pytest.approx(6.0)
+    assert largest_step(codes, [-s for s in skew]) == pytest.approx(6.0)
+
+
+def test_threshold_and_polarity_both_orders():
+    codes = [40, 41, 42, 43]
+    vdiff = [-20.0, -8.0, 6.0, 18.0]
+    assert decision_threshold(codes, vdiff, [0, 0, 1, 1]) == (pytest.approx(-1.0), 1)
+    assert decision_threshold(codes, vdiff, [1, 1, 0, 0]) == (pytest.approx(-1.0), -1)
+    assert decision_threshold(codes, vdiff, [1, 1, 1, 1]) == (None, 0)
+
+
+# ------------------------------------------------------------------------------
+# Filter time constant
+# ------------------------------------------------------------------------------
+
+def test_single_pole_gives_its_time_constant():
+    tau = 160e-9
+    t = np.linspace(0, 3e-6, 30001)
+    v = np.where(t < 10e-9, 0.0, 0.02 * (1 - np.exp(-(t - 10e-9) / tau)))
+    mean_delay, tail = time_constants(t, v, 10e-9, 0.02)
+    assert mean_delay == pytest.approx(tau, rel=2e-3)
+    assert tail == pytest.approx(tau, rel=2e-3)
+
+
+def test_two_poles_add_in_the_mean_delay():
+    t = np.linspace(0, 3e-6, 30001)
+    slow, fast = 150e-9, 10e-9
+    shape = 1 - (slow * np.exp(-t / slow) - fast * np.exp(-t / fast)) / (slow - fast)
+    mean_delay, tail = time_constants(t, 0.02 * shape, 0.0, 0.02)
+    assert mean_delay == pytest.approx(slow + fast, rel=2e-3)
+    assert slow < tail < slow + fast
+
+
+# ------------------------------------------------------------------------------
+# Garbled input
+# ------------------------------------------------------------------------------
+
+def test_garbled_waveforms_raise():
+    t, main = wave(0.1e-9, 300e-12, 5e-9)
+    _, mainb = wave(0.4e-9, 360e-12, 5e-9)
+    broken = main.copy()
+    broken[2000] = np.nan
+    with pytest.raises(PlantError):
+        skew_and_vdiff(t, broken, mainb, VDD, 0.5e-9, 4.5e-9, CLOCK_PERIOD)
+    with pytest.raises(PlantError):
+        skew_and_vdiff(t[::-1], main, mainb, VDD, 0.5e-9, 4.5e-9, CLOCK_PERIOD)
+    with pytest.raises(PlantError):
+        skew_and_vdiff(t, np.full(t.size, VDD), mainb, VDD, 0.5e-9, 4.5e-9, CLOCK_PERIOD)
+    with pytest.raises(PlantError):
+        skew_and_vdiff(t, main, mainb, VDD, 0.5e-9, 9e-9, CLOCK_PERIOD)
+    with pytest.raises(PlantError):
+        skew_and_vdiff(t, main, mainb, VDD, 0.5e-9, 4.5e-9, 2 * CLOCK_PERIOD)
+
+
+def test_missing_pulse_raises():
+    t, main = wave(0.1e-9, 300e-12, 5e-9)
+    main[(t > 1.4e-9) & (t < 1.9e-9)] = 0.0
+    with pytest.raises(PlantError):
+        period_widths(t, main, VDD / 2, 0.5e-9, 4.5e-9, CLOCK_PERIOD)
+
+
+def test_unsettled_filter_raises():
+    t = np.linspace(0, 1e-6, 1001)
+    v = 0.02 * (1 - np.exp(-t / 400e-9))
+    with pytest.raises(PlantError):
+        time_constants(t, v, 0.0, 0.02)
+
+
+def test_tables_must_be_ascending_and_finite():
+    with pytest.raises(PlantError):
+        balance_code([2, 1, 0], [-1.0, 0.5, 1.0])
+    with pytest.raises(PlantError):
+        balance_code([0, 1, 2], [-1.0, math.nan, 1.0])
+    with pytest.raises(PlantError):
+        decision_threshold([0, 1, 2], [-1.0, 0.0, 1.0], [0, 2, 1])
+    with pytest.raises(PlantError):
+        decision_threshold([0, 1, 2, 3], [-1.0, 0.0, 1.0, 2.0], [0, 1, 0, 1])
+
+
+def test_wrdata_columns_are_checked(tmp_path):
+    good = tmp_path / "good.dat"
+    rows = ["time v(main) v(mainb)"] + [f"{k * 1e-12:e} {0.1 * k:e} {-0.1 * k:e}" for k in range(20)]
+    good.write_text("\n".join(rows) + "\n")
+    t, main, mainb = read_data(good, ["v(main)", "v(mainb)"])
+    assert t.size == 20 and main[3] == pytest.approx(0.3) and mainb[3] == pytest.approx(-0.3)
+    with pytest.raises(PlantError):
+        read_data(good, ["v(mainb)", "v(main)"])
+    with pytest.raises(PlantError):
+        read_data(tmp_path / "missing.dat", ["v(main)", "v(mainb)"])
+    short = tmp_path / "short.dat"
+    short.write_text("\n".join(rows[:5]) + "\n")
+    with pytest.raises(PlantError):
+        read_data(short, ["v(main)", "v(mainb)"])
+
+
+# ------------------------------------------------------------------------------
+# Decision stimulus
+# ------------------------------------------------------------------------------
+
+def test_trapezoid_keeps_the_measured_crossings_and_mean():
+    text = trapezoid(0.3e-9, 310e-12, 60e-12, 70e-12, VDD, 6e-9)
+    numbers = np.array(text[4:-1].split(), dtype=float).reshape(-1, 2)
+    t = np.arange(0.0, 6e-9, 0.5e-12)
+    v = np.interp(t, numbers[:, 0], numbers[:, 1])
+    even, odd, first, last = period_widths(t, v, VDD / 2, 0.1e-9, 5.9e-9, CLOCK_PERIOD)
+    assert first == pytest.approx(0.3e-9, abs=0.1e-12)
+    assert np.allclose(even, 310e-12, atol=0.1e-12)
+    inside = (t >= first) & (t <= last)
+    mean = np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    assert mean == pytest.approx(VDD * 310e-12 / CLOCK_PERIOD, abs=1e-3)

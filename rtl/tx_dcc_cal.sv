@@ -1,0 +1,122 @@
+// ============================================================================
+// tx_dcc_cal.sv  Duty-cycle search in both detector input orders
+// ============================================================================
+
+module tx_dcc_cal #(
+    parameter bit DECISION_LOWERS_CODE = 1'b1
+) (
+    input  logic       clk187,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       force_code,
+    input  logic [5:0] start_code,
+    output logic [5:0] code,
+    output logic       request,
+    output logic       swap,
+    input  logic       valid,
+    input  logic       decision,
+    output logic [5:0] flip0,
+    output logic [5:0] flip1,
+    output logic       range_flag,
+    output logic       done
+);
+
+    typedef enum logic [2:0] {IDLE, FIRST, STEP, WAIT, FINISH} state_t;
+
+    state_t state;
+    logic   first_decision;
+    logic   step_down;
+    logic   at_end;
+    logic   down_now;
+    logic   [5:0] flip_code;
+    logic   [5:0] flip_mean;
+
+    // Direction from a decision
+    // swap = 0 reads avg(main) > avg(mainb) as 1, swap = 1 reads the opposite.
+    assign down_now  = decision ^ swap ^ ~DECISION_LOWERS_CODE;
+    assign at_end    = step_down ? (code == 6'd0) : (code == 6'd63);
+
+    // The flip code is the lower of the two codes either side of the change,
+    // so it does not depend on the direction of approach.
+    assign flip_code = step_down ? code : code - 6'd1;
+    assign flip_mean = 6'((7'(flip0) + 7'(flip1) + 7'd1) >> 1);
+
+    always_ff @(posedge clk187 or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= IDLE;
+            code           <= 6'd32;
+            request        <= 1'b0;
+            swap           <= 1'b0;
+            first_decision <= 1'b0;
+            step_down      <= 1'b0;
+            flip0          <= '0;
+            flip1          <= '0;
+            range_flag     <= 1'b0;
+            done           <= 1'b0;
+        end else begin
+            request <= 1'b0;
+            case (state)
+                IDLE:
+                    if (start) begin
+                        code       <= start_code;
+                        swap       <= 1'b0;
+                        range_flag <= 1'b0;
+                        done       <= 1'b0;
+                        request    <= 1'b1;
+                        state      <= FIRST;
+                    end else if (force_code) begin
+                        code <= start_code;
+                    end
+
+                // Decision at the starting code sets the direction
+                FIRST:
+                    if (valid) begin
+                        first_decision <= decision;
+                        step_down      <= down_now;
+                        state          <= STEP;
+                    end
+
+                STEP:
+                    if (at_end) begin
+                        if (swap)
+                            flip1 <= code;
+                        else
+                            flip0 <= code;
+                        range_flag <= 1'b1;
+                        done       <= 1'b1;
+                        state      <= IDLE;
+                    end else begin
+                        code    <= step_down ? code - 6'd1 : code + 6'd1;
+                        request <= 1'b1;
+                        state   <= WAIT;
+                    end
+
+                WAIT:
+                    if (valid) begin
+                        if (decision == first_decision) begin
+                            state <= STEP;
+                        end else if (!swap) begin
+                            flip0   <= flip_code;
+                            swap    <= 1'b1;
+                            request <= 1'b1;
+                            state   <= FIRST;
+                        end else begin
+                            flip1 <= flip_code;
+                            state <= FINISH;
+                        end
+                    end
+
+                // Mean of the flip codes, a half rounded up
+                FINISH: begin
+                    code  <= flip_mean;
+                    done  <= 1'b1;
+                    state <= IDLE;
+                end
+
+                default:
+                    state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule
