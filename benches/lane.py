@@ -35,11 +35,11 @@ CLOCK_EDGE = 50e-12
 WORD_PERIOD = 16 * UI
 WORDS = 22
 
-# The far end carries the first good bit about 17.2 ns into the run at tt
-# (clk187 start, 20 UI of tree latency, 35 UI of channel). Comparison starts
-# at 19 ns, which leaves room for the slow corners, and runs 256 UI so that
-# at least 255 bits are compared wherever the eye centre falls.
-START_COMPARE = 19e-9
+# The far end carries its last start-up error at 17.2 ns into the run at tt
+# and at 19.1 ns at ss_hot (clk187 start, 20 UI of tree latency, 35 UI of
+# channel). Comparison starts at 20 ns and runs 256 UI, so that at least 255
+# bits are compared wherever the eye centre falls.
+START_COMPARE = 20e-9
 STOP = START_COMPARE + 256 * UI
 TIME_STEP = 10e-12
 

@@ -15,29 +15,59 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 
-CELLS = ["tx_predrv", "tx_drvcore", "tx_bias"]
+CELLS = ["tx_clkdist", "tx_div2", "tx_latch", "tx_tapgen", "tx_predrv", "tx_drvcore", "tx_bias", "tx_dcd"]
 
 # ----------------------------------------------------------------------------
 # Bench settings
 # ----------------------------------------------------------------------------
 
 UI            = 1 / 3.0e9
-PULSE_START   = 1.0e-9      # s, centre of the source ramp into the buffers
-SOURCE_RAMP   = 30e-12      # s, buffers turn it into about 55 ps at the taps
-RECORD_LEAD   = 0.5e-9      # s, kept ahead of the pulse
-RECORD_LENGTH = 2.5e-9      # s, after the pulse start
+CLOCK_PERIOD  = 2 * UI
+CLOCK_EDGE    = 50e-12      # s, 0 to 100 % of the bench clock
+CLOCK_START   = 0.2e-9      # s, first rising edge of ck_p
+DATA_EDGE     = 30e-12      # s, source ramp into the stand-in registers
+BIT_PERIOD    = 0           # first clock period in which e and o carry ones
+TOTAL_UNITS   = 52
+
+# e and o change on the falling clock edges, half a period from their
+# capture on the rising edge. The e bit captured at rising edge
+# BIT_PERIOD + 1 leaves main's multiplexer after falling edge
+# BIT_PERIOD + 2, which is the time origin of the responses. e high for two
+# periods and o for one give every stream three ones, so each edge has a
+# full UI of settled level before the other arrives.
+DATA_START    = CLOCK_START + CLOCK_EDGE / 2 + (BIT_PERIOD + 0.5) * CLOCK_PERIOD
+PULSE_START   = CLOCK_START + CLOCK_EDGE / 2 + (BIT_PERIOD + 2.5) * CLOCK_PERIOD
+ONES          = 3
+
+RECORD_LEAD   = 0.6e-9      # s, kept ahead of the main pulse
+TAIL          = 1.5e-9      # s, kept after the falling edge
+RECORD_LENGTH = ONES * UI + TAIL
+SETTLED_FROM  = 0.3e-9      # s, first clock edges through the tap generator
+
+# Tap generator registers and multiplexer latches start from e = o = 0.
+# Half of them hold while the clock is low at the operating point. Without
+# these states they settle half way, which bridges the pads in the ac run
+# (node sets), or start at 1 and take four clock edges to flush in the
+# transient (initial conditions).
+TAPGEN_IC = {node: 0 for node in ["e1mid", "e1", "e2mid", "eb", "o1mid", "o1", "o2mid", "ob",
+                                  "o3mid", "o3", "o4mid", "oc"]}
+TAPGEN_IC |= {node: 1 for node in ["e2midn", "ebn", "o2midn", "obn", "o4midn", "ocn"]}
+TAPGEN_IC |= {f"x{mux}.{latch}": level for mux, level in
+              [("pre", 1), ("preb", 0), ("main", 1), ("mainb", 0), ("post", 1), ("postb", 0)]
+              for latch in ("held0", "mid1", "held1")}
 MAX_STEP      = 5e-12       # s
 SAMPLE_STEP   = UI / 128    # s, grid of the returned responses
 
-# Runs: pre code, post code, stream that carries the pulse, units on it
+# Runs: pre code, post code. Each carries one isolated bit on all three
+# streams, main from PULSE_START, pre one UI earlier and post one UI later.
 RUNS = {
-    "main": (0, 0,  "main", 52),
-    "post": (0, 15, "post", 15),
-    "pre":  (3, 0,  "pre",  3),
+    "main": (0, 0),
+    "post": (0, 15),
+    "pre":  (3, 0),
 }
+STREAMS = ["main", "post", "pre"]
 
-# Flatness before the pulse and the decay of its tail, as parts of the peak.
-# A unit moves the pads about 15 mV, so a third of that is no pulse.
+# Flatness before the pulse and the decay of its tail, as parts of the peak
 SETTLED_FRACTION = 0.01
 TAIL_FRACTION    = 0.01
 LEAST_PEAK       = 5e-3    # V per unit
@@ -52,38 +82,18 @@ class PulseError(RuntimeError):
 # Deck
 # ----------------------------------------------------------------------------
 
-def stream_source(name, vdd):
-    """Complementary sources of one stream, a one-UI pulse scaled by a{name}.
-
-    Each PWL carries the complement of its net, because a kit inverter
-    follows it.
-    """
-    edges = [PULSE_START - SOURCE_RAMP / 2, PULSE_START + SOURCE_RAMP / 2,
-             PULSE_START + UI - SOURCE_RAMP / 2, PULSE_START + UI + SOURCE_RAMP / 2]
-    low = [f"{vdd}", f"{{{vdd}*(1-a{name})}}", f"{{{vdd}*(1-a{name})}}", f"{vdd}"]
-    high = ["0", f"{{{vdd}*a{name}}}", f"{{{vdd}*a{name}}}", "0"]
-
-    def pwl(levels):
-        points = " ".join(f"{time:.5e} {level}" for time, level in zip(edges, levels))
-        return f"pwl(0 {levels[0]} {points})"
-
-    return [f"v{name}  src_{name}  0 {pwl(low)}",
-            f"v{name}b src_{name}b 0 {pwl(high)}"]
+def register_source(name, vdd, start, length):
+    """PWL into a stand-in register inverter, high at the register output from start for length."""
+    edges = [start - DATA_EDGE / 2, start + DATA_EDGE / 2,
+             start + length - DATA_EDGE / 2, start + length + DATA_EDGE / 2]
+    points = " ".join(f"{time:.5e} {level}" for time, level in zip(edges, [vdd, 0, 0, vdd]))
+    return f"v{name} src_{name} 0 pwl(0 {vdd} {points})"
 
 
-BUFFERS = {
-    # nfet and pfet widths (um), 50 to 60 ps from 10 to 90 % at the taps
-    "main": (16, 32),
-    "post": (4, 8),
-    "pre":  (1, 2),
-}
-
-
-def buffer(net, source, widths):
-    wn, wp = widths
-    return [f"xm{net}n {net} {source} 0 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15 "
+def inverter(output, source, wn, wp):
+    return [f"xm{output}n {output} {source} 0 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15 "
             f"ad={0.29 * wn:.3g} as={0.29 * wn:.3g} pd={2 * wn + 0.58:.3g} ps={2 * wn + 0.58:.3g}",
-            f"xm{net}p {net} {source} vbench vbench sky130_fd_pr__pfet_01v8 w={wp} l=0.15 "
+            f"xm{output}p {output} {source} vbench vbench sky130_fd_pr__pfet_01v8 w={wp} l=0.15 "
             f"ad={0.29 * wp:.3g} as={0.29 * wp:.3g} pd={2 * wp + 0.58:.3g} ps={2 * wp + 0.58:.3g}"]
 
 
@@ -92,25 +102,27 @@ def code_bits(code, width):
 
 
 def run_parameters(name):
-    pre, post, stream, _ = RUNS[name]
-    values = {f"a{other}": int(other == stream) for other in BUFFERS}
-    values |= {f"post{index}": bit for index, bit in enumerate(code_bits(post, 4))}
+    pre, post = RUNS[name]
+    values = {f"post{index}": bit for index, bit in enumerate(code_bits(post, 4))}
     values |= {f"pre{index}": bit for index, bit in enumerate(code_bits(pre, 2))}
     return values
 
 
-def deck(header, netlist, folder, vdd, swing_code):
+def record_stop():
+    return PULSE_START + RECORD_LENGTH
+
+
+def common_lines(header, netlist, vdd, swing_code, title):
+    """Title, includes, supplies, bias, tap codes and the loaded pads of either deck."""
     if swing_code not in range(8):
         raise PulseError(f"pulse: swing code {swing_code} lies outside 0 to 7")
     swing = code_bits(swing_code, 3)
-    first = run_parameters("main")
-    stop = PULSE_START + RECORD_LENGTH
-    lines = ["* dipdrive per-unit pulse responses at the pads",
+    lines = [title,
              f".include {header}",
              f".include {netlist}",
              f".include {ROOT / 'circuits/tx_output.sp'}",
              "",
-             ".param " + " ".join(f"{key}={value}" for key, value in first.items()),
+             ".param " + " ".join(f"{key}={value}" for key, value in run_parameters("main").items()),
              "",
              "* supplies and bias, swing code from the caller",
              f"vdd    vdd    0 {vdd}",
@@ -122,27 +134,81 @@ def deck(header, netlist, folder, vdd, swing_code):
              "xbias  iref " + " ".join("on" if bit else "0" for bit in swing)
              + " on vbp ibias vcmref vdd 0 tx_bias",
              "",
-             "* tap codes and idle"]
+             "* tap codes, idle and detector controls"]
     lines += [f"vpost{index} post{index} 0 {{{vdd}*post{index}}}" for index in range(4)]
     lines += [f"vpre{index}  pre{index}  0 {{{vdd}*pre{index}}}" for index in range(2)]
-    lines += ["vidle  idle   0 0", ""]
-
-    lines.append("* streams through kit inverters, as from the tap generator's last muxes")
-    for stream, widths in BUFFERS.items():
-        lines += stream_source(stream, vdd)
-        lines += buffer(stream, f"src_{stream}", widths)
-        lines += buffer(f"{stream}b", f"src_{stream}b", widths)
-    lines.append("")
-
-    lines += ["xout main mainb pre preb post postb post0 post1 post2 post3 pre0 pre1",
+    lines += ["vidle  idle     0 0",
+              "vsel0  dcd_sel0 0 0",
+              "vsel1  dcd_sel1 0 0",
+              "vswap  swap     0 0",
+              "vstrb  strobe   0 0",
+              "",
+              "xout main mainb pre preb post postb post0 post1 post2 post3 pre0 pre1",
               "+    idle vbp vcmref vcm txp txn vdd 0 tx_output",
+              "xdcd main mainb vcm vcmref dcd_sel0 dcd_sel1 swap strobe dcd_out vdd 0 tx_dcd",
+              "cdcd dcd_out 0 10f",
               "",
               "* pads into a matched load, 50 ohm a side to a floating centre",
-              "cpadp txp 0 200f",
-              "cpadn txn 0 200f",
+              "cpadp  txp 0 200f",
+              "cpadn  txn 0 200f",
               "rloadp txp centre 50",
               "rloadn txn centre 50",
-              "* differential test current for the output impedance, zero in transient",
+              ""]
+    return lines
+
+
+def deck(header, netlist, folder, vdd, swing_code):
+    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    lines = common_lines(header, netlist, vdd, swing_code, "* dipdrive pad pulse responses from the tap generator")
+    lines += ["* complementary 1.5 GHz bench clock, 50 % duty, 50 ohm sources",
+              f"vckp ckp_src 0 pulse(0 {vdd} {CLOCK_START:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {high:.5e} {CLOCK_PERIOD:.5e})",
+              f"vckn ckn_src 0 pulse({vdd} 0 {CLOCK_START:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {high:.5e} {CLOCK_PERIOD:.5e})",
+              "rckp ckp_src c15_p 50",
+              "rckn ckn_src c15_n 50",
+              "xclkdist c15_p c15_n clk1500 clk1500b vdd 0 tx_clkdist",
+              "xdiv750  clk1500 clk750 clk750b vdd 0 tx_div2",
+              "* stage 3 muxes and the next divider",
+              "cclk750  clk750  0 60f",
+              "cclk750b clk750b 0 60f",
+              "",
+              "* stand-in registers, ones on e for two periods and on o for one",
+              register_source("e", vdd, DATA_START, 2 * CLOCK_PERIOD),
+              register_source("o", vdd, DATA_START, CLOCK_PERIOD)]
+    lines += inverter("e", "src_e", 2, 4)
+    lines += inverter("o", "src_o", 2, 4)
+    lines += ["xtapgen e o clk1500 clk1500b pre preb main mainb post postb vdd 0 tx_tapgen",
+              "",
+              ".ic v(xdiv750.state)=0"]
+    states = [f"v(xtapgen.{node})={level * vdd:.3g}" for node, level in TAPGEN_IC.items()]
+    lines += [".ic " + " ".join(states[k:k + 6]) for k in range(0, len(states), 6)]
+    lines += [".options klu",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=8"]
+    for index, name in enumerate(RUNS):
+        if index:
+            lines += [f"alterparam {key}={value}" for key, value in run_parameters(name).items()]
+            lines.append("reset")
+        lines += [f"tran 1p {record_stop():.5e} 0 {MAX_STEP:.3g}",
+                  f"wrdata {folder / f'pulse_{name}.dat'} v(txp) v(txn) " + " ".join(f"v({s})" for s in STREAMS),
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def impedance_deck(header, netlist, folder, vdd, swing_code):
+    """Driver impedance in the data state, streams held by static inverters.
+
+    The tap generator stays out, because its holding latches have no
+    defined state in an operating point.
+    """
+    lines = common_lines(header, netlist, vdd, swing_code, "* dipdrive differential driver impedance")
+    lines.append("* streams low, from inverters with their inputs high")
+    for stream in STREAMS:
+        lines += inverter(stream, "vbench", 8, 16)
+        lines += inverter(f"{stream}b", "0", 8, 16)
+    lines += ["* differential test current",
               "iac txn txp dc 0 ac 1",
               "",
               ".options klu",
@@ -153,21 +219,18 @@ def deck(header, netlist, folder, vdd, swing_code):
               "ac dec 20 10meg 10g",
               "let zr = real(v(txp) - v(txn))",
               "let zi = imag(v(txp) - v(txn))",
-              f"wrdata {folder / 'zout.dat'} zr zi"]
-    for index, name in enumerate(RUNS):
-        if index:
-            lines += [f"alterparam {key}={value}" for key, value in run_parameters(name).items()]
-            lines.append("reset")
-        lines += [f"tran 1p {stop:.5e} 0 {MAX_STEP:.3g}",
-                  f"wrdata {folder / f'pulse_{name}.dat'} v(txp) v(txn) v({RUNS[name][2]})",
-                  "destroy all"]
-    lines += [".endc", ".end"]
+              f"wrdata {folder / 'zout.dat'} zr zi",
+              ".endc",
+              ".end"]
     return "\n".join(lines) + "\n"
 
 
 # ----------------------------------------------------------------------------
 # Reading and checks
 # ----------------------------------------------------------------------------
+
+RUN_COLUMNS = ["time", "v(txp)", "v(txn)"] + [f"v({stream})" for stream in STREAMS]
+
 
 def read_columns(path, names):
     if not path.is_file():
@@ -176,51 +239,130 @@ def read_columns(path, names):
     header = rows[0].split()
     if header != names:
         raise PulseError(f"pulse: {path.name} has columns {header}, expected {names}")
-    data = numpy.loadtxt(rows[1:], ndmin=2)
+    try:
+        data = numpy.loadtxt(rows[1:], ndmin=2)
+    except ValueError as error:
+        raise PulseError(f"pulse: {path.name} does not parse: {error}") from None
     if data.shape[0] < 10 or data.shape[1] != len(names) or not numpy.all(numpy.isfinite(data)):
         raise PulseError(f"pulse: {path.name} holds {data.shape} values, not a whole run")
     keep = numpy.concatenate(([True], numpy.diff(data[:, 0]) > 0))
     return data[keep].T
 
 
-def rise_time(time, voltage, vdd):
-    """10 to 90 % rise of the first edge of a stream."""
-    crossings = []
-    for level in (0.1 * vdd, 0.9 * vdd):
-        above = numpy.flatnonzero(voltage >= level)
-        if above.size == 0 or above[0] == 0:
-            raise PulseError(f"pulse: the stream never rises through {level:.3g} V")
-        index = above[0]
-        crossings.append(numpy.interp(level, voltage[index - 1:index + 1], time[index - 1:index + 1]))
-    return crossings[1] - crossings[0]
+def crossing(time, voltage, level, rising, after=-numpy.inf):
+    """First time after `after` at which voltage crosses level in one direction."""
+    above = voltage >= level
+    index = numpy.flatnonzero((above[1:] == rising) & (above[:-1] != rising) & (time[1:] > after))
+    if index.size == 0:
+        raise PulseError(f"pulse: the stream never {'rises' if rising else 'falls'} through {level:.3g} V")
+    k = index[0]
+    return float(time[k] + (level - voltage[k]) / (voltage[k + 1] - voltage[k]) * (time[k + 1] - time[k]))
 
 
-def unit_response(path, stream, units, vdd):
-    time, txp, txn, tap = read_columns(path, ["time", "v(txp)", "v(txn)", f"v({stream})"])
-    if time[-1] < PULSE_START + RECORD_LENGTH * 0.999:
+def edges(time, voltage, vdd, low=0.1, high=0.9, after=SETTLED_FROM):
+    """Rise time, fall time and fall start of the first pulse of a stream after a time.
+
+    Edges run between parts low and high of vdd.
+    """
+    rise_start = crossing(time, voltage, low * vdd, True, after)
+    rise_end = crossing(time, voltage, high * vdd, True, rise_start)
+    fall_start = crossing(time, voltage, high * vdd, False, rise_end)
+    fall_end = crossing(time, voltage, low * vdd, False, fall_start)
+    return rise_end - rise_start, fall_end - fall_start, fall_start
+
+
+def run_response(path, vdd):
+    """Differential pad response of one run on the sample grid, from its own baseline.
+
+    The grid runs from RECORD_LEAD before PULSE_START to RECORD_LENGTH after
+    it, in seconds from PULSE_START. Returns the grid, the response, the
+    baseline and the 10 to 90 % rise and fall of every stream.
+    """
+    time, txp, txn, *streams = read_columns(path, RUN_COLUMNS)
+    if time[-1] < record_stop() * 0.999:
         raise PulseError(f"pulse: {path.name} stops at {time[-1]:.4g} s")
     differential = txp - txn
 
-    # The transient starts from the operating point, where the CM loop has
-    # settled, and the baseline just before the buffers switch must be flat.
-    before = (time > 0.2e-9) & (time < PULSE_START - 0.1e-9)
+    # The pre stream moves one UI ahead of main, so the baseline ends there.
+    before = (time > SETTLED_FROM) & (time < PULSE_START - UI - 0.05e-9)
+    if before.sum() < 5:
+        raise PulseError(f"pulse: {path.name} has no settled stretch before the pulse")
     baseline = float(numpy.mean(differential[before]))
-    grid = numpy.arange(-RECORD_LEAD, RECORD_LENGTH, SAMPLE_STEP)
-    response = (numpy.interp(grid + PULSE_START, time, differential) - baseline) / units
+    grid = numpy.arange(-RECORD_LEAD, RECORD_LENGTH - SAMPLE_STEP / 2, SAMPLE_STEP)
+    response = numpy.interp(grid + PULSE_START, time, differential) - baseline
 
     peak = float(numpy.max(numpy.abs(response)))
     if not peak > LEAST_PEAK:
-        raise PulseError(f"pulse: {path.name} has no pulse, peak {peak * 1e3:.3g} mV a unit")
-    drift = numpy.max(numpy.abs(differential[before] - baseline)) / units
+        raise PulseError(f"pulse: {path.name} has no pulse, peak {peak * 1e3:.3g} mV")
+    drift = numpy.max(numpy.abs(differential[before] - baseline))
     if drift > SETTLED_FRACTION * peak:
-        raise PulseError(f"pulse: {path.name} moves {drift * units * 1e3:.3g} mV before the pulse")
+        raise PulseError(f"pulse: {path.name} moves {drift * 1e3:.3g} mV before the pulse")
     common = (txp + txn)[before] / 2
     if numpy.ptp(common) > CM_SETTLED:
         raise PulseError(f"pulse: {path.name} common mode moves {numpy.ptp(common) * 1e3:.3g} mV before the pulse")
-    tail = numpy.max(numpy.abs(response[grid > RECORD_LENGTH - 0.5e-9]))
+    tail = numpy.max(numpy.abs(response[grid > RECORD_LENGTH - 0.4e-9]))
     if tail > TAIL_FRACTION * peak:
         raise PulseError(f"pulse: {path.name} tail is still {tail / peak:.3g} of the peak")
-    return grid, response, baseline, rise_time(time, tap, vdd)
+    stream_edges = {name: edges(time, stream, vdd) for name, stream in zip(STREAMS, streams)}
+    return grid, response, baseline, stream_edges
+
+
+def delayed(response, samples):
+    """response(t - samples * step), zeros shifted in at either end."""
+    shifted = numpy.zeros_like(response)
+    if samples >= 0:
+        shifted[samples:] = response[:response.size - samples]
+    else:
+        shifted[:samples] = response[-samples:]
+    return shifted
+
+
+def solve_units(responses, per_ui, runs=RUNS, total=TOTAL_UNITS):
+    """Per-unit responses of main, post and pre from the three runs.
+
+    Every run carries the same bits on all streams, post one UI after main and
+    pre one UI before it, so
+        main run  R_A(t) = 52 u_main(t)
+        post run  R_B(t) = (52 - q) u_main(t) + q u_post(t - T)
+        pre run   R_C(t) = (52 - p) u_main(t) + p u_pre(t + T)
+    and each tap is solved on its own stream's time. A tap keeps whatever
+    sign it was measured with.
+    """
+    codes = {name: runs[name] for name in ("main", "post", "pre")}
+    if codes["main"] != (0, 0) or codes["post"][0] != 0 or codes["pre"][1] != 0 \
+            or codes["post"][1] <= 0 or codes["pre"][0] <= 0:
+        raise PulseError(f"pulse: runs {codes} do not separate the taps")
+    main = numpy.asarray(responses["main"], dtype=float) / total
+    post_units = codes["post"][1]
+    pre_units = codes["pre"][0]
+    post = delayed(numpy.asarray(responses["post"], dtype=float) - (total - post_units) * main, -per_ui) / post_units
+    pre = delayed(numpy.asarray(responses["pre"], dtype=float) - (total - pre_units) * main, per_ui) / pre_units
+    return main, post, pre
+
+
+def split_edges(response, per_ui, ones, settled):
+    """Symmetric pulse and edge term of one tap from its response to `ones` ones.
+
+    Sample `settled` lies after the rising edge has settled and before the
+    falling edge reaches the pads. Up to there the response is the rising
+    step s_r, after it the falling step s_f follows `ones` UI later, and
+    both steps are taken as settled outside the record. With
+    e(t) = (s_r(t) + s_f(t)) / 2, which is zero for equal edges,
+        pulse(t) = s_r(t) - s_r(t - T) + e(t - T) - e(t)
+    is the mean of an isolated one and an isolated zero, and every
+    transition of the stream adds e. Returns pulse and e.
+    """
+    response = numpy.asarray(response, dtype=float)
+    length = ones * per_ui
+    if not length < settled < response.size - per_ui:
+        raise PulseError(f"pulse: split sample {settled} leaves no rising step or no falling step")
+    level = response[settled]
+    rising = numpy.where(numpy.arange(response.size) < settled, response, level)
+    falling = numpy.concatenate((response[length:], numpy.zeros(length))) - level
+    falling[:settled - length] = 0.0
+    edge = (rising + falling) / 2
+    pulse = rising - delayed(rising, per_ui) + delayed(edge, per_ui) - edge
+    return pulse, edge
 
 
 def source_impedance(path):
@@ -250,39 +392,60 @@ def source_impedance(path):
 # Run
 # ----------------------------------------------------------------------------
 
+def read_runs(folder, vdd):
+    """Per-unit pulses, edge terms, baselines and stream edges from the run files in folder."""
+    folder = Path(folder)
+    responses, baselines, stream_edges = {}, {}, {}
+    for name in RUNS:
+        grid, responses[name], baselines[name], stream_edges[name] = run_response(folder / f"pulse_{name}.dat", vdd)
+    per_ui = int(round(UI / SAMPLE_STEP))
+    taps = dict(zip(STREAMS, solve_units(responses, per_ui)))
+
+    # Split where main starts to fall, which is well before the pads follow.
+    split_time = stream_edges["main"]["main"][2] - PULSE_START
+    settled = int(numpy.searchsorted(grid, split_time))
+    result = {"time": grid.tolist(), "codes": {name: list(RUNS[name]) for name in RUNS}, "baseline": baselines,
+              "split": split_time,
+              "rise": {stream: stream_edges["main"][stream][0] for stream in STREAMS},
+              "fall": {stream: stream_edges["main"][stream][1] for stream in STREAMS}}
+    for stream, response in taps.items():
+        pulse, edge = split_edges(response, per_ui, ONES, settled)
+        result[stream] = pulse.tolist()
+        result[f"{stream}_edge"] = edge.tolist()
+    result |= source_impedance(folder / "zout.dat")
+    return result
+
+
 def run(header, netlist, folder, vdd, swing_code=4):
     """Per-unit pad pulse responses of the main, post and pre taps.
 
-    Returns time (s, from the pulse start at the stream sources), main, post
-    and pre (V per unit, signs as measured), units, r_term and c_pad of the
-    half circuit, the driver impedance table and cpu_seconds.
+    Returns time (s, from the clock edge that selects the first one onto
+    main), main, post and pre (symmetric pulses, V per unit, each on its own
+    stream's time, signs as measured), their edge terms main_edge, post_edge
+    and pre_edge, r_term and c_pad of the half circuit, the driver impedance
+    table, the streams' 10 to 90 % edges and cpu_seconds.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for name in ["zout.dat"] + [f"pulse_{name}.dat" for name in RUNS]:
         (folder / name).unlink(missing_ok=True)
-    (folder / "pulse.sp").write_text(deck(Path(header).resolve(), Path(netlist).resolve(), folder, vdd, swing_code))
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    (folder / "pulse.sp").write_text(deck(header, netlist, folder, vdd, swing_code))
+    (folder / "zout.sp").write_text(impedance_deck(header, netlist, folder, vdd, swing_code))
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=folder, capture_output=True, text=True)
+    for name in ("zout", "pulse"):
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"{name}.log").write_text(log)
+        trouble = re.findall(r"(?mi)^.*(?:^\s*error\b|timestep too small|simulation\(s\) aborted|singular matrix"
+                             r"|no such vector|unknown parameter|unknown subckt|could not find).*$", log)
+        if done.returncode != 0 or trouble:
+            raise PulseError(f"pulse: ngspice failed (exit {done.returncode}, {trouble[:2]}); see {folder / f'{name}.log'}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    trouble = re.findall(r"(?mi)^.*(?:^\s*error\b|timestep too small|simulation\(s\) aborted|singular matrix"
-                         r"|no such vector|unknown parameter).*$", log)
-    if done.returncode != 0 or trouble:
-        raise PulseError(f"pulse: ngspice failed (exit {done.returncode}, {trouble[:2]}); see {folder / 'ngspice.log'}")
 
-    result = {"time": None, "units": {}, "baseline": {}, "rise": {}}
-    for name, (_, _, stream, units) in RUNS.items():
-        grid, response, baseline, rise = unit_response(folder / f"pulse_{name}.dat", stream, units, vdd)
-        result["time"] = grid.tolist()
-        result[name] = response.tolist()
-        result["units"][name] = units
-        result["baseline"][name] = baseline
-        result["rise"][name] = rise
-    result |= source_impedance(folder / "zout.dat")
+    result = read_runs(folder, vdd)
     result["vdd"] = vdd
     result["swing_code"] = swing_code
     result["cpu_seconds"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
@@ -306,6 +469,7 @@ def main():
     parser = argparse.ArgumentParser(description="per-unit pad pulse responses")
     parser.add_argument("--folder", default=str(ROOT / "build/pulse"))
     parser.add_argument("--header", default="")
+    parser.add_argument("--netlist", default="")
     parser.add_argument("--process", default="tt", choices=["tt", "ss", "ff"])
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--temp", type=float, default=27)
@@ -316,18 +480,19 @@ def main():
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = arguments.header or own_header(folder, arguments.process, arguments.vdd, arguments.temp)
+    netlist = arguments.netlist or own_netlist(folder)
     try:
-        result = run(header, own_netlist(folder), folder, arguments.vdd, arguments.swing)
+        result = run(header, netlist, folder, arguments.vdd, arguments.swing)
     except PulseError as error:
         raise SystemExit(str(error))
 
     output = Path(arguments.output or folder / "pulses.json")
     output.write_text(json.dumps(result))
-    for name in RUNS:
+    for name in STREAMS:
         response = numpy.array(result[name])
         print(f"{name:5s} peak {response[numpy.argmax(numpy.abs(response))] * 1e3:8.3f} mV/unit"
               f"  area {numpy.sum(response) * SAMPLE_STEP / UI * 1e3:8.3f} mV UI/unit"
-              f"  tap rise {result['rise'][name] * 1e12:5.1f} ps")
+              f"  stream rise {result['rise'][name] * 1e12:5.1f} ps  fall {result['fall'][name] * 1e12:5.1f} ps")
     print(f"r_term {result['r_term']:.2f} ohm  c_pad {result['c_pad'] * 1e15:.1f} fF"
           f"  cpu {result['cpu_seconds']:.1f} s")
 

@@ -183,17 +183,140 @@ and the mean of the two flip codes is set, which cancels the detector offset
 to half a step. The same detector compares vcm with vcmref +-75 mV for the
 sequencer's common-mode check.
 
-The calibration logic must keep these rules, which are not built yet:
+The window taps sit one ladder unit above and below vcmref on a ladder
+centred on vcmref, and the window comparison uses an lvt PMOS input pair,
+which keeps its gate drive at vcmref near 0.70 V at ss and -40 C. The
+measured trip points lie within -81.4 and +79.1 mV of vcmref at every corner
+(window bench).
 
-* The DCC code resets asynchronously to 32, and ibias runs whenever iref is
-  present, so clk187 runs from reset with bias_en low.
-* A decision is used only after at least 1 us of settling after 1010 starts
-  and after every change of code, input select or swap.
-* The logic bench's plant uses the slow-corner RC time constant and adds the
-  detector offset of the dcc bench (3 sigma, both signs). The lane's ui_skew
-  run uses the worse of the two resulting codes.
+6. Control logic
+================
 
-6. Channels and far end
+The logic is synthesisable SystemVerilog in rtl/, one module a file, in one
+clock domain on clk187 with an asynchronous active-low reset (rst_n). Every
+output is driven from reset, and the DCC code resets to 32, so clk187 runs
+from reset with bias_en low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Module
+     - Function
+   * - tx_ctrl
+     - top level, host port and the ports to the analog blocks
+   * - tx_regs
+     - register block
+   * - tx_sequencer
+     - bias wait, common-mode check, calibration, data, each wait with a time-out
+   * - tx_detect
+     - settling wait, strobe and sampling of dcd_out for the sequencer and the search
+   * - tx_dcc_cal
+     - duty-cycle search in both detector input orders
+   * - tx_prbs
+     - PRBS7 (x^7 + x^6 + 1) and PRBS15 (x^15 + x^14 + 1), 16 bits a cycle
+   * - tx_pattern
+     - mission data through the 32-to-16 gearbox, PRBS7, PRBS15, 1010 and idle
+
+6.1 Registers
+-------------
+
+The host port is a synchronous bus on clk187 (addr[3:0], wdata[7:0], we,
+rdata[7:0]). Read data appear one cycle after the address.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 10 12 10
+
+   * - Address
+     - Field
+     - Bits
+     - Reset
+     - Access
+   * - 0x0
+     - mode: 0 mission, 1 PRBS7, 2 PRBS15, 3 1010, 4 to 7 idle
+     - 2:0
+     - 0
+     - RW
+   * - 0x1
+     - post code, pre code
+     - 3:0, 5:4
+     - 0, 0
+     - RW
+   * - 0x2
+     - swing
+     - 2:0
+     - 4
+     - RW
+   * - 0x3
+     - DCC code (start of the search, or the forced code), override (skip calibration)
+     - 5:0, 7
+     - 32, 0
+     - RW
+   * - 0x4
+     - bias time-out (us)
+     - 7:0
+     - 20
+     - RW
+   * - 0x5
+     - CM time-out (us)
+     - 7:0
+     - 20
+     - RW
+   * - 0x6
+     - settling wait, units of 188 cycles (0 acts as 1)
+     - 3:0
+     - 2
+     - RW
+   * - 0x7
+     - status: range flag, CM time-out, bias time-out, calibration done, running
+     - 4:0
+     - 0
+     - RO
+   * - 0x8, 0x9, 0xA
+     - flip code of input order 0, of order 1, present DCC code
+     - 5:0
+     - 0, 0, 32
+     - RO
+
+6.2 Bring-up sequence
+---------------------
+
+After reset the sequencer enables the bias and holds the driver in idle. The
+bias wait ends when the lower window check passes (vcm has come up), or at
+the bias time-out. The common-mode check then needs four passing rounds in a
+row, each of two decisions (dcd_sel 01 must read 0 and dcd_sel 10 must read
+1), within the CM time-out. On either time-out the driver stays idle, the
+status bit is set and the sequencer parks. Otherwise the calibration runs
+and the sequencer enters data in the selected mode. Every decision is taken
+at least one settling wait after 1010 starts and after every change of code,
+select or swap.
+
+6.3 Duty-cycle calibration
+--------------------------
+
+During calibration the pattern is 1010, the driver is idle and dcd_sel is 00.
+With swap at 0 the code is stepped by one from the start code until dcd_out
+changes, and the lower of the two codes on either side of the change is the
+flip code of that order. The search is repeated with swap at 1, and the code
+is set to (flip0 + flip1 + 1) / 2, rounded down. With swap at 0, dcd_out high
+means that main's average is above mainb's, and the code is stepped down. A
+search that reaches code 0 or 63 without a change stops there, sets the range
+flag and leaves the code parked at that end.
+
+The settling wait resets to 2.0 us because the detector's filter has a mean
+delay of 319 ns at ss, res and cap high and -40 C (plant runs), so the wait
+is 6.3 time constants.
+
+6.4 Patterns
+------------
+
+Bit 0 of d16 is sent first. In mission mode word[15:0] is sent in the first
+clk187 cycle of each word_clk period and word[31:16] in the second. word_clk
+is a register toggling on clk187, so the word source and the gearbox share one
+clock. PRBS7 and PRBS15 restart from their all-ones seed on entry.
+
+7. Channels and far end
 =======================
 
 The channels are scikit-rf FR-4 microstrips (H 0.254 mm, er 4.5, tan d 0.02,
@@ -209,7 +332,74 @@ The loss of both channels below is plotted by ``channel/build.py --plot``.
 
 .. image:: plots/channel_loss.png
 
-7. Performance
+8. Model
+========
+
+The model (model/dipdrive) is built at each corner from block simulations of
+that corner, run by the model and lane benches.
+
+8.1 Pulse responses
+-------------------
+
+tx_bias and tx_output (the eight predrivers and the driver core) drive pads of
+200 fF into 50 ohm a side, and the differential pad voltage is recorded for an
+isolated one-UI pulse on main (pre and post codes 0), on the post stream (post
+code 15) and on the pre stream (pre code 3). Each response less its baseline,
+divided by its units, is the per-unit response u_main, u_post or u_pre, with
+its sign as measured. A small-signal run gives the driver's output impedance,
+fitted as a termination R_t in parallel with C_pad a side.
+
+8.2 Far end
+-----------
+
+In the half circuit with Z0 = 50 ohm the pads were measured into a matched
+load, so the source's Thevenin voltage is V_pad (Z_s + Z0) / Z0 with
+Z_s = R_t || C_pad. Through the channel's ABCD matrix into the far-end load
+Z_L = 50 ohm || 200 fF,
+
+    V_far(f) = V_pad(f) (Z_s + Z0) / Z0 / (A + B / Z_L + Z_s (C + D / Z_L)).
+
+The channel's matrix comes from the same scikit-rf networks that channel/build.py
+fits for the lane. A preset (pre p, post q) gives the pulse
+
+    p(t) = (52 - p - q) u_main(t) + q u_post(t - T) + p u_pre(t + T),
+
+and a bit sequence d_k gives v(t) = sum_k (d_k - 1/2) p(t - kT).
+
+8.3 Statistical eye
+-------------------
+
+At each of 64 phases a UI, the cursors of the far-end pulse give the ISI
+distribution as the convolution of their two-point distributions. Gaussian
+noise of 2 mV rms is added through the characteristic function, and random
+jitter of 2 ps rms by convolving the BER along phase. The eye width is the
+phase range whose BER at the best threshold is at most 1e-12, and the height is
+taken at the best phase. The tap search evaluates every pre code 0 to 3 and
+post code 0 to 15 for each channel and picks the widest eye, with widths
+within 0.01 UI taken as equal and the taller eye winning.
+
+A rate from the model is an estimate that assumes the noise and jitter above.
+The transistor lane simulates 255 compared bits a corner, which proves no low
+error rate.
+
+8.4 Duty-cycle plant
+--------------------
+
+The plant comes from transistor runs of the corner. The clock path, the
+dividers and the tap generator run with e high and o low, so main and mainb
+carry 1010 into their real loads (tx_output in idle and tx_dcd). A coarse
+sweep (codes 24, 32, 48, 63) and five codes around the detector's null give
+the even-odd difference of main - mainb and the difference of the averages of
+main and mainb. tx_dcd alone then decides at each of the fine codes in both
+input orders, with its inputs replaying the measured edges and its filter
+preset to the measured averages. In each order the plant fits a threshold and
+a polarity to those decisions, and adds the detector offset of the dcc bench
+(13.4 mV, 3 sigma) with the same sign in both orders, because the comparator's
+offset does not swap. The filter is one pole of the slow corner's mean delay
+(319 ns). The logic's calibration runs on this plant in Icarus, once with each
+sign of the offset, and the lane uses the code whose plant skew is larger.
+
+9. Performance
 ==============
 
 The figures below come from the run of ``signoff run signoff/dipdrive.toml``
@@ -356,8 +546,8 @@ the same deck, with the figures of the first row above.
 
 .. image:: plots/lane_eye_tt.png
 
-8. Verification
-===============
+10. Verification
+================
 
 Every figure is judged by ``signoff run signoff/dipdrive.toml`` against the
 locked limits of the specification and the project's own rows, at the corners

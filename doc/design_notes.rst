@@ -262,8 +262,54 @@ Symptom: +70 and -80 mV trip points against taps at +75.6 and -76.1 mV.
 Cause: the reference side recovers from the strobe kick through the 23 kohm
 tap as well as the switches, more slowly than the vcm side.
 
-Fix: none. The window check at +-100 mV keeps 20 mV of margin beyond the trip
-points.
+Fix: superseded by note 4.8, which puts 1 pF on each tap.
+
+4.6 The lower window check never decided at ss_cold
+---------------------------------------------------
+
+Symptom: with vcmref from tx_bias (0.70 V at ss_cold) and the lower tap
+selected, dcd_out kept its old state for every vcm within 0.3 V of vcmref.
+
+Cause: the NMOS input pair had about 0.65 V of gate voltage, near its
+threshold at ss and -40 C, so x and y never separated during the strobe.
+
+Fix: a PMOS input pair and a ladder centred on vcmref (note 4.7).
+
+4.7 A standard PMOS pair never regenerated at ss_cold either
+------------------------------------------------------------
+
+Symptom: dcd_out stayed high for every window case (window_errors 5).
+
+Cause: pfet_01v8 has |Vt| near 1 V at ss and -40 C. At W 16 um, L 0.35 um
+and 1.0 V of source-gate voltage it drew 0.75 uA, against 435 uA for the
+lvt device.
+
+Fix: an lvt pair (W 24 um, L 0.5 um), enlarged to 12 um2 because the lvt
+mismatch coefficient is higher (10.9 against 5.9 mV um). The larger gates
+slow the settling after a swap (0.31 mV left after 1 us at ss_cold, against
+-0.06 mV before), which is still below 0.12 ps.
+
+4.8 The trip points moved with the tap impedance
+------------------------------------------------
+
+Symptom: the lower trip point was -103 mV at ff_cold against a -77.5 mV tap.
+
+Cause: after each strobe kick the reference side recovers through the
+23 kohm tap, while vcm recovers from a 25 ohm source.
+
+Fix: 1 pF of cap_mim_m3_1 on each tap. The trip points are now -81.4 to
++79.1 mV at every corner.
+
+4.9 The dcc bench's window check failed with the new ladder
+-----------------------------------------------------------
+
+Symptom: window_errors 2 in the dcc bench.
+
+Cause: the bench fed vcm and vcmref at vdd/2, far from where tx_bias puts
+vcmref.
+
+Fix: the bench sets vcmref to 0.4175 vdd through 14 kohm and moves vcm about
+it. The window bench now checks the window with vcmref from tx_bias.
 
 5. Serializer and tap generator
 ===============================
@@ -556,3 +602,189 @@ reached the final mux 131 ps before it closed.
 
 Fix: the data PMOS of tx_latch and of the tap generator's register latch is
 doubled. The falling data now arrives 217 ps before capture.
+
+9. Logic
+========
+
+9.1 The CM check passed on a rising common mode
+-----------------------------------------------
+
+Symptom: on a plant whose vcm settles 100 mV above vcmref, calibration started
+and no CM time-out came.
+
+Cause: the window check right after the bias wait caught vcm on its way
+through the window.
+
+Fix: the sequencer needs four passing rounds in a row (about 8 us), and the CM
+time-out resets to 20 us to leave room for them.
+
+9.2 A variable in always_comb warned in Icarus
+----------------------------------------------
+
+Symptom: Icarus warned that constant selects in always_* processes are not
+fully supported, on the unrolled PRBS steps.
+
+Cause: a variable declared inside always_comb.
+
+Fix: the 16 steps are an automatic function.
+
+9.3 A change of PRBS order kept the old state
+---------------------------------------------
+
+Symptom: found on reading the generator, not in a failing run. Going from
+PRBS7 straight to PRBS15 would have continued from the 7-bit state.
+
+Fix: the generator restarts from its seed on entry and on every change of
+order.
+
+9.4 Filtered cocotb cases counted as failures
+---------------------------------------------
+
+Symptom: in the runs of the variant builds, the case left out by the filter
+was counted as failed.
+
+Cause: cocotb lists filtered cases as skipped in results.xml.
+
+Fix: skipped entries are ignored, and every expected case that did not run
+counts as failed.
+
+9.5 The settling wait was short for the measured filter
+-------------------------------------------------------
+
+Symptom: the plant runs measured a detector time constant of 319 ns at the
+slow corner (ss, res and cap high, -40 C), against the 150 ns that the plan
+assumed, so a 1 us wait is only 3.1 time constants.
+
+Cause: the two transmission gates of about 120 kohm each at ss and -40 C in
+front of the 0.25 pF comparator input capacitors, on top of res high and
+cap high.
+
+Fix: the settling wait resets to two units of 188 cycles (2.0 us, 6.3 time
+constants). A register can still lengthen it, and the logic bench still
+checks that no strobe comes less than 1 us after a change.
+
+10. Duty-cycle plant
+====================
+
+10.1 The detector's null sat six codes from the skew zero of main
+-----------------------------------------------------------------
+
+Symptom: at the detector's null (equal averages of main and mainb) main alone
+showed +28 ps of even-odd difference at tt, +35 ps at ss_cold and +49 ps at
+ss_hot.
+
+Cause: the tap generator's output stretches the high time of both main and
+mainb by about 14 ps. Comparing the two averages cancels it, as does the
+differential data path to the pads, but a single-ended UI width counts it
+twice.
+
+Fix: the plant's skew is the even-odd difference of main - mainb, which is
+under 0.6 ps at the null at every corner. The lane at tt on the null code 52
+gave 1.2 ps at the pads.
+
+10.2 No 1010 at main at the low codes of the slow corners
+---------------------------------------------------------
+
+Symptom: at codes 13 and below at ss_cold, and 16 and below at ss_hot, main
+stayed at one level in the plant sweep.
+
+Cause: at code 0 c15_p is high for only 103 ps and clk1500 for about 150 ps.
+The corrector spans about 7 ps a code at ss, so the tap generator's registers
+get too short a clock pulse. The dividers and clk187 still run there (startup
+bench at codes 0 and 63).
+
+Fix: none in the circuit, so the coarse sweep of the plant stops at code 24.
+The corrector's span following a current into a capacitor rather than the
+clock period is the cause (design review, finding 13).
+
+10.3 Settling in the code sweep
+-------------------------------
+
+Symptom: one code step was still half a step off one period after the change,
+and a jump of 16 codes at ss_cold was 7 ps off after two periods.
+
+Fix: the sweep waits two periods after a fine step and three after a coarse
+jump, and a drift check of 2 ps within the measured periods stops the run
+when that is not enough.
+
+10.4 Edge times with swapped levels
+-----------------------------------
+
+Symptom: a fall time of 615 ps in the decision deck's input.
+
+Cause: the edge-time helper had its two level names swapped.
+
+Fix: corrected; the trapezoid overlap check caught it and a pytest case
+covers it.
+
+11. Model
+=========
+
+11.1 Slow bench edges on main
+-----------------------------
+
+Symptom: main-stream edges of 109 ps in the pulse bench.
+
+Cause: the driver bench's buffer (8/16 um) drives every predriver's main
+input.
+
+Fix: 16/32 um for main (60 ps) and 4/8 um for the post stream.
+
+11.2 The first pulse deck took 65 CPU seconds
+---------------------------------------------
+
+Cause: 6.5 ns a run at a 4 ps step. The tail dies within 1.3 ns into the
+matched load.
+
+Fix: 2.5 ns records at a 5 ps step (33 to 49 CPU seconds a corner).
+
+11.3 The short channel's eye came out half as wide
+--------------------------------------------------
+
+Symptom: 0.55 UI on the short channel.
+
+Cause: the phase window was +-1/2 UI about the pulse peak, which sits early on
+a flat top.
+
+Fix: bit 0 is evaluated from -1 to +1 UI about the peak.
+
+11.4 The statistical eye was 0.12 mV too tall
+---------------------------------------------
+
+Cause: the inverse FFT sampled the noise density, which is 20 % low in a bin
+at 7 sigma.
+
+Fix: a sinc factor gives the exact mass of each bin. The erfc known-answer
+test caught it.
+
+11.5 Clipping negative densities raised the BER floor
+-----------------------------------------------------
+
+Symptom: a floor near 5e-14, only 20 times below the 1e-12 target.
+
+Fix: no clipping; the floor is now about 1e-15.
+
+12. Lane
+========
+
+12.1 The shortened lane stopped 3 ps before its window
+------------------------------------------------------
+
+Symptom: the tt lane ran for 21 minutes and then printed no figure, because
+the waveform ended at 104.33 ns against a window to 104.333 ns.
+
+Cause: the stop time was written with four digits.
+
+Fix: the transient runs 0.1 ns past the window, written with seven digits.
+
+12.2 One start-up bit inside the window at ss_hot
+-------------------------------------------------
+
+Symptom: with comparison from 19 ns, the ss_hot lane gave 1 error in 255 bits
+and a closed eye of -12.8 mV, while tt, ss_cold and ff_cold were error-free.
+
+Cause: the last bit of the start-up transient reached the far end at
+19.09 ns at ss_hot, where the tree and the dividers are slowest. The same run
+measured from 19.4 ns gave 0 errors in 254 bits and 156.2 mV.
+
+Fix: comparison starts at 20 ns.

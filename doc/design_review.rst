@@ -52,7 +52,9 @@ says that the part is not built yet.
      - serious
      - Find the flip code in each input order and set their mean; a tie is
        defined.
-     - not built yet (logic bench); dcc bench measures the offset
+     - logic bench (calibrations at +3 sigma, 0 and -3 sigma from both range
+       ends); model and lane benches (codes at both signs); planted fault
+       one_detector_order fails logic_failures
    * - 5
      - The lane never ran ss at -40 C
      - The largest rise and fall asymmetry of the kit's gates is at ss and
@@ -82,7 +84,7 @@ says that the part is not built yet.
      - moderate
      - The DCC plant takes the detector's decisions from transistors at each
        corner in both input orders.
-     - not built yet (model and logic)
+     - trial copies with dcd_out inverted and with swap tied (section 3)
    * - 9
      - The sequencer's time-outs had nothing to observe
      - A CM loop stuck at a rail passed calibration and entered data with no
@@ -90,7 +92,8 @@ says that the part is not built yet.
      - moderate
      - The detector's input select compares vcm with vcmref +-75 mV; on a
        time-out the driver stays idle and a status bit is set.
-     - dcc bench (window decisions); logic not built yet
+     - window bench (row window_errors, vcmref from tx_bias); logic bench cases
+       cm_timeout and bias_timeout
    * - 10
      - The de-emphasis top step needed 2.5 % group matching
      - With 48 units the top step was 0.915 dB and a 2.5 % group error made it
@@ -109,8 +112,8 @@ says that the part is not built yet.
 2. Second review
 ================
 
-A second reading of the plan and the specification gave three more cases.
-Nothing was simulated for them at the time.
+A second reading of the plan and the specification gave three more cases,
+numbered C1 to C3. Nothing was simulated for them at the time.
 
 .. list-table::
    :header-rows: 1
@@ -122,16 +125,16 @@ Nothing was simulated for them at the time.
      - Severity
      - Fix
      - Covered by
-   * - 12
+   * - C1
      - Start-up deadlock between the logic clock and the bias enable
      - With bias_en low at reset, a DCC starved from a gated bias passes no
        clock, so clk187 and the logic that would raise bias_en stand still.
      - serious
      - ibias and vcmref stay on whenever iref is present and bias_en gates the
        driver sources alone. The DCC code resets asynchronously to 32.
-     - startup bench (row startup_clock); the asynchronous reset is not built
-       yet (logic)
-   * - 13
+     - startup bench (row startup_clock at codes 32, 0 and 63); the reset test
+       of the logic bench (row logic_unknown_outputs) and its register case
+   * - C2
      - Calibration had no settling wait for the 150 ns RC
      - Strobing every 43 ns lags the averages by about three codes, which moves
        both flips the same way and leaves about 20 ps.
@@ -139,12 +142,15 @@ Nothing was simulated for them at the time.
      - At least 1 us of wait after starting 1010 and after every code, input
        select or swap change; the logic bench's plant uses the slow-corner
        time constant.
-     - not built yet (logic and model)
-   * - 14
+     - logic bench (strobe check in every calibration case, case
+       early_strobe_caught); the measured time constant is 319 ns, so the wait
+       resets to 2 us (design note 9.5)
+   * - C3
      - The calibration plant had no detector offset
      - A plant with a matched detector flips both orders at the same code, so
        logic that uses one order only passes.
      - serious
      - The plant adds the dcc bench's 3-sigma offset with both signs, and the
        lane's ui_skew run uses the worse resulting code.
-     - not built yet (logic and model)
+     - model and lane benches (calibration at +13.4 and -13.4 mV, worse code
+       to the lane); logic bench offset cases
