@@ -312,6 +312,7 @@ def train(header, netlist, folder, vdd, corner, plots=None):
             figures[name] = value
 
     if plots:
+        Path(plots).mkdir(parents=True, exist_ok=True)
         title = f"dipdrive model, long channel, {corner}, pre {long['preset'][0]} post {long['preset'][1]}"
         stateye.plot_eye(long["eye"], Path(plots) / f"stateye_{corner}.png", title)
         stateye.plot_bathtub(long["eye"], Path(plots) / f"bathtub_{corner}.png", title)
@@ -375,7 +376,8 @@ def main():
     parser.add_argument("--behavioural", default="", help="blocks to run as behavioural models, comma separated")
     parser.add_argument("--fixed", action="store_true",
                         help="skip training and run the lane on the fixed registers of this script")
-    parser.add_argument("--plot", default=os.environ.get("LANE_PLOT", ""))
+    parser.add_argument("--plot", default=os.environ.get("LANE_PLOT", ""),
+                        help="eye plot of the far end; {corner} is replaced by the corner's name")
     parser.add_argument("--model-plots", default=os.environ.get("MODEL_PLOTS", ""))
     parser.add_argument("--folder", default="")
     parser.add_argument("--corner", default="tt")
@@ -409,14 +411,16 @@ def main():
         figures = {}
         registers = {"dcc": DCC_CODE, "pre": PRE_CODE, "post": POST_CODE}
     else:
-        trained, registers, taps = train(header, netlist, folder, vdd, corner, arguments.model_plots or None)
+        plots = arguments.model_plots if arguments.mode == "model" else ""
+        trained, registers, taps = train(header, netlist, folder, vdd, corner, plots or None)
         if arguments.mode == "model":
             for name, value in trained.items():
                 print(f"{name} = {value:.6g}")
             return
         figures = {"dcc_code": registers["dcc"], "pre_code": registers["pre"], "post_code": registers["post"]}
 
-    lane, sent = run_lane(header, netlist, folder, vdd, behavioural, registers, arguments.plot or None)
+    plot = arguments.plot.format(corner=corner) if arguments.plot else None
+    lane, sent = run_lane(header, netlist, folder, vdd, behavioural, registers, plot)
     figures |= lane
     if not arguments.fixed:
         height, width = model_eye(taps, registers, sent)

@@ -33,32 +33,31 @@ TOTAL_UNITS   = 52
 # capture on the rising edge. The e bit captured at rising edge
 # BIT_PERIOD + 1 leaves main's multiplexer after falling edge
 # BIT_PERIOD + 2, which is the time origin of the responses. e high for two
-# periods and o for one give every stream three ones, so each edge has a
-# full UI of settled level before the other arrives.
+# periods and o for one give every stream three ones, so that the rising
+# edge settles before the falling edge arrives and both can be kept.
 DATA_START    = CLOCK_START + CLOCK_EDGE / 2 + (BIT_PERIOD + 0.5) * CLOCK_PERIOD
 PULSE_START   = CLOCK_START + CLOCK_EDGE / 2 + (BIT_PERIOD + 2.5) * CLOCK_PERIOD
 ONES          = 3
 
 RECORD_LEAD   = 0.6e-9      # s, kept ahead of the main pulse
-TAIL          = 1.5e-9      # s, kept after the falling edge
+TAIL          = 1.25e-9     # s, kept after the falling edge
 RECORD_LENGTH = ONES * UI + TAIL
 SETTLED_FROM  = 0.3e-9      # s, first clock edges through the tap generator
 
 # Tap generator registers and multiplexer latches start from e = o = 0.
-# Half of them hold while the clock is low at the operating point. Without
-# these states they settle half way, which bridges the pads in the ac run
-# (node sets), or start at 1 and take four clock edges to flush in the
-# transient (initial conditions).
+# Half of them hold while the clock is low at the operating point, where
+# they would otherwise start at 1 and take four clock edges to flush.
 TAPGEN_IC = {node: 0 for node in ["e1mid", "e1", "e2mid", "eb", "o1mid", "o1", "o2mid", "ob",
                                   "o3mid", "o3", "o4mid", "oc"]}
 TAPGEN_IC |= {node: 1 for node in ["e2midn", "ebn", "o2midn", "obn", "o4midn", "ocn"]}
 TAPGEN_IC |= {f"x{mux}.{latch}": level for mux, level in
               [("pre", 1), ("preb", 0), ("main", 1), ("mainb", 0), ("post", 1), ("postb", 0)]
               for latch in ("held0", "mid1", "held1")}
-MAX_STEP      = 5e-12       # s
+
+MAX_STEP      = 7.5e-12     # s, the step control still resolves every edge
 SAMPLE_STEP   = UI / 128    # s, grid of the returned responses
 
-# Runs: pre code, post code. Each carries one isolated bit on all three
+# Runs: pre code, post code. Each carries the same ones on all three
 # streams, main from PULSE_START, pre one UI earlier and post one UI later.
 RUNS = {
     "main": (0, 0),
@@ -70,7 +69,8 @@ STREAMS = ["main", "post", "pre"]
 # Flatness before the pulse and the decay of its tail, as parts of the peak
 SETTLED_FRACTION = 0.01
 TAIL_FRACTION    = 0.01
-LEAST_PEAK       = 5e-3    # V per unit
+TAIL_WINDOW      = 0.2e-9  # s, end of the record held to TAIL_FRACTION
+LEAST_PEAK       = 5e-3    # V
 CM_SETTLED       = 5e-3    # V, common-mode drift before the pulse
 
 
@@ -171,7 +171,8 @@ def deck(header, netlist, folder, vdd, swing_code):
               "cclk750  clk750  0 60f",
               "cclk750b clk750b 0 60f",
               "",
-              "* stand-in registers, ones on e for two periods and on o for one",
+              "* stand-in registers, ones on e for two periods and on o for one,",
+              "* through 2/4 um inverters as in the output stage of tx_mux2",
               register_source("e", vdd, DATA_START, 2 * CLOCK_PERIOD),
               register_source("o", vdd, DATA_START, CLOCK_PERIOD)]
     lines += inverter("e", "src_e", 2, 4)
@@ -204,7 +205,7 @@ def impedance_deck(header, netlist, folder, vdd, swing_code):
     defined state in an operating point.
     """
     lines = common_lines(header, netlist, vdd, swing_code, "* dipdrive differential driver impedance")
-    lines.append("* streams low, from inverters with their inputs high")
+    lines.append("* streams held low by 8/16 um inverters, static in the ac run")
     for stream in STREAMS:
         lines += inverter(stream, "vbench", 8, 16)
         lines += inverter(f"{stream}b", "0", 8, 16)
@@ -276,7 +277,8 @@ def run_response(path, vdd):
 
     The grid runs from RECORD_LEAD before PULSE_START to RECORD_LENGTH after
     it, in seconds from PULSE_START. Returns the grid, the response, the
-    baseline and the 10 to 90 % rise and fall of every stream.
+    baseline and, for every stream, its 10 to 90 % rise and fall and the
+    time its fall starts.
     """
     time, txp, txn, *streams = read_columns(path, RUN_COLUMNS)
     if time[-1] < record_stop() * 0.999:
@@ -300,7 +302,7 @@ def run_response(path, vdd):
     common = (txp + txn)[before] / 2
     if numpy.ptp(common) > CM_SETTLED:
         raise PulseError(f"pulse: {path.name} common mode moves {numpy.ptp(common) * 1e3:.3g} mV before the pulse")
-    tail = numpy.max(numpy.abs(response[grid > RECORD_LENGTH - 0.4e-9]))
+    tail = numpy.max(numpy.abs(response[grid > RECORD_LENGTH - TAIL_WINDOW]))
     if tail > TAIL_FRACTION * peak:
         raise PulseError(f"pulse: {path.name} tail is still {tail / peak:.3g} of the peak")
     stream_edges = {name: edges(time, stream, vdd) for name, stream in zip(STREAMS, streams)}
@@ -344,7 +346,7 @@ def split_edges(response, per_ui, ones, settled):
     """Symmetric pulse and edge term of one tap from its response to `ones` ones.
 
     Sample `settled` lies after the rising edge has settled and before the
-    falling edge reaches the pads. Up to there the response is the rising
+    falling edge reaches the pads, within the last two of the ones. Up to there the response is the rising
     step s_r, after it the falling step s_f follows `ones` UI later, and
     both steps are taken as settled outside the record. With
     e(t) = (s_r(t) + s_f(t)) / 2, which is zero for equal edges,
@@ -401,15 +403,18 @@ def read_runs(folder, vdd):
     per_ui = int(round(UI / SAMPLE_STEP))
     taps = dict(zip(STREAMS, solve_units(responses, per_ui)))
 
-    # Split where main starts to fall, which is well before the pads follow.
-    split_time = stream_edges["main"]["main"][2] - PULSE_START
-    settled = int(numpy.searchsorted(grid, split_time))
+    # Each tap splits where main starts to fall, on its own time. The solved
+    # post and pre responses keep a small mismatch where main's edges reach
+    # the pads, one UI early in post's time and one UI late in pre's, and it
+    # must not set their settled level. So post splits one UI earlier.
+    fall_start = stream_edges["main"]["main"][2] - PULSE_START
+    split = {"main": fall_start, "post": fall_start - UI, "pre": fall_start}
     result = {"time": grid.tolist(), "codes": {name: list(RUNS[name]) for name in RUNS}, "baseline": baselines,
-              "split": split_time,
+              "split": split,
               "rise": {stream: stream_edges["main"][stream][0] for stream in STREAMS},
               "fall": {stream: stream_edges["main"][stream][1] for stream in STREAMS}}
     for stream, response in taps.items():
-        pulse, edge = split_edges(response, per_ui, ONES, settled)
+        pulse, edge = split_edges(response, per_ui, ONES, int(numpy.searchsorted(grid, split[stream])))
         result[stream] = pulse.tolist()
         result[f"{stream}_edge"] = edge.tolist()
     result |= source_impedance(folder / "zout.dat")

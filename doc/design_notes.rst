@@ -717,6 +717,20 @@ Cause: the edge-time helper had its two level names swapped.
 Fix: corrected; the trapezoid overlap check caught it and a pytest case
 covers it.
 
+10.5 A search below the measured codes stopped the calibration run
+------------------------------------------------------------------
+
+Symptom: the trial copy with dcd_out inverted stopped its tt lane with
+"code 23 is outside the table, 24..63".
+
+Cause: the coarse sweep starts at code 24 (note 10.2), and the plant refused
+codes below its table, while a search that walks the wrong way must be able
+to run on to code 0.
+
+Fix: codes beyond the measured ones hold the end value of the table, so the
+decision keeps the sign it has at the last measured code and the search runs
+on to the range end and sets the range flag.
+
 11. Model
 =========
 

@@ -154,3 +154,86 @@ numbered C1 to C3. Nothing was simulated for them at the time.
        lane's ui_skew run uses the worse resulting code.
      - model and lane benches (calibration at +13.4 and -13.4 mV, worse code
        to the lane); logic bench offset cases
+
+3. Review of the first transistor lane
+======================================
+
+The first lane was read by one reviewer with no part in it, with two short
+runs of its own at ss_cold. Its findings keep the numbers of the plan's review
+record. The runs named below are schematic simulations of 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The lower CM window check never decided at ss_cold
+     - vcmref from tx_bias is near 0.70 V at ss_cold, so the NMOS input pair
+       had about 0.65 V of gate voltage and dcd_out kept its old state for
+       every vcm within 0.3 V of vcmref. The taps sat at +83.0 and -59.6 mV.
+     - serious
+     - lvt PMOS input pair and a ladder centred on vcmref, 1 pF on each tap
+       (design notes 4.6 to 4.8).
+     - window bench, row window_errors at every corner: 0 errors at 0, +-25
+       and +-125 mV, trip points -81.4 to +79.1 mV (``signoff sim
+       signoff/dipdrive.toml window --corner X``); detector_offset still met,
+       -13.9 / +16.5 mV over 16 samples at tt
+   * - 13
+     - The corrector's span follows a current into a capacitor
+     - 253 ps each way at ss_cold against 108 ps at ff_cold, steps of 5.5 to
+       14.8 ps.
+     - moderate
+     - Not redesigned. The condition for a redesign was a ui_skew above 12 ps
+       after calibration at some corner, and the calibrated lane gave 4.4 ps
+       at tt, 5.4 ps at ss_hot, 7.0 ps at ss_cold and 3.7 ps at ff_cold. The
+       span still breaks the data path at the low range end of the slow
+       corners (finding 14), and dcc_step stays unmet.
+     - lane bench at every corner (``signoff sim signoff/dipdrive.toml lane
+       -j 4``), row ui_skew; clock bench rows dcc_range_low, dcc_range_high,
+       dcc_step
+   * - 14
+     - Half-period hops were timed on an ideal 50 % clock
+     - In the lane the corrector leaves tens of ps of even-odd difference at
+       the range ends, which the 50 % bench clock never showed.
+     - moderate
+     - The serializer bench takes clk1500 from tx_clkbuf, tx_dcc and
+       tx_clkdist at codes 0 and 63 and at its own calibrated code (the code
+       that balances the averages of main and mainb at 1010).
+     - serializer bench at every corner. At the calibrated code every hop
+       keeps 0.154 ns or more. At the range ends it fails: setup 0.102 ns at
+       code 0 at tt, no edges into the tap generator at code 0 at ss_hot and
+       ss_cold, 0.144 ns at code 63 at ss_hot. Listed in signoff/pending.
+   * - 15
+     - Nothing showed the dividers and the logic clock at the range ends
+     - At code 0 at ss_cold clk1500 is high for only 151 ps, and the
+       calibration parks there when its range runs out.
+     - moderate
+     - The startup bench runs at codes 32, 0 and 63.
+     - startup bench, row startup_clock: clk187 at 5.333 ns at every code at
+       ss_cold and ff_cold
+
+Finding 8 asked for two trial copies of the detector, each of which must fail
+ui_skew or logic_failures. Each is a patch in tests/trials, applied to a copy
+of the tree and run as the tt lane by ``make trials``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Trial
+     - Calibration on the plant of the trial copy
+     - Lane at tt
+   * - dcd_out inverted
+     - both offset signs walk to code 0 and set the range flag
+     - 63 errors in 254 bits and no UI grid at the pads, so ui_skew is not
+       measured and fails
+   * - swap tied
+     - order 0 flips at 50 or 52, order 1 runs to code 63 and sets the range
+       flag
+     - 0 errors in 255 bits, ui_skew 60.2 ps, which fails the 15 ps row

@@ -17,6 +17,7 @@ TOTAL_UNITS   = 52
 PRE_CODES     = range(4)
 POST_CODES    = range(16)
 TAPS          = ("main", "post", "pre")
+EDGES         = tuple(f"{tap}_edge" for tap in TAPS)
 Z0            = 50.0          # ohm, line and far-end termination
 FAR_PAD       = 200e-15       # F
 RECORD        = 48e-9         # s, FFT record, four times the long channel delay
@@ -37,8 +38,11 @@ class PulseInputError(ValueError):
 class PadPulses:
     """Per-unit differential pad responses into a matched load, on one time grid.
 
-    time is taken from the pulse start at the stream sources. post and pre
-    keep their measured sign, negative in a correct driver.
+    time is taken from the clock edge that starts the pulse on the main
+    stream. post and pre keep their measured sign, negative in a correct driver. Each tap's pulse
+    is the mean of an isolated one and an isolated zero. Its edge term, if
+    given, is added at every transition of the tap's stream and carries the
+    difference between rising and falling edges.
     """
     time: np.ndarray
     main: np.ndarray
@@ -46,6 +50,9 @@ class PadPulses:
     pre: np.ndarray
     r_term: float       # ohm, each pad to the centre
     c_pad: float        # F, each pad
+    main_edge: np.ndarray = None
+    post_edge: np.ndarray = None
+    pre_edge: np.ndarray = None
 
     @property
     def step(self):
@@ -65,8 +72,8 @@ def _positive(value, name):
 def check_pulses(data):
     """PadPulses from a dict as written by benches/pulse.py, refusing anything garbled."""
     if isinstance(data, PadPulses):
-        data = {"time": data.time, "main": data.main, "post": data.post, "pre": data.pre,
-                "r_term": data.r_term, "c_pad": data.c_pad}
+        data = {key: getattr(data, key) for key in ("time", *TAPS, "r_term", "c_pad", *EDGES)
+                if getattr(data, key) is not None}
     missing = [key for key in ("time", *TAPS, "r_term", "c_pad") if key not in data]
     if missing:
         raise PulseInputError(f"pulse data lacks {missing}")
@@ -95,6 +102,17 @@ def check_pulses(data):
         if not np.max(np.abs(response)) > LEAST_PEAK:
             raise PulseInputError(f"{tap} has no pulse (peak {np.max(np.abs(response)) * 1e3:.3g} mV a unit)")
         responses[tap] = response
+
+    given = [key for key in EDGES if key in data]
+    if given and len(given) != len(EDGES):
+        raise PulseInputError(f"pulse data has edge terms {given}, not all of {list(EDGES)}")
+    for key in given:
+        edge = np.asarray(data[key], dtype=float)
+        if edge.shape != time.shape:
+            raise PulseInputError(f"{key} has shape {edge.shape}, time has {time.shape}")
+        if not np.all(np.isfinite(edge)):
+            raise PulseInputError(f"{key} holds NaN or infinity")
+        responses[key] = edge
 
     return PadPulses(time=time, r_term=_positive(data["r_term"], "r_term"),
                      c_pad=_positive(data["c_pad"], "c_pad"), **responses)
@@ -151,6 +169,9 @@ class FarEnd:
     main: np.ndarray
     post: np.ndarray
     pre: np.ndarray
+    main_edge: np.ndarray = None
+    post_edge: np.ndarray = None
+    pre_edge: np.ndarray = None
 
     @property
     def step(self):
@@ -181,15 +202,21 @@ def far_end(pulses, channel, abcd=None, record=RECORD, far_pad=FAR_PAD):
     transfer = far_end_transfer(frequency, abcd, pulses.r_term, pulses.c_pad, c_far=far_pad)
     transfer[0] = transfer[0].real
 
+    # An edge term is judged against its own tap's peak, because it can be
+    # near zero.
     responses = {}
     for tap in TAPS:
-        response = np.fft.irfft(np.fft.rfft(getattr(pulses, tap), size) * transfer, size)
-        peak = np.max(np.abs(response))
-        tail = np.max(np.abs(response[-size // 16:]))
-        if tail > TAIL_FRACTION * peak:
-            raise ValueError(f"{channel} {tap} far-end pulse is {tail / peak:.2g} of its peak at the "
-                             f"record end, so the record of {size * step * 1e9:.1f} ns is too short")
-        responses[tap] = response
+        peak = None
+        for key in (tap, f"{tap}_edge"):
+            if getattr(pulses, key) is None:
+                continue
+            response = np.fft.irfft(np.fft.rfft(getattr(pulses, key), size) * transfer, size)
+            peak = peak or np.max(np.abs(response))
+            tail = np.max(np.abs(response[-size // 16:]))
+            if tail > TAIL_FRACTION * peak:
+                raise ValueError(f"{channel} {key} far-end response is {tail / peak:.2g} of the peak at the "
+                                 f"record end, so the record of {size * step * 1e9:.1f} ns is too short")
+            responses[key] = response
     time = pulses.time[0] + step * np.arange(size)
     return FarEnd(channel=channel, time=time, **responses)
 
@@ -213,46 +240,58 @@ def _delayed(response, samples):
     return shifted
 
 
-def preset_pulse(taps, pre, post):
+def preset_pulse(taps, pre, post, suffix=""):
     """Full-swing response to bit 0 alone, every unit up for one UI and back.
 
     p(t) = (52 - p - q) u_main(t) + q u_post(t - T) + p u_pre(t + T)
 
-    taps is a FarEnd, or PadPulses for the pads themselves.
+    taps is a FarEnd, or PadPulses for the pads themselves. With suffix
+    "_edge" the edge terms are combined the same way, or None is returned
+    if taps has none.
     """
     _check_preset(pre, post)
+    main, post_tap, pre_tap = (getattr(taps, tap + suffix) for tap in TAPS)
+    if main is None:
+        return None
     per_ui = int(round(UI / taps.step))
-    return ((TOTAL_UNITS - pre - post) * taps.main
-            + post * _delayed(taps.post, per_ui)
-            + pre * _delayed(taps.pre, -per_ui))
+    return ((TOTAL_UNITS - pre - post) * main
+            + post * _delayed(post_tap, per_ui)
+            + pre * _delayed(pre_tap, -per_ui))
 
 
 def waveform(taps, bits, pre, post, periodic=False):
     """Far-end waveform of a bit sequence, no noise and no jitter.
 
-    v(t) = sum_k b_k p(t - kT) with b_k = d_k - 1/2 for data bits d_k, so
-    the levels sit symmetrically about zero and bit k leaves the stream
-    sources at kT. With periodic the bits repeat forever and one period of
+    v(t) = sum_k b_k p(t - kT) + sum_k c_k e(t - kT)
+    with b_k = d_k - 1/2 for data bits d_k, so the levels sit symmetrically
+    about zero and bit k leaves the stream sources at kT. c_k is 1 where
+    d_k differs from d_(k-1) and e is the preset's edge term, left out if
+    taps has none. With periodic the bits repeat forever and one period of
     the steady state is returned, from taps.time[0]. Otherwise the line
-    starts from idle (b_k = 0 before bit 0). Returns time (s) and the
-    differential voltage (V).
+    starts from idle (b_k = 0 before bit 0, and bit 0 is no transition).
+    Returns time (s) and the differential voltage (V).
     """
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
         raise ValueError("bits must be a non-empty sequence of 0 and 1")
-    pulse = preset_pulse(taps, pre, post)
     per_ui = int(round(UI / taps.step))
+    parts = [(bits - 0.5, preset_pulse(taps, pre, post))]
+    edge = preset_pulse(taps, pre, post, "_edge")
+    if edge is not None:
+        previous = np.roll(bits, 1) if periodic else np.concatenate(([bits[0]], bits[:-1]))
+        parts.append(((bits != previous).astype(float), edge))
 
-    symbols = np.zeros(bits.size * per_ui)
-    symbols[::per_ui] = bits - 0.5
-
-    if periodic:
-        length = symbols.size
-        folded = np.zeros(length)
-        for first in range(0, pulse.size, length):
-            segment = pulse[first:first + length]
-            folded[:segment.size] += segment
-        voltage = np.fft.irfft(np.fft.rfft(symbols) * np.fft.rfft(folded), length)
-    else:
-        voltage = np.convolve(symbols, pulse)[:symbols.size + pulse.size - per_ui]
+    voltage = 0.0
+    for weights, pulse in parts:
+        symbols = np.zeros(bits.size * per_ui)
+        symbols[::per_ui] = weights
+        if periodic:
+            length = symbols.size
+            folded = np.zeros(length)
+            for first in range(0, pulse.size, length):
+                segment = pulse[first:first + length]
+                folded[:segment.size] += segment
+            voltage = voltage + np.fft.irfft(np.fft.rfft(symbols) * np.fft.rfft(folded), length)
+        else:
+            voltage = voltage + np.convolve(symbols, pulse)[:symbols.size + pulse.size - per_ui]
     return taps.time[0] + taps.step * np.arange(voltage.size), voltage

@@ -141,8 +141,13 @@ class DccPlant:
     def _table(self, values, code):
         if isinstance(code, bool) or not isinstance(code, numbers.Real) or not math.isfinite(code):
             raise ValueError(f"code must be a number, got {code!r}")
-        if not self.codes[0] <= code <= self.codes[-1]:
-            raise ValueError(f"code {code} is outside the table, {self.codes[0]}..{self.codes[-1]}")
+        if not CODE_MIN <= code <= CODE_MAX:
+            raise ValueError(f"code {code} is outside {CODE_MIN}..{CODE_MAX}")
+
+        # Codes beyond the measured ones hold the end value. The sweep stops
+        # where the slow corners lose 1010 at main, and the error is taken to
+        # keep the sign it has at the last measured code, so a search that
+        # gets there runs on to the range end.
         return float(np.interp(code, self.codes, values))
 
     def vdiff(self, code):

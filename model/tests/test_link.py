@@ -198,7 +198,86 @@ def test_load_round_trip_and_missing_file(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Pulse bench readers
+# Edge terms
+# ------------------------------------------------------------------------------
+
+def step(time, start, tau, height):
+    """Exponential step of height from start with time constant tau."""
+    return np.where(time >= start, height * (1 - np.exp(-np.clip(time - start, 0, None) / tau)), 0.0)
+
+
+def stepped_taps(rise_tau, fall_tau):
+    """PadPulses of one tap kind on every tap, from rising and falling exponential steps."""
+    bench = pulse_bench()
+    time = -2 * UI + STEP * np.arange(40 * PER_UI)
+    rising = step(time, 0.0, rise_tau, 0.015)
+    falling = step(time, 0.0, fall_tau, -0.015)
+    ones = 3
+    response = rising + np.interp(time - ones * UI, time, falling, left=0.0)
+    pulse, edge = bench.split_edges(response, PER_UI, ones, int(np.searchsorted(time, 2.5 * UI)))
+    data = {"time": time, "r_term": 50.0, "c_pad": 1e-18}
+    for tap in link.TAPS:
+        data[tap], data[f"{tap}_edge"] = pulse, edge
+    return link.check_pulses(data), time, rising, falling
+
+
+def test_split_gives_the_mean_pulse_and_the_edge_term():
+    taps, time, rising, falling = stepped_taps(20e-12, 60e-12)
+    later = lambda wave: np.interp(time - UI, time, wave, left=0.0)
+    one = rising + later(falling)
+    zero = falling + later(rising)
+    assert np.allclose(taps.main, (one - zero) / 2, atol=1e-9)
+    assert np.allclose(taps.main_edge, (rising + falling) / 2, atol=1e-9)
+    assert np.sum(taps.main) * STEP / UI == pytest.approx(0.015, rel=1e-3)
+
+
+def test_waveform_with_edges_follows_the_steps():
+    # main alone (pre 0, post 0): every transition starts its own step, and
+    # three laps back are enough for the steps to have settled
+    taps, time, rising, falling = stepped_taps(20e-12, 60e-12)
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0])
+    wave_time, voltage = link.waveform(taps, bits, 0, 0, periodic=True)
+    period = bits.size * UI
+    expected = np.zeros(wave_time.size)
+    for lap in range(-3, 1):
+        for k in np.flatnonzero(bits != np.roll(bits, 1)):
+            shape = rising if bits[k] else falling
+            expected += 52 * np.interp(wave_time - k * UI - lap * period, time, shape, left=0.0, right=shape[-1])
+    assert np.allclose(voltage - voltage.mean(), expected - expected.mean(), atol=1e-6)
+
+
+def test_equal_edges_give_no_edge_term():
+    taps, *_ = stepped_taps(40e-12, 40e-12)
+    assert np.max(np.abs(taps.main_edge)) < 1e-9
+    bits = np.array([1, 0, 0, 1, 1, 1, 0, 1])
+    plain = link.check_pulses({"time": taps.time, "main": taps.main, "post": taps.post, "pre": taps.pre,
+                               "r_term": 50.0, "c_pad": 1e-18})
+    assert np.allclose(link.waveform(taps, bits, 1, 4, periodic=True)[1],
+                       link.waveform(plain, bits, 1, 4, periodic=True)[1], atol=1e-12)
+
+
+def test_edge_terms_reach_the_far_end():
+    good = pad_pulses()
+    edge = rectangle(good["time"], 0.0, UI / 4, 0.001)
+    far = far_end_of(dict(good, main_edge=edge, post_edge=-edge, pre_edge=edge), 20 * UI)
+    expected = np.interp(far.time - 20 * UI, good["time"], edge, left=0, right=0)
+    assert np.allclose(far.main_edge, expected, atol=1e-9)
+    assert np.allclose(far.post_edge, -expected, atol=1e-9)
+
+
+@pytest.mark.parametrize("case", ["one edge only", "short edge", "nan edge"])
+def test_garbled_edges_raise(case):
+    good = pad_pulses()
+    edge = np.zeros_like(good["time"])
+    bad = {"one edge only": {"main_edge": edge},
+           "short edge": {"main_edge": edge[:-1], "post_edge": edge, "pre_edge": edge},
+           "nan edge": {"main_edge": edge, "post_edge": np.full_like(edge, np.nan), "pre_edge": edge}}[case]
+    with pytest.raises(link.PulseInputError):
+        link.check_pulses(dict(good, **bad))
+
+
+# ------------------------------------------------------------------------------
+# Pulse bench
 # ------------------------------------------------------------------------------
 
 def pulse_bench():
@@ -209,34 +288,70 @@ def pulse_bench():
     return module
 
 
-def write_run(path, bench, height, columns=("time", "v(txp)", "v(txn)", "v(main)")):
-    """A run as ngspice writes it: pads at -0.4 V, a pulse of height and a stream edge."""
-    time = np.arange(0, bench.PULSE_START + bench.RECORD_LENGTH + 5e-12, 5e-12)
-    start = bench.PULSE_START + 0.5e-9
-    shape = np.clip((time - start) / 50e-12, 0, 1) - np.clip((time - start - UI) / 50e-12, 0, 1)
+def test_solve_recovers_each_tap_with_its_sign():
+    bench = pulse_bench()
+    time = -2 * UI + STEP * np.arange(24 * PER_UI)
+    main = 0.015 * np.exp(-((time - UI) / (0.4 * UI)) ** 2)
+    post = 0.012 * np.exp(-((time - 1.2 * UI) / (0.5 * UI)) ** 2)      # uninverted, as in a wrong driver
+    pre = -0.018 * np.exp(-((time - 0.75 * UI) / (0.3 * UI)) ** 2)
+    later = lambda wave, shift: np.interp(time - shift, time, wave, left=0.0, right=0.0)
+    runs = {"main": 52 * main,
+            "post": 37 * main + 15 * later(post, UI),
+            "pre": 49 * main + 3 * later(pre, -UI)}
+    solved = bench.solve_units(runs, PER_UI)
+    for found, known in zip(solved, (main, post, pre)):
+        assert np.allclose(found, known, atol=1e-9)
+    assert solved[1].max() == pytest.approx(0.012, rel=1e-3)
+    assert solved[2].min() == pytest.approx(-0.018, rel=1e-3)
+
+
+def test_solve_refuses_runs_that_do_not_separate():
+    bench = pulse_bench()
+    with pytest.raises(bench.PulseError):
+        bench.solve_units({}, PER_UI, runs={"main": (0, 0), "post": (0, 0), "pre": (3, 0)})
+
+
+def write_run(path, bench, height, columns=None):
+    """A run as ngspice writes it: pads at -0.4 V, three ones of height and the streams' edges."""
+    columns = columns or bench.RUN_COLUMNS
+    time = np.arange(0, bench.record_stop() + 5e-12, 5e-12)
+    start = bench.PULSE_START + 0.3e-9
+    length = bench.ONES * UI
+    shape = np.clip((time - start) / 50e-12, 0, 1) - np.clip((time - start - length) / 50e-12, 0, 1)
     differential = -0.4 + height * shape
-    stream = 1.8 * np.clip((time - bench.PULSE_START) / 60e-12 + 0.5, 0, 1)
-    data = np.column_stack([time, differential / 2, -differential / 2, stream])[:, :len(columns)]
+    streams = []
+    for shift in (0.0, UI, -UI):
+        rise = (time - bench.PULSE_START - shift) / 80e-12
+        fall = (time - bench.PULSE_START - shift - length) / 40e-12
+        streams.append(1.8 * (np.clip(rise, 0, 1) - np.clip(fall, 0, 1)))
+    data = np.column_stack([time, differential / 2, -differential / 2, *streams])[:, :len(columns)]
     path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in data))
 
 
-def test_bench_reads_a_response_with_its_sign(tmp_path):
+def test_bench_reads_a_run_with_its_sign_and_edges(tmp_path):
     bench = pulse_bench()
     write_run(tmp_path / "run.dat", bench, -0.25)
-    grid, response, baseline, rise = bench.unit_response(tmp_path / "run.dat", "main", 15, 1.8)
+    grid, response, baseline, edges = bench.run_response(tmp_path / "run.dat", 1.8)
     assert baseline == pytest.approx(-0.4)
-    assert response.min() == pytest.approx(-0.25 / 15, rel=1e-3)
+    assert response.min() == pytest.approx(-0.25, rel=1e-3)
     assert response.max() == pytest.approx(0.0, abs=1e-9)
-    assert rise == pytest.approx(0.8 * 60e-12, rel=0.05)
+    rise, fall, fall_start = edges["main"]
+    assert rise == pytest.approx(0.8 * 80e-12, rel=0.05)
+    assert fall == pytest.approx(0.8 * 40e-12, rel=0.05)
+    assert fall_start == pytest.approx(bench.PULSE_START + bench.ONES * UI + 0.1 * 40e-12, abs=2e-12)
+    assert edges["post"][2] - edges["pre"][2] == pytest.approx(2 * UI, abs=2e-12)
 
 
-@pytest.mark.parametrize("case", ["no pulse", "missing vector", "missing file"])
+@pytest.mark.parametrize("case", ["no pulse", "missing vector", "missing file", "garbled"])
 def test_bench_refuses_a_bad_run(tmp_path, case):
     bench = pulse_bench()
     path = tmp_path / "run.dat"
     if case == "no pulse":
-        write_run(path, bench, 0.01)
+        write_run(path, bench, 0.001)
     elif case == "missing vector":
-        write_run(path, bench, 0.8, columns=("time", "v(txp)", "v(txn)"))
+        write_run(path, bench, 0.8, columns=bench.RUN_COLUMNS[:-1])
+    elif case == "garbled":
+        write_run(path, bench, 0.8)
+        path.write_text(path.read_text().replace("e-", "x-", 40))
     with pytest.raises(bench.PulseError):
-        bench.unit_response(path, "main", 52, 1.8)
+        bench.run_response(path, 1.8)

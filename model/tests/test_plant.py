@@ -215,8 +215,8 @@ def test_bad_use_raises():
     short["codes"] = short["codes"][1:]
     short["skew_ps"] = short["skew_ps"][1:]
     short["vdiff_mv"] = short["vdiff_mv"][1:]
-    with pytest.raises(ValueError):
-        DccPlant(short, 0.0).vdiff(8)          # no extrapolation below the table
+    held = DccPlant(short, 0.0)
+    assert held.vdiff(0) == held.vdiff(short["codes"][0])    # held at the end value below the table
 
 
 @pytest.mark.parametrize("path", sorted(CASES.glob("plant_*.json")), ids=lambda p: p.name)

@@ -10,8 +10,12 @@ and post-cursor taps drives the pads through res_high_po terminations, and an
 OTA loop holds the output common mode in data and in idle.
 
 Every block is a hand-written SPICE subcircuit on the SKY130 kit, simulated
-with junction areas and estimated wire loads. The datasheet is
-[doc/datasheet.rst](doc/datasheet.rst).
+with junction areas and estimated wire loads. The control logic is
+synthesisable SystemVerilog, and a statistical link model in Python is built
+at each corner from transistor block runs. The slice trains itself: the
+logic calibrates the duty-cycle corrector on the model's plant, the model
+picks the tap preset, and the transistor lane runs with both. The datasheet
+is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Block diagram
 
@@ -74,13 +78,16 @@ Every open item is listed in signoff/pending.
 
 Two commands set everything up on a fresh machine with the tools below:
 
-    make lane     # the lane at the typical corner, writes doc/plots/lane_eye_tt.png
+    make lane     # training and the lane at the typical corner, writes doc/plots/lane_eye_tt.png
     make test     # pytest, then signoff run on every configuration, then the open items
 
-`make test` is what CI runs (`.ci/run`). The signoff run takes about 20
-minutes on 8 cores. `make lane-behavioural` runs the same lane on the behavioural
-stand-ins of benches/lane_behavioural.sp, and `python3 benches/lane.py lane
---behavioural tx_dcc,...` swaps any set of blocks.
+`make test` is what CI runs (`.ci/run`). `make model` runs the model bench at
+tt and writes the statistical eye and bathtub plots, `make logic` runs the
+logic bench, and `make trials` runs the lane on the two trial copies of the
+detector in tests/trials. `make lane-behavioural` runs the lane on the
+behavioural stand-ins of benches/lane_behavioural.sp with fixed registers, and
+`python3 benches/lane.py lane --fixed --behavioural tx_dcc,...` swaps any set
+of blocks.
 
 ## Tools
 
@@ -91,7 +98,8 @@ The project needs these tools of the machine image:
 | `signoff` | the project's sign-off: runs every bench at every corner and holds each figure to its limit |
 | ngspice 45 | every simulation |
 | SKY130 kit under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) and the standard cells of the bench's stand-in logic |
-| Python 3 with NumPy, SciPy, scikit-rf, matplotlib and pytest | channels, measurements and tests (installed by `make venv` from PyPI) |
+| Icarus Verilog 13 | the logic bench and the calibration runs of the model and lane benches |
+| Python 3 with NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb | channels, model, measurements, the logic bench and tests (installed by `make venv` from PyPI) |
 
 Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that every failure is on the list of open items in
@@ -104,10 +112,12 @@ that every failure is on the list of open items in
 | circuits/ | one block a file, plus the parents tx_ser16 and tx_lane |
 | benches/ | ngspice decks, the lane script and the behavioural stand-ins |
 | channel/ | the scikit-rf channel builder and the SPICE it writes |
-| model/ | the Python package of measurements and its pytest cases |
+| rtl/ | the SystemVerilog control logic, one module a file |
+| tb/ | the cocotb logic bench, its reset test and the calibration runner |
+| model/ | the Python package (link model, statistical eye, DCC plant, measurements) and its pytest cases |
 | signoff/ | the configuration, the locked limits and the open items |
-| tests/ | pytest cases of the channels, and the planted faults in tests/faults |
+| tests/ | pytest cases, test inputs written here (tests/cases), planted faults (tests/faults) and trial copies (tests/trials) |
 | doc/ | datasheet, design review, design notes and plots |
 
-The logic, its bench, its flow and the drawn driver will go in rtl/, tb/,
-flow/ and layout/. None of them is built yet.
+The logic's flow and the drawn driver will go in flow/ and layout/. Neither
+is built yet.
