@@ -64,10 +64,14 @@ CL  out vss 20f
 * Code sweep
 * ----------------------------------------------------------------------------
 
+* KLU halves the transient time of decks this size, as in the lane
+.options klu
+
 * Every code gets its own short transient. The even-odd difference is the
 * high time minus the low time of clk1500, averaged over two periods after
 * 2 ns of settling. A code whose clock stops leaves its measures empty, and
 * the ngspice error that follows voids the whole run.
+
 .control
 set noaskquit
 let codes = 64

@@ -32,11 +32,12 @@ SWING_CODE   = 4
 CODE_BITS    = 6
 CODE_EDGE    = 100e-12
 
-# Reset code first, as at power-up. Below code 14 at ss_cold and code 17 at
-# ss_hot the tap generator's clock pulse is too short for 1010 at main, so
-# the coarse sweep stops at 24 on the low side.
-COARSE_CODES = [32, 24, 48, 63]
-FINE_REACH   = 2
+# Reset code first, as at power-up. Every corner balances above code 48, and
+# below code 14 at ss_cold and code 17 at ss_hot the tap generator's clock
+# pulse is too short for 1010 at main, so the coarse sweep stays at 32 and
+# above and the plant holds its code-32 values below that.
+COARSE_CODES = [32, 48, 63]
+FINE_REACH   = 1
 
 # The first periods out of the operating point are lost and the corrector
 # then drifts by about 0.7 ps a period, so the first window opens at 4 ns.

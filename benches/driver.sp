@@ -101,6 +101,9 @@ CFARN far_n 0 200f
 * Runs and figures
 * ----------------------------------------------------------------------------
 
+* KLU halves the transient time of decks this size, as in the lane
+.options klu
+
 .control
 let ui = 333.333333p
 let t0 = 666.666667p

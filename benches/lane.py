@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -275,11 +276,14 @@ def plant_skew(plant, code):
     return float(numpy.interp(code, plant["codes"], plant["skew_ps"]))
 
 
-def train(header, netlist, folder, vdd, corner, plots=None):
+def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plots=None):
     """Measures the blocks, runs the model and the logic; returns figures and registers."""
-    pulses = pulse.run(header, netlist, folder / "pulse", vdd, SWING_CODE)
-    training = stateye.train(pulses)
-    plant = dccplant.run(header, netlist, folder / "plant", vdd, corner)
+    # the pulse and plant runs are separate ngspice processes, run side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pulse_run = pool.submit(pulse.run, header, netlist, folder / "pulse", vdd, SWING_CODE)
+        plant_run = pool.submit(dccplant.run, header, netlist, folder / "plant", vdd, corner)
+        pulses, plant = pulse_run.result(), plant_run.result()
+    training = stateye.train(pulses, channels)
     dccplant.write(plant, folder / "plant.json")
 
     # calibration with the detector offset at +3 sigma and -3 sigma
@@ -292,20 +296,22 @@ def train(header, netlist, folder, vdd, corner, plots=None):
 
     # the lane runs the code of the worse sign
     worse = max(runs, key=lambda sign: abs(plant_skew(plant, runs[sign]["code"])))
-    long, short = training["long"], training["short"]
+    long = training["long"]
     figures = {"eye_width_ui": long["eye"].width_ui,
                "eye_height_mv": long["eye"].height * 1e3,
                "pre_code": long["preset"][0],
-               "post_code": long["preset"][1],
-               "short_eye_width_ui": short["eye"].width_ui,
-               "short_eye_height_mv": short["eye"].height * 1e3,
-               "short_pre_code": short["preset"][0],
-               "short_post_code": short["preset"][1],
-               "dcc_code_plus": runs[+1]["code"],
-               "dcc_code_minus": runs[-1]["code"],
-               "dcc_code": runs[worse]["code"],
-               "dcc_range_flag": max(runs[sign]["range_flag"] for sign in runs),
-               "dcc_skew_at_code_ps": plant_skew(plant, runs[worse]["code"])}
+               "post_code": long["preset"][1]}
+    if "short" in training:
+        short = training["short"]
+        figures |= {"short_eye_width_ui": short["eye"].width_ui,
+                    "short_eye_height_mv": short["eye"].height * 1e3,
+                    "short_pre_code": short["preset"][0],
+                    "short_post_code": short["preset"][1]}
+    figures |= {"dcc_code_plus": runs[+1]["code"],
+                "dcc_code_minus": runs[-1]["code"],
+                "dcc_code": runs[worse]["code"],
+                "dcc_range_flag": max(runs[sign]["range_flag"] for sign in runs),
+                "dcc_skew_at_code_ps": plant_skew(plant, runs[worse]["code"])}
     for name, value in dccplant.figures(plant).items():
         if name in ("dcc_range_low_ps", "dcc_range_high_ps", "dcc_step_max_ps", "dcc_balance_code") \
                 and value is not None:
@@ -411,8 +417,10 @@ def main():
         figures = {}
         registers = {"dcc": DCC_CODE, "pre": PRE_CODE, "post": POST_CODE}
     else:
+        # the lane needs the long channel's preset alone
         plots = arguments.model_plots if arguments.mode == "model" else ""
-        trained, registers, taps = train(header, netlist, folder, vdd, corner, plots or None)
+        channels = ("short", "long") if arguments.mode == "model" else ("long",)
+        trained, registers, taps = train(header, netlist, folder, vdd, corner, channels, plots or None)
         if arguments.mode == "model":
             for name, value in trained.items():
                 print(f"{name} = {value:.6g}")

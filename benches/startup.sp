@@ -76,9 +76,13 @@ cpreb   preb   0 15f
 
 .save v(clk187) v(vbp) v(vdd)
 
+* KLU halves the transient time of decks this size, as in the lane
+.options klu
+
 * The reset code 32 and both range ends, where the calibration parks when
 * its range runs out. A clock that stops leaves its measure empty, and the
 * ngspice error that follows voids the run.
+
 .control
 set noaskquit
 let codes = vector(3)
@@ -90,12 +94,12 @@ while k lt 3
   let value = codes[k]
   alterparam code = $&value
   reset
-  tran 20p 36n
+  tran 20p 24n
   let vmid = v(vdd)[0]/2
   meas tran clk187_first when v(clk187)=$&vmid rise=1 from=8n
-  meas tran clk187_last when v(clk187)=$&vmid rise=5 from=8n
-  meas tran vbp_off find v(vbp) at=34n
-  let clk187_period_ns = (clk187_last - clk187_first)/4*1e9
+  meas tran clk187_last when v(clk187)=$&vmid rise=3 from=8n
+  meas tran vbp_off find v(vbp) at=22n
+  let clk187_period_ns = (clk187_last - clk187_first)/2*1e9
   echo startup_code $&value
   echo clk187_period_ns = $&clk187_period_ns
   echo vbp_off_v = $&vbp_off

@@ -341,13 +341,20 @@ that corner, run by the model and lane benches.
 8.1 Pulse responses
 -------------------
 
-tx_bias and tx_output (the eight predrivers and the driver core) drive pads of
-200 fF into 50 ohm a side, and the differential pad voltage is recorded for an
-isolated one-UI pulse on main (pre and post codes 0), on the post stream (post
-code 15) and on the pre stream (pre code 3). Each response less its baseline,
-divided by its units, is the per-unit response u_main, u_post or u_pre, with
-its sign as measured. A small-signal run gives the driver's output impedance,
-fitted as a termination R_t in parallel with C_pad a side.
+A bench clock of 1.5 GHz (50 % duty, 50 ps edges, 50 ohm) drives tx_clkdist,
+the dividers and tx_tapgen, whose e and o inputs carry a group of three ones
+from stand-in registers. The tap generator's own final drivers then drive
+main, post and pre into tx_output (the eight predrivers and the driver core,
+with tx_bias), whose pads carry 200 fF into 50 ohm a side, with tx_dcd on main
+and mainb. Three runs are made: pre and post codes 0 (52 units on main), post
+code 15 (37 on main, 15 on post) and pre code 3 (49 on main, 3 on pre). They
+are solved for the per-unit responses u_main, u_post and u_pre, each with the
+one-UI shift that the tap generator gives it and with its sign as measured.
+Each response is split into a rising and a falling step, and the model uses
+their mean as the pulse, plus an edge term e(t), half their difference, at
+every transition. A separate small-signal run gives the driver's output
+impedance, fitted as a termination R_t in parallel with C_pad a side
+(48.8 ohm and 947 fF at tt).
 
 8.2 Far end
 -----------
@@ -362,9 +369,11 @@ Z_L = 50 ohm || 200 fF,
 The channel's matrix comes from the same scikit-rf networks that channel/build.py
 fits for the lane. A preset (pre p, post q) gives the pulse
 
-    p(t) = (52 - p - q) u_main(t) + q u_post(t - T) + p u_pre(t + T),
+    p(t) = (52 - p - q) u_main(t) + q u_post(t) + p u_pre(t),
 
-and a bit sequence d_k gives v(t) = sum_k (d_k - 1/2) p(t - kT).
+where u_post already lags and u_pre leads by one UI, and a bit sequence d_k
+gives v(t) = sum_k (d_k - 1/2) p(t - kT) + sum_k (d_k - d_(k-1)) e(t - kT),
+with e the edge term of the same preset. The statistical eye uses p alone.
 
 8.3 Statistical eye
 -------------------
@@ -388,7 +397,7 @@ error rate.
 The plant comes from transistor runs of the corner. The clock path, the
 dividers and the tap generator run with e high and o low, so main and mainb
 carry 1010 into their real loads (tx_output in idle and tx_dcd). A coarse
-sweep (codes 24, 32, 48, 63) and five codes around the detector's null give
+sweep (codes 32, 48, 63) and three codes around the detector's null give
 the even-odd difference of main - mainb and the difference of the averages of
 main and mainb. tx_dcd alone then decides at each of the fine codes in both
 input orders, with its inputs replaying the measured edges and its filter
@@ -396,8 +405,10 @@ preset to the measured averages. In each order the plant fits a threshold and
 a polarity to those decisions, and adds the detector offset of the dcc bench
 (13.4 mV, 3 sigma) with the same sign in both orders, because the comparator's
 offset does not swap. The filter is one pole of the slow corner's mean delay
-(319 ns). The logic's calibration runs on this plant in Icarus, once with each
-sign of the offset, and the lane uses the code whose plant skew is larger.
+(319 ns). Codes below 32 hold the values of code 32, so a search that walks
+down runs on to code 0. The logic's calibration runs on this plant in Icarus,
+once with each sign of the offset, and the lane uses the code whose plant
+skew is larger.
 
 9. Performance
 ==============
@@ -579,9 +590,10 @@ mismatch rows draw fixed-seed samples at tt.
      - 1.89 V
      - -40 C, low
 
-The benches are plain ngspice decks in benches/, except the lane, which is a
-Python script that writes its own deck around the corner's models and the
-listed cells.
+The benches are plain ngspice decks in benches/, except the model and lane
+benches, which are one Python script (benches/lane.py) that writes its own
+decks around the corner's models and the listed cells, and the logic bench,
+which runs the RTL in Icarus under cocotb.
 
 .. list-table::
    :header-rows: 1
@@ -589,10 +601,24 @@ listed cells.
 
    * - Bench
      - What it runs and prints
+   * - model
+     - the pulse runs (benches/pulse.py), the plant runs (benches/dccplant.py), the
+       tap search of both channels and the logic's calibration on the plant at
+       +13.4 and -13.4 mV of detector offset. Prints eye_width_ui and eye_height_mv
+       of the long channel at 1e-12, the presets of both channels, the DCC codes of
+       both signs and the one used, the range flag, the plant's skew at that code,
+       its range above code 32 and its largest step
    * - lane
-     - the whole slice from bench clock and stand-in words to the far end of the
-       long channel, 110 ns of PRBS7. Prints prbs_errors, prbs_bits, eye_height_mv,
-       eye_width_ui, ui_skew_ps, energy_pj_per_bit
+     - the same training, then the whole slice from bench clock and stand-in words
+       to the far end of the long channel, 105.3 ns of PRBS7, with the code and the
+       preset found. Prints prbs_errors, prbs_bits, eye_height_mv, eye_width_ui,
+       ui_skew_ps, energy_pj_per_bit, the model's eye of the same bits and the
+       errors eye_height_error_pct and eye_width_error_pct
+   * - logic
+     - the cocotb cases around the plant (calibrations at three offsets from three
+       start codes on two plants, a range that runs out, CM and bias time-outs, both
+       PRBS orders, gearbox, registers, a reversed slope, an early strobe) and the
+       reset test. Prints failures, cases and unknown_outputs
    * - driver
      - tx_bias, tx_drvcore and eight tx_predrv into matched pads and the long
        channel. Prints swing, de-emphasis over all post codes, idle differential, CM
@@ -602,21 +628,29 @@ listed cells.
        phase margin with pads alone, short and long channel
    * - dcc
      - detector offset in one input order by a search, swap and window checks
+   * - window
+     - tx_bias and tx_dcd, vcm at 0, +-25 and +-125 mV about vcmref at both taps.
+       Prints window_errors and the trip points
    * - clock
      - tx_clkbuf, tx_dcc and tx_clkdist over all 64 codes. Prints the range and largest
        step of the even-odd difference
    * - serializer
-     - dividers, tx_ser16 and tx_tapgen from bench clocks. Prints the least setup and hold
-       of every hop, bits out of place
+     - the clock path from a 45 % bench clock, dividers, tx_ser16 and tx_tapgen, at
+       codes 0 and 63 and at the code that balances main and mainb. Prints the least
+       setup and hold of every hop and the bits out of place, for each code
    * - startup
-     - the clock path from reset with bias_en low and the DCC code at 32.
-       Prints the clk187 period
+     - the clock path from reset with bias_en low at codes 32, 0 and 63. Prints the
+       clk187 period for each code
 
 The measurements of the lane (bit decisions, PRBS alignment, eye, UI widths,
-energy) are Python functions in model/dipdrive with pytest cases, and the
-channels carry their own pytest cases in tests/. One planted fault is in place:
-tests/faults/cm_ota_swapped.patch swaps the CM OTA inputs in a copy of the
-project, and the swing row must fail on it.
+energy), the link model, the statistical eye and the plant are Python in
+model/dipdrive with pytest cases, and the channels, the plant runs' helpers
+and the driver stimulus carry their own pytest cases. Three planted faults
+are in place, each a patch in tests/faults applied to a copy of the project:
+cm_ota_swapped (the CM OTA inputs swapped) must fail the swing row,
+post_not_inverted (the post segments fed uninverted data) must fail
+model_eye_width, and one_detector_order (the calibration uses one input order)
+must fail logic_failures.
 
 The lane can also run any set of blocks as behavioural stand-ins
 (benches/lane_behavioural.sp), and ``make lane-swaps`` runs the sequence from

@@ -693,7 +693,8 @@ The corrector spans about 7 ps a code at ss, so the tap generator's registers
 get too short a clock pulse. The dividers and clk187 still run there (startup
 bench at codes 0 and 63).
 
-Fix: none in the circuit, so the coarse sweep of the plant stops at code 24.
+Fix: none in the circuit, so the coarse sweep of the plant stays at code 32
+and above (every corner balances above code 48).
 The corrector's span following a current into a capacitor rather than the
 clock period is the cause (design review, finding 13).
 
@@ -723,7 +724,7 @@ covers it.
 Symptom: the trial copy with dcd_out inverted stopped its tt lane with
 "code 23 is outside the table, 24..63".
 
-Cause: the coarse sweep starts at code 24 (note 10.2), and the plant refused
+Cause: the coarse sweep started at code 24 (note 10.2), and the plant refused
 codes below its table, while a search that walks the wrong way must be able
 to run on to code 0.
 
@@ -737,12 +738,13 @@ on to the range end and sets the range flag.
 11.1 Slow bench edges on main
 -----------------------------
 
-Symptom: main-stream edges of 109 ps in the pulse bench.
+Symptom: main-stream edges of 109 ps in the first pulse bench.
 
 Cause: the driver bench's buffer (8/16 um) drives every predriver's main
 input.
 
-Fix: 16/32 um for main (60 ps) and 4/8 um for the post stream.
+Fix: 16/32 um for main (60 ps) and 4/8 um for the post stream. This went the
+wrong way, and note 11.6 replaced the bench buffers by the tap generator.
 
 11.2 The first pulse deck took 65 CPU seconds
 ---------------------------------------------
@@ -777,6 +779,50 @@ test caught it.
 Symptom: a floor near 5e-14, only 20 times below the 1e-12 target.
 
 Fix: no clipping; the floor is now about 1e-15.
+
+11.6 The model's eye was 24 to 38 % taller than the lane's
+-----------------------------------------------------------
+
+Symptom: against the lane's own PRBS7 bits, the model's eye was 27.3 % taller
+at tt, 38.4 % at ss_cold and 23.6 % at ff_cold. The long-run levels agreed
+within 1 %, and a least-squares fit of the lane's far end onto the model's
+gave 0.90.
+
+Cause: the bench buffers gave 60 ps rises and 35 ps falls (10 to 90 %) on
+main, where the tap generator's final drivers give 105 ps and 73 ps into the
+real predriver load at tt (125 and 74 ps at ss_cold). The model carried too
+much high-frequency content.
+
+Fix: the pulse deck drives the taps from tx_clkdist and tx_tapgen. The height
+error fell to 9.2 to 16.8 % and the width error to 2.6 to 8.7 % over the four
+corners, on the lane runs of code 51 to 57 and pre 2, post 15.
+
+11.7 Long-run levels 4 % low with the tap generator
+---------------------------------------------------
+
+Cause: main rises in 105 ps and falls in 73 ps, so a sum of isolated-one
+pulses repeats the width error of every bit.
+
+Fix: each run carries three ones and is split into rising and falling steps.
+The model takes their mean as the pulse and adds an edge term at every
+transition, which moves the height error by a further 0.3 to 1.0 points.
+
+11.8 The output impedance came out as 11.7 ohm and 544 fF
+---------------------------------------------------------
+
+Cause: at the operating point the tap generator's holding latches left main
+and mainb both low, and .nodeset was ignored under gmin stepping.
+
+Fix: a separate impedance deck with static streams, and .ic on the latches
+for the transient.
+
+11.9 The solved post level was 16 % off
+---------------------------------------
+
+Cause: a small mismatch of main's falling edge between runs A and B lands one
+UI early in post's own time, right at the split of the edges.
+
+Fix: post splits one UI earlier.
 
 12. Lane
 ========

@@ -220,7 +220,8 @@ record. The runs named below are schematic simulations of 2026-12-20.
 
 Finding 8 asked for two trial copies of the detector, each of which must fail
 ui_skew or logic_failures. Each is a patch in tests/trials, applied to a copy
-of the tree and run as the tt lane by ``make trials``.
+of the tree and run as the tt lane by ``make trials`` on 2026-12-20, with the
+plant of the copy's own detector and the model of that day (pre 3, post 15).
 
 .. list-table::
    :header-rows: 1
@@ -231,9 +232,9 @@ of the tree and run as the tt lane by ``make trials``.
      - Lane at tt
    * - dcd_out inverted
      - both offset signs walk to code 0 and set the range flag
-     - 63 errors in 254 bits and no UI grid at the pads, so ui_skew is not
+     - 64 errors in 255 bits and no UI grid at the pads, so ui_skew is not
        measured and fails
    * - swap tied
      - order 0 flips at 50 or 52, order 1 runs to code 63 and sets the range
        flag
-     - 0 errors in 255 bits, ui_skew 60.2 ps, which fails the 15 ps row
+     - 0 errors in 255 bits, ui_skew 59.9 ps, which fails the 15 ps row
