@@ -190,13 +190,12 @@ record. The runs named below are schematic simulations of 2026-12-20.
        14.8 ps.
      - moderate
      - Not redesigned. The condition for a redesign was a ui_skew above 12 ps
-       after calibration at some corner, and the calibrated lane gave 4.4 ps
-       at tt, 5.4 ps at ss_hot, 7.0 ps at ss_cold and 3.7 ps at ff_cold. The
+       after calibration at some corner, and the calibrated lane gave 4.6 ps
+       at tt, 5.5 ps at ss_hot, 7.4 ps at ss_cold and 3.6 ps at ff_cold. The
        span still breaks the data path at the low range end of the slow
        corners (finding 14), and dcc_step stays unmet.
-     - lane bench at every corner (``signoff sim signoff/dipdrive.toml lane
-       -j 4``), row ui_skew; clock bench rows dcc_range_low, dcc_range_high,
-       dcc_step
+     - lane bench at every corner in the signoff run of ``make test``, row
+       ui_skew; clock bench rows dcc_range_low, dcc_range_high, dcc_step
    * - 14
      - Half-period hops were timed on an ideal 50 % clock
      - In the lane the corrector leaves tens of ps of even-odd difference at
