@@ -15,6 +15,14 @@ loop holds the output common mode, Miller-compensated to the termination
 centre. The 1.5 GHz half-rate input clock passes a duty-cycle corrector whose
 StrongARM detector compares the averages of main and mainb.
 
+A synthesisable control block on clk187 brings the slice up, checks the
+common mode through the detector, calibrates the corrector and sends mission
+data through a 32-to-16 gearbox, PRBS7, PRBS15, 1010 or idle. A statistical
+link model, built at each corner from transistor block runs, picks the tap
+preset for each channel, and the logic's calibration runs on the model's
+duty-cycle plant. The transistor lane is signed off with the code and the
+preset found that way.
+
 Every figure in this sheet comes from schematic simulation with junction
 areas and estimated wire loads, unless it says otherwise. No block is drawn
 yet.
@@ -715,8 +723,11 @@ The lane can also run any set of blocks as behavioural stand-ins
 the whole behavioural lane to the whole transistor lane, one block at a time.
 The table below gives the runs of that sequence made on 2026-12-19 at tt
 outside signoff (``benches/lane.py --behavioural``, resistors and capacitors
-typical). The last step is the signoff run's tt lane. Steps 6 and 8 are
-misses of the behavioural stand-ins and stay on the list of open items.
+typical), with the fixed registers of that day (DCC code 52, pre 3, post 15).
+The last step is the tt lane of that day's signoff run, with the same
+registers. Steps 6 and 8 are misses of the behavioural stand-ins and stay on
+the list of open items. The sequence was not run again with the trained
+registers.
 
 .. list-table::
    :header-rows: 1
