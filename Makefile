@@ -47,7 +47,7 @@ lane: venv
 	mkdir -p build/matplotlib
 	LANE_PLOT=$(CURDIR)/doc/plots/lane_eye_tt.png signoff sim $(CONFIG) lane --corner tt > build/lane_tt.txt 2>&1 || true
 	cat build/lane_tt.txt
-	grep -q '^lane tt: prbs_errors=' build/lane_tt.txt
+	grep -q '^lane tt: .*prbs_errors=' build/lane_tt.txt
 
 # Model bench at the typical corner: block runs, tap search and the logic's
 # calibration; writes the statistical eye and bathtub of the long channel.
