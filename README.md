@@ -20,12 +20,12 @@ is [doc/datasheet.rst](doc/datasheet.rst).
 ## Block diagram
 
 ```
- d16[15:0] ---------->+----------+ e,o 1.5 Gb/s +---------+ pre/main/post +---------+ 8 seg +-----------+ txp/txn +---------+   +----------+
- (logic, 187.5 MHz)   | tx_ser16 |------------->| tapgen  |-------------->| predrv  |------>| drvcore   |--pads-->| channel |-->| far end  |
-                      | 3 stages |              |         |--+ main,mainb | x8      |       | CMFB, term|         | short / |   | 50R 200fF|
-                      +----------+              +---------+  |            +---------+       +-----------+         | long    |   | decision |
-                          ^ clk187/375/750           ^ clk1500 v                               ^ vbp, vcmref    +---------+   +----------+
-                          |                          |     tx_dcd (RC, select, swap, StrongARM) <-- vcm
+ word[31:0] --->+---------+ d16[15:0] +----------+ e,o 1.5 Gb/s +---------+ pre/main/post +---------+ 8 seg +-----------+ txp/txn +---------+   +----------+
+ word_clk <-----| tx_ctrl |---------->| tx_ser16 |------------->| tapgen  |-------------->| predrv  |------>| drvcore   |--pads-->| channel |-->| far end  |
+ reg bus <----->| (RTL)   |  codes    | 3 stages |              |         |--+ main,mainb | x8      |       | CMFB, term|         | short / |   | 50R 200fF|
+                +---------+---------->+----------+              +---------+  |            +---------+       +-----------+         | long    |   | decision |
+                  ^  ^ clk187            ^ clk187/375/750           ^ clk1500 v                               ^ vbp, vcmref    +---------+   +----------+
+                  |  +-- dcd_out --------|--------------------------|-- tx_dcd (RC, select, swap, StrongARM) <-- vcm
  ck_p/ck_n --> tx_clkbuf --> tx_dcc (code, ibias) --> tx_clkdist --> tx_div2 /2 /2 /2          tx_bias (iref, swing, bias_en)
 ```
 
@@ -94,9 +94,9 @@ Two commands set everything up on a fresh machine with the tools below:
 
 `make test` is what CI runs (`.ci/run`). Its signoff run took 39.9 minutes on
 8 cores (255 CPU minutes for all of `.ci/run`), against the 30 minutes that
-the project aims at; the open item signoff_time gives the breakdown. `make model` runs the model bench at
-tt and writes the statistical eye and bathtub plots, `make logic` runs the
-logic bench, and `make trials` runs the lane on the two trial copies of the
+the project aims at, and the open item signoff_time gives the breakdown.
+`make model` runs the model bench at tt and writes the statistical eye and
+bathtub plots, `make logic` runs the logic bench, and `make trials` runs the lane on the two trial copies of the
 detector in tests/trials. `make lane-behavioural` runs the lane on the
 behavioural stand-ins of benches/lane_behavioural.sp with fixed registers, and
 `python3 benches/lane.py lane --fixed --behavioural tx_dcc,...` swaps any set
@@ -122,7 +122,7 @@ that every failure is on the list of open items in
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one block a file, plus the parents tx_ser16 and tx_lane |
+| circuits/ | one block a file, plus the parents tx_ser16, tx_output and tx_lane |
 | benches/ | ngspice decks, the lane script and the behavioural stand-ins |
 | channel/ | the scikit-rf channel builder and the SPICE it writes |
 | rtl/ | the SystemVerilog control logic, one module a file |
