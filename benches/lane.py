@@ -20,6 +20,7 @@ import dccplant  # noqa: E402
 import pulse  # noqa: E402
 from calibrate import calibrate  # noqa: E402
 from dipdrive import link, measure, prbs, stateye  # noqa: E402
+from dipdrive.plant import DccPlant  # noqa: E402
 
 CELLS = ["tx_clkbuf", "tx_dcc", "tx_clkdist", "tx_div2", "tx_latch", "tx_mux2",
          "tx_tapgen", "tx_predrv", "tx_drvcore", "tx_bias", "tx_dcd"]
@@ -271,11 +272,6 @@ def draw_eye(time, far, centre, path):
 # Training: block runs, model and the logic's calibration
 # ----------------------------------------------------------------------------
 
-def plant_skew(plant, code):
-    """Even-odd UI difference at main that the plant predicts at a code (ps)."""
-    return float(numpy.interp(code, plant["codes"], plant["skew_ps"]))
-
-
 def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plots=None):
     """Measures the blocks, runs the model and the logic; returns figures and registers."""
     # the pulse and plant runs are separate ngspice processes, run side by side
@@ -294,8 +290,9 @@ def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plot
         if not result["done"] or result["cm_timeout"] or result["bias_timeout"]:
             raise SystemExit(f"lane: calibration at offset {sign * offset:+.1f} mV did not finish: {result}")
 
-    # the lane runs the code of the worse sign
-    worse = max(runs, key=lambda sign: abs(plant_skew(plant, runs[sign]["code"])))
+    # the lane runs the code of the worse sign, by the plant's skew of main - mainb
+    skew = DccPlant(plant, 0.0).skew
+    worse = max(runs, key=lambda sign: abs(skew(runs[sign]["code"])))
     long = training["long"]
     figures = {"eye_width_ui": long["eye"].width_ui,
                "eye_height_mv": long["eye"].height * 1e3,
@@ -311,7 +308,7 @@ def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plot
                 "dcc_code_minus": runs[-1]["code"],
                 "dcc_code": runs[worse]["code"],
                 "dcc_range_flag": max(runs[sign]["range_flag"] for sign in runs),
-                "dcc_skew_at_code_ps": plant_skew(plant, runs[worse]["code"])}
+                "dcc_skew_at_code_ps": skew(runs[worse]["code"])}
     for name, value in dccplant.figures(plant).items():
         if name in ("dcc_range_low_ps", "dcc_range_high_ps", "dcc_step_max_ps", "dcc_balance_code") \
                 and value is not None:
