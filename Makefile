@@ -11,7 +11,7 @@ export PATH        := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH  := $(CURDIR)/model
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv channel lane model logic lane-behavioural lane-swaps trials pytest signoff pending test clean
+.PHONY: all venv channel layout layout-plot lane model logic lane-behavioural lane-swaps trials pytest signoff pending test clean
 
 all: venv channel
 
@@ -38,12 +38,33 @@ channel-write: venv
 	$(PYTHON) channel/build.py --plot doc/plots/channel_loss.png
 
 # ----------------------------------------------------------------------------
+# Drawn driver core (Magic, from the kit's device generators)
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+# Magic exits 0 even when the GDS writer reports problems, so its log is read.
+layout: build/layout/tx_drvcore.gds
+
+build/layout/tx_drvcore.gds: layout/tx_drvcore.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tx_drvcore.tcl > build/layout/magic.log 2>&1
+	@if grep -q 'problems occurred' build/layout/magic.log; then grep 'problems occurred' build/layout/magic.log; exit 1; fi
+	@test -s $@ || { echo "layout: Magic wrote no GDS, see build/layout/magic.log"; exit 1; }
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/tx_drvcore.gds doc/plots/drvcore_layout.png
+
+# ----------------------------------------------------------------------------
 # Lane at the typical corner
 # ----------------------------------------------------------------------------
 
 # signoff sim also judges the lane's rows, some of which are still open, so
 # the target succeeds when the lane printed its figures.
-lane: venv
+lane: venv layout
 	mkdir -p build/matplotlib
 	LANE_PLOT=$(CURDIR)/doc/plots/lane_eye_tt.png signoff sim $(CONFIG) lane --corner tt > build/lane_tt.txt 2>&1 || true
 	cat build/lane_tt.txt
@@ -51,7 +72,7 @@ lane: venv
 
 # Model bench at the typical corner: block runs, tap search and the logic's
 # calibration; writes the statistical eye and bathtub of the long channel.
-model: venv
+model: venv layout
 	mkdir -p build/matplotlib
 	MODEL_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) model --corner tt > build/model_tt.txt 2>&1 || true
 	cat build/model_tt.txt
@@ -106,7 +127,7 @@ pytest: venv
 	mkdir -p build/matplotlib
 	$(PYTHON) -m pytest -q model tests
 
-signoff: venv
+signoff: venv layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
@@ -114,7 +135,7 @@ pending:
 	@grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # Every step runs, so the pending list is printed after a failed sign-off too.
-test: venv channel
+test: venv channel layout
 	mkdir -p build/matplotlib
 	status=0; \
 	$(PYTHON) -m pytest -q model tests || status=1; \

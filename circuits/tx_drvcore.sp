@@ -13,7 +13,7 @@
 * mult repeats m so that the kit scales each group's mismatch as m units.
 
 * main A
-XPS0   sp0 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  nf=2 ad=2.61 as=2.61 pd=19.74 ps=19.74 mult=17 m=17  $ two 6 um fingers, VSD 0.4 V at ss
+XPS0   sp0 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=17 m=17  $ one finger, VSD 0.4 V at ss
 XPL0   txp gpl0 sp0 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=17 m=17  $ 0.4 V drop at ss, 154 uA
 XPR0   txn gpr0 sp0 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=17 m=17
 XNL0   txp gnl0 sn0 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=17 m=17  $ 0.1 V drop at ss
@@ -21,7 +21,7 @@ XNR0   txn gnr0 sn0 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.
 XNK0   sn0 vng vss vss         sky130_fd_pr__nfet_01v8_lvt w=6     l=0.5   ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=17 m=17  $ lvt keeps vng inside the OTA range
 
 * main B
-XPS1   sp1 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  nf=2 ad=2.61 as=2.61 pd=19.74 ps=19.74 mult=17 m=17
+XPS1   sp1 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=17 m=17
 XPL1   txp gpl1 sp1 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=17 m=17
 XPR1   txn gpr1 sp1 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=17 m=17
 XNL1   txp gnl1 sn1 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=17 m=17
@@ -29,7 +29,7 @@ XNR1   txn gnr1 sn1 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.
 XNK1   sn1 vng vss vss         sky130_fd_pr__nfet_01v8_lvt w=6     l=0.5   ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=17 m=17
 
 * post 1
-XPS2   sp2 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  nf=2 ad=2.61 as=2.61 pd=19.74 ps=19.74
+XPS2   sp2 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  ad=3.48 as=3.48 pd=24.58 ps=24.58
 XPL2   txp gpl2 sp2 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPR2   txn gpr2 sp2 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNL2   txp gnl2 sn2 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,7 +37,7 @@ XNR2   txn gnr2 sn2 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.
 XNK2   sn2 vng vss vss         sky130_fd_pr__nfet_01v8_lvt w=6     l=0.5   ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * post 2
-XPS3   sp3 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  nf=2 ad=2.61 as=2.61 pd=19.74 ps=19.74 mult=2 m=2
+XPS3   sp3 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=2 m=2
 XPL3   txp gpl3 sp3 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 XPR3   txn gpr3 sp3 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 XNL3   txp gnl3 sn3 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
@@ -45,7 +45,7 @@ XNR3   txn gnr3 sn3 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.
 XNK3   sn3 vng vss vss         sky130_fd_pr__nfet_01v8_lvt w=6     l=0.5   ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=2 m=2
 
 * post 4
-XPS4   sp4 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  nf=2 ad=2.61 as=2.61 pd=19.74 ps=19.74 mult=4 m=4
+XPS4   sp4 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=4 m=4
 XPL4   txp gpl4 sp4 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
 XPR4   txn gpr4 sp4 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
 XNL4   txp gnl4 sn4 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
@@ -53,7 +53,7 @@ XNR4   txn gnr4 sn4 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.
 XNK4   sn4 vng vss vss         sky130_fd_pr__nfet_01v8_lvt w=6     l=0.5   ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=4 m=4
 
 * post 8
-XPS5   sp5 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  nf=2 ad=2.61 as=2.61 pd=19.74 ps=19.74 mult=8 m=8
+XPS5   sp5 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=8 m=8
 XPL5   txp gpl5 sp5 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
 XPR5   txn gpr5 sp5 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
 XNL5   txp gnl5 sn5 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
@@ -61,7 +61,7 @@ XNR5   txn gnr5 sn5 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.
 XNK5   sn5 vng vss vss         sky130_fd_pr__nfet_01v8_lvt w=6     l=0.5   ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=8 m=8
 
 * pre 1
-XPS6   sp6 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  nf=2 ad=2.61 as=2.61 pd=19.74 ps=19.74
+XPS6   sp6 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  ad=3.48 as=3.48 pd=24.58 ps=24.58
 XPL6   txp gpl6 sp6 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPR6   txn gpr6 sp6 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNL6   txp gnl6 sn6 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,7 +69,7 @@ XNR6   txn gnr6 sn6 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.
 XNK6   sn6 vng vss vss         sky130_fd_pr__nfet_01v8_lvt w=6     l=0.5   ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * pre 2
-XPS7   sp7 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  nf=2 ad=2.61 as=2.61 pd=19.74 ps=19.74 mult=2 m=2
+XPS7   sp7 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=2 m=2
 XPL7   txp gpl7 sp7 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 XPR7   txn gpr7 sp7 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 XNL7   txp gnl7 sn7 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
@@ -80,8 +80,20 @@ XNK7   sn7 vng vss vss         sky130_fd_pr__nfet_01v8_lvt w=6     l=0.5   ad=1.
 * Terminations
 * ----------------------------------------------------------------------------
 * Heads add about 120 ohm to each 2.85 um unit, so six units in parallel.
-XRP    txp vcm vss              sky130_fd_pr__res_high_po w=2.85 l=1.45 mult=6 m=6
-XRN    txn vcm vss              sky130_fd_pr__res_high_po w=2.85 l=1.45 mult=6 m=6
+* Units are written out: under m=6 the kit's 2p85 wrapper lost its multiple
+* inside nested bench subcircuits (4.3 dB of return loss at tt).
+XRP0   txp vcm vss              sky130_fd_pr__res_high_po_2p85 l=1.45
+XRP1   txp vcm vss              sky130_fd_pr__res_high_po_2p85 l=1.45
+XRP2   txp vcm vss              sky130_fd_pr__res_high_po_2p85 l=1.45
+XRP3   txp vcm vss              sky130_fd_pr__res_high_po_2p85 l=1.45
+XRP4   txp vcm vss              sky130_fd_pr__res_high_po_2p85 l=1.45
+XRP5   txp vcm vss              sky130_fd_pr__res_high_po_2p85 l=1.45
+XRN0   txn vcm vss              sky130_fd_pr__res_high_po_2p85 l=1.45
+XRN1   txn vcm vss              sky130_fd_pr__res_high_po_2p85 l=1.45
+XRN2   txn vcm vss              sky130_fd_pr__res_high_po_2p85 l=1.45
+XRN3   txn vcm vss              sky130_fd_pr__res_high_po_2p85 l=1.45
+XRN4   txn vcm vss              sky130_fd_pr__res_high_po_2p85 l=1.45
+XRN5   txn vcm vss              sky130_fd_pr__res_high_po_2p85 l=1.45
 
 * ----------------------------------------------------------------------------
 * Common-mode OTA
@@ -90,60 +102,29 @@ XRN    txn vcm vss              sky130_fd_pr__res_high_po w=2.85 l=1.45 mult=6 m
 * its well with the tail to shed body effect at 1.71 V, and the 5 kohm
 * degeneration steadies gm from -40 to 105 C.
 XOT    otail vbp vdd vdd       sky130_fd_pr__pfet_01v8     w=0.78  l=0.35  ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ unit/15.4, 10 uA
-XOI1   omir vcm osrc1 otail    sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ weak inversion, low VSG
-XOI2   vng vcmref osrc2 otail  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35  ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRS1   otail osrc1 vss          sky130_fd_pr__res_high_po w=0.35 l=4.9
-XRS2   otail osrc2 vss          sky130_fd_pr__res_high_po w=0.35 l=4.9
+XOI1   omir vcm osrc1 otail    sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35  nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74  $ weak inversion, low VSG
+XOI2   vng vcmref osrc2 otail  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35  nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
+XRS1   otail osrc1 vss          sky130_fd_pr__res_high_po_0p35 l=4.9
+XRS2   otail osrc2 vss          sky130_fd_pr__res_high_po_0p35 l=4.9
 XOL1   omir omir vss vss       sky130_fd_pr__nfet_01v8_lvt w=1     l=2     ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, low gds
 XOL2   vng omir vss vss        sky130_fd_pr__nfet_01v8_lvt w=1     l=2     ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Miller capacitor to vcm, which carries no data
-XCC    vng vcm                  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 5 pF in four units, the generator stops at 30 um
+XCC0   vng vcm                  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC1   vng vcm                  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC2   vng vcm                  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC3   vng vcm                  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * Source gate decoupling. Without it the sources' Cgd lets the high pad
 * move vbp, and the 40 mS of source gm turns that into pad current (about
 * 0.4 pF more at 100 MHz, and pattern-dependent swing).
-XCB    vbp vdd                  sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-CWTXP  txp vss 15f   $ pad bus across the array
-CWTXN  txn vss 15f
-CWVNG  vng vss 10f   $ sink gate bus
-CWVBP  vbp vss 10f   $ source gate bus
-CWVCM  vcm vss 5f
-CWGPL0 gpl0 vss 7f   $ gate lines along the group
-CWGPR0 gpr0 vss 7f
-CWGNL0 gnl0 vss 7f
-CWGNR0 gnr0 vss 7f
-CWGPL1 gpl1 vss 7f
-CWGPR1 gpr1 vss 7f
-CWGNL1 gnl1 vss 7f
-CWGNR1 gnr1 vss 7f
-CWGPL2 gpl2 vss 1f
-CWGPR2 gpr2 vss 1f
-CWGNL2 gnl2 vss 1f
-CWGNR2 gnr2 vss 1f
-CWGPL3 gpl3 vss 1.5f
-CWGPR3 gpr3 vss 1.5f
-CWGNL3 gnl3 vss 1.5f
-CWGNR3 gnr3 vss 1.5f
-CWGPL4 gpl4 vss 2f
-CWGPR4 gpr4 vss 2f
-CWGNL4 gnl4 vss 2f
-CWGNR4 gnr4 vss 2f
-CWGPL5 gpl5 vss 3.5f
-CWGPR5 gpr5 vss 3.5f
-CWGNL5 gnl5 vss 3.5f
-CWGNR5 gnr5 vss 3.5f
-CWGPL6 gpl6 vss 1f
-CWGPR6 gpr6 vss 1f
-CWGNL6 gnl6 vss 1f
-CWGNR6 gnr6 vss 1f
-CWGPL7 gpl7 vss 1.5f
-CWGPR7 gpr7 vss 1.5f
-CWGNL7 gnl7 vss 1.5f
-CWGNR7 gnr7 vss 1.5f
+XCB0   vbp vdd                  sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCB1   vbp vdd                  sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCB2   vbp vdd                  sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCB3   vbp vdd                  sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCB4   vbp vdd                  sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCB5   vbp vdd                  sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+XCB6   vbp vdd                  sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 
 .ends tx_drvcore
