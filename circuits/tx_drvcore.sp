@@ -16,7 +16,7 @@
 XPS0   sp0 vbp vdd vdd         sky130_fd_pr__pfet_01v8     w=12    l=0.35  ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=17 m=17  $ one finger, VSD 0.4 V at ss
 XPL0   txp gpl0 sp0 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=17 m=17  $ 0.4 V drop at ss, 154 uA
 XPR0   txn gpr0 sp0 vdd        sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=17 m=17
-XNL0   txp gnl0 sn0 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=17 m=17  $ 0.1 V drop at ss
+XNL0   txp gnl0 sn0 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=17 m=17  $ 0.12 V drop at ss
 XNR0   txn gnr0 sn0 vss        sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=17 m=17
 XNK0   sn0 vng vss vss         sky130_fd_pr__nfet_01v8_lvt w=6     l=0.5   ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=17 m=17  $ lvt keeps vng inside the OTA range
 
@@ -79,7 +79,7 @@ XNK7   sn7 vng vss vss         sky130_fd_pr__nfet_01v8_lvt w=6     l=0.5   ad=1.
 * ----------------------------------------------------------------------------
 * Terminations
 * ----------------------------------------------------------------------------
-* Heads add about 120 ohm to each 2.85 um unit, so six units in parallel.
+* Heads add about 190 ohm to each 2.85 um unit, so six units in parallel.
 * Units are written out: under m=6 the kit's 2p85 wrapper lost its multiple
 * inside nested bench subcircuits (4.3 dB of return loss at tt).
 XRP0   txp vcm vss              sky130_fd_pr__res_high_po_2p85 l=1.45
@@ -99,9 +99,9 @@ XRN5   txn vcm vss              sky130_fd_pr__res_high_po_2p85 l=1.45
 * Common-mode OTA
 * ----------------------------------------------------------------------------
 * Tail from vbp, so the loop is off while the sources are. The pair shares
-* its well with the tail to shed body effect at 1.71 V, and the 5 kohm
+* its well with the tail to shed body effect at 1.71 V, and the 6 kohm
 * degeneration steadies gm from -40 to 105 C.
-XOT    otail vbp vdd vdd       sky130_fd_pr__pfet_01v8     w=0.78  l=0.35  ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ unit/15.4, 10 uA
+XOT    otail vbp vdd vdd       sky130_fd_pr__pfet_01v8     w=0.78  l=0.35  ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ unit/15.4, about 12 uA
 XOI1   omir vcm osrc1 otail    sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35  nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74  $ weak inversion, low VSG
 XOI2   vng vcmref osrc2 otail  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35  nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
 XRS1   otail osrc1 vss          sky130_fd_pr__res_high_po_0p35 l=4.9

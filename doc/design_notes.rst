@@ -848,3 +848,117 @@ Cause: the last bit of the start-up transient reached the far end at
 measured from 19.4 ns gave 0 errors in 254 bits and 156.2 mV.
 
 Fix: comparison starts at 20 ns.
+
+13. Drawn driver core
+=====================
+
+13.1 A second build painted over the first
+------------------------------------------
+
+Symptom: the second build of layout/tx_drvcore.tcl gave 937 GDS writer
+problems, DRC errors by the thousand and an LVS netlist with every port on
+one net.
+
+Cause: ``load tx_drvcore -force`` read the view that the first build had
+saved in build/layout, so the new floorplan was painted over the old one.
+
+Fix: the script deletes its saved view before it loads the cell, and
+``make layout`` fails on any GDS writer problem.
+
+13.2 The vbp link shorted gpl0
+------------------------------
+
+Symptom: LVS reported the ports gpl0 and vbp shorted.
+
+Cause: the met2 link from the left end of the vbp bar to the decoupling
+capacitors sat at x = 0.4 um, on the gate vertical of column 0, which is a
+main A unit.
+
+Fix: the link leaves the bar at x = -0.3 um, left of the first column.
+
+13.3 Notches between stacked via pads
+-------------------------------------
+
+Symptom: Magic and KLayout reported met2 spacing under 0.14 um at the sn
+verticals of the pre 2 columns.
+
+Cause: where a via1 pad and a via2 pad sat 0.05 um apart on a 0.3 um line,
+the two wider pads left a notch.
+
+Fix: every met2 vertical is as wide as a via2 pad (0.38 um).
+
+13.4 Extraction took 1.6 dB of return loss
+------------------------------------------
+
+Symptom: the first drawing gave 10.5 dB of return loss at ff_cold and 105 C
+against 12.5 dB for the schematic, and each pad about 250 to 400 fF more.
+
+Cause: the pads coupled to each other through two met3 buses 0.4 um apart and
+through the pad verticals of every column (79 fF from txp to txn), and the sp
+and sn tracks (met3 at 0.7 um pitch, crossed by every vertical) put about
+140 fF on each main group's source node, which hangs on a pad through its on
+switch.
+
+Fix: the pad buses moved to met4, 2 um apart, and odd columns are mirrored so
+that each column boundary carries one pad vertical shared by two units
+(txp to txn now 21 fF). The sp and sn tracks moved to met4 over their own
+sources and sinks and end at their group's last column. The extracted core
+gives 11.0 dB at ff_cold and 105 C. About half of what is left is wiring on
+the pads themselves and half the source and sink nodes, see datasheet
+section 4.1.
+
+13.5 Twelve extracted cores did not fit in memory
+-------------------------------------------------
+
+Symptom: a drvcore_ac run at ff_cold and 105 C ended with exit code -9, and
+the machine reached 23.5 GB with eight runs of the deck.
+
+Cause: the extraction is flat, about 350 kit devices a core, and each kit
+device instance takes about 0.6 MB in ngspice. driver_ac held 12 cores and
+drvcore_ac 6.
+
+Fix: both decks hold one core in data and one in idle, and reach every
+measurement by altering bench sources, capacitors and switch resistors
+between analyses. A run now takes about 1 GB, and the driver_ac run at tt
+went from 21.6 to 2.5 minutes with identical figures.
+
+13.6 The return-loss minimum missed the top of the band
+-------------------------------------------------------
+
+Symptom: driver_ac's rl_data_db read above its own value at 1.5 GHz.
+
+Cause: the logarithmic sweep had no point between 1.445 and 1.514 GHz, so
+the minimum up to 1.5 GHz left out the worst point.
+
+Fix: return loss is measured on a linear sweep that ends at 1.5 GHz. The
+figures fell by 0.25 dB.
+
+13.7 m on the kit's resistor wrapper was lost
+---------------------------------------------
+
+Symptom: the schematic core gave 4.3 dB of return loss at tt once the
+terminations were written as six sky130_fd_pr__res_high_po_2p85 with m=6.
+
+Cause: inside the bench's nested subcircuits the multiple of the kit's
+wrapper did not reach the resistor, although a flat test deck gave 51.4 ohm.
+The cause inside ngspice was not found.
+
+Fix: the schematic writes the six units, and the capacitor units, out one by
+one, which is also how they are drawn. The schematic then gives 14.1 dB at
+tt and -40 C.
+
+13.8 Source and sink nodes and gate lines
+-----------------------------------------
+
+Symptom: the extraction puts 30 to 110 fF on each gate line against an
+estimate of 1 to 7 fF, and the one-unit post and pre lines carry about 30 fF
+for 2 to 4 fF of gates.
+
+Cause: every group is spread over the whole row, so each gate line runs the
+length of the array (156 um) and crosses the verticals of every column.
+
+Fix: none in the drawing, because interleaving is what holds the de-emphasis
+step over gradients. The tracks are at 1.4 um pitch and odd columns are
+mirrored, so that neighbouring gate verticals mostly carry the same kind of
+line. The lane at tt on the extracted core gave the same eye as on the
+schematic (155.6 against 155.1 mV).

@@ -60,7 +60,7 @@ proc tap_rail {kind x1 x2 yc} {
     rect $cont    [expr {$x1 + 0.3}] [expr {$yc - 0.17}] [expr {$x2 - 0.3}] [expr {$yc + 0.17}]
     rect locali   [expr {$x1 + 0.3}] [expr {$yc - 0.25}] [expr {$x2 - 0.3}] [expr {$yc + 0.25}]
     rect mcon     [expr {$x1 + 0.4}] [expr {$yc - 0.17}] [expr {$x2 - 0.4}] [expr {$yc + 0.17}]
-    rect metal1   $x1 [expr {$yc - 0.6}] $x2 [expr {$yc + 0.6}]
+    rect metal1   $x1 [expr {$yc - 0.3}] $x2 [expr {$yc + 0.3}]
 }
 
 proc port_label {name layer x1 y1 x2 y2} {
@@ -115,28 +115,29 @@ set columns  52
 set x_end    [expr {$pitch * $columns}]
 
 set y_vss    0.6
-set y_ngate  2.2
-set y_sn     24.0
+set y_ngate  2.6
+set y_sn     24.4
 set y_sink   26.8
 set y_ntap   30.9
 set y_nsw    33.3
-set y_txp    36.2
-set y_txn    39.4
+set y_txp    35.7
+set y_txn    39.8
 set y_psw    43.2
 set y_ptap   46.7
 set y_sp     48.6
 set y_source 54.0
 set y_pgate  61.0
-set y_vdd    83.6
+set y_vdd    84.1
 
-# gate tracks (met3, 1.4 um pitch) and sp / sn tracks (met4, 0.8 um pitch)
+# gate tracks (met3, 1.4 um pitch, the two lines of a segment side by side so
+# that their verticals match) and sp / sn tracks (met4, 0.8 um pitch)
 proc gate_track {kind segment} {
     global y_pgate y_ngate
     switch -- $kind {
-        gpl { return [expr {$y_pgate + 1.4 * $segment}] }
-        gpr { return [expr {$y_pgate + 1.4 * (8 + $segment)}] }
-        gnr { return [expr {$y_ngate + 1.4 * $segment}] }
-        gnl { return [expr {$y_ngate + 1.4 * (8 + $segment)}] }
+        gpl { return [expr {$y_pgate + 2.8 * $segment}] }
+        gpr { return [expr {$y_pgate + 2.8 * $segment + 1.4}] }
+        gnr { return [expr {$y_ngate + 2.8 * $segment}] }
+        gnl { return [expr {$y_ngate + 2.8 * $segment + 1.4}] }
     }
 }
 proc source_track {kind segment} {
@@ -153,11 +154,12 @@ proc via23 {x y} {
 
 # Column order: main A (0) and main B (1) spread with the post ladder (2 to 5:
 # 1, 2, 4, 8 units) and pre ladder (6, 7: 1, 2 units), mirrored about the
-# centre so that every group has its centroid there. One mirrored pair holds
-# the odd units of A and B, and one the single post and pre units.
+# centre. Every group of two units or more has its centroid there, the single
+# post and pre units take the centre pair, and the odd units of A and B one
+# mirrored pair, 0.05 columns off centre.
 set order {
-    0 1 0 5 1 0 4 1 0 5 1 0 2 3 7 1 5 0 1 4 0 1 5 0 1 0
-    1 1 0 5 1 0 4 1 0 5 1 7 3 6 0 1 5 0 1 4 0 1 5 0 1 0
+    0 1 0 5 1 0 4 1 0 5 1 0 0 3 7 1 5 0 1 4 0 1 5 0 1 2
+    6 1 0 5 1 0 4 1 0 5 1 7 3 1 0 1 5 0 1 4 0 1 5 0 1 0
 }
 
 # ----------------------------------------------------------------------------
@@ -255,29 +257,26 @@ for {set s 0} {$s < 8} {incr s} {
 # Rails, bars and tracks of the array
 # ----------------------------------------------------------------------------
 
-tap_rail p -2.0 $x_end $y_vss
-tap_rail n -2.0 $x_end $y_vdd
-
-# well and substrate taps between the rows, li only so that the pad and
-# gate wiring can cross them, joined to the rails at the left edge
-foreach {kind y} [list p $y_ntap n $y_ptap] {
-    if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
-    rect $diff   -1.8 [expr {$y - 0.35}] [expr {$x_end - 0.2}] [expr {$y + 0.35}]
-    rect $cont   -1.7 [expr {$y - 0.17}] [expr {$x_end - 0.3}] [expr {$y + 0.17}]
-    rect locali  -1.7 [expr {$y - 0.25}] [expr {$x_end - 0.3}] [expr {$y + 0.25}]
-    rect mcon    -1.6 [expr {$y - 0.17}] -1.2 [expr {$y + 0.17}]
-    rect metal1  -2.0 [expr {$y - 0.3}] -0.8 [expr {$y + 0.3}]
+# Supply rails: met1 to met4, 2.4 um wide, with via bars along their length,
+# because the 8 mA of the array flows along them to the ports.
+foreach {kind y x2} [list p $y_vss $x_end n $y_vdd 203.4] {
+    tap_rail $kind -2.0 $x_end $y
+    foreach layer {metal1 metal2 metal3 metal4} {
+        rect $layer -2.0 [expr {$y - 1.2}] $x2 [expr {$y + 1.2}]
+    }
+    foreach contact {via1 via2 via3} {
+        rect $contact -1.8 [expr {$y - 0.9}] [expr {$x2 - 0.2}] [expr {$y + 0.9}]
+    }
 }
-rect metal1 -2.0 $y_vss -0.8 $y_ntap
-rect metal1 -2.0 $y_ptap -0.8 $y_vdd
 
-# met2 over the supply rails, strapped at every column gap
-rect metal2 -2.0 [expr {$y_vss - 0.6}] $x_end [expr {$y_vss + 0.6}]
-rect metal2 -2.0 [expr {$y_vdd - 0.6}] $x_end [expr {$y_vdd + 0.6}]
-for {set column 0} {$column <= $columns} {incr column} {
-    set xg [expr {$pitch * $column}]
-    via1 $xg $y_vss
-    via1 $xg $y_vdd
+# well and substrate taps between the rows, strapped in met1 and joined to
+# the rails at both ends of the row
+foreach {kind y y_rail} [list p $y_ntap $y_vss n $y_ptap $y_vdd] {
+    tap_rail $kind -2.0 $x_end $y
+    rect metal1 -2.0 [expr {min($y, $y_rail)}] -0.8 [expr {max($y, $y_rail)}]
+    via1 156.6 $y
+    vm2 156.6 $y $y_rail
+    via1 156.6 $y_rail
 }
 
 # sink gates (vng) and source gates (vbp), one bar each along the row
@@ -287,14 +286,16 @@ rect metal1 0.8 [expr {$y_source - 6.455}] 160.0 [expr {$y_source - 6.025}]
 # nwell over p switches, sources and p gate tracks
 rect nwell -2.0 [expr {$y_psw - 2.49}] $x_end [expr {$y_vdd + 0.9}]
 
-# tracks
+# gate tracks from the ports to their group's last column
 for {set s 0} {$s < 8} {incr s} {
-    foreach kind {gpl gpr gnl gnr} { hm3 [gate_track $kind $s] -3.0 [expr {$x_end + 0.5}] }
+    set last [lindex [lsearch -exact -all $order $s] end]
+    set x2 [expr {$pitch * ($last + 0.5) + 1.5}]
+    foreach kind {gpl gpr gnl gnr} { hm3 [gate_track $kind $s] -3.0 $x2 }
 }
 
-# pad buses on met4, 2 um apart
-rect metal4 -0.5 [expr {$y_txp - 0.6}] 206.0 [expr {$y_txp + 0.6}]
-rect metal4 -0.5 [expr {$y_txn - 0.6}] 206.0 [expr {$y_txn + 0.6}]
+# pad buses on met4, 2 um wide for the 8 mA that reaches the terminations
+rect metal4 -0.5 [expr {$y_txp - 1.0}] 206.0 [expr {$y_txp + 1.0}]
+rect metal4 -0.5 [expr {$y_txn - 1.0}] 206.0 [expr {$y_txn + 1.0}]
 
 # ----------------------------------------------------------------------------
 # Terminations
@@ -307,10 +308,13 @@ set y_term [expr {($y_txp + $y_txn) / 2}]
 for {set unit 0} {$unit < 12} {incr unit} {
     set xr [expr {160.5 + 4.0 * $unit}]
     place $termination $xr $y_term
-    via1 $xr [expr {$y_term - 2.3}]
     set y_bus [expr {$unit % 2 ? $y_txn : $y_txp}]
-    vm2 $xr [expr {$y_term - 2.3}] $y_bus
-    via23 $xr $y_bus
+    rect metal2 [expr {$xr - 1.2}] [expr {$y_term - 2.6}] [expr {$xr + 1.2}] [expr {$y_term - 2.0}]
+    rect via1   [expr {$xr - 1.1}] [expr {$y_term - 2.45}] [expr {$xr + 1.1}] [expr {$y_term - 2.15}]
+    rect metal2 [expr {$xr - 0.5}] [expr {$y_term - 2.6}] [expr {$xr + 0.5}] [expr {$y_bus + 0.45}]
+    rect metal3 [expr {$xr - 0.5}] [expr {$y_bus - 0.45}] [expr {$xr + 0.5}] [expr {$y_bus + 0.45}]
+    rect via2   [expr {$xr - 0.4}] [expr {$y_bus - 0.35}] [expr {$xr + 0.4}] [expr {$y_bus + 0.35}]
+    rect via3   [expr {$xr - 0.4}] [expr {$y_bus - 0.35}] [expr {$xr + 0.4}] [expr {$y_bus + 0.35}]
 }
 rect metal1 158.3 [expr {$y_term + 2.1}] 206.0 [expr {$y_term + 2.745}]
 
@@ -338,7 +342,7 @@ foreach {net dy} {vbp -5.4 vcm -6.1 vcmref -6.8 omir -7.5} {
 foreach {net y} $upper { hm3 $y 160.0 192.2 }
 foreach {net y} $lower { hm3 $y 159.0 192.2 }
 hm3 [dict get $upper vng] 157.3 160.0
-hm3 [dict get $upper vss] 192.2 197.7
+hm3 [dict get $upper vss] 192.2 206.7
 hm3 [dict get $upper vdd] 192.2 195.2
 hm3 [dict get $lower vcm] 158.3 159.0
 
@@ -409,17 +413,14 @@ via2 192.0 [dict get $upper omir]
 # the vss rail. Top plates join on a met4 strap, bottom plates on met3.
 
 set decouple [device sky130_fd_pr__cap_mim_m3_1 w 26.5 l 26.5 nx 1 ny 1]
-set y_dec [expr {$y_vdd + 2.5 + 13.45}]
+set y_dec [expr {$y_vdd + 3.3 + 13.45}]
 for {set unit 0} {$unit < 7} {incr unit} {
     set xc [expr {12.18 + 29.5 * $unit}]
     place $decouple $xc $y_dec
-    rect metal4 [expr {$xc - 13.0}] [expr {$y_vdd + 1.8}] [expr {$xc + 11.0}] [expr {$y_dec - 13.055}]
-    rect metal3 [expr {$xc - 14.18}] [expr {$y_vdd - 0.6}] [expr {$xc + 14.18}] [expr {$y_dec - 13.45}]
-    for {set xv [expr {$xc - 13.5}]} {$xv <= $xc + 13.5} {set xv [expr {$xv + 1.0}]} {
-        via2 $xv $y_vdd
-    }
+    rect metal4 [expr {$xc - 13.0}] [expr {$y_vdd + 2.6}] [expr {$xc + 11.0}] [expr {$y_dec - 13.055}]
 }
-rect metal4 -4.3 [expr {$y_vdd + 1.0}] 203.4 [expr {$y_vdd + 1.8}]
+rect metal3 -2.0 $y_vdd 203.4 [expr {$y_dec - 13.45}]
+rect metal4 -4.3 [expr {$y_vdd + 1.8}] 203.4 [expr {$y_vdd + 2.6}]
 
 set miller [device sky130_fd_pr__cap_mim_m3_1 w 25 l 25 nx 1 ny 1]
 set y_miller -15.7
@@ -436,15 +437,13 @@ rect metal3 44.0 [expr {$y_miller - 13.5}] 158.7 [expr {$y_miller - 12.7}]
 # ----------------------------------------------------------------------------
 
 # supply rails out to the OTA and the decoupling row
-rect metal1 $x_end [expr {$y_vdd - 0.6}] 203.4 [expr {$y_vdd + 0.6}]
-rect metal2 $x_end [expr {$y_vdd - 0.6}] 203.4 [expr {$y_vdd + 0.6}]
-rect metal1 $x_end [expr {$y_vss - 0.6}] 198.0 [expr {$y_vss + 0.6}]
+rect metal1 $x_end [expr {$y_vss - 0.6}] 207.0 [expr {$y_vss + 0.6}]
 via1 195.0 $y_vdd
 vm2 195.0 [dict get $upper vdd] $y_vdd
 via2 195.0 [dict get $upper vdd]
-via1 197.5 $y_vss
-vm2 197.5 $y_vss [dict get $upper vss]
-via2 197.5 [dict get $upper vss]
+via1 206.5 $y_vss
+vm2 206.5 $y_vss [dict get $upper vss]
+via2 206.5 [dict get $upper vss]
 
 # vbp: OTA tail gate, source gate bar, decoupling top plates
 via1 159.2 [expr {$y_source - 6.24}]
@@ -453,8 +452,8 @@ via2 159.2 [dict get $lower vbp]
 rect metal1 -0.46 [expr {$y_source - 6.455}] 0.8 [expr {$y_source - 6.025}]
 via1 -0.3 [expr {$y_source - 6.24}]
 rect metal2 -4.15 [expr {$y_source - 6.39}] -0.14 [expr {$y_source - 6.09}]
-vm2 -4.0 [expr {$y_source - 6.24}] [expr {$y_vdd + 1.4}]
-via23 -4.0 [expr {$y_vdd + 1.4}]
+vm2 -4.0 [expr {$y_source - 6.24}] [expr {$y_vdd + 2.2}]
+via23 -4.0 [expr {$y_vdd + 2.2}]
 
 # vng: OTA output, sink gate bar, Miller top plates
 rect metal3 157.2 -2.6 157.8 [dict get $upper vng]
