@@ -123,7 +123,7 @@ rpostb xqb postb 100
 * Driver
 * ----------------------------------------------------------------------------
 
-.subckt tx_predrv main mainb tap tapb sel idle idlepol gp_l gp_r gn_l gn_r vdd vss units=1
+.subckt tx_predrv main mainb tap tapb sel idle idlepol gp_l gp_r gn_l gn_r vdd vss units=1 gp_wire=0 gn_wire=0
 bd x vss v = v(vdd,vss)*(v(idle,vss) > 0.9 ? (v(idlepol,vss) > 0.9) : (v(sel,vss) > 0.9 ? (v(tap,tapb) > 0) : (v(main,mainb) > 0)))
 rd x d 1k
 cd d vss 20f

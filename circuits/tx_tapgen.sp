@@ -58,10 +58,10 @@ XMN4 o4midn o4mid vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29 
 * The output driver inverts, so every multiplexer takes the complement data.
 Xpre   obn en  clk1500 clk1500b pre   vdd vss tx_tapgen_mux drive=1
 Xpreb  ob  e   clk1500 clk1500b preb  vdd vss tx_tapgen_mux drive=1
-Xmain  ebn obn clk1500 clk1500b main  vdd vss tx_tapgen_mux drive=3
-Xmainb eb  ob  clk1500 clk1500b mainb vdd vss tx_tapgen_mux drive=3
-Xpost  ocn ebn clk1500 clk1500b post  vdd vss tx_tapgen_mux drive=1
-Xpostb oc  eb  clk1500 clk1500b postb vdd vss tx_tapgen_mux drive=1
+Xmain  ebn obn clk1500 clk1500b main  vdd vss tx_tapgen_mux drive=5
+Xmainb eb  ob  clk1500 clk1500b mainb vdd vss tx_tapgen_mux drive=5
+Xpost  ocn ebn clk1500 clk1500b post  vdd vss tx_tapgen_mux drive=2
+Xpostb oc  eb  clk1500 clk1500b postb vdd vss tx_tapgen_mux drive=2
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -114,9 +114,10 @@ XMN4 nfb  q    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * Final multiplexer with inverting output driver
 * ============================================================================
 * The last two driver stages scale with drive. main and mainb carry the main
-* inputs of all 52 driver units and the detector (about 150 fF with wire),
-* post and postb the tap inputs of 15 units (about 45 fF), pre and preb
-* those of 3 units (about 10 fF).
+* inputs of all eight predrivers and the detector (about 250 fF with wire),
+* post and postb the tap inputs of the post ladder (about 75 fF), pre and
+* preb those of the pre ladder (about 25 fF). The predrivers' inputs grow with
+* the drawn core's gate lines.
 
 .subckt tx_tapgen_mux d0 d1 clk clkb q vdd vss drive=1
 

@@ -178,6 +178,129 @@ tap at 0.41 vdd, which leaves the sources and the sinks about 0.4 V each at
 1.71 V. The Miller capacitor (5 pF, cap_mim_m3_1) runs from the OTA output to
 vcm, which carries only the common mode.
 
+4.1 Drawn core
+--------------
+
+tx_drvcore is drawn by layout/tx_drvcore.tcl, a Magic script that places the
+kit's device generators and wires them with plain paint, and ``make layout``
+writes build/layout/tx_drvcore.gds. Every other block, the predrivers
+included, stays schematic. The 52 units stand in one row of columns at a
+3 um pitch, each column the same five generated devices with the same wiring
+pattern. From the bottom, a column holds the vss rail, the n gate tracks, the
+sink under the sn tracks, the two n switches, the pad buses, the p switch
+pair, the source under the sp tracks, the p gate tracks and the vdd rail.
+Odd columns are mirrored, so that each column boundary carries one pad
+vertical shared by two units, txp and txn in turn. The sources and sinks of
+a group join on a met4 track over their own row, and each gate track runs
+from its port at the left edge to its group's last column, with the two
+lines of a segment side by side.
+
+The column order spreads main A and B with the post and pre ladders and is
+mirrored about the centre, so every group of two units or more has its
+centroid on the centre of the row. The single post and pre units take the
+centre pair, and the odd units of A and B one mirrored pair.
+
+The twelve termination units sit under the pad buses at their port end,
+txp and txn alternating. The CM OTA stands above them, each device in its own
+guard ring and each input device in a well tied to the tail. The vbp
+decoupling (seven 26.5 um units) lies over the vdd rail and the Miller
+capacitor (four 25 um units) under the vss rail. The supply rails are met1 to
+met4, 2.4 um wide, and the well and substrate tap rows between the device
+rows are strapped in met1 and tied to their rails at both ends.
+
+.. image:: plots/drvcore_layout.png
+
+The drawing's figures are given below. DRC, LVS and area come from
+``signoff run signoff/drvcore.toml`` in the clean-clone run of section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Size
+     - 211.3 um by 143.5 um, 30322 um2
+   * - Devices
+     - 348 as extracted, 59 after parallel devices merge (limit 150)
+   * - DRC (KLayout deck and Magic full rules)
+     - 0 errors
+   * - LVS (Magic extraction, netgen)
+     - match
+   * - Extraction
+     - capacitance only
+   * - Wiring on each pad
+     - 123.5 fF (txp), 126.2 fF (txn), 23.0 fF of it between them
+   * - Wiring on the source and sink nodes
+     - 382 fF (all sp), 298 fF (all sn)
+   * - Wiring on the main gate lines
+     - 75 to 122 fF; 16 to 18 fF on the one-unit lines
+
+The gate lines are long, because every group spans the row. Each predriver
+therefore sizes its output gates for its segment's line capacitance from the
+extraction (gp_wire and gn_wire in circuits/tx_output.sp), and its two
+buffers for those gates, so that every segment keeps the edge rates of the
+one-unit cell (design note 13.9).
+
+The ports are labelled on metal in the top cell: the 32 gate lines on met3
+at the left edge, txp and txn on met4 and vcm on met1 at the right end of
+the buses, vcmref on met3 at the OTA, vbp on its met1 bar, and vdd and vss
+on their rails at the left edge.
+
+Each pad's on-die capacitance at 100 MHz is listed below for the schematic
+and for the extracted core. The schematic carries devices only, since its
+estimated wire loads (15 fF a pad) were removed when the drawing took over.
+The extracted figures come from the drvcore_ac runs of the clean-clone run,
+the schematic ones from ``signoff sim signoff/drvcore.toml drvcore_ac
+--schematic`` at each corner on 2026-12-20. The ss corners give the same
+figures at the same temperature. The budget of the plan is 0.9 pF on-die a
+pad, 1.1 pF with the pad, and the high pad in data exceeds it at 105 C and at
+ff_cold. This is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Data, txp high (fF)
+     - Data, txn low (fF)
+     - Idle, txp / txn (fF)
+     - Return loss, data (dB)
+   * - tt -40 C
+     - 690 / 877
+     - 569 / 837
+     - 457 / 681, 692
+     - 14.05 / 11.97
+   * - tt 105 C
+     - 911 / 1109
+     - 579 / 835
+     - 566 / 803, 814
+     - 12.99 / 11.21
+   * - ss -40 C
+     - 532 / 692
+     - 592 / 851
+     - 408 / 602, 612
+     - 14.72 / 12.51
+   * - ss 105 C
+     - 776 / 948
+     - 608 / 849
+     - 506 / 716, 726
+     - 13.47 / 11.66
+   * - ff_cold -40 C
+     - 840 / 1052
+     - 534 / 809
+     - 512 / 763, 775
+     - 12.83 / 11.14
+   * - ff_cold 105 C
+     - 970 / 1186
+     - 542 / 807
+     - 623 / 882, 894
+     - 12.53 / 10.91
+
+Each cell gives the schematic first and the extracted core second. About
+120 fF of the rise on each pad is its own wiring and the rest the source and
+sink nodes, which hang on a pad through the on switches.
+
 5. Duty-cycle correction and common-mode check
 ==============================================
 
@@ -628,7 +751,9 @@ model of that run (pre 3, post 15, 0.704 UI at 1e-12).
 
 Every figure is judged by ``signoff run signoff/dipdrive.toml`` against the
 locked limits of the specification and the project's own rows, at the corners
-below. Driver rows also run at -40 C and 105 C at every corner, and the
+below. The drawn core is judged by ``signoff run signoff/drvcore.toml`` (DRC,
+LVS, extraction and the row drawn_return_loss), and both configurations
+simulate its extraction wherever tx_drvcore is instantiated. Driver rows also run at -40 C and 105 C at every corner, and the
 mismatch rows draw fixed-seed samples at tt.
 
 .. list-table::
@@ -691,7 +816,12 @@ which runs the RTL in Icarus under cocotb.
        shift and excursion
    * - driver_ac
      - return loss in data and idle, pad capacitance of each state, CM loop
-       phase margin with pads alone, short and long channel
+       phase margin with pads alone, short and long channel, on one core in
+       data and one in idle, with bench elements altered between analyses
+   * - drvcore_ac
+     - the core alone with 200 fF pads, its gate lines held by kit inverters in
+       data and in idle. Prints rl_data_db (the drvcore row), rl_idle_db and the
+       pad capacitance of each state
    * - dcc
      - detector offset in one input order by a search, swap and window checks
    * - window
@@ -711,12 +841,14 @@ which runs the RTL in Icarus under cocotb.
 The measurements of the lane (bit decisions, PRBS alignment, eye, UI widths,
 energy), the link model, the statistical eye and the plant are Python in
 model/dipdrive with pytest cases, and the channels, the plant runs' helpers
-and the driver stimulus carry their own pytest cases. Three planted faults
+and the driver stimulus carry their own pytest cases. Four planted faults
 are in place, each a patch in tests/faults applied to a copy of the project:
-cm_ota_swapped (the CM OTA inputs swapped) must fail the swing row,
-post_not_inverted (the post segments fed uninverted data) must fail
-model_eye_width, and one_detector_order (the calibration uses one input order)
-must fail logic_failures.
+cm_ota_swapped (the CM OTA inputs swapped in schematic and drawing alike,
+rebuilt by ``make layout``) must fail the swing row, post_not_inverted (the
+post segments fed uninverted data) must fail model_eye_width,
+one_detector_order (the calibration uses one input order) must fail
+logic_failures, and termination_length (one termination unit drawn at 1.25 um
+instead of 1.45 um) must fail lvs of the drawn core.
 
 The lane can also run any set of blocks as behavioural stand-ins
 (benches/lane_behavioural.sp), and ``make lane-swaps`` runs the sequence from

@@ -962,3 +962,28 @@ step over gradients. The tracks are at 1.4 um pitch and odd columns are
 mirrored, so that neighbouring gate verticals mostly carry the same kind of
 line. The lane at tt on the extracted core gave the same eye as on the
 schematic (155.6 against 155.1 mV).
+
+13.9 The drawn gate lines moved the common mode in 1010
+-------------------------------------------------------
+
+Symptom: on the extracted core, the driver bench's CM shift between data,
+1010 and idle rose from 14.4 mV to 35.9 mV at ss and 105 C, and to 64.3 mV
+once the two lines of a segment were paired (design note 13.8), against
+30 mV. The model's eye at ss_cold came out 25.5 % taller than the lane's.
+
+Cause: the predrivers were sized for the gates alone, 8 fF a unit on a gp line
+and 2 fF on a gn line. The drawn lines add 75 to 120 fF to each main line
+(4.5 to 7 fF a unit) and about 17 fF to each one-unit line, so the n switches
+turned four to ten times slower than the p switches, and the sinks of a
+unit were briefly both off at every edge of a 1010 pattern.
+
+Fix: tx_predrv takes each segment's line capacitance from the extraction
+(gp_wire and gn_wire in tx_output.sp and the driver bench). Its output gates
+grow by 1 + wire / gate load, separately for gp and gn, and its select legs
+and two buffers by what those gates present to them, so every stage keeps
+the fan-out of the one-unit cell. The predrivers' inputs then load main and
+mainb about twice as much, so the tap generator's main and post drivers went
+from drive 3 and 1 to 5 and 2. A first version that grew only the output
+gates and the buffers brought the CM shift at ss and 105 C to 11.9 mV, but
+it doubled the fan-out of the select stage and closed the ss_cold lane to
+56 mV with 18.5 ps of UI difference.

@@ -237,3 +237,131 @@ plant of the copy's own detector and the model of that day (pre 3, post 15).
      - order 0 flips at 50 or 52, order 1 runs to code 63 and sets the range
        flag
      - 0 errors in 255 bits, ui_skew 59.9 ps, which fails the 15 ps row
+
+4. Review of the drawn driver core
+==================================
+
+The drawn core was read by one reviewer with no part in it, who had the
+specification, the plan and the drawing (layout/tx_drvcore.tcl, the schematic,
+signoff/drvcore.toml, the drvcore_ac bench, the sign-off extraction and its
+bench logs of that drawing) and ran its own Magic extraction and one-unit
+ngspice runs. Its findings continue the numbering of the record. The fixes
+went into the drawing that the clean-clone run of section 9 of the datasheet
+judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The tap rows between the device rows were tied through li alone
+     - 0.5 um by 157 um of li joined to the rails at the left end only, about
+       4 kohm to the far end. Through metal, the n-switch drains were 31.4 um
+       from a vss tap and the p-switch drains 38 um from a vdd tap, against
+       15 um. DRC passed because the geometric distance was 13.1 um. The
+       script's comment that wiring crossed the rows was false.
+     - serious
+     - Both rows carry a contacted met1 strap, tied to their rail at both ends
+       of the row.
+     - drc and lvs of signoff/drvcore.toml; not judged electrically by any
+       check
+   * - 17
+     - The high pad in data is over the on-die budget
+     - 1179 fF at ff_cold and 105 C, 1102 fF at tt and 105 C, 942 fF at ss
+       and 105 C, against 0.9 pF. About 380 fF of wiring on the sp nodes and
+       120 fF on the pad itself. The ss rise with temperature follows the
+       sources nearing triode.
+     - moderate
+     - Not fixed. Return loss still holds 10.9 dB at the worst corner. Listed
+       as pad_capacitance_budget in signoff/pending.
+     - drvcore_ac and driver_ac, cpad figures of each state
+   * - 18
+     - IR drop along the supply rails
+     - 1.2 um of met1 and met2 fed from the left port: vss rises 33 mV at the
+       last column and vdd falls 19 mV, so the sink current spreads by 22 %
+       over the row (post 1 +3.9 %, pre 1 -4.6 %). Extraction is capacitance
+       only, so no check sees it.
+     - moderate
+     - Rails of met1 to met4, 2.4 um wide, with via bars along their length
+       (about 1.1 ohm end to end by sheet resistance, about 4 mV at 8 mA
+       spread over the row).
+     - hand calculation only
+   * - 19
+     - Current density at the ports and on the pad buses
+     - 8 mA in 1.2 um of met1 at the supply ports (6.7 mA/um against the
+       kit's 2.8 mA/um) and in 1.2 um of met4 on the pad buses, and one via1
+       at the first column carrying 1.18 mA.
+     - moderate
+     - The rails above; pad buses 2 um wide (4 mA/um).
+     - hand calculation only
+   * - 20
+     - One via of each kind under every termination unit
+     - 11.3 ohm of vias in series with a unit of about 347 ohm, 1.33 mA a unit
+       against via ratings of 0.29 and 0.48 mA.
+     - moderate
+     - A via1 bar across the lower head and via2 and via3 bars at the bus.
+     - lvs; the resistance is not extracted
+   * - 21
+     - The right gate lines were heavier than the left ones
+     - The gpr and gnr tracks were the far eight, so their stubs were longer:
+       gpr0 110.8 fF against gpl0 74.9 fF, gnr0 119.9 against gnl0 87.5 fF.
+       txn's switches then lag txp's by 6 to 15 ps at tt.
+     - moderate
+     - The two lines of a segment run side by side, so their stubs match
+       (gpl0 74.8 and gpr0 83.3 fF, main B 85.9 and 88.2 fF).
+     - sign-off extraction; lane row ui_skew and eye at every corner
+   * - 22
+     - The one-unit lines carry 15 times their gate load
+     - gnl6 (pre 1) had 29.6 fF of wire for 1.9 fF of gate, because every
+       track ran the length of the row.
+     - moderate
+     - Each gate track ends at its group's last column, and the single post
+       and pre units sit in the centre pair, so their lines are 16 to 18 fF.
+       The predrivers size their output gates and buffers for each line's
+       extracted load (design note 13.9).
+     - sign-off extraction; lane rows at every corner
+   * - 23
+     - The plan's headroom is not met in the schematic
+     - The PMOS switch drops 0.35 to 0.37 V at ss, not the plan's 0.2 V, and
+       the sink keeps 0.367 V at ss and 105 C against at least 0.4 V.
+     - moderate
+     - Not changed in this drawing. The switch size was set against the pad
+       budget (design notes 3.1), and swing, de-emphasis and CM rows hold at
+       every corner on the extracted core.
+     - driver bench rows at every corner
+   * - 24
+     - The column order was not centred for the single units
+     - post 1 at column 12 and pre 1 at column 39, 40.5 um from the centre.
+       A gradient of 2.4 % a column would break the 1 dB step.
+     - minor
+     - Single post and pre units in the centre pair, the odd units of A and B
+       at columns 12 and 39.
+     - layout script, read
+   * - 25
+     - Coupling between the pad buses
+     - 21 fF between txp and txn over 206 um at a 2 um gap.
+     - minor
+     - None; it is inside the return-loss figures.
+     - drvcore_ac rl_data_db and rl_idle_db
+   * - 26
+     - Comments that were false
+     - head resistance 120 ohm (about 190), degeneration 5 kohm (6.2), tail
+       10 uA (12.4 at tt), NMOS switch drop 0.1 V (0.12)
+     - minor
+     - Corrected.
+     - read
+
+The reviewer also checked, and found no fault in, the units and their group
+counts, the device count (59 after parallel devices merge, 348 flat), the
+terminations' distance to the pad ends, the Miller and decoupling capacitors
+and their plates, the OTA's guard rings and wells, the port labels, and the
+symmetry of the pads' wiring. Its claim that the sign-off corners never use
+the high and low resistor corners does not hold for this project: ss_hot and
+ss_cold run with high resistors and ff_cold with low ones, and drvcore_ac
+gave 12.5 dB at ss and -40 C.

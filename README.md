@@ -10,7 +10,9 @@ and post-cursor taps drives the pads through res_high_po terminations, and an
 OTA loop holds the output common mode in data and in idle.
 
 Every block is a hand-written SPICE subcircuit on the SKY130 kit, simulated
-with junction areas and estimated wire loads. The control logic is
+with junction areas and estimated wire loads, except the driver's output
+stage (tx_drvcore), which is drawn in Magic from the kit's device generators
+and simulated from its extraction in every bench that holds it. The control logic is
 synthesisable SystemVerilog, and a statistical link model in Python is built
 at each corner from transistor block runs. The slice trains itself: the
 logic calibrates the duty-cycle corrector on the model's plant, the model
@@ -95,7 +97,8 @@ Two commands set everything up on a fresh machine with the tools below:
 `make test` is what CI runs (`.ci/run`). Its signoff run took 39.9 minutes on
 8 cores (255 CPU minutes for all of `.ci/run`), against the 30 minutes that
 the project aims at, and the open item signoff_time gives the breakdown.
-`make model` runs the model bench at tt and writes the statistical eye and
+`make layout` draws the driver core into build/layout/tx_drvcore.gds, and
+`make layout-plot` renders doc/plots/drvcore_layout.png from it. `make model` runs the model bench at tt and writes the statistical eye and
 bathtub plots, `make logic` runs the logic bench, and `make trials` runs the lane on the two trial copies of the
 detector in tests/trials. `make lane-behavioural` runs the lane on the
 behavioural stand-ins of benches/lane_behavioural.sp with fixed registers, and
@@ -108,8 +111,10 @@ The project needs these tools of the machine image:
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off: runs every bench at every corner and holds each figure to its limit |
+| `signoff` | the project's sign-off: runs every bench at every corner and holds each figure to its limit; for the drawn core also DRC, LVS and the extraction |
 | ngspice 45 | every simulation |
+| Magic 8.3 | draws tx_drvcore from the kit's device generators (`make layout`) |
+| KLayout's Python module (`$PYTHON_EXE`) | the picture of the drawn core (`make layout-plot`) |
 | SKY130 kit under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) and the standard cells of the bench's stand-in logic |
 | Icarus Verilog 13 | the logic bench and the calibration runs of the model and lane benches |
 | Python 3 with NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb | channels, model, measurements, the logic bench and tests (installed by `make venv` from PyPI) |
