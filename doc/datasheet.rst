@@ -23,9 +23,10 @@ preset for each channel, and the logic's calibration runs on the model's
 duty-cycle plant. The transistor lane is signed off with the code and the
 preset found that way.
 
-Every figure in this sheet comes from schematic simulation with junction
-areas and estimated wire loads, unless it says otherwise. No block is drawn
-yet.
+The driver core (tx_drvcore) is drawn, and every figure that involves it
+comes from its extraction (capacitance only, section 4.1). Every other block
+is simulated from its schematic with junction areas and estimated wire
+loads, and figures of the model say so.
 
 2. Blocks and ports
 ===================
@@ -546,10 +547,14 @@ skew is larger.
 
 The figures below come from the run of ``make test`` in a clean clone
 (``.ci/run``) on 2026-12-20, whose ``signoff run signoff/dipdrive.toml`` ended
-SIGNOFF OPEN. They are schematic simulations, except the rows marked model,
-and none comes from an extracted layout. Each is the worst over the four
-corners, the driver rows' two temperatures and the mismatch samples. The lane
-at tt draws 36.2 mW from the IP supply (12.07 pJ/bit).
+SIGNOFF OPEN and ``signoff run signoff/drvcore.toml`` SIGNOFF PASS. The driver
+core is simulated from its extraction (capacitance only) in the lane, model,
+driver, driver_ac and drvcore_ac rows. Every other block is a schematic, and
+the rows marked model come from the model. Each figure is the worst over the
+four corners, the driver rows' two temperatures and the mismatch samples. The
+lane at tt draws 54.5 mW from the IP supply (18.16 pJ/bit). The predrivers,
+sized for the drawn gate lines, account for most of the rise from 12.07 pJ/bit
+on the schematic core.
 
 .. list-table::
    :header-rows: 1
@@ -565,80 +570,84 @@ at tt draws 36.2 mW from the IP supply (12.07 pJ/bit).
      - every corner
    * - Far-end eye height, trained preset
      - >= 80 mV
-     - 135.8 mV
+     - 118.7 mV
      - ss_cold
    * - Far-end eye width, trained preset
      - >= 0.5 UI
-     - 0.779 UI
+     - 0.726 UI
      - ss_hot
    * - Eye height at tt (stretch)
      - >= 120 mV
-     - 155.1 mV
+     - 142.1 mV
      - tt
    * - Even and odd UI difference at the pads, after calibration
      - <= 15 ps
-     - 7.4 ps
-     - ss_cold
+     - 6.4 ps
+     - ss_hot
    * - Energy
      - <= 24 pJ/bit
-     - 12.07 pJ/bit
+     - 18.16 pJ/bit
      - tt
    * - Model against transistors, eye height of the same bits
      - <= 20 %
-     - 15.9 %
+     - 22.9 %, unmet
      - ss_cold
    * - Model against transistors, eye width of the same bits
      - <= 20 %
-     - 10.7 %
+     - 15.1 %
      - ss_hot
    * - Statistical eye width at 1e-12 (model)
      - >= 0.25 UI
-     - 0.691 UI
-     - ss_hot
+     - 0.657 UI
+     - ss_cold
    * - Low-frequency swing, nominal and 8 mismatch samples
      - >= 0.6 Vppd
-     - 0.743 Vppd
+     - 0.728 Vppd
      - ff_cold temp=-40
    * - De-emphasis at post code 0
      - +-0.5 dB
-     - -0.09 dB
-     - ff_cold temp=105
+     - -0.04 / +0.06 dB
+     - ff_cold temp=105 / tt temp=-40
    * - Largest de-emphasis
      - >= 6 dB
-     - 7.25 dB
+     - 7.23 dB
      - ff_cold temp=105
    * - Largest de-emphasis step, nominal and 8 mismatch samples
      - <= 1.0 dB
-     - 0.761 dB
-     - tt sample 4
+     - 0.758 dB
+     - tt temp=105
    * - Idle differential
      - <= 10 mV
-     - 0.076 mV
-     - tt temp=105
+     - 0.97 mV
+     - ff_cold temp=105
    * - CM excursion, data to idle and back
      - <= 50 mV
-     - 11.5 mV
-     - ss_hot temp=105
+     - 13.7 mV
+     - ss_hot temp=-40
    * - CM shift between data, 1010 and idle
      - <= 30 mV
-     - 14.4 mV
+     - 16.1 mV
      - ss_hot temp=105
    * - Return loss, 100 MHz to 1.5 GHz, data
      - >= 10 dB
-     - 12.76 dB
+     - 10.89 dB
      - ff_cold temp=105
    * - Return loss, 100 MHz to 1.5 GHz, idle
      - >= 10 dB
-     - 14.71 dB
+     - 11.86 dB
      - ff_cold temp=105
    * - Return loss at 1.5 GHz (stretch)
      - >= 14 dB
-     - 12.86 dB
+     - 11.15 dB, unmet
      - ff_cold
    * - CM loop phase margin, pads, short and long channel
      - >= 45 deg
-     - 82.2 deg
+     - 82.5 deg
      - ff_cold temp=-40
+   * - Return loss of the drawn core alone, data (drvcore_ac)
+     - >= 10 dB
+     - 10.91 dB
+     - ff_cold temp=105
    * - Logic bench failures, cases, unknown outputs after reset
      - 0, >= 6, 0
      - 0, 27, 0
@@ -684,8 +693,8 @@ The project's own rows from the plan, from the same run, are listed below.
      - every corner
 
 The lane at each corner ran on the DCC code that the logic found on that
-corner's plant and on the model's preset of the long channel (pre 3,
-post 15 at every corner). The model's short-channel preset is pre 0, post 0
+corner's plant and on the model's preset of the long channel (pre 3, post 15,
+except pre 2 at ss_cold). The model's short-channel preset is pre 0, post 0
 at every corner. Each lane compares 255 bits, which proves no low error rate.
 The model error is that of the model's eye of exactly the lane's bits,
 without noise and jitter, against the transistor eye.
@@ -705,40 +714,41 @@ without noise and jitter, against the transistor eye.
    * - tt
      - 51
      - 0 of 255
-     - 155.1 mV
-     - 0.864 UI
-     - 4.6 ps
-     - 8.4 / 2.2 %
-     - 0.704 UI
+     - 142.1 mV
+     - 0.830 UI
+     - 3.9 ps
+     - 8.3 / 3.7 %
+     - 0.685 UI
    * - ss_hot
      - 53
      - 0 of 255
-     - 146.6 mV
-     - 0.779 UI
-     - 5.5 ps
-     - 14.7 / 10.7 %
-     - 0.691 UI
+     - 130.1 mV
+     - 0.726 UI
+     - 6.4 ps
+     - 15.9 / 15.1 %
+     - 0.657 UI
    * - ss_cold
-     - 57
+     - 58
      - 0 of 255
-     - 135.8 mV
-     - 0.803 UI
-     - 7.4 ps
-     - 15.9 / 8.5 %
-     - 0.695 UI
+     - 118.7 mV
+     - 0.734 UI
+     - 1.4 ps
+     - 22.9 / 14.8 %
+     - 0.657 UI
    * - ff_cold
      - 52
      - 0 of 255
-     - 146.7 mV
-     - 0.877 UI
-     - 3.6 ps
-     - 6.4 / 1.0 %
-     - 0.702 UI
+     - 132.7 mV
+     - 0.857 UI
+     - 2.9 ps
+     - 8.6 / 0.6 %
+     - 0.692 UI
 
 The far-end eye at tt below was drawn by benches/lane.py (measure_lane) from
-the waveform of the tt lane of that run. The statistical eye and bathtub of the
-long channel at tt were written by ``make model`` on 2026-12-20, with the
-model of that run (pre 3, post 15, 0.704 UI at 1e-12).
+the waveform of a ``make lane`` run on 2026-12-20 of the tree of that run,
+which gave the same figures as its tt lane. The statistical eye and bathtub
+of the long channel at tt were written by ``make model`` on the same tree and
+day, with the same model as that run (pre 3, post 15, 0.685 UI at 1e-12).
 
 .. image:: plots/lane_eye_tt.png
 

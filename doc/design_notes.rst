@@ -960,8 +960,7 @@ length of the array (156 um) and crosses the verticals of every column.
 Fix: none in the drawing, because interleaving is what holds the de-emphasis
 step over gradients. The tracks are at 1.4 um pitch and odd columns are
 mirrored, so that neighbouring gate verticals mostly carry the same kind of
-line. The lane at tt on the extracted core gave the same eye as on the
-schematic (155.6 against 155.1 mV).
+line. Design note 13.9 gives what the lines asked of the predrivers.
 
 13.9 The drawn gate lines moved the common mode in 1010
 -------------------------------------------------------

@@ -35,39 +35,48 @@ is [doc/datasheet.rst](doc/datasheet.rst).
 
 The figures below come from the run of `make test` in a clean clone
 (`.ci/run`) on 2026-12-20, whose `signoff run signoff/dipdrive.toml` ended
-SIGNOFF OPEN after 39.9 minutes on 8 cores (30.0 for the benches, 9.9 for
-the three planted faults). They are schematic
-simulations with junction areas and estimated wire loads at the four corners
-tt, ss_hot, ss_cold and ff_cold, and none comes from an extracted layout. Each
-value is the worst over the corners, the driver rows' two temperatures and
-the mismatch samples. The lane at every corner ran on the DCC code that the
-logic found on that corner's plant (51 at tt, 53 at ss_hot, 57 at ss_cold, 52
-at ff_cold) and on the model's preset of the long channel (pre 3, post 15 at
-every corner).
+SIGNOFF OPEN and `signoff run signoff/drvcore.toml` SIGNOFF PASS. The driver
+core (tx_drvcore) is simulated from its extraction (capacitance only) in
+every bench that holds it: the lane, model, driver, driver_ac and drvcore_ac
+rows. Every other block is a schematic with junction areas and estimated wire
+loads. Each value is the worst over the four corners tt, ss_hot, ss_cold and
+ff_cold, the driver rows' two temperatures and the mismatch samples. The lane
+at every corner ran on the DCC code that the logic found on that corner's
+plant (51 at tt, 53 at ss_hot, 58 at ss_cold, 52 at ff_cold) and on the
+model's preset of the long channel (pre 3, post 15, except pre 2 at ss_cold).
 
 | Row | Limit | Worst value | At |
 |---|---|---|---|
 | PRBS7 errors over the long channel, tt alone and every corner | 0 | 0 of 255 bits | every corner |
-| Far-end eye height, trained preset | >= 80 mV | 135.8 mV | ss_cold |
-| Far-end eye width, trained preset | >= 0.5 UI | 0.779 UI | ss_hot |
-| Eye height at tt (stretch) | >= 120 mV | 155.1 mV | tt |
-| Even and odd UI difference at the pads, after calibration | <= 15 ps | 7.4 ps | ss_cold |
-| Energy | <= 24 pJ/bit | 12.07 pJ/bit | tt |
-| Model against transistors, eye height of the same bits | <= 20 % | 15.9 % | ss_cold |
-| Model against transistors, eye width of the same bits | <= 20 % | 10.7 % | ss_hot |
-| Statistical eye width at 1e-12 (model) | >= 0.25 UI | 0.691 UI | ss_hot |
-| Low-frequency swing, nominal and 8 mismatch samples | >= 0.6 Vppd | 0.743 Vppd | ff_cold temp=-40 |
-| De-emphasis at post code 0 | +-0.5 dB | -0.09 dB | ff_cold temp=105 |
-| Largest de-emphasis | >= 6 dB | 7.25 dB | ff_cold temp=105 |
-| Largest de-emphasis step, nominal and 8 mismatch samples | <= 1.0 dB | 0.761 dB | tt sample 4 |
-| Idle differential | <= 10 mV | 0.076 mV | tt temp=105 |
-| CM excursion, data to idle and back | <= 50 mV | 11.5 mV | ss_hot temp=105 |
-| CM shift between data, 1010 and idle | <= 30 mV | 14.4 mV | ss_hot temp=105 |
-| Return loss, 100 MHz to 1.5 GHz, data | >= 10 dB | 12.76 dB | ff_cold temp=105 |
-| Return loss, 100 MHz to 1.5 GHz, idle | >= 10 dB | 14.71 dB | ff_cold temp=105 |
-| Return loss at 1.5 GHz (stretch) | >= 14 dB | 12.86 dB | ff_cold |
-| CM loop phase margin, pads, short and long channel | >= 45 deg | 82.2 deg | ff_cold temp=-40 |
+| Far-end eye height, trained preset | >= 80 mV | 118.7 mV | ss_cold |
+| Far-end eye width, trained preset | >= 0.5 UI | 0.726 UI | ss_hot |
+| Eye height at tt (stretch) | >= 120 mV | 142.1 mV | tt |
+| Even and odd UI difference at the pads, after calibration | <= 15 ps | 6.4 ps | ss_hot |
+| Energy | <= 24 pJ/bit | 18.16 pJ/bit | tt |
+| Model against transistors, eye height of the same bits | <= 20 % | 22.9 %, **unmet** | ss_cold |
+| Model against transistors, eye width of the same bits | <= 20 % | 15.1 % | ss_hot |
+| Statistical eye width at 1e-12 (model) | >= 0.25 UI | 0.657 UI | ss_cold |
+| Low-frequency swing, nominal and 8 mismatch samples | >= 0.6 Vppd | 0.728 Vppd | ff_cold temp=-40 |
+| De-emphasis at post code 0 | +-0.5 dB | -0.04 / +0.06 dB | ff_cold temp=105 / tt temp=-40 |
+| Largest de-emphasis | >= 6 dB | 7.23 dB | ff_cold temp=105 |
+| Largest de-emphasis step, nominal and 8 mismatch samples | <= 1.0 dB | 0.758 dB | tt temp=105 |
+| Idle differential | <= 10 mV | 0.97 mV | ff_cold temp=105 |
+| CM excursion, data to idle and back | <= 50 mV | 13.7 mV | ss_hot temp=-40 |
+| CM shift between data, 1010 and idle | <= 30 mV | 16.1 mV | ss_hot temp=105 |
+| Return loss, 100 MHz to 1.5 GHz, data | >= 10 dB | 10.89 dB | ff_cold temp=105 |
+| Return loss, 100 MHz to 1.5 GHz, idle | >= 10 dB | 11.86 dB | ff_cold temp=105 |
+| Return loss at 1.5 GHz (stretch) | >= 14 dB | 11.15 dB, **unmet** | ff_cold |
+| CM loop phase margin, pads, short and long channel | >= 45 deg | 82.5 deg | ff_cold temp=-40 |
 | Logic bench failures, cases, unknown outputs after reset | 0, >= 6, 0 | 0, 27, 0 | tt (Icarus) |
+
+The drawn core's own configuration judges the drawing:
+
+| Row | Limit | Worst value | At |
+|---|---|---|---|
+| DRC, KLayout deck and Magic full rules | 0 | 0 errors | |
+| LVS against circuits/tx_drvcore.sp | match | match, 59 devices after merging (348 drawn) | |
+| Return loss of the extracted core alone, 200 fF pads, data | >= 10 dB | 10.91 dB | ff_cold temp=105 |
+| Area | | 30322 um2 (211.3 by 143.5 um) | |
 
 The project's own rows from the plan:
 
@@ -76,16 +85,20 @@ The project's own rows from the plan:
 | DCC range from code 32, each way (clock bench) | >= 90 ps | 108.0 ps | ff_cold |
 | DCC largest step (clock bench) | <= 3 ps | 14.8 ps, **unmet** | ss_cold |
 | Serializer setup and hold at the calibrated code | >= 0.15 ns | 0.154 / 0.197 ns | ss_hot / ff_cold |
-| Serializer setup and hold at codes 0 and 63 | >= 0.15 ns | no edges at code 0 at ss_hot and ss_cold, 0.102 ns at code 0 at tt, 0.144 ns at code 63 at ss_hot, **unmet** | |
+| Serializer setup and hold at codes 0 and 63 | >= 0.15 ns | no edges at code 0 at ss_hot and ss_cold, 0.103 ns at code 0 at tt, 0.144 ns at code 63 at ss_hot, **unmet** | |
 | Serializer bits out of place | 0 | 0 at the calibrated code and code 63, 672 at code 0 at ss_hot and ss_cold, **unmet** | |
 | clk187 period from reset with bias_en low, codes 32, 0 and 63 | 5.2 to 5.5 ns | 5.333 ns | every corner |
 | CM window errors, vcmref from tx_bias | 0 | 0 | every corner |
 
-The three planted faults (CM OTA inputs swapped, post segments fed
-uninverted data, calibration with one detector order) fail the swing,
-model_eye_width and logic_failures rows, as they must. Every open item is
-listed in signoff/pending, and the datasheet gives the figures at each
-corner.
+Drawing the core moved two figures out of their limits, both listed in
+signoff/pending: the model's eye-height agreement at ss_cold (22.9 % against
+20 %), and the plan's pad-capacitance budget (the high pad in data carries
+1.19 pF on-die at ff_cold and 105 C against 0.9 pF). The four planted faults
+(CM OTA inputs swapped, post segments fed uninverted data, calibration with
+one detector order, a termination unit drawn at the wrong length) fail the
+swing, model_eye_width, logic_failures and lvs checks, as they must. Every
+open item is listed in signoff/pending, and the datasheet gives the figures
+at each corner.
 
 ## Getting started
 
@@ -94,9 +107,12 @@ Two commands set everything up on a fresh machine with the tools below:
     make lane     # training and the lane at the typical corner, writes doc/plots/lane_eye_tt.png
     make test     # pytest, then signoff run on every configuration, then the open items
 
-`make test` is what CI runs (`.ci/run`). Its signoff run took 39.9 minutes on
-8 cores (255 CPU minutes for all of `.ci/run`), against the 30 minutes that
-the project aims at, and the open item signoff_time gives the breakdown.
+`make test` is what CI runs (`.ci/run`). Its signoff runs took 60.3 minutes
+on 8 cores (57.5 for signoff/dipdrive.toml, of which 41.2 for the benches and
+16.3 for the three planted faults, and 2.8 for signoff/drvcore.toml), and all
+of `.ci/run` took 61 minutes and 365 CPU minutes. That is against the 30
+minutes that the project aims at, and the open item signoff_time gives the
+breakdown.
 `make layout` draws the driver core into build/layout/tx_drvcore.gds, and
 `make layout-plot` renders doc/plots/drvcore_layout.png from it. `make model` runs the model bench at tt and writes the statistical eye and
 bathtub plots, `make logic` runs the logic bench, and `make trials` runs the lane on the two trial copies of the
