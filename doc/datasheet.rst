@@ -212,7 +212,9 @@ rows are strapped in met1 and tied to their rails at both ends.
 .. image:: plots/drvcore_layout.png
 
 The drawing's figures are given below. DRC, LVS and area come from
-``signoff run signoff/drvcore.toml`` in the clean-clone run of section 9.
+``signoff run signoff/drvcore.toml`` in the clean-clone run of section 9, and
+the wiring figures from ``signoff extract signoff/drvcore.toml`` of the same
+drawing on 2026-12-20, summed over each net's capacitors.
 
 .. list-table::
    :header-rows: 1
