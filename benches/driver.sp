@@ -52,30 +52,14 @@ XMIPOSTP post src_post vbench vbench sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 
 XMIPOSTBN postb src_postb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMIPOSTBP postb src_postb vbench vbench sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
-* wires from the tap generator to the eight predrivers
-CWMAIN  main  0 12f
-CWMAINB mainb 0 12f
-CWPOST  post  0 6f
-CWPOSTB postb 0 6f
-CWPRE   pre   0 3f
-CWPREB  preb  0 3f
-
 * ----------------------------------------------------------------------------
-* Predrivers and driver core, wired as in the lane
+* Predrivers and driver core, as in the lane
 * ----------------------------------------------------------------------------
 
-xpd0 main mainb main  mainb 0     idle vdd gpl0 gpr0 gnl0 gnr0 vdd 0 tx_predrv units=17 gp_wire=79 gn_wire=115
-xpd1 main mainb main  mainb 0     idle 0   gpl1 gpr1 gnl1 gnr1 vdd 0 tx_predrv units=17 gp_wire=87 gn_wire=107
-xpd2 main mainb postb post  post0 idle vdd gpl2 gpr2 gnl2 gnr2 vdd 0 tx_predrv units=1 gp_wire=16 gn_wire=17.5
-xpd3 main mainb postb post  post1 idle 0   gpl3 gpr3 gnl3 gnr3 vdd 0 tx_predrv units=2 gp_wire=26 gn_wire=26
-xpd4 main mainb postb post  post2 idle 0   gpl4 gpr4 gnl4 gnr4 vdd 0 tx_predrv units=4 gp_wire=40 gn_wire=37
-xpd5 main mainb postb post  post3 idle vdd gpl5 gpr5 gnl5 gnr5 vdd 0 tx_predrv units=8 gp_wire=63 gn_wire=48.5
-xpd6 main mainb preb  pre   0     idle 0   gpl6 gpr6 gnl6 gnr6 vdd 0 tx_predrv units=1 gp_wire=17 gn_wire=17
-xpd7 main mainb preb  pre   0     idle 0   gpl7 gpr7 gnl7 gnr7 vdd 0 tx_predrv units=2 gp_wire=30 gn_wire=25
+.include $ROOT/circuits/tx_output.sp
 
-xdrv gpl0 gpr0 gnl0 gnr0 gpl1 gpr1 gnl1 gnr1 gpl2 gpr2 gnl2 gnr2 gpl3 gpr3 gnl3 gnr3
-+    gpl4 gpr4 gnl4 gnr4 gpl5 gpr5 gnl5 gnr5 gpl6 gpr6 gnl6 gnr6 gpl7 gpr7 gnl7 gnr7
-+    vbp vcmref vcm txp txn vdd 0 tx_drvcore
+xout main mainb pre preb post postb post0 post1 post2 post3 0 0
++    idle vbp vcmref vcm txp txn vdd 0 tx_output
 
 * ----------------------------------------------------------------------------
 * Pads and loads

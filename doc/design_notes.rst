@@ -977,7 +977,7 @@ turned four to ten times slower than the p switches, and the sinks of a
 unit were briefly both off at every edge of a 1010 pattern.
 
 Fix: tx_predrv takes each segment's line capacitance from the extraction
-(gp_wire and gn_wire in tx_output.sp and the driver bench). Its output gates
+(gp_wire and gn_wire in tx_output.sp). Its output gates
 grow by 1 + wire / gate load, separately for gp and gn, and its select legs
 and two buffers by what those gates present to them, so every stage keeps
 the fan-out of the one-unit cell. The predrivers' inputs then load main and
