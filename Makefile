@@ -11,7 +11,7 @@ export PATH        := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH  := $(CURDIR)/model
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv channel layout layout-plot lane model logic lane-behavioural lane-swaps trials pytest signoff pending test clean
+.PHONY: all venv channel layout layout-plot lane model modes-corners training-plot logic flow lane-behavioural lane-swaps trials crossed pytest signoff pending test clean
 
 all: venv channel
 
@@ -78,6 +78,26 @@ model: venv layout
 	cat build/model_tt.txt
 	grep -q '^model tt: eye_width_ui=' build/model_tt.txt
 
+# Mode bench at every corner, two corners at a time with MODES_JOBS lane
+# runs each, which takes the whole of an 8-core machine. Fewer jobs make a
+# corner overrun the bench's 30 minutes. Each corner's output goes to
+# build/modes_CORNER.txt and its figures line to build/modes_corners.txt,
+# failed rows included; the target fails only when a corner printed no
+# figures.
+MODES_CORNERS ?= tt ss_hot ss_cold ff_cold
+MODES_JOBS    ?= 4
+
+modes-corners: venv layout
+	mkdir -p build/matplotlib
+	printf '%s\n' $(MODES_CORNERS) | MODES_JOBS=$(MODES_JOBS) xargs -P 2 -I{} sh -c 'signoff sim $(CONFIG) modes --corner {} --out build/modes_{} > build/modes_{}.txt 2>&1; echo "modes {}: exit $$?"'
+	for corner in $(MODES_CORNERS); do grep -h "^modes $$corner:" build/modes_$$corner.txt || echo "modes $$corner: no figures"; done > build/modes_corners.txt
+	cat build/modes_corners.txt
+	! grep -q ': no figures' build/modes_corners.txt
+
+# Calibration trace of the logic on the plant of the tt model run above
+training-plot: model
+	$(PYTHON) tb/plot_training.py build/signoff/dipdrive.sim.model/spec/model/tt/plant.json doc/plots/training_tt.png
+
 # Logic bench: cocotb cases around the plant and the reset test, in Icarus
 logic: venv
 	$(PYTHON) tb/logic.py
@@ -116,6 +136,36 @@ trials: venv
 	  patch -d build/trials/$$trial -p1 < tests/trials/$$trial.patch || exit 1; \
 	done
 	printf '%s\n' $(TRIALS) | xargs -P $(JOBS) -I{} sh -c 'cd build/trials/{} && signoff sim signoff/dipdrive.toml lane --corner tt > ../{}.txt 2>&1; echo "trial {}: $$(grep "^lane tt:" ../{}.txt)"'
+
+# ----------------------------------------------------------------------------
+# Crossed corners (outside CI)
+# ----------------------------------------------------------------------------
+
+# Short benches at crossings of process, supply, temperature and passives
+# that the locked corners leave out, CROSSED_JOBS runs at a time of one core
+# each. A run's figures go to build/crossed/results.txt, its output to
+# BENCH_CORNER.txt beside it. The clock bench is left out unless named.
+CROSSED         := build/crossed
+CROSSED_BENCHES ?= window dcc driver_ac startup driver serializer
+CROSSED_JOBS    ?= 2
+
+crossed: venv layout
+	mkdir -p $(CROSSED) build/matplotlib
+	$(PYTHON) benches/crossed.py --folder $(CROSSED) --benches $(CROSSED_BENCHES)
+	xargs -P $(CROSSED_JOBS) -L 1 sh -c 'start=$$(date +%s); \
+	  signoff sim -j 1 $(CROSSED)/crossed.toml $$0 --corner $$1 --out $(CROSSED)/$$0_$$1 > $(CROSSED)/$$0_$$1.txt 2>&1; \
+	  code=$$?; echo "$$code $$(( $$(date +%s) - start ))" > $(CROSSED)/$$0_$$1.status; \
+	  echo "$$0 $$1: exit $$code"' < $(CROSSED)/plan.txt
+	$(PYTHON) benches/crossed.py --folder $(CROSSED) --benches $(CROSSED_BENCHES) --collect
+	cat $(CROSSED)/results.txt
+
+# ----------------------------------------------------------------------------
+# Logic through the stock OpenROAD flow, sky130hd
+# ----------------------------------------------------------------------------
+
+# Work folders under build/flow; the figures print last.
+flow:
+	python3 flow/run.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -157,6 +157,14 @@ let cpad_data_p_ff = imag(-i(vmeter_p_data)/v(pin_p_data))/(2*pi*real(frequency)
 let cpad_idle_p_ff = imag(-i(vmeter_p_idle)/v(pin_p_idle))/(2*pi*real(frequency))*1e15
 print cpad_data_p_ff cpad_idle_p_ff
 
+* Vectors stay with the plot of their analysis, so the larger p figure is
+* kept as a variable for the n run below.
+let cpad_p_max = cpad_data_p_ff
+if cpad_idle_p_ff > cpad_p_max
+  let cpad_p_max = cpad_idle_p_ff
+end
+set cpad_p_max = $&cpad_p_max
+
 * pad capacitance, n driven
 alter @vport_p_data[acmag]=0
 alter @vport_p_idle[acmag]=0
@@ -170,6 +178,14 @@ ac lin 1 100meg 100meg
 let cpad_data_n_ff = imag(-i(vmeter_n_data)/v(pin_n_data))/(2*pi*real(frequency))*1e15
 let cpad_idle_n_ff = imag(-i(vmeter_n_idle)/v(pin_n_idle))/(2*pi*real(frequency))*1e15
 print cpad_data_n_ff cpad_idle_n_ff
+let cpad_max_ff = $cpad_p_max
+if cpad_data_n_ff > cpad_max_ff
+  let cpad_max_ff = cpad_data_n_ff
+end
+if cpad_idle_n_ff > cpad_max_ff
+  let cpad_max_ff = cpad_idle_n_ff
+end
+print cpad_max_ff
 
 * CM loop, pads alone
 alter @cpad_p_data[capacitance]=200f

@@ -110,10 +110,22 @@ def bits_of(code, width):
     return [(code >> index) & 1 for index in range(width)]
 
 
-def deck(header, netlist, folder, vdd, clock_phase, behavioural, registers):
-    bits = prbs.prbs7(WORDS * 16)
-    words = bits.reshape(WORDS, 16)
-    lines = ["* dipdrive lane, PRBS7 over the long channel",
+def stand_in_words(vdd, clock_phase):
+    """PWL PRBS7 words through kit buffers on vddl, the stand-in for the logic."""
+    words = prbs.prbs7(WORDS * 16).reshape(WORDS, 16)
+    first = clock_phase + WORD_LAUNCH
+    lines = ["* stand-in logic: PRBS7 words through kit buffers on vddl"]
+    for bit in range(16):
+        lines.append(f"vw{bit} w{bit} 0 {pwl(words[:, bit], WORD_PERIOD, first, 100e-12, vdd)}")
+        lines.append(f"xbw{bit} w{bit} 0 0 vddl vddl d{bit} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def deck(header, netlist, folder, vdd, clock_phase, behavioural, registers, data=None, channel="long",
+         controls=None, stop=STOP, probes=(), title="PRBS7"):
+    """The lane deck. data replaces the stand-in word sources, controls maps register pins to
+    source lines, and probes are written to probes.dat beside lane.dat."""
+    lines = [f"* dipdrive lane, {title} over the {channel} channel",
              f".include {header}"]
     if behavioural:
         lines.append(f".include {behavioural_models(behavioural, folder)}")
@@ -121,7 +133,7 @@ def deck(header, netlist, folder, vdd, clock_phase, behavioural, registers):
               f".include {ROOT / 'circuits/tx_ser16.sp'}",
               f".include {ROOT / 'circuits/tx_output.sp'}",
               f".include {ROOT / 'circuits/tx_lane.sp'}",
-              f".include {ROOT / 'channel/long.sp'}",
+              f".include {ROOT / 'channel' / f'{channel}.sp'}",
               f".include {kit_cells(['sky130_fd_sc_hd__buf_2'], folder)}",
               ""]
 
@@ -142,21 +154,23 @@ def deck(header, netlist, folder, vdd, clock_phase, behavioural, registers):
               "iiref 0 iref 100u",
               ""]
 
-    first = clock_phase + WORD_LAUNCH
-    lines.append("* stand-in logic: PRBS7 words through kit buffers on vddl")
-    for bit in range(16):
-        lines.append(f"vw{bit} w{bit} 0 {pwl(words[:, bit], WORD_PERIOD, first, 100e-12, vdd)}")
-        lines.append(f"xbw{bit} w{bit} 0 0 vddl vddl d{bit} sky130_fd_sc_hd__buf_2")
+    lines += data if data is not None else stand_in_words(vdd, clock_phase)
     lines.append("")
 
-    controls = {f"code{index}": level for index, level in enumerate(bits_of(registers["dcc"], 6))}
-    controls |= {f"swing{index}": level for index, level in enumerate(bits_of(SWING_CODE, 3))}
-    controls |= {f"post{index}": level for index, level in enumerate(bits_of(registers["post"], 4))}
-    controls |= {f"pre{index}": level for index, level in enumerate(bits_of(registers["pre"], 2))}
-    controls |= {"bias_en": 1, "idle": 0, "dcd_sel0": 0, "dcd_sel1": 0, "swap": 0, "strobe": 0}
+    driven = controls or {}
+    static = {f"code{index}": level for index, level in enumerate(bits_of(registers["dcc"], 6))}
+    static |= {f"swing{index}": level for index, level in enumerate(bits_of(SWING_CODE, 3))}
+    static |= {f"post{index}": level for index, level in enumerate(bits_of(registers["post"], 4))}
+    static |= {f"pre{index}": level for index, level in enumerate(bits_of(registers["pre"], 2))}
+    static |= {"bias_en": 1, "idle": 0, "dcd_sel0": 0, "dcd_sel1": 0, "swap": 0, "strobe": 0}
     lines.append("* static register bits")
-    lines += [f"v{name} {name} 0 {level * vdd}" for name, level in controls.items()]
+    lines += [f"v{name} {name} 0 {level * vdd}" for name, level in static.items() if name not in driven]
     lines.append("")
+    if driven:
+        lines.append("* driven register bits")
+        for name in driven:
+            lines += driven[name]
+        lines.append("")
 
     ports = " ".join(f"d{bit}" for bit in range(16))
     lines += ["xlane " + ports,
@@ -166,11 +180,11 @@ def deck(header, netlist, folder, vdd, clock_phase, behavioural, registers):
               "cclk187 clk187 0 20f",
               ""]
 
-    lines += ["* pads, long channel and far end",
+    lines += [f"* pads, {channel} channel and far end",
               "cpadp txp 0 200f",
               "cpadn txn 0 200f",
-              "xchp txp rxp channel_long",
-              "xchn txn rxn channel_long",
+              f"xchp txp rxp channel_{channel}",
+              f"xchn txn rxn channel_{channel}",
               "rfarp rxp rxc 50",
               "rfarn rxn rxc 50",
               "cfarp rxp 0 200f",
@@ -182,16 +196,19 @@ def deck(header, netlist, folder, vdd, clock_phase, behavioural, registers):
 
     # KLU and a 10 ps largest step halve the run; the step control still
     # resolves every edge, and the raw time points are kept (no linearize).
+    saved = " ".join(f"v({probe})" for probe in probes)
     lines += [".options klu" if not behavioural else "* behavioural B-sources run with the default solver",
-              f".tran {TIME_STEP:.3g} {STOP + 0.1e-9:.6e}",
+              f".tran {TIME_STEP:.3g} {stop + 0.1e-9:.6e}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=7",
-              "save v(rxp) v(rxn) v(txp) v(txn) i(vdd)",
+              "save v(rxp) v(rxn) v(txp) v(txn) i(vdd)" + (f" {saved}" if probes else ""),
               "run",
-              f"wrdata {folder / 'lane.dat'} v(rxp,rxn) v(txp,txn) i(vdd)",
-              ".endc",
+              f"wrdata {folder / 'lane.dat'} v(rxp,rxn) v(txp,txn) i(vdd)"]
+    if probes:
+        lines.append(f"wrdata {folder / 'probes.dat'} {saved}")
+    lines += [".endc",
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -216,23 +233,23 @@ def read_waveforms(path):
     return data[keep].T
 
 
-def measure_lane(path, vdd, plot=None):
+def measure_lane(path, vdd, plot=None, stop=STOP, start=START_COMPARE):
     time, far, pads, supply = read_waveforms(path)
     reference = prbs.prbs7(127)
 
     # eye centre from the decisions alone, then PRBS alignment there
-    centre = START_COMPARE + measure.eye(time, far, UI, START_COMPARE, STOP)["best_phase"]
-    count = int((STOP - centre) / UI)
-    received = measure.sample_bits(time, far, UI, centre - START_COMPARE, START_COMPARE, count)
+    centre = start + measure.eye(time, far, UI, start, stop)["best_phase"]
+    count = int((stop - centre) / UI)
+    received = measure.sample_bits(time, far, UI, centre - start, start, count)
     offset, errors, compared, _ = measure.align_prbs(received, reference)
 
     # eye of the sent bits, one UI frame around each decision
     frame = centre - UI / 2
-    frames = int((STOP - frame) / UI)
+    frames = int((stop - frame) / UI)
     sent = reference[(offset + numpy.arange(frames)) % reference.size]
     eye = measure.eye(time, far, UI, frame, frame + frames * UI, bits=sent)
 
-    energy = measure.energy_per_bit(time, -supply, vdd, BIT_RATE, START_COMPARE, STOP)
+    energy = measure.energy_per_bit(time, -supply, vdd, BIT_RATE, start, stop)
     figures = {"prbs_errors": errors, "prbs_bits": compared,
                "eye_height_mv": eye["height"] * 1e3, "eye_width_ui": eye["width_ui"],
                "energy_pj_per_bit": energy * 1e12}
@@ -240,23 +257,23 @@ def measure_lane(path, vdd, plot=None):
     # Pads whose crossings fit no UI grid have no UI widths. The figure is then
     # left out, so its row fails as not measured while the others still print.
     try:
-        even, odd = measure.ui_widths(time, pads, UI, START_COMPARE, STOP)
+        even, odd = measure.ui_widths(time, pads, UI, start, stop)
         figures["ui_skew_ps"] = abs(even - odd) * 1e12
     except ValueError as error:
         print(f"lane: ui_skew_ps not measured: {error}", file=sys.stderr)
     if plot:
-        draw_eye(time, far, frame + eye["best_phase"], plot)
+        draw_eye(time, far, frame + eye["best_phase"], plot, stop, start)
     return figures, sent
 
 
-def draw_eye(time, far, centre, path):
+def draw_eye(time, far, centre, path, stop=STOP, start=START_COMPARE):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(4.5, 3), dpi=80)
-    first = centre + numpy.ceil((START_COMPARE - centre) / UI) * UI
-    for middle in numpy.arange(first, STOP - UI, UI):
+    first = centre + numpy.ceil((start - centre) / UI) * UI
+    for middle in numpy.arange(first, stop - UI, UI):
         mask = (time >= middle - UI) & (time <= middle + UI)
         axes.plot((time[mask] - middle) * 1e12, far[mask] * 1e3, color="tab:blue", alpha=0.2, linewidth=0.6,
                   antialiased=False)
@@ -273,7 +290,7 @@ def draw_eye(time, far, centre, path):
 # ----------------------------------------------------------------------------
 
 def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plots=None):
-    """Measures the blocks, runs the model and the logic; returns figures and registers."""
+    """Measures the blocks, runs the model and the logic; returns figures, registers and training."""
     # the pulse and plant runs are separate ngspice processes, run side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
         pulse_run = pool.submit(pulse.run, header, netlist, folder / "pulse", vdd, SWING_CODE)
@@ -321,7 +338,7 @@ def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plot
         stateye.plot_bathtub(long["eye"], Path(plots) / f"bathtub_{corner}.png", title)
 
     registers = {"dcc": runs[worse]["code"], "pre": long["preset"][0], "post": long["preset"][1]}
-    return figures, registers, long["taps"]
+    return figures, registers, training
 
 
 def model_eye(taps, registers, sent):
@@ -359,17 +376,26 @@ def own_netlist(folder, behavioural):
     return path
 
 
-def run_lane(header, netlist, folder, vdd, behavioural, registers, plot):
-    (folder / "lane.dat").unlink(missing_ok=True)
-    (folder / "lane.sp").write_text(deck(header, netlist, folder, vdd, 0.2e-9, behavioural, registers))
+def simulate(folder, text, outputs=("lane.dat",)):
+    """Runs one lane deck in folder; any ngspice error or missing output ends the bench."""
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    (folder / "lane.sp").write_text(text)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
     trouble = re.findall(r"(?mi)^.*(?:^\s*error\b|timestep too small|simulation\(s\) aborted|singular matrix).*$", log)
-    if done.returncode != 0 or trouble or not (folder / "lane.dat").is_file():
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if done.returncode != 0 or trouble or missing:
         sys.stdout.write(done.stdout[-3000:] + done.stderr[-3000:])
-        raise SystemExit(f"lane: ngspice failed (exit {done.returncode}, {trouble[:2]}); see {folder / 'ngspice.log'}")
+        raise SystemExit(f"lane: ngspice failed (exit {done.returncode}, {trouble[:2]}, missing {missing}); "
+                         f"see {folder / 'ngspice.log'}")
+    return log
+
+
+def run_lane(header, netlist, folder, vdd, behavioural, registers, plot):
+    simulate(folder, deck(header, netlist, folder, vdd, 0.2e-9, behavioural, registers))
     return measure_lane(folder / "lane.dat", vdd, plot)
 
 
@@ -417,7 +443,7 @@ def main():
         # the lane needs the long channel's preset alone
         plots = arguments.model_plots if arguments.mode == "model" else ""
         channels = ("short", "long") if arguments.mode == "model" else ("long",)
-        trained, registers, taps = train(header, netlist, folder, vdd, corner, channels, plots or None)
+        trained, registers, training = train(header, netlist, folder, vdd, corner, channels, plots or None)
         if arguments.mode == "model":
             for name, value in trained.items():
                 print(f"{name} = {value:.6g}")
@@ -428,7 +454,7 @@ def main():
     lane, sent = run_lane(header, netlist, folder, vdd, behavioural, registers, plot)
     figures |= lane
     if not arguments.fixed:
-        height, width = model_eye(taps, registers, sent)
+        height, width = model_eye(training["long"]["taps"], registers, sent)
         figures |= {"model_eye_height_mv": height * 1e3, "model_eye_width_ui": width,
                     "eye_height_error_pct": error_pct(height * 1e3, lane["eye_height_mv"]),
                     "eye_width_error_pct": error_pct(width, lane["eye_width_ui"])}

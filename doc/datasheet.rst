@@ -28,6 +28,19 @@ comes from its extraction (capacitance only, section 4.1). Every other block
 is simulated from its schematic with junction areas and estimated wire
 loads, and figures of the model say so.
 
+The block diagram below shows the data path from the logic's word to the far
+end, with the clock path and the detector underneath.
+
+::
+
+    word[31:0] --->+---------+ d16[15:0] +----------+ e,o 1.5 Gb/s +---------+ pre/main/post +---------+ 8 seg +-----------+ txp/txn +---------+   +----------+
+    word_clk <-----| tx_ctrl |---------->| tx_ser16 |------------->| tapgen  |-------------->| predrv  |------>| drvcore   |--pads-->| channel |-->| far end  |
+    reg bus <----->| (RTL)   |  codes    | 3 stages |              |         |--+ main,mainb | x8      |       | CMFB, term|         | short / |   | 50R 200fF|
+                   +---------+---------->+----------+              +---------+  |            +---------+       +-----------+         | long    |   | decision |
+                     ^  ^ clk187            ^ clk187/375/750           ^ clk1500 v                               ^ vbp, vcmref    +---------+   +----------+
+                     |  +-- dcd_out --------|--------------------------|-- tx_dcd (RC, select, swap, StrongARM) <-- vcm
+    ck_p/ck_n --> tx_clkbuf --> tx_dcc (code, ibias) --> tx_clkdist --> tx_div2 /2 /2 /2          tx_bias (iref, swing, bias_en)
+
 2. Blocks and ports
 ===================
 
@@ -212,7 +225,7 @@ rows are strapped in met1 and tied to their rails at both ends.
 .. image:: plots/drvcore_layout.png
 
 The drawing's figures are given below. DRC, LVS and area come from
-``signoff run signoff/drvcore.toml`` in the clean-clone run of section 9, and
+``signoff run signoff/drvcore.toml`` in the clean-clone run of section 10, and
 the wiring figures from ``signoff extract signoff/drvcore.toml`` of the same
 drawing on 2026-12-20, summed over each net's capacitors.
 
@@ -450,7 +463,115 @@ clk187 cycle of each word_clk period and word[31:16] in the second. word_clk
 is a register toggling on clk187, so the word source and the gearbox share one
 clock. PRBS7 and PRBS15 restart from their all-ones seed on entry.
 
-7. Channels and far end
+6.5 Implementation
+------------------
+
+The logic is taken through the kit's stock OpenROAD flow for sky130hd by
+flow/run.py (``make flow``, bench flow), with flow/config.mk and
+flow/tx_ctrl.sdc. Synthesis reads the SystemVerilog through slang. The flow
+repairs at two corners, ss at 100 C and 1.60 V and ff at -40 C and 1.95 V
+(the kit has no Liberty at 105 C for these cells), with a 5 % derate, a hold
+margin of 0.10 ns and a setup margin of 0.05 ns. The port budgets below are
+shares of the 5.333 ns period, counted from the mean clock arrival at the
+registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Ports
+     - Budget outside the logic
+     - Reason
+   * - addr, wdata, we, rst_n, rdata
+     - 40 %
+     - host block on the same clk187
+   * - word_clk out, word in
+     - 60 %, 50 %
+     - the word source launches on word_clk
+   * - d16
+     - 60 %
+     - stage 1 of the tree samples on the falling edge of clk187
+   * - codes and enables
+     - 40 %
+     - analog settings that settle for microseconds
+   * - strobe out, dcd_out in
+     - 70 %, 55 %
+     - dcd_out is valid 1 ns after strobe, timed as a round trip
+
+The routed logic's figures are listed below. {{FLOW_RUN}}
+
+{{FLOW_TABLE}}
+
+The power is OpenSTA's estimate with its default switching activity, not a
+simulated workload. It is above the 2 mW that the plan's power budget
+allows for the logic stage. No workload has been simulated on the routed
+netlist, so the margin against that budget is not known.
+
+7. Modes
+========
+
+The mode register selects what the slice sends once the sequencer has
+entered data. Every mode keeps the bias, the common-mode loop and the
+termination as they are in mission data, so the line sees the same
+impedance and the same common mode in each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Mode
+     - Behaviour
+   * - mission
+     - word[15:0] then word[31:16] of each 32-bit word, bit 0 first, through the gearbox
+   * - PRBS7
+     - x^7 + x^6 + 1 from the all-ones seed, restarted on entry
+   * - PRBS15
+     - x^15 + x^14 + 1 from the all-ones seed, restarted on entry
+   * - 1010
+     - alternating bits, the pattern of the duty-cycle calibration
+   * - idle
+     - balanced idle: 26 units steer each way, the differential pad voltage is
+       held near zero and the common mode stays on the loop
+
+Each mode was run on the transistor lane, with tx_pattern and tx_prbs (the
+product RTL, unchanged) driving the tree from inside ngspice through
+d_cosim and Icarus. A wrapper in tb/cosim adds a word source that advances
+on word_clk and reads tests/cases/mission_words.hex. clk187 from the
+transistor divider reaches the logic through an adc_bridge, and d16 leaves
+it through a dac_bridge into the kit buffers (sky130_fd_sc_hd__buf_2) that
+drive the tree, so that each word reaches the tree about 0.9 ns after clk187
+rises. The bench (benches/modes.py, bench modes) first trains as the lane
+does, then runs four transient decks side by side with the code and presets
+found, and compares the far-end decisions of each segment with the bits
+that the logic sent. A pattern change is requested from the deck and judged
+from 25 ns after the request, once the new pattern has crossed the tree and
+the channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - Contents
+   * - prbs
+     - PRBS7 over the long channel, then a change to 1010
+   * - mission
+     - PRBS15 over the long channel, then a change to mission data
+   * - idle
+     - PRBS7, window checks of both taps, idle for 10 ns, return to PRBS7,
+       window checks of both taps again, with the common mode followed throughout
+   * - short
+     - PRBS7 over the short channel with the short channel's preset
+
+{{MODES_TABLE}}
+
+The idle run judges the common mode by its largest departure from its value
+in data before idle, and the window checks by the decisions of tx_dcd with
+dcd_sel on the upper tap (must read 0) and the lower tap (must read 1),
+before idle and after the return. The same bench runs at every corner with
+``make modes-corners``, outside CI. {{MODES_CORNERS}}
+
+8. Channels and far end
 =======================
 
 The channels are scikit-rf FR-4 microstrips (H 0.254 mm, er 4.5, tan d 0.02,
@@ -466,13 +587,13 @@ The loss of both channels below is plotted by ``channel/build.py --plot``.
 
 .. image:: plots/channel_loss.png
 
-8. Model
+9. Model
 ========
 
 The model (model/dipdrive) is built at each corner from block simulations of
 that corner, run by the model and lane benches.
 
-8.1 Pulse responses
+9.1 Pulse responses
 -------------------
 
 A bench clock of 1.5 GHz (50 % duty, 50 ps edges, 50 ohm) drives tx_clkdist,
@@ -490,7 +611,7 @@ every transition. A separate small-signal run gives the driver's output
 impedance, fitted as a termination R_t in parallel with C_pad a side
 (48.8 ohm and 947 fF at tt).
 
-8.2 Far end
+9.2 Far end
 -----------
 
 In the half circuit with Z0 = 50 ohm the pads were measured into a matched
@@ -509,7 +630,7 @@ where u_post already lags and u_pre leads by one UI, and a bit sequence d_k
 gives v(t) = sum_k (d_k - 1/2) p(t - kT) + sum_k (d_k - d_(k-1)) e(t - kT),
 with e the edge term of the same preset. The statistical eye uses p alone.
 
-8.3 Statistical eye
+9.3 Statistical eye
 -------------------
 
 At each of 64 phases a UI, the cursors of the far-end pulse give the ISI
@@ -525,7 +646,7 @@ A rate from the model is an estimate that assumes the noise and jitter above.
 The transistor lane simulates 255 compared bits a corner, which proves no low
 error rate.
 
-8.4 Duty-cycle plant
+9.4 Duty-cycle plant
 --------------------
 
 The plant comes from transistor runs of the corner. The clock path, the
@@ -544,8 +665,8 @@ down runs on to code 0. The logic's calibration runs on this plant in Icarus,
 once with each sign of the offset, and the lane uses the code whose plant
 skew is larger.
 
-9. Performance
-==============
+10. Performance
+===============
 
 The figures below come from the run of ``make test`` in a clean clone
 (``.ci/run``) on 2026-12-20, whose ``signoff run signoff/dipdrive.toml`` ended
@@ -758,7 +879,7 @@ day, with the same model as that run (pre 3, post 15, 0.685 UI at 1e-12).
 
 .. image:: plots/bathtub_tt.png
 
-10. Verification
+11. Verification
 ================
 
 Every figure is judged by ``signoff run signoff/dipdrive.toml`` against the
@@ -856,7 +977,8 @@ model/dipdrive with pytest cases, and the channels, the plant runs' helpers
 and the driver stimulus carry their own pytest cases. Four planted faults
 are in place, each a patch in tests/faults applied to a copy of the project:
 cm_ota_swapped (the CM OTA inputs swapped in schematic and drawing alike,
-rebuilt by ``make layout``) must fail the swing row, post_not_inverted (the
+rebuilt by ``make layout``) must fail the cm_loop_margin row, whose loop
+then has no unity-gain crossing, post_not_inverted (the
 post segments fed uninverted data) must fail model_eye_width,
 one_detector_order (the calibration uses one input order) must fail
 logic_failures, and termination_length (one termination unit drawn at 1.25 um

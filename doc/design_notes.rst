@@ -986,3 +986,71 @@ from drive 3 and 1 to 5 and 2. A first version that grew only the output
 gates and the buffers brought the CM shift at ss and 105 C to 11.9 mV, but
 it doubled the fan-out of the select stage and closed the ss_cold lane to
 56 mV with 18.5 ps of UI difference.
+
+14. Logic flow
+==============
+
+14.1 The mean of the flip codes missed setup at the slow corner
+---------------------------------------------------------------
+
+Symptom: the routed logic missed setup by 0.162 ns at ss, 100 C and 1.60 V,
+on the path that forms (flip0 + flip1 + 1) / 2.
+
+Cause: the platform's full-adder map built the sum as a ripple of kit full
+adders, which is slower than the carry logic that ABC makes on its own.
+
+Fix: ADDER_MAP_FILE is cleared in flow/config.mk.
+
+14.2 Reset removal failed and hold repair gave up
+-------------------------------------------------
+
+Symptom: rst_n failed removal by about 0.3 ns at the fast corner, and hold
+repair stopped on the reset driver (``input7/X hold_slack=-0.338 ...
+fanouts=46``, then RSZ-0064).
+
+Cause: one input buffer drove 46 registers, and the repair does not add delay
+ahead of a driver with that many loads.
+
+Fix: set_max_fanout 20 in the SDC, so the flow splits the reset net and the
+repair then fixes it with three buffers.
+
+14.3 A fanout limit of 16 left three violations
+-----------------------------------------------
+
+Symptom: with set_max_fanout 16 the final report showed three fanout
+violations on clock tree leaves.
+
+Cause: the tree builder put 18 registers on one leaf (clkbuf_4_10_0_clk187)
+whatever CTS_CLUSTER_SIZE was set to.
+
+Fix: the limit is 20, which every leaf meets.
+
+15. Benches
+===========
+
+15.1 The pad-capacitance figure stopped the driver_ac bench
+-----------------------------------------------------------
+
+Symptom: driver_ac printed no figure at any corner once it printed the
+largest pad capacitance, and ngspice stopped on an unknown vector.
+
+Cause: the figure was formed after the second pad-capacitance analysis from
+vectors of the first, and ngspice keeps vectors with the plot of their
+analysis.
+
+Fix: the larger p figure is kept as a variable (set) before the n analysis
+runs, as the driver bench keeps its latency between its two transients.
+
+15.2 A lane's largest time step is not what sets its CPU time
+-------------------------------------------------------------
+
+Symptom: the lane takes about 16 CPU minutes at tt for 105 ns, and the
+sign-off runs take about twice the 30 minutes that CI aims at.
+
+Cause: the deck holds about 2100 kit MOSFETs and spends about 80 ms a time
+point. With the largest step raised from 10 ps to 20 ps the tt lane took
+14.1 minutes against 15.7 minutes on the same machine side by side, because
+the step control already takes shorter steps at most edges.
+
+Fix: none kept. The step stays at 10 ps, and the time is listed as an open
+item (ci:signoff_time).

@@ -1,0 +1,246 @@
+# =============================================================================
+# test_modes.py  Mode bench measurements and the logic under d_cosim
+# =============================================================================
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
+
+import modes  # noqa: E402
+from dipdrive import prbs  # noqa: E402
+
+UI = modes.UI
+
+# -----------------------------------------------------------------------------
+# Bit comparison
+# -----------------------------------------------------------------------------
+
+
+def test_periodic_rotation_found():
+    period = prbs.prbs7(127)
+    received = period[(17 + numpy.arange(140)) % 127]
+    assert modes.compare_bits(received, period, periodic=True) == (17, 0, 140)
+
+
+def test_errors_counted_exactly():
+    period = prbs.prbs7(127)
+    received = period[(5 + numpy.arange(130)) % 127].copy()
+    received[[3, 64, 129]] ^= 1
+    offset, errors, compared = modes.compare_bits(received, period, periodic=True)
+    assert (offset, errors, compared) == (5, 3, 130)
+
+
+def test_inverted_stream_is_not_taken():
+    period = prbs.prbs7(127)
+    received = 1 - period[:128]
+    _, errors, _ = modes.compare_bits(received, period, periodic=True)
+    assert errors > 40
+
+
+def test_finite_stream_from_its_seed():
+    stream = prbs.prbs15(400)
+    assert modes.compare_bits(stream[40:200], stream, periodic=False) == (40, 0, 160)
+    with pytest.raises(ValueError):
+        modes.compare_bits(stream, stream[:100], periodic=False)
+
+
+def test_alternating_pattern_has_two_phases():
+    pattern = numpy.array([1, 0])
+    assert modes.compare_bits([0, 1, 0, 1, 0, 1], pattern, periodic=True) == (1, 0, 6)
+    assert modes.compare_bits([1, 1, 0, 1, 0, 1], pattern, periodic=True)[1] == 1
+
+
+@pytest.mark.parametrize("received", [[], [0, 2, 1], [[0, 1], [1, 0]], ["a", "b"]])
+def test_garbled_bits_fail(received):
+    with pytest.raises(ValueError):
+        modes.compare_bits(received, prbs.prbs7(127), periodic=True)
+
+
+# -----------------------------------------------------------------------------
+# Mission words
+# -----------------------------------------------------------------------------
+
+
+def test_mission_stream_low_half_first():
+    stream = modes.mission_stream([0x0001_0002])
+    assert stream.size == 32
+    assert list(numpy.flatnonzero(stream)) == [1, 16]
+
+
+def test_mission_words_file(tmp_path):
+    words = modes.mission_words()
+    assert len(words) == 16 and all(0 <= word < 2**32 for word in words)
+
+    short = tmp_path / "short.hex"
+    short.write_text("0000ffff\n" * 15)
+    with pytest.raises(ValueError):
+        modes.mission_words(short)
+    garbled = tmp_path / "garbled.hex"
+    garbled.write_text("0000ffff\n" * 15 + "fff\n")
+    with pytest.raises(ValueError):
+        modes.mission_words(garbled)
+
+
+def value(bits):
+    return int(sum(int(bit) << index for index, bit in enumerate(bits)))
+
+
+def test_stand_in_words_follow_the_requests():
+    words = modes.logic_words([(0.0, "prbs7"), (10e-9, "alt1010"), (20e-9, "mission")], 6)
+    assert [value(word) for word in words[:3]] == [0x3040, 0x4F14, 0x5555]
+    first = modes.mission_words()[0]
+    assert [value(word) for word in words[4:6]] == [first & 0xFFFF, first >> 16]
+
+
+# -----------------------------------------------------------------------------
+# Segment decisions
+# -----------------------------------------------------------------------------
+
+
+def nrz(bits, start, edge=40e-12, step=5e-12, level=0.1):
+    """A differential NRZ waveform with linear edges, bit k centred at start + (k + 0.5) UI."""
+    time = numpy.arange(0, start + (len(bits) + 2) * UI, step)
+    index = numpy.clip(numpy.floor((time - start) / UI).astype(int), 0, len(bits) - 1)
+    target = numpy.where(numpy.asarray(bits)[index] == 1, level, -level)
+    kernel = numpy.ones(int(edge / step)) / int(edge / step)
+    return time, numpy.convolve(target, kernel, mode="same")
+
+
+def test_segment_bits_known_answer():
+    bits = prbs.prbs7(150)
+    time, far = nrz(bits, 1e-9)
+    received = modes.segment_bits(time, far, 1e-9 + 10 * UI, 1e-9 + 140 * UI)
+    assert received.size in (129, 130)
+    assert modes.compare_bits(received, prbs.prbs7(127), periodic=True)[1:] == (0, received.size)
+    assert modes.compare_bits(received, prbs.prbs7(127), periodic=True)[0] == 10
+
+
+# -----------------------------------------------------------------------------
+# Window decisions
+# -----------------------------------------------------------------------------
+
+
+def strobed(levels, vdd=1.8, period=5e-9, high=2.5e-9, step=10e-12):
+    """Strobe pulses and a latch output that takes each level at its strobe's rising edge."""
+    time = numpy.arange(0, len(levels) * period + 1e-9, step)
+    strobe = numpy.zeros_like(time)
+    out = numpy.zeros_like(time)
+    for k, level in enumerate(levels):
+        rise = 0.5e-9 + k * period
+        strobe[(time >= rise) & (time < rise + high)] = vdd
+        out[time >= rise + 0.3e-9] = level * vdd
+    return time, strobe, out
+
+
+def test_window_decisions_known_answer():
+    time, strobe, out = strobed([1, 0, 1, 1])
+    assert modes.window_errors(time, strobe, out, 1.8, [None, 0, 1, 1]) == (0, 3)
+    assert modes.window_errors(time, strobe, out, 1.8, [None, 1, 0, 1]) == (2, 3)
+    assert modes.window_errors(time, strobe, out, 1.8, [0, 0, 1, 0]) == (2, 4)
+
+
+def test_window_decision_read_after_the_edge():
+    time, strobe, out = strobed([0, 1])
+    assert modes.window_errors(time, strobe, out, 1.8, [0, 1], read_delay=1e-9) == (0, 2)
+    assert modes.window_errors(time, strobe, out, 1.8, [0, 1], read_delay=0.1e-9) == (1, 2)
+
+
+def test_window_missing_strobe_fails():
+    time, strobe, out = strobed([0, 1, 1])
+    with pytest.raises(ValueError):
+        modes.window_errors(time, strobe, out, 1.8, [0, 1])
+    with pytest.raises(ValueError):
+        modes.window_errors(time, strobe, out, 1.8, [0, 1, 1], read_delay=6e-9)
+
+
+def test_rising_edges_interpolated():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    voltage = numpy.array([0.0, 1.0, 1.0, 0.0, 0.5])
+    assert numpy.allclose(modes.rising_edges(time, voltage, 0.25), [0.25, 3.5])
+
+
+# -----------------------------------------------------------------------------
+# Common-mode departure
+# -----------------------------------------------------------------------------
+
+
+def cm_wave(bumps, vcm=0.74, step=UI / 16):
+    time = numpy.arange(0, 120 * UI + step / 2, step)
+    value = numpy.full_like(time, vcm)
+    for first, last, delta in bumps:
+        value[(time >= first * UI) & (time <= last * UI)] += delta
+    return time, value
+
+
+def test_departure_of_either_sign_picks_the_larger():
+    reference, window = (0.0, 40 * UI), (40 * UI, 120 * UI)
+    time, vcm = cm_wave([(50, 60, 0.030), (80, 90, -0.040)])
+    assert modes.cm_departure(time, vcm, reference, window) == pytest.approx(0.040, abs=1e-3)
+    time, vcm = cm_wave([(50, 60, -0.040), (80, 90, 0.030)])
+    assert modes.cm_departure(time, vcm, reference, window) == pytest.approx(0.040, abs=1e-3)
+
+
+def test_departure_is_ui_averaged():
+    reference, window = (0.0, 40 * UI), (40 * UI, 120 * UI)
+    time, vcm = cm_wave([(60.0, 60.5, 0.030)])
+    assert modes.cm_departure(time, vcm, reference, window) == pytest.approx(0.015, abs=2e-3)
+
+
+def test_departure_against_the_reference_mean():
+    time, vcm = cm_wave([(0, 40, 0.010)])
+    assert modes.cm_departure(time, vcm, (0.0, 40 * UI), (40 * UI, 120 * UI)) == pytest.approx(0.010, abs=1e-3)
+
+
+def test_departure_bad_input_fails():
+    time, vcm = cm_wave([])
+    with pytest.raises(ValueError):
+        modes.cm_departure(time, vcm, (0.0, 40 * UI), (40 * UI, 200 * UI))
+    vcm[100] = numpy.nan
+    with pytest.raises(ValueError):
+        modes.cm_departure(time, vcm, (0.0, 40 * UI), (40 * UI, 120 * UI))
+
+
+# -----------------------------------------------------------------------------
+# Logic under d_cosim
+# -----------------------------------------------------------------------------
+
+
+def test_cosim_patterns_and_launch(tmp_path):
+    vvp = modes.compile_logic(tmp_path)
+    shutil.copy(modes.MISSION_WORDS, tmp_path / "mission_words.hex")
+    period, first_edge, vdd = 16 * UI, 1.2e-9, 1.8
+    changes = [(0.0, "prbs7"), (first_edge + 5.5 * period, "mission"), (first_edge + 16.5 * period, "prbs15"),
+               (first_edge + 27.5 * period, "alt1010")]
+    lines = ["d_cosim check of tx_pattern",
+             f"vclk clk187 0 pulse(0 {vdd} {first_edge - 25e-12:.4g} 50p 50p {period / 2 - 50e-12:.5g} {period:.5g})"]
+    lines += [line for line in modes.cosim_words(vdd, changes, vvp) if not line.startswith("xbw")]
+    lines += [f"rw{bit} w{bit} 0 10k" for bit in range(16)]
+    lines += [f".tran 10p {first_edge + 36 * period:.4g}", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata words.dat " + " ".join(f"v(w{bit})" for bit in range(16)), ".endc", ".end"]
+    (tmp_path / "check.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0 and "tx_pattern_cosim: running" in done.stdout
+
+    data = numpy.loadtxt((tmp_path / "words.dat").read_text().split("\n")[1:])
+    time, levels = data[:, 0], data[:, 1:]
+    reads = first_edge + period * numpy.arange(36) + period / 2
+    words = (numpy.array([numpy.interp(reads, time, levels[:, bit]) for bit in range(16)]).T > vdd / 2)
+    stream = words.astype(numpy.uint8).reshape(-1)
+
+    # each pattern, from the second word after its request
+    for name, first, last in [("prbs7", 0, 5), ("mission", 7, 16), ("prbs15", 18, 27), ("alt1010", 29, 36)]:
+        expected, periodic = modes.expected_stream(name)
+        assert modes.compare_bits(stream[16 * first:16 * last], expected, periodic)[1] == 0, name
+    assert list(stream[:16]) == list(prbs.prbs7(16))
+
+    # words reach the buffers 0.3 to 2.0 ns after the clock edge
+    changed = numpy.flatnonzero(numpy.diff(levels[:, 6] > vdd / 2))
+    after = (time[changed] - first_edge) % period
+    assert numpy.all((after > 0.3e-9) & (after < 2.0e-9 - 0.2e-9))
