@@ -461,7 +461,9 @@ is 6.3 time constants.
 Bit 0 of d16 is sent first. In mission mode word[15:0] is sent in the first
 clk187 cycle of each word_clk period and word[31:16] in the second. word_clk
 is a register toggling on clk187, so the word source and the gearbox share one
-clock. PRBS7 and PRBS15 restart from their all-ones seed on entry.
+clock. PRBS7 and PRBS15 restart from their all-ones seed on entry. In the
+first clk187 cycle after reset, mission mode sends 0x0000, the reset value
+of the held upper half, before the first word.
 
 6.5 Implementation
 ------------------
@@ -498,14 +500,41 @@ registers.
      - 70 %, 55 %
      - dcd_out is valid 1 ns after strobe, timed as a round trip
 
-The routed logic's figures are listed below. {{FLOW_RUN}}
+The routed logic's figures are listed below, from the flow bench of the
+clean-clone run of section 10, which took 628 s of wall time and 641 CPU
+seconds. Setup slack includes the reset's recovery checks, and hold slack its
+removal checks.
 
-{{FLOW_TABLE}}
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
 
-The power is OpenSTA's estimate with its default switching activity, not a
-simulated workload. It is above the 2 mW that the plan's power budget
-allows for the logic stage. No workload has been simulated on the routed
-netlist, so the margin against that budget is not known.
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Setup slack, 5 % derate (limit >= 0 ns)
+     - 0.078 ns
+     - 1.002 ns
+   * - Hold slack, 5 % derate (limit >= 0 ns)
+     - 0.289 ns
+     - 0.082 ns
+   * - Power, OpenSTA default activity
+     - 2.56 mW
+     - 3.76 mW
+   * - Violations left by the detailed router (limit 0)
+     - 0
+     -
+   * - Cells, without fill and tap cells
+     - 1096
+     -
+   * - Cell area, utilisation
+     - 11933 um2, 49 % of the core
+     -
+
+The power is OpenSTA's estimate with its default switching activity, because
+no workload has been simulated on the routed netlist. It is above the 2 mW
+that the plan's power budget allows for the logic stage, and the real margin
+against that budget is not known.
 
 7. Modes
 ========
@@ -563,13 +592,76 @@ the channel.
    * - short
      - PRBS7 over the short channel with the short channel's preset
 
-{{MODES_TABLE}}
+The results at tt come from the modes bench of the clean-clone run of
+section 10 (d394f75), and those at ss_cold from a run of benches/modes.py
+outside CI, on the working tree that became that commit, with signoff's
+ss_cold header and netlist. In
+every run the logic drove the tree through d_cosim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - DCC code, long preset (pre, post), short preset
+     - 51, (3, 15), (0, 0)
+     - 58, (2, 15), (0, 0)
+   * - PRBS7 errors, long channel
+     - 0 of 135 bits
+     - 0 of 136 bits
+   * - 1010 errors, long channel
+     - 0 of 41 bits
+     - 0 of 41 bits
+   * - PRBS15 errors, long channel
+     - 0 of 103 bits
+     - 0 of 104 bits
+   * - Mission data errors, long channel
+     - 0 of 97 bits
+     - 0 of 96 bits
+   * - Errors after the return from idle
+     - 0 of 128 bits
+     - 0 of 128 bits
+   * - Window decisions wrong, before idle and after return
+     - 0 of 6
+     - 0 of 6
+   * - Largest CM departure through idle and after return
+     - 3.17 mV
+     - 2.92 mV
+   * - PRBS7 errors, short channel
+     - 0 of 139 bits
+     - 0 of 139 bits
+   * - Short channel eye height, transistors and model
+     - 774.8 mV, 788.0 mV (1.7 %)
+     - 748.7 mV, 772.2 mV (3.1 %)
+   * - Short channel eye width as measured, transistors and model
+     - 0.602 UI, 0.630 UI (4.6 %)
+     - 0.920 UI, 0.651 UI (29.2 %)
+
+Each run compares a few hundred bits at most, which proves no low error
+rate. The short channel's eye is flat-topped with two small reflections, and
+the eye measurement places its decision phase at the tallest opening, which
+on this eye can lie next to a crossing. The tt figure of 0.602 UI is taken
+that way, while the eye drawn below from the same run is open over about
+0.9 UI. The width disagreement at ss_cold (29.2 %) is taken to come from the
+measurement rather than the link, which no corrected measurement has shown
+yet, and it is listed in signoff/pending with the measurement.
+
+.. image:: plots/short_eye_tt.png
+
+The plot was drawn by benches/lane.py (measure_lane) from the short run's
+waveform of the clean-clone run.
+
+The lane bench of the locked PRBS7 rows keeps its stand-in words, PWL
+sources through the same kit buffers, at every corner.
 
 The idle run judges the common mode by its largest departure from its value
 in data before idle, and the window checks by the decisions of tx_dcd with
 dcd_sel on the upper tap (must read 0) and the lower tap (must read 1),
 before idle and after the return. The same bench runs at every corner with
-``make modes-corners``, outside CI. {{MODES_CORNERS}}
+``make modes-corners``, outside CI. Only tt and ss_cold have been run, as
+above; ss_hot and ff_cold have not.
 
 8. Channels and far end
 =======================
@@ -669,15 +761,16 @@ skew is larger.
 ===============
 
 The figures below come from the run of ``make test`` in a clean clone
-(``.ci/run``) on 2026-12-20, whose ``signoff run signoff/dipdrive.toml`` ended
-SIGNOFF OPEN and ``signoff run signoff/drvcore.toml`` SIGNOFF PASS. The driver
-core is simulated from its extraction (capacitance only) in the lane, model,
-driver, driver_ac and drvcore_ac rows. Every other block is a schematic, and
-the rows marked model come from the model. Each figure is the worst over the
-four corners, the driver rows' two temperatures and the mismatch samples. The
-lane at tt draws 54.5 mW from the IP supply (18.16 pJ/bit). The predrivers,
-sized for the drawn gate lines, account for most of the rise from 12.07 pJ/bit
-on the schematic core.
+(``.ci/run``) of commit d394f75 on 2026-12-20, which took 60.8 minutes on 8
+cores. Its ``signoff run signoff/dipdrive.toml`` ended SIGNOFF OPEN and
+``signoff run signoff/drvcore.toml`` SIGNOFF PASS. The driver core is
+simulated from its extraction (capacitance only) in the lane, modes, model,
+driver, driver_ac and drvcore_ac rows. Every other block is a schematic, the
+rows marked model come from the model, and the flow rows from the routed
+logic. Each figure is the worst over the four corners, the driver rows' two
+temperatures and the mismatch samples. The lane at tt draws 54.5 mW from the
+IP supply (18.16 pJ/bit). The predrivers, sized for the drawn gate lines,
+account for most of the rise from 12.07 pJ/bit on the schematic core.
 
 .. list-table::
    :header-rows: 1
@@ -775,6 +868,14 @@ on the schematic core.
      - 0, >= 6, 0
      - 0, 27, 0
      - tt (Icarus)
+   * - Setup and hold slack of the routed logic, 5 % derate
+     - >= 0 ns
+     - 0.078 / 0.082 ns
+     - slow / fast (flow)
+   * - Violations left by the detailed router
+     - 0
+     - 0
+     - flow
 
 The project's own rows from the plan, from the same run, are listed below.
 
@@ -814,6 +915,30 @@ The project's own rows from the plan, from the same run, are listed below.
      - 5.2 to 5.5 ns
      - 5.333 ns
      - every corner
+   * - On-die pad capacitance, either pad, data and idle (driver_ac)
+     - <= 900 fF
+     - 1178 fF, unmet
+     - ff_cold temp=105
+   * - Statistical eye width at 1e-12, short channel, own preset (model)
+     - >= 0.25 UI
+     - 0.914 UI
+     - ss_hot
+   * - Every mode on the lane at tt, errors (section 7)
+     - 0
+     - 0 in each of PRBS7, 1010, PRBS15, mission, after idle, short channel
+     - tt
+   * - Window errors and CM departure through idle (modes)
+     - 0, <= 50 mV
+     - 0 of 6, 3.17 mV
+     - tt
+   * - Short channel eye height and width (modes)
+     - >= 80 mV, >= 0.5 UI
+     - 774.8 mV, 0.602 UI
+     - tt
+   * - Short channel model agreement, height and width (modes)
+     - <= 20 %
+     - 1.7 %, 4.6 %
+     - tt
 
 The lane at each corner ran on the DCC code that the logic found on that
 corner's plant and on the model's preset of the long channel (pre 3, post 15,
@@ -867,17 +992,30 @@ without noise and jitter, against the transistor eye.
      - 8.6 / 0.6 %
      - 0.692 UI
 
+The table that follows gives every row of the configuration at each corner,
+generated from the same run.
+
+.. include:: corner_table.rst
+
 The far-end eye at tt below was drawn by benches/lane.py (measure_lane) from
-the waveform of a ``make lane`` run on 2026-12-20 of the tree of that run,
-which gave the same figures as its tt lane. The statistical eye and bathtub
+the waveform of a ``make lane`` run on 2026-12-20 of commit 4cfb366, whose tt
+lane gave the same figures as the run above. The statistical eye and bathtub
 of the long channel at tt were written by ``make model`` on the same tree and
-day, with the same model as that run (pre 3, post 15, 0.685 UI at 1e-12).
+day, with the same model as that run (pre 3, post 15, 0.685 UI at 1e-12). The
+training trace is the logic's calibration (tb/plot_training.py, ``make
+training-plot``) on the tt plant of a ``make model`` run of 2026-12-20, with
+the detector offset at +13.4 mV. The first strobes at code 32 are the
+sequencer's window checks. The search then steps up from code 32 with swap
+at 0 until the decision flips between 50 and 51, searches again with swap at
+1 (flip code 52), and sets code 51.
 
 .. image:: plots/lane_eye_tt.png
 
 .. image:: plots/stateye_tt.png
 
 .. image:: plots/bathtub_tt.png
+
+.. image:: plots/training_tt.png
 
 11. Verification
 ================
@@ -914,6 +1052,9 @@ mismatch rows draw fixed-seed samples at tt.
      - 1.89 V
      - -40 C, low
 
+11.1 Benches and planted faults
+-------------------------------
+
 The benches are plain ngspice decks in benches/, except the model and lane
 benches, which are one Python script (benches/lane.py) that writes its own
 decks around the corner's models and the listed cells, and the logic bench,
@@ -938,6 +1079,14 @@ which runs the RTL in Icarus under cocotb.
        preset found. Prints prbs_errors, prbs_bits, eye_height_mv, eye_width_ui,
        ui_skew_ps, energy_pj_per_bit, the model's eye of the same bits and the
        errors eye_height_error_pct and eye_width_error_pct
+   * - modes
+     - the same training with both channels, then four lane decks side by side with
+       tx_pattern under d_cosim (section 7), at tt alone. Prints the errors and bits
+       of each mode, the idle run's window errors and CM departure, and the short
+       channel's errors, eye and model agreement
+   * - flow
+     - the logic through the stock OpenROAD flow (section 6.5), once. Prints
+       setup_slack_ns, hold_slack_ns, route_violations, power_mw and cell_count
    * - logic
      - the cocotb cases around the plant (calibrations at three offsets from three
        start codes on two plants, a range that runs out, CM and bias time-outs, both
@@ -948,7 +1097,8 @@ which runs the RTL in Icarus under cocotb.
        channel. Prints swing, de-emphasis over all post codes, idle differential, CM
        shift and excursion
    * - driver_ac
-     - return loss in data and idle, pad capacitance of each state, CM loop
+     - return loss in data and idle, pad capacitance of each state and the largest
+       (cpad_max_ff), CM loop
        phase margin with pads alone, short and long channel, on one core in
        data and one in idle, with bench elements altered between analyses
    * - drvcore_ac
@@ -983,6 +1133,101 @@ post segments fed uninverted data) must fail model_eye_width,
 one_detector_order (the calibration uses one input order) must fail
 logic_failures, and termination_length (one termination unit drawn at 1.25 um
 instead of 1.45 um) must fail lvs of the drawn core.
+
+11.2 Crossed corners
+--------------------
+
+The locked corners leave out crossings that the supply, temperature and kit
+ranges allow. ``make crossed`` writes build/crossed/crossed.toml
+(benches/crossed.py) with the crossings below beside the locked corners, and
+runs each block's shortest bench there with ``signoff sim``, outside CI.
+Resistors and capacitors are low or high together, as the kit's corners
+give them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 12 44
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ff_hot_low
+     - ff
+     - 1.71 V
+     - 105 C
+     - low
+   * - ss_cold_high
+     - ss
+     - 1.89 V
+     - -40 C
+     - high
+   * - ss_hot_rclow
+     - ss
+     - 1.71 V
+     - 105 C
+     - low
+   * - ff_cold_rchigh
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+   * - sf_hot, sf_hot_rclow
+     - sf
+     - 1.71 V
+     - 105 C
+     - high, low
+   * - fs_cold, fs_cold_rclow
+     - fs
+     - 1.71 V
+     - -40 C
+     - high, low
+
+The runs of 2026-12-20 on the tree of commit d394f75 gave the results below
+(44 runs). The window, dcc, driver_ac and driver benches ran at all eight
+crossings, and startup, serializer and clock at the first six. Five of the
+driver_ac runs were made again from commit 275389e after an edit of the deck
+in the working tree had stopped them (design note 15.1), and their figures
+are from that commit's deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Bench
+     - Result at the crossings
+   * - window
+     - 0 wrong decisions everywhere. The lower trip point moves to -67.4 mV at fs_cold
+   * - dcc
+     - offsets within one search step (0.2 mV) in the single nominal run of each crossing
+   * - driver_ac
+     - every row met. Return loss in data 10.73 dB at ff_cold_rchigh (limit 10 dB), phase
+       margin 82.5 deg or more. The high pad carries up to 1132 fF (ff_hot_low), above
+       the 900 fF row, as at the locked corners
+   * - driver
+     - every row met. Swing 0.702 Vppd at fs_cold_rclow (limit 0.6 Vppd), CM shift 15.9 mV
+       and excursion 12.5 mV at ss_hot_rclow
+   * - startup
+     - clk187 at 5.333 ns at codes 32, 0 and 63 everywhere
+   * - serializer
+     - met at the calibrated code everywhere (least setup 0.156 ns at ss_hot_rclow).
+       At code 0 the tap generator misses at ff_hot_low (setup 0.108 ns), ss_cold_high
+       (0.089 ns, 257 bits out of place), fs_cold (0.087 ns, 256 bits) and gets no edges at
+       ss_hot_rclow and sf_hot. At code 63 setup is 0.149 ns at ss_hot_rclow
+   * - clock
+     - range met everywhere (at least 123.8 ps). Largest step 4.6 to 11.6 ps, against 3 ps
+
+The failures at the crossings are the ones already open at the locked
+corners: the serializer rows at the DCC range ends and the DCC step, both in
+signoff/pending. At code 0 the high phase of clk1500 is short (-221 to
+-338 ps of even-odd difference), and the tap generator's falling-phase hop
+either slips a UI (main switches 0.9 ns after the clock at the cold slow
+crossings) or never toggles (the inner nodes of the tap generator do not
+cross mid-rail at the hot slow-NMOS crossings).
+
+11.3 Behavioural swaps
+----------------------
 
 The lane can also run any set of blocks as behavioural stand-ins
 (benches/lane_behavioural.sp), and ``make lane-swaps`` runs the sequence from

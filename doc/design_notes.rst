@@ -1054,3 +1054,46 @@ the step control already takes shorter steps at most edges.
 
 Fix: none kept. The step stays at 10 ps, and the time is listed as an open
 item (ci:signoff_time).
+
+15.3 d_cosim ran with no logic and gave no error
+------------------------------------------------
+
+Symptom: the first mode runs with simulation="ivlng" kept d16 at its
+initial value, and ngspice reported no error.
+
+Cause: on this install the short name loads nothing, and d_cosim does not
+fail when its library is missing. Icarus also needs a timescale in the
+wrapper, or the logic never advances.
+
+Fix: the bench gives d_cosim the full path of ivlng.so, beside ngspice's
+own install, the wrapper carries a timescale, and the bench requires the
+wrapper's start message in the ngspice log. Without it the run is made again
+with PWL words and the reason is printed.
+
+15.4 Mission data lost its first word after reset
+-------------------------------------------------
+
+Symptom: the first mission run gave 10 errors, all in its first word.
+
+Cause: in the first clk187 cycle after reset, tx_pattern sends the reset
+value of its held upper half (0x0000) before the first word. This is the
+logic's behaviour, not the bench's.
+
+Fix: the mission segment is judged after a change from PRBS15, as a host
+would select mission data once the link is up, and the first word after
+reset is described in the datasheet (section 6.4).
+
+15.5 The short channel's eye width read 0.60 UI
+-----------------------------------------------
+
+Symptom: the modes bench gives the short channel 0.602 UI at tt and 0.920 UI
+at ss_cold, and the model 0.630 and 0.651 UI.
+
+Cause: the eye measurement takes its decision phase at the tallest opening.
+The short channel's eye is flat-topped with two small reflections, so that
+phase can lie next to a crossing, and the width is then counted from there
+to the edge of the frame. The eye drawn from the tt run is open over about
+0.9 UI.
+
+Fix: none yet, because the same measurement gives the locked lane figures.
+It is listed in signoff/pending (measure:flat_eye_centre).

@@ -34,16 +34,18 @@ is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from the run of `make test` in a clean clone
-(`.ci/run`) on 2026-12-20, whose `signoff run signoff/dipdrive.toml` ended
-SIGNOFF OPEN and `signoff run signoff/drvcore.toml` SIGNOFF PASS. The driver
-core (tx_drvcore) is simulated from its extraction (capacitance only) in
-every bench that holds it: the lane, model, driver, driver_ac and drvcore_ac
-rows. Every other block is a schematic with junction areas and estimated wire
-loads. Each value is the worst over the four corners tt, ss_hot, ss_cold and
+(`.ci/run`) of commit d394f75 on 2026-12-20, whose `signoff run
+signoff/dipdrive.toml` ended SIGNOFF OPEN and `signoff run
+signoff/drvcore.toml` SIGNOFF PASS. The driver core (tx_drvcore) is
+simulated from its extraction (capacitance only) in every bench that holds
+it: the lane, modes, model, driver, driver_ac and drvcore_ac rows. Every
+other block is a schematic with junction areas and estimated wire loads.
+Each value is the worst over the four corners tt, ss_hot, ss_cold and
 ff_cold, the driver rows' two temperatures and the mismatch samples. The lane
 at every corner ran on the DCC code that the logic found on that corner's
 plant (51 at tt, 53 at ss_hot, 58 at ss_cold, 52 at ff_cold) and on the
 model's preset of the long channel (pre 3, post 15, except pre 2 at ss_cold).
+The datasheet gives every row at each corner (section 10).
 
 | Row | Limit | Worst value | At |
 |---|---|---|---|
@@ -68,6 +70,8 @@ model's preset of the long channel (pre 3, post 15, except pre 2 at ss_cold).
 | Return loss at 1.5 GHz (stretch) | >= 14 dB | 11.15 dB, **unmet** | ff_cold |
 | CM loop phase margin, pads, short and long channel | >= 45 deg | 82.5 deg | ff_cold temp=-40 |
 | Logic bench failures, cases, unknown outputs after reset | 0, >= 6, 0 | 0, 27, 0 | tt (Icarus) |
+| Setup and hold slack of the routed logic, 5 % derate | >= 0 ns | 0.078 / 0.082 ns | slow / fast (flow) |
+| Violations left by the detailed router | 0 | 0 | flow |
 
 The drawn core's own configuration judges the drawing:
 
@@ -89,16 +93,35 @@ The project's own rows from the plan:
 | Serializer bits out of place | 0 | 0 at the calibrated code and code 63, 672 at code 0 at ss_hot and ss_cold, **unmet** | |
 | clk187 period from reset with bias_en low, codes 32, 0 and 63 | 5.2 to 5.5 ns | 5.333 ns | every corner |
 | CM window errors, vcmref from tx_bias | 0 | 0 | every corner |
+| On-die pad capacitance, either pad, data and idle | <= 900 fF | 1178 fF, **unmet** | ff_cold temp=105 |
+| Statistical eye width at 1e-12, short channel with its own preset (model) | >= 0.25 UI | 0.914 UI | ss_hot |
+| Errors of PRBS7, 1010, PRBS15, mission data and PRBS7 after idle, logic under d_cosim, long channel | 0 | 0 of 135, 41, 103, 97 and 128 bits | tt |
+| CM window errors and CM departure through idle | 0, <= 50 mV | 0 of 6, 3.17 mV | tt |
+| PRBS7 over the short channel, errors, eye height and width | 0, >= 80 mV, >= 0.5 UI | 0 of 139 bits, 774.8 mV, 0.602 UI (the width is understated, datasheet section 7) | tt |
+| Short channel model agreement, height and width | <= 20 % | 1.7 %, 4.6 % | tt |
+
+The routed logic has 1096 cells (11933 um2, 49 % utilisation). OpenSTA
+estimates 3.76 mW at the fast corner with its default switching activity,
+against the 2 mW that the plan gives the logic stage; no workload has been
+simulated on it.
 
 Drawing the core moved two figures out of their limits, both listed in
 signoff/pending: the model's eye-height agreement at ss_cold (22.9 % against
-20 %), and the plan's pad-capacitance budget (the high pad in data carries
-1.19 pF on-die at ff_cold and 105 C against 0.9 pF). The four planted faults
-(CM OTA inputs swapped, post segments fed uninverted data, calibration with
-one detector order, a termination unit drawn at the wrong length) fail the
-swing, model_eye_width, logic_failures and lvs checks, as they must. Every
-open item is listed in signoff/pending, and the datasheet gives the figures
-at each corner.
+20 %), and the on-die pad capacitance (1178 fF against the plan's 900 fF).
+The four planted faults (CM OTA inputs swapped, post segments fed uninverted
+data, calibration with one detector order, a termination unit drawn at the
+wrong length) fail the cm_loop_margin, model_eye_width, logic_failures and
+lvs checks, as they must. Every open item is listed in signoff/pending.
+
+`signoff run --release` was tried on commit d394f75 in the clean clone,
+after its CI run. On signoff/drvcore.toml it ended `SIGNOFF PASS drvcore`.
+On signoff/dipdrive.toml the spec check failed with 52 of 58 items passed,
+the planted faults passed (3 of 3) and the run ended `SIGNOFF FAIL dipdrive
+(not signed off): 2 passed; failed: spec` (exit 1). A release admits no
+open row except one recorded as out of reach, and only dcc_step carries
+such records (doc/attempts). The rows that stop a release are
+model_eye_height_error (22.9 % at ss_cold), the serializer's setup, hold and
+order at the DCC range ends, and pad_capacitance (1178 fF).
 
 ## Getting started
 
@@ -107,19 +130,27 @@ Two commands set everything up on a fresh machine with the tools below:
     make lane     # training and the lane at the typical corner, writes doc/plots/lane_eye_tt.png
     make test     # pytest, then signoff run on every configuration, then the open items
 
-`make test` is what CI runs (`.ci/run`). Its signoff runs took 60.3 minutes
-on 8 cores (57.5 for signoff/dipdrive.toml, of which 41.2 for the benches and
-16.3 for the three planted faults, and 2.8 for signoff/drvcore.toml), and all
-of `.ci/run` took 61 minutes and 365 CPU minutes. That is against the 30
-minutes that the project aims at, and the open item signoff_time gives the
-breakdown.
-`make layout` draws the driver core into build/layout/tx_drvcore.gds, and
-`make layout-plot` renders doc/plots/drvcore_layout.png from it. `make model` runs the model bench at tt and writes the statistical eye and
-bathtub plots, `make logic` runs the logic bench, and `make trials` runs the lane on the two trial copies of the
-detector in tests/trials. `make lane-behavioural` runs the lane on the
-behavioural stand-ins of benches/lane_behavioural.sp with fixed registers, and
-`python3 benches/lane.py lane --fixed --behavioural tx_dcc,...` swaps any set
-of blocks.
+`make test` is what CI runs (`.ci/run`). In the clean-clone run of
+d394f75 all of `.ci/run` took 60.8 minutes and 387 CPU minutes on 8 cores:
+57.6 minutes for signoff/dipdrive.toml (48.0 for the benches, 9.6 for the
+three planted faults) and about 2.5 minutes for signoff/drvcore.toml. That is
+against the 30 minutes that the project aims at, and the open item
+ci:signoff_time gives the breakdown.
+
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the driver core into build/layout/tx_drvcore.gds |
+| `make layout-plot` | renders doc/plots/drvcore_layout.png from the drawing |
+| `make model` | the model bench at tt, with the statistical eye and bathtub plots |
+| `make training-plot` | the logic's calibration trace on the tt plant (doc/plots/training_tt.png) |
+| `make logic` | the logic bench |
+| `make flow` | the logic through the stock OpenROAD flow, outside signoff |
+| `make modes-corners` | the modes bench at every corner, two corners at a time (about 80 CPU minutes a corner) |
+| `make crossed` | each block's shortest bench at the crossed corners of datasheet section 11.2 |
+| `make trials` | the lane on the two trial copies of the detector in tests/trials |
+| `make lane-behavioural`, `make lane-swaps` | the lane on behavioural stand-ins, and the swap sequence one block at a time |
 
 ## Tools
 
@@ -127,12 +158,13 @@ The project needs these tools of the machine image:
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off: runs every bench at every corner and holds each figure to its limit; for the drawn core also DRC, LVS and the extraction |
+| `signoff` | the project's sign-off: runs every bench at every corner and holds each figure to its limit; for the drawn core also DRC, LVS and the extraction. Its SDC helpers (`/opt/signoff/sdc.tcl`) set the logic's port budgets in flow/tx_ctrl.sdc |
 | ngspice 45 | every simulation |
 | Magic 8.3 | draws tx_drvcore from the kit's device generators (`make layout`) |
 | KLayout's Python module (`$PYTHON_EXE`) | the picture of the drawn core (`make layout-plot`) |
 | SKY130 kit under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) and the standard cells of the bench's stand-in logic |
-| Icarus Verilog 13 | the logic bench and the calibration runs of the model and lane benches |
+| Icarus Verilog 13 | the logic bench, the calibration runs of the model and lane benches, and the logic inside the mode runs (ngspice's d_cosim through `ivlng.so`) |
+| Yosys with slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` | the logic's stock sky130hd flow (`make flow`, bench flow) |
 | Python 3 with NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb | channels, model, measurements, the logic bench and tests (installed by `make venv` from PyPI) |
 
 Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
@@ -144,14 +176,13 @@ that every failure is on the list of open items in
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, plus the parents tx_ser16, tx_output and tx_lane |
-| benches/ | ngspice decks, the lane script and the behavioural stand-ins |
+| benches/ | ngspice decks, the lane and mode scripts, the crossed-corner configuration and the behavioural stand-ins |
 | channel/ | the scikit-rf channel builder and the SPICE it writes |
 | rtl/ | the SystemVerilog control logic, one module a file |
-| tb/ | the cocotb logic bench, its reset test and the calibration runner |
+| tb/ | the cocotb logic bench, its reset test, the calibration runner and its trace plot, and the d_cosim wrapper of the mode runs (tb/cosim) |
+| flow/ | the stock OpenROAD flow of the logic: script, configuration, SDC and the after-tree repair |
+| layout/ | the Magic script of the drawn driver core and its picture |
 | model/ | the Python package (link model, statistical eye, DCC plant, measurements) and its pytest cases |
 | signoff/ | the configuration, the locked limits and the open items |
 | tests/ | pytest cases, test inputs written here (tests/cases), planted faults (tests/faults) and trial copies (tests/trials) |
-| doc/ | datasheet, design review, design notes and plots |
-
-The logic's flow and the drawn driver will go in flow/ and layout/. Neither
-is built yet.
+| doc/ | datasheet, its corner table and generator, design review, design notes, records of attempts and plots |
