@@ -155,15 +155,6 @@ def expected_stream(pattern):
 # Measurement
 # ----------------------------------------------------------------------------
 
-def _bit_array(bits, name):
-    stream = numpy.asarray(bits)
-    if stream.ndim != 1 or stream.size == 0:
-        raise ValueError(f"{name} must be a non-empty 1-D sequence")
-    if stream.dtype.kind not in "biuf" or not numpy.all((stream == 0) | (stream == 1)):
-        raise ValueError(f"{name} must hold only 0 and 1")
-    return stream.astype(numpy.uint8)
-
-
 def compare_bits(received, expected, periodic):
     """Errors of the received bits at their best alignment in the expected stream.
 
@@ -171,8 +162,8 @@ def compare_bits(received, expected, periodic):
     its seed) at every start that leaves room for all received bits.
     Returns (offset, errors, compared).
     """
-    received = _bit_array(received, "received")
-    expected = _bit_array(expected, "expected")
+    received = measure.bit_array(received, "received")
+    expected = measure.bit_array(expected, "expected")
     count = received.size
     if periodic:
         offsets = numpy.arange(expected.size)

@@ -56,7 +56,8 @@ def _window(t, start, stop):
     return start, stop
 
 
-def _bits(bits, name="bits"):
+def bit_array(bits, name="bits"):
+    """bits as uint8, refusing anything but a non-empty 1-D sequence of 0 and 1."""
     stream = np.asarray(bits)
     if stream.ndim != 1 or stream.size == 0:
         raise ValueError(f"{name} must be a non-empty 1-D sequence")
@@ -93,8 +94,8 @@ def align_prbs(received, reference_period, allow_inverted=False):
 
     received[k] is compared with reference_period[(offset + k) % period].
     """
-    received = _bits(received, "received")
-    reference = _bits(reference_period, "reference_period")
+    received = bit_array(received, "received")
+    reference = bit_array(reference_period, "reference_period")
     period = reference.size
     if period < 2:
         raise ValueError("reference_period must hold at least two bits")
@@ -179,7 +180,7 @@ def eye(t, v, ui, start, stop, bits=None, phases=64):
     else:
         shift = 0.0
         first = start
-        decisions = _bits(bits).astype(bool)
+        decisions = bit_array(bits).astype(bool)
 
     samples = _frames(t, v, ui, first, stop, step * np.arange(phases + 1))
     if decisions.size != samples.shape[0]:
