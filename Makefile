@@ -97,9 +97,9 @@ modes-corners: venv layout
 	cat build/modes_corners.txt
 	! grep -q ': no figures' build/modes_corners.txt
 
-# Calibration trace of the logic on the plant of the tt model run above
-training-plot: model
-	$(PYTHON) tb/plot_training.py build/signoff/dipdrive.sim.model/spec/model/tt/plant.json doc/plots/training_tt.png
+# Calibration trace of the logic on the plant of the tt lane run above
+training-plot: lane
+	$(PYTHON) tb/plot_training.py build/signoff/dipdrive.sim.lane/spec/lane/tt/plant.json doc/plots/training_tt.png
 
 # Logic bench: cocotb cases around the plant and the reset test, in Icarus
 logic: venv

@@ -352,20 +352,36 @@ def draw_eye(time, far, centre, path, stop=STOP, start=START_COMPARE):
 # Training: block runs, model and the logic's calibration
 # ----------------------------------------------------------------------------
 
-def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plots=None):
-    """Measures the blocks, runs the model and the logic; returns figures, registers and training."""
+def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plots=None, dcc=True):
+    """Measures the blocks, runs the model and the logic; returns figures, registers and training.
+
+    Without dcc the plant and the logic's calibration are left out: the pulse
+    runs take their clock from the bench, so the model's eye does not depend
+    on the corrector's code, and the figures and registers then hold no DCC
+    code.
+    """
     # The pulse and plant runs are separate ngspice processes, run side by
     # side. The PRBS run at the pads needs the preset that the pulses train,
     # so it follows the pulse run while the plant is still running.
     with ThreadPoolExecutor(max_workers=2) as pool:
         pulse_run = pool.submit(pulse.run, header, netlist, folder / "pulse", vdd, SWING_CODE)
-        plant_run = pool.submit(dccplant.run, header, netlist, folder / "plant", vdd, corner)
+        plant_run = pool.submit(dccplant.run, header, netlist, folder / "plant", vdd, corner) if dcc else None
         pulses = pulse_run.result()
         training = stateye.train(pulses, channels)
         prbs_run = pool.submit(pulse.run_prbs, header, netlist, folder / "pulse", vdd, SWING_CODE,
                                training["long"]["preset"], prbs.prbs7(pulse.PRBS_BITS))
-        plant, pads = plant_run.result(), prbs_run.result()
+        plant, pads = plant_run.result() if dcc else None, prbs_run.result()
     training["long"] |= {"linear_eye": training["long"]["eye"]} | edges.train(pulses, pads, "long")
+    figures, registers = eye_figures(training), {"pre": training["long"]["preset"][0],
+                                                  "post": training["long"]["preset"][1]}
+    if plots:
+        long = training["long"]
+        Path(plots).mkdir(parents=True, exist_ok=True)
+        title = f"dipdrive model, long channel, {corner}, pre {long['preset'][0]} post {long['preset'][1]}"
+        stateye.plot_eye(long["eye"], Path(plots) / f"stateye_{corner}.png", title)
+        stateye.plot_bathtub(long["eye"], Path(plots) / f"bathtub_{corner}.png", title)
+    if not dcc:
+        return figures, registers, training
     dccplant.write(plant, folder / "plant.json")
 
     # calibration with the detector offset at +3 sigma and -3 sigma
@@ -380,6 +396,21 @@ def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plot
     # the lane runs the code of the worse sign, by the plant's skew of main - mainb
     skew = DccPlant(plant, 0.0).skew
     worse = max(runs, key=lambda sign: abs(skew(runs[sign]["code"])))
+    figures |= {"dcc_code_plus": runs[+1]["code"],
+                "dcc_code_minus": runs[-1]["code"],
+                "dcc_code": runs[worse]["code"],
+                "dcc_range_flag": max(runs[sign]["range_flag"] for sign in runs),
+                "dcc_skew_at_code_ps": skew(runs[worse]["code"])}
+    for name, value in dccplant.figures(plant).items():
+        if name in ("dcc_range_low_ps", "dcc_range_high_ps", "dcc_step_max_ps", "dcc_balance_code") \
+                and value is not None:
+            figures[name] = value
+    registers["dcc"] = runs[worse]["code"]
+    return figures, registers, training
+
+
+def eye_figures(training):
+    """The model's eyes and presets of the trained channels."""
     long = training["long"]
     figures = {"eye_width_ui": long["eye"].width_ui,
                "eye_height_mv": long["eye"].height * 1e3,
@@ -395,24 +426,7 @@ def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plot
                     "short_eye_height_mv": short["eye"].height * 1e3,
                     "short_pre_code": short["preset"][0],
                     "short_post_code": short["preset"][1]}
-    figures |= {"dcc_code_plus": runs[+1]["code"],
-                "dcc_code_minus": runs[-1]["code"],
-                "dcc_code": runs[worse]["code"],
-                "dcc_range_flag": max(runs[sign]["range_flag"] for sign in runs),
-                "dcc_skew_at_code_ps": skew(runs[worse]["code"])}
-    for name, value in dccplant.figures(plant).items():
-        if name in ("dcc_range_low_ps", "dcc_range_high_ps", "dcc_step_max_ps", "dcc_balance_code") \
-                and value is not None:
-            figures[name] = value
-
-    if plots:
-        Path(plots).mkdir(parents=True, exist_ok=True)
-        title = f"dipdrive model, long channel, {corner}, pre {long['preset'][0]} post {long['preset'][1]}"
-        stateye.plot_eye(long["eye"], Path(plots) / f"stateye_{corner}.png", title)
-        stateye.plot_bathtub(long["eye"], Path(plots) / f"bathtub_{corner}.png", title)
-
-    registers = {"dcc": runs[worse]["code"], "pre": long["preset"][0], "post": long["preset"][1]}
-    return figures, registers, training
+    return figures
 
 
 def model_eye(taps, registers, sent, lane=None, trained=None):
@@ -525,7 +539,9 @@ def main():
         # the lane needs the long channel's preset alone
         plots = arguments.model_plots if arguments.mode == "model" else ""
         channels = ("short", "long") if arguments.mode == "model" else ("long",)
-        trained, registers, training = train(header, netlist, folder, vdd, corner, channels, plots or None)
+        # the model's eye does not depend on the corrector's code (see train)
+        trained, registers, training = train(header, netlist, folder, vdd, corner, channels, plots or None,
+                                             dcc=arguments.mode == "lane")
         if arguments.mode == "model":
             for name, value in trained.items():
                 print(f"{name} = {value:.6g}")
