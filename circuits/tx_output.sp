@@ -38,6 +38,16 @@ XMDPREB1P  preb_m   preb    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 XMDPREB2N  preb_d   preb_m  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMDPREB2P  preb_d   preb_m  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
+* The delay inverters sit at the near end of the predriver row, where the
+* tap lines above arrive. Their outputs run along the row to the segments
+* they feed: post_d to the four post-ladder predrivers, about 60 um, and
+* pre_d to the two pre-ladder predrivers, about 30 um, at 0.1 fF a um as
+* the lines above.
+cwpostd  post_d  vss 6f
+cwpostbd postb_d vss 6f
+cwpred   pre_d   vss 3f
+cwprebd  preb_d  vss 3f
+
 * ----------------------------------------------------------------------------
 * Predrivers: segment, tap select, idle polarity
 * ----------------------------------------------------------------------------
