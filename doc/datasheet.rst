@@ -1173,14 +1173,18 @@ which runs the RTL in Icarus under cocotb.
    * - Bench
      - What it runs and prints
    * - model
-     - the pulse runs (benches/pulse.py), the plant runs (benches/dccplant.py), the
-       tap search of both channels and the logic's calibration on the plant at
-       +13.4 and -13.4 mV of detector offset. Prints eye_width_ui and eye_height_mv
-       of the long channel at 1e-12, the presets of both channels, the DCC codes of
-       both signs and the one used, the range flag, the plant's skew at that code,
-       its range above code 32 and its largest step
+     - the pulse runs (benches/pulse.py), the tap search of both channels and the
+       PRBS run at the pads that fits the edge model. Prints eye_width_ui and
+       eye_height_mv of the long channel at 1e-12, the eyes of the short channel,
+       the presets of both channels and the run-length delays. The pulse runs take
+       their clock from the bench, so the model's eyes do not depend on the DCC code,
+       and the model bench runs no plant
    * - lane
-     - the same training, then the whole slice from bench clock and stand-in words
+     - the same training with the plant runs (benches/dccplant.py) and the logic's
+       calibration on the plant at +13.4 and -13.4 mV of detector offset, which
+       print the DCC codes of both signs and the one used, the range flag, the
+       plant's skew at that code, its range above code 32 and its largest step;
+       then the whole slice from bench clock and stand-in words
        to the pads, then the channel and far end alone driven by the pads' voltages,
        105.3 ns of PRBS7 at the far end, with the code and the preset found. Prints prbs_errors, prbs_bits, eye_height_mv, eye_width_ui,
        ui_skew_ps, energy_pj_per_bit, the model's eye of the same bits and the
