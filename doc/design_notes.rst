@@ -1100,6 +1100,57 @@ time beside the far end's. The pads end one channel delay before the
 comparison does, which still covers every bit that reaches the far end
 within it. The tt lane on commit 812dcff gave 4.32 % and 0.34 %.
 
+11.16 The tap-stream delay outputs carried no wire load
+-----------------------------------------------------
+
+Symptom: in circuits/tx_output.sp the lines from the tap generator carried
+their estimated loads on the inputs of the delay inverters of note 11.13
+(cwpost, cwpre and their complements), and the inverters' outputs post_d,
+pre_d and their complements, which run to the predrivers, carried none.
+
+Cause: the delay was added in front of the predrivers without a place in
+the floor plan, so no wire was drawn for its outputs.
+
+Fix: the inverters sit at the near end of the predriver row, where the tap
+lines arrive, and their outputs carry the runs along the row: 6 fF on post_d
+and postb_d (about 60 um to the four post-ladder predrivers) and 3 fF on
+pre_d and preb_d (about 30 um to the two pre-ladder predrivers), at the
+0.1 fF a um of the lines above. At tt, ``signoff sim signoff/dipdrive.toml
+model --corner tt`` (build/t_model1) and ``lane --corner tt`` (build/t_lane)
+on commit c109834 against the clean-clone run of 51421d2:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure at tt
+     - 51421d2
+     - c109834
+   * - Model eye width and height, long channel
+     - 0.72797 UI, 150.17 mV
+     - 0.72782 UI, 150.62 mV
+   * - Run-length delay at the pads, transistors and model
+     - -1.20 ps, -1.29 ps
+     - -2.30 ps, -2.40 ps
+   * - Preset (pre, post), long and short channel
+     - (2, 15), (0, 0)
+     - (2, 15), (0, 0)
+   * - Lane DCC code, errors
+     - 51, 0 of 255
+     - 51, 0 of 255
+   * - Lane eye height and width
+     - 182.55 mV, 0.89754 UI
+     - 182.44 mV, 0.89544 UI
+   * - UI skew at the pads, energy
+     - 3.90 ps, 18.13 pJ/bit
+     - 4.36 ps, 18.15 pJ/bit
+   * - Model error, height and width
+     - 4.32 %, 0.34 %
+     - 4.50 %, 0.50 %
+
+The run-length delay moved by 1.1 ps, the lane's eye width by 0.2 % and its
+UI skew by 0.46 ps; every row at tt stays met.
+
 12. Lane
 ========
 
@@ -2519,3 +2570,77 @@ ss cold temp 105  idle_vdiff_mv     0.34757     0.34757
 ss cold temp 105  vcm_shift_mv      16.138      16.138
 ss cold temp 105  vcm_excursion_mv  12.64       12.64
 ================  ================  ==========  ==========
+
+16.17 The lane, model and modes benches ran the same training decks
+-------------------------------------------------------------------
+
+Symptom: at each corner the lane and model benches, and at tt the modes
+bench too, ran the same pulse, impedance, PRBS and plant decks, each in its
+own run folder.
+
+Cause: sign-off runs each bench on its own, and each of the three trains
+through benches/lane.py's train(). The header and netlist that signoff
+writes for the three benches differ only in their first comment line,
+which names the bench.
+
+Fix: benches/spicerun.py stores a run made with share=True under
+build/spice_shared, keyed by everything that reaches ngspice: the deck's
+text without full-line comments, each input file it names replaced by the
+key of that file's text, its own folder by a placeholder, the ngspice
+version and .spiceinit. Files under the kit's root are keyed by their path.
+A bench that needs a run already stored copies its outputs and log, which
+then opens with a line naming the run folder it came from, and counts 0 CPU
+seconds for it. A lock on each key makes a bench wait for a run that
+another bench has started. The pulse, impedance and PRBS decks of
+benches/pulse.py and every plant deck of benches/dccplant.py run shared;
+the lane and mode decks, which no other bench repeats, do not. A failed run
+is not stored, and a changed circuit, header or corner changes the key.
+tests/test_spicerun.py runs an RC deck in two folders with netlists that
+differ in their comment line (reused, same output bytes), with a changed
+netlist and a changed deck (run again), a failing deck (not stored) and an
+output outside the run folder (refused).
+
+On the tree of commit c109834, ``signoff sim signoff/dipdrive.toml model
+--corner tt`` took 392.7 CPU seconds into build/t_model1, at a load of about
+15 on the machine, and, run again into build/t_model2 with its decks stored,
+75.2 CPU seconds, with every figure the same. The lane bench at tt that
+followed (build/t_lane) took its pulse, impedance and PRBS runs from the
+store and ran its plant and transistor decks.
+
+16.18 The model bench ran the plant for figures no row reads
+------------------------------------------------------------
+
+Symptom: the model bench spent about 2.8 CPU minutes a corner on the plant
+sweeps and two calibrations in Icarus (note 16.10).
+
+Cause: the pulse runs take their clock from the bench through a stand-in
+for tx_dcc, so the model's pulses, preset and eyes do not depend on the
+corrector's code. The plant gave the model bench only the DCC codes, the
+range flag and the plant's range and step, which it printed and no row
+reads; the lane bench prints the same from the same plant, and the clock
+bench judges the range and step.
+
+Fix: train() takes dcc=False in the model mode and leaves out the plant and
+the calibration. The model bench prints its eyes, presets and run-length
+delays alone; ``make training-plot`` reads the plant of the tt lane run.
+The planted fault post_not_inverted runs the model bench at four corners on
+a patched copy, whose decks no other bench shares, so it gains the plant's
+time at each corner too.
+
+16.19 A 20 ps largest step in the lane deck
+-------------------------------------------
+
+Symptom: 72 % of the lane deck's steps sit at its 10 ps largest step (note
+16.1).
+
+Cause: the .tran step of the lane deck, 10 ps, is also its largest step.
+
+Fix: none kept. The transistor deck of the clean-clone run of 51421d2 at tt
+was run twice side by side in ngspice outside sign-off, as it stands and with
+a 20 ps largest step, and both through the far-end deck and the lane's
+measurement of benches/lane.py. The longer step took 7820 accepted and 1349
+rejected time points and 41093 iterations against 11447, 6 and 47489, and
+778.7 CPU seconds against 901.0. It moved the eye width from 0.89754 to
+0.89205 UI, the UI skew from 3.903 to 4.631 ps, the eye height from 182.55 to
+182.37 mV and the energy from 18.131 to 18.150 pJ a bit, each by more than its
+resolution, for 14 % of the deck's time.
