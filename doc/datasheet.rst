@@ -543,7 +543,7 @@ registers.
      - dcd_out is valid 1 ns after strobe, timed as a round trip
 
 The routed logic's figures are listed below, from the flow bench of the
-clean-clone run of section 10, which took 693 s of wall time and 743 CPU
+clean-clone run of section 10, which took 580 s of wall time and 681 CPU
 seconds. Setup slack includes the reset's recovery checks, and hold slack its
 removal checks.
 
@@ -660,12 +660,12 @@ before their last judged bit and carry the pads to the far end in a linear
 deck of the channel alone (design note 16.4).
 
 The results at tt below come from the modes bench of the clean-clone run of
-section 10 (commit 51421d2), in which the logic drove the tree through
+section 10 (commit b70b514), in which the logic drove the tree through
 d_cosim. Those at ss_hot and ff_cold come from ``make modes-corners
 MODES_CORNERS="ss_hot ff_cold"`` on commit 9f3c14e, the same circuits but
 for the wire loads on the tap-stream delay outputs (design note 11.16),
 which took 116.7 CPU minutes and 68.7 minutes for both corners beside other
-runs on the machine.
+runs on the machine. The tt column has the wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -704,7 +704,7 @@ runs on the machine.
      - 0 of 6
      - 0 of 6
    * - Largest CM departure through idle and after return
-     - 2.65 mV
+     - 2.71 mV
      - 2.83 mV
      - 2.58 mV
    * - PRBS7 errors, short channel
@@ -875,15 +875,15 @@ skew is larger.
 ===============
 
 The figures below come from the run of ``make test`` in a clean clone
-(``.ci/run``) of commit 51421d2 on 2026-12-21. Its ``signoff run
+(``.ci/run``) of commit b70b514 on 2026-12-21. Its ``signoff run
 signoff/dipdrive.toml`` ended SIGNOFF OPEN and ``signoff run
 signoff/drvcore.toml`` SIGNOFF PASS. The driver core is simulated from its
 extraction (capacitance only) in the lane, modes, model, driver, driver_ac
 and drvcore_ac rows. Every other block is a schematic, the rows marked model
 come from the model, and the flow rows from the routed logic. Each figure is
 the worst over the four corners, the driver rows' two temperatures and the
-mismatch samples. The lane at tt draws 54.4 mW from the IP supply
-(18.13 pJ/bit).
+mismatch samples. The lane at tt draws 54.5 mW from the IP supply
+(18.15 pJ/bit).
 
 .. list-table::
    :header-rows: 1
@@ -899,35 +899,35 @@ mismatch samples. The lane at tt draws 54.4 mW from the IP supply
      - every corner
    * - Far-end eye height, trained preset
      - >= 80 mV
-     - 165.0 mV
+     - 165.3 mV
      - ss_cold
    * - Far-end eye width, trained preset
      - >= 0.5 UI
-     - 0.888 UI
-     - ss_cold
+     - 0.887 UI
+     - ff_cold
    * - Eye height at tt (stretch)
      - >= 120 mV
-     - 182.5 mV
+     - 182.4 mV
      - tt
    * - Even and odd UI difference at the pads, after calibration
      - <= 15 ps
-     - 7.5 ps
+     - 7.4 ps
      - ss_cold
    * - Energy
      - <= 24 pJ/bit
-     - 18.13 pJ/bit
+     - 18.15 pJ/bit
      - tt
    * - Model against transistors, eye height of the same bits
      - <= 20 %
-     - 5.8 %
+     - 5.7 %
      - ss_cold
    * - Model against transistors, eye width of the same bits
      - <= 20 %
-     - 2.0 %
+     - 1.6 %
      - ss_cold
    * - Statistical eye width at 1e-12 (model)
      - >= 0.25 UI
-     - 0.711 UI
+     - 0.710 UI
      - ff_cold
    * - Low-frequency swing, nominal and 8 mismatch samples
      - >= 0.6 Vppd
@@ -944,14 +944,14 @@ mismatch samples. The lane at tt draws 54.4 mW from the IP supply
    * - Largest de-emphasis step, nominal and 8 mismatch samples
      - <= 1.0 dB
      - 0.764 dB
-     - ss_hot temp=-40
+     - tt sample 3
    * - Idle differential
      - <= 10 mV
      - 1.04 mV
      - ff_cold temp=105
    * - CM excursion, data to idle and back
      - <= 50 mV
-     - 13.0 mV
+     - 12.9 mV
      - ss_hot temp=-40
    * - CM shift between data, 1010 and idle
      - <= 30 mV
@@ -1065,7 +1065,7 @@ The project's own rows from the plan, from the same run, are listed below.
      - tt
    * - CM window errors and CM departure through idle
      - 0, <= 50 mV
-     - 0 of 6, 2.65 mV
+     - 0 of 6, 2.71 mV
      - tt
    * - PRBS7 over the short channel, errors, eye height and width
      - 0, >= 80 mV, >= 0.5 UI
@@ -1098,35 +1098,35 @@ zero and without noise and jitter, against the transistor eye.
    * - tt
      - 51
      - 0 of 255
-     - 182.5 mV
-     - 0.898 UI
-     - 3.9 ps
-     - 4.3 / 0.3 %
+     - 182.4 mV
+     - 0.895 UI
+     - 4.4 ps
+     - 4.5 / 0.5 %
      - 0.728 UI
    * - ss_hot
      - 53
      - 0 of 255
-     - 179.5 mV
-     - 0.892 UI
+     - 180.7 mV
+     - 0.904 UI
      - 6.2 ps
      - 4.7 / 0.3 %
-     - 0.739 UI
+     - 0.753 UI
    * - ss_cold
      - 57
      - 0 of 255
-     - 165.0 mV
-     - 0.888 UI
-     - 7.5 ps
-     - 5.8 / 2.0 %
-     - 0.740 UI
+     - 165.3 mV
+     - 0.899 UI
+     - 7.4 ps
+     - 5.7 / 1.6 %
+     - 0.750 UI
    * - ff_cold
      - 52
      - 0 of 255
-     - 165.1 mV
-     - 0.888 UI
-     - 4.0 ps
-     - 4.9 / 0.2 %
-     - 0.711 UI
+     - 165.4 mV
+     - 0.887 UI
+     - 3.5 ps
+     - 5.1 / 0.2 %
+     - 0.710 UI
 
 The table that follows gives every row of the configuration at each corner,
 generated from the same run.
@@ -1134,14 +1134,14 @@ generated from the same run.
 .. include:: corner_table.rst
 
 The far-end eye at tt below was drawn by benches/lane.py (measure_lane) from
-the waveform of a ``make lane`` run on 2026-12-21 of commit 94ad845, whose tt
-lane gave the same figures as the run above to every printed digit. The
-statistical eye and bathtub of the long channel at tt were written by ``make
-model`` on the same tree and day (pre 2, post 15, 0.728 UI at 1e-12, as in
-the run above). The training trace is the logic's calibration
-(tb/plot_training.py, ``make training-plot``) on the tt plant of that
-``make model`` run, with the detector offset at +13.4 mV; it came out
-identical to the trace of the earlier drawing. The first strobes at code 32
+the waveform of a ``make lane`` run on 2026-12-21 of the circuits and benches
+of commit b70b514, whose tt lane gave the same figures as the run above to
+every printed digit. The statistical eye and bathtub of the long channel at
+tt were written by ``make model`` on the same tree and day (pre 2, post 15,
+0.728 UI at 1e-12, as in the run above). The training trace is the logic's
+calibration (tb/plot_training.py) on the tt plant of that ``make lane`` run,
+with the detector offset at +13.4 mV; it came out identical to the trace of
+the earlier circuits. The first strobes at code 32
 are the sequencer's window checks. The search then steps up from code 32 with
 swap at 0 until the decision flips between 50 and 51, searches again with
 swap at 1 (flip code 52), and sets code 51.

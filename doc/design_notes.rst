@@ -2644,3 +2644,62 @@ rejected time points and 41093 iterations against 11447, 6 and 47489, and
 0.89205 UI, the UI skew from 3.903 to 4.631 ps, the eye height from 182.55 to
 182.37 mV and the energy from 18.131 to 18.150 pJ a bit, each by more than its
 resolution, for 14 % of the deck's time.
+
+16.20 What the judged rows cost on this machine
+-----------------------------------------------
+
+Symptom: the clean-clone run of b70b514 (``HOME=$(mktemp -d) CI=true
+/usr/bin/time -v bash .ci/run`` with nothing else on the machine) took
+78.3 minutes and 372.3 CPU minutes (22090 s user, 246 s system), against
+150 CPU minutes and 30 minutes on 8 cores. signoff/dipdrive.toml took
+57.8 minutes for its benches and 18.3 for the planted faults.
+
+Cause: the run time of each bench in that run, from the first to the last
+file of its run folders, summed over its corners, samples and temperatures,
+is listed below; the Python benches' decks also print their own CPU. Each
+plain deck is one ngspice process with one thread, so its run time is close
+to its CPU time.
+
+==========  ================================================  ===========
+Bench       Runs                                              Run minutes
+==========  ================================================  ===========
+lane        four corners; transistor decks 13.7 to 17.6 CPU   94.2
+            minutes each (59.5 in all), 11447 to 11640 time
+            points at 3.9 to 4.6 iterations
+driver      eight mismatch samples and two temperatures at    73.5
+            tt, two temperatures at the other corners
+serializer  four corners, codes 0, calibrated and 63          42.5
+modes       tt: long-channel deck 32.2 CPU minutes, short     35.5
+            9.5, side by side, training 1.4 from the store
+clock       four corners, 64 codes                            31.0
+startup     four corners, codes 32, 0 and 63                  15.7
+driver_ac   four corners and both temperatures                12.5
+flow        the logic through OpenROAD, once                  9.7
+model       four corners, Python on stored runs               5.1
+dcc         sixteen mismatch samples                          3.3
+logic       Icarus                                            2.2
+window      four corners                                      1.0
+==========  ================================================  ===========
+
+The planted faults ran two jobs each: post_not_inverted the model bench at
+four corners on a patched tx_output, 6.5 to 10.8 minutes a corner (pulse
+and PRBS runs on the patched circuit, which no other bench shares),
+cm_ota_swapped the layout build and eight driver_ac runs in 3.8 minutes,
+one_detector_order the logic bench in 2.2.
+
+The lane's transistor decks, the two mode decks, the driver, the serializer
+and the clock bench alone come to about 248 CPU minutes. Each is at its
+shortest for what its rows judge: 256 compared UI a lane corner, the bits
+of each mode, every post code with its settling at every temperature and
+sample, the three codes of the serializer and the 64 codes of the clock
+bench, at the four corners of the locked limits. About 2200 kit
+transistors with the body-resistor network of the kit's model take 13 to 15 ms
+of device load a Newton iteration, 77 % of a lane deck's analysis time, and
+no solver setting shortened a deck without moving its figures (notes 16.2,
+16.14 and 16.19). The wall time is set by the modes bench: sign-off starts
+it after the benches of the locked rows, about 20 minutes in, and its long deck
+runs 32 CPU minutes in one process; the faults then follow.
+
+Fix: none that keeps every judged bit, code, corner and sample. The item
+ci:signoff_time stays open with three recorded attempts
+(doc/attempts/signoff_time_1.txt to signoff_time_3.txt).

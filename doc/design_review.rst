@@ -375,7 +375,7 @@ reviewer with no part in it, who made runs of its own (the lane at ss_cold,
 driver_ac with edited extraction, a PRBS7 run at the pads and cocotb cases on
 tx_ctrl). Findings 27 to 31 continue the numbering of the record. The
 fixes of 27 to 29 and 31 went into the slice that the clean-clone run of
-datasheet section 11 judged; finding 30 belongs to the corrector, which has
+datasheet section 10 judged; finding 30 belongs to the corrector, which has
 not been redesigned yet.
 
 .. list-table::
@@ -445,6 +445,12 @@ not been redesigned yet.
        linear deck of its own, the modes in one deck a channel with the
        time-step tolerance that the logic under d_cosim had dropped restored,
        driver mismatch samples without the long-channel run (design notes
-       16.1 to 16.16). Not yet within 150 CPU minutes.
+       16.1 to 16.16); training decks shared between the lane, model and
+       modes benches, and a model bench without the plant (notes 16.17 and
+       16.18). 372.3 CPU minutes and 78.3 minutes on b70b514. The lane and
+       mode decks, the driver, the serializer and the clock bench alone take
+       about 248 CPU minutes at the bits, codes, corners and samples their
+       rows judge (note 16.20), so the item stays open after three recorded
+       attempts.
      - .ci/run on a clean clone under /usr/bin/time (README); open item
-       ci:signoff_time
+       ci:signoff_time with doc/attempts/signoff_time_1.txt to _3.txt

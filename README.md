@@ -34,7 +34,7 @@ is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from the run of `make test` in a clean clone
-(`.ci/run`) of commit 51421d2 on 2026-12-21, whose `signoff run
+(`.ci/run`) of commit b70b514 on 2026-12-21, whose `signoff run
 signoff/dipdrive.toml` ended SIGNOFF OPEN (spec 53 of 58, every failure on
 the list of open items) and `signoff run signoff/drvcore.toml` SIGNOFF PASS.
 The driver core (tx_drvcore) is simulated from its extraction (capacitance
@@ -51,20 +51,20 @@ each corner (section 10).
 | Row | Limit | Worst value | At |
 |---|---|---|---|
 | PRBS7 errors over the long channel, tt alone and every corner | 0 | 0 of 255 bits | every corner |
-| Far-end eye height, trained preset | >= 80 mV | 165.0 mV | ss_cold |
-| Far-end eye width, trained preset | >= 0.5 UI | 0.888 UI | ss_cold |
-| Eye height at tt (stretch) | >= 120 mV | 182.5 mV | tt |
-| Even and odd UI difference at the pads, after calibration | <= 15 ps | 7.5 ps | ss_cold |
-| Energy | <= 24 pJ/bit | 18.13 pJ/bit | tt |
-| Model against transistors, eye height of the same bits | <= 20 % | 5.8 % | ss_cold |
-| Model against transistors, eye width of the same bits | <= 20 % | 2.0 % | ss_cold |
-| Statistical eye width at 1e-12 (model) | >= 0.25 UI | 0.711 UI | ff_cold |
+| Far-end eye height, trained preset | >= 80 mV | 165.3 mV | ss_cold |
+| Far-end eye width, trained preset | >= 0.5 UI | 0.887 UI | ff_cold |
+| Eye height at tt (stretch) | >= 120 mV | 182.4 mV | tt |
+| Even and odd UI difference at the pads, after calibration | <= 15 ps | 7.4 ps | ss_cold |
+| Energy | <= 24 pJ/bit | 18.15 pJ/bit | tt |
+| Model against transistors, eye height of the same bits | <= 20 % | 5.7 % | ss_cold |
+| Model against transistors, eye width of the same bits | <= 20 % | 1.6 % | ss_cold |
+| Statistical eye width at 1e-12 (model) | >= 0.25 UI | 0.710 UI | ff_cold |
 | Low-frequency swing, nominal and 8 mismatch samples | >= 0.6 Vppd | 0.744 Vppd | ff_cold temp=-40 |
 | De-emphasis at post code 0 | +-0.5 dB | -0.02 / +0.07 dB | ff_cold temp=105 / tt temp=-40 |
 | Largest de-emphasis | >= 6 dB | 7.26 dB | ff_cold temp=105 |
-| Largest de-emphasis step, nominal and 8 mismatch samples | <= 1.0 dB | 0.764 dB | ss_hot temp=-40 |
+| Largest de-emphasis step, nominal and 8 mismatch samples | <= 1.0 dB | 0.764 dB | tt sample 3 |
 | Idle differential | <= 10 mV | 1.04 mV | ff_cold temp=105 |
-| CM excursion, data to idle and back | <= 50 mV | 13.0 mV | ss_hot temp=-40 |
+| CM excursion, data to idle and back | <= 50 mV | 12.9 mV | ss_hot temp=-40 |
 | CM shift between data, 1010 and idle | <= 30 mV | 14.0 mV | ss_hot temp=105 |
 | Return loss, 100 MHz to 1.5 GHz, data | >= 10 dB | 11.48 dB | ff_cold temp=105 |
 | Return loss, 100 MHz to 1.5 GHz, idle | >= 10 dB | 12.98 dB | ff_cold temp=105 |
@@ -97,7 +97,7 @@ The project's own rows from the plan:
 | On-die pad capacitance, either pad, data and idle | <= 900 fF | 1058.8 fF, **unmet**, three attempts recorded | ff_cold temp=105 |
 | Statistical eye width at 1e-12, short channel with its own preset (model) | >= 0.25 UI | 0.916 UI | ss_cold |
 | Errors of PRBS7, idle and back, 1010, PRBS15 and mission data in one deck, logic under d_cosim, long channel | 0 | 0 of 136, 128, 45, 109 and 97 bits | tt |
-| CM window errors and CM departure through idle | 0, <= 50 mV | 0 of 6, 2.65 mV | tt |
+| CM window errors and CM departure through idle | 0, <= 50 mV | 0 of 6, 2.71 mV | tt |
 | PRBS7 over the short channel, errors, eye height and width | 0, >= 80 mV, >= 0.5 UI | 0 of 139 bits, 778.4 mV, 0.975 UI | tt |
 | Short channel model agreement, height and width | <= 20 % | 1.0 %, 2.5 % | tt |
 
@@ -111,7 +111,7 @@ that switch and the run length before a boundary, and the lane's own bit
 history from time zero, bring the eye-height agreement at ss_cold from
 22.9 % to 5.8 %. Delaying the tap streams to main's arrival at the
 predrivers cut the run-length delay at the pads from 34.8 to 14.0 ps at
-ss_cold and raised the worst lane eye from 118.7 to 165.0 mV. Units with
+ss_cold and raised the worst lane eye from 118.7 to about 165 mV. Units with
 their own source and sink nodes brought the high pad from 1178 to 1059 fF,
 which is still over the plan's 900 fF after three recorded attempts. A
 calibration that runs out of range now parks the driver in idle instead of
@@ -140,16 +140,38 @@ Two commands set everything up on a fresh machine with the tools below:
     make test     # pytest, then signoff run on every configuration, then the open items
 
 `make test` is what CI runs (`.ci/run`). In the clean-clone run of
-51421d2, `/usr/bin/time -v bash .ci/run` gave 89.9 minutes of wall time and
-421 CPU minutes (24969 s user, 296 s system) on 8 cores, while other runs of
-about 50 CPU minutes shared the machine. signoff/dipdrive.toml took 71.0
-minutes for its benches and 16.6 for the three planted faults, and
-signoff/drvcore.toml under two. Both figures miss the project's aims of 150
-CPU minutes and 30 minutes on 8 cores. The long-channel mode deck (35.5 CPU
-minutes in one ngspice process) starts after the locked rows' benches and
-ends the bench phase, the lane takes 13 to 17 CPU minutes a corner in its
-transistor deck alone, and the open item ci:signoff_time gives the
-breakdown.
+b70b514, `/usr/bin/time -v bash .ci/run` gave 78.3 minutes of wall time and
+372.3 CPU minutes (22090 s user, 246 s system) on 8 cores, with nothing else
+on the machine. signoff/dipdrive.toml took 57.8 minutes for its benches and
+18.3 for the three planted faults, and signoff/drvcore.toml under two. Both
+figures miss the project's aims of 150 CPU minutes and 30 minutes on 8
+cores, and a machine with 2 cores would need about three hours, past the
+120 minutes at which CI stops. The open item ci:signoff_time carries three
+recorded attempts (doc/attempts/signoff_time_*.txt) and the analysis of
+design note 16.20: the lane and mode decks, the driver, the serializer and
+the clock bench alone take about 248 CPU minutes at the bits, codes, corners
+and samples that their rows judge. Each bench's share in that run, in
+minutes of run time over all its corners, samples and temperatures (from
+its run folders; each deck is one ngspice process with one thread):
+
+| Bench | Run minutes | What takes the time |
+|---|---|---|
+| lane | 94.2 | four transistor lanes of 256 compared UI, 13.7 to 17.6 CPU minutes each, with the plant and pulse runs of the training |
+| driver | 73.5 | sixteen transient runs: eight mismatch samples and two temperatures at tt, two temperatures elsewhere |
+| serializer | 42.5 | codes 0, calibrated and 63 at four corners, with the calibration search |
+| modes | 35.5 | at tt, the long-channel deck (32.2 CPU minutes) and the short one (9.5) side by side |
+| clock | 31.0 | 64 codes at four corners |
+| startup | 15.7 | codes 32, 0 and 63 from reset at four corners |
+| driver_ac | 12.5 | AC analyses at four corners and both temperatures |
+| flow | 9.7 | the logic through the stock OpenROAD flow |
+| model | 5.1 | the tap search and edge fit on pulse and PRBS runs shared with the lane bench |
+| dcc, logic, window | 6.5 | sixteen detector samples, the cocotb cases, the window checks |
+
+The lane, model and modes benches share their training decks: a pulse,
+PRBS or plant deck whose text and inputs another bench has already run is
+copied from build/spice_shared, not simulated again (design note 16.17).
+The modes bench's long deck starts about 20 minutes into the run and sets
+its wall time.
 
 Other targets:
 
@@ -158,10 +180,10 @@ Other targets:
 | `make layout` | draws the driver core into build/layout/tx_drvcore.gds |
 | `make layout-plot` | renders doc/plots/drvcore_layout.png from the drawing |
 | `make model` | the model bench at tt, with the statistical eye and bathtub plots |
-| `make training-plot` | the logic's calibration trace on the tt plant (doc/plots/training_tt.png) |
+| `make training-plot` | the logic's calibration trace on the plant of the tt lane run (doc/plots/training_tt.png) |
 | `make logic` | the logic bench |
 | `make flow` | the logic through the stock OpenROAD flow, outside signoff |
-| `make modes-corners` | the modes bench at every corner, two corners at a time (about 55 CPU minutes a corner) |
+| `make modes-corners` | the modes bench at every corner, two corners at a time (about 58 CPU minutes a corner) |
 | `make crossed` | each block's shortest bench at the crossed corners of datasheet section 11.2 |
 | `make trials` | the lane on the two trial copies of the detector in tests/trials |
 | `make lane-behavioural`, `make lane-swaps` | the lane on behavioural stand-ins, and the swap sequence one block at a time |
