@@ -665,21 +665,26 @@ d_cosim. Those at ss_hot and ff_cold come from ``make modes-corners
 MODES_CORNERS="ss_hot ff_cold"`` on commit 9f3c14e, the same circuits but
 for the wire loads on the tap-stream delay outputs (design note 11.16),
 which took 116.7 CPU minutes and 68.7 minutes for both corners beside other
-runs on the machine. The tt column has the wire loads.
+runs on the machine. The tt column has the wire loads, and so has ss_cold,
+from ``make modes-corners MODES_CORNERS=ss_cold`` on commit ea5457e (the
+circuits of b70b514).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 32 17 17 17 17
 
    * - Figure
      - tt
      - ss_hot
+     - ss_cold
      - ff_cold
    * - DCC code, long preset (pre, post), short preset
      - 51, (2, 15), (0, 0)
      - 53, (2, 15), (0, 0)
+     - 57, (2, 15), (0, 0)
      - 52, (2, 15), (0, 0)
    * - PRBS7 errors from reset, long channel
+     - 0 of 136 bits
      - 0 of 136 bits
      - 0 of 136 bits
      - 0 of 136 bits
@@ -687,7 +692,9 @@ runs on the machine. The tt column has the wire loads.
      - 0 of 128 bits
      - 0 of 128 bits
      - 0 of 128 bits
+     - 0 of 128 bits
    * - 1010 errors
+     - 0 of 45 bits
      - 0 of 45 bits
      - 0 of 45 bits
      - 0 of 45 bits
@@ -695,7 +702,9 @@ runs on the machine. The tt column has the wire loads.
      - 0 of 109 bits
      - 0 of 109 bits
      - 0 of 109 bits
+     - 0 of 109 bits
    * - Mission data errors
+     - 0 of 97 bits
      - 0 of 97 bits
      - 0 of 97 bits
      - 0 of 97 bits
@@ -703,35 +712,37 @@ runs on the machine. The tt column has the wire loads.
      - 0 of 6
      - 0 of 6
      - 0 of 6
+     - 0 of 6
    * - Largest CM departure through idle and after return
      - 2.71 mV
      - 2.83 mV
+     - 3.22 mV
      - 2.58 mV
    * - PRBS7 errors, short channel
+     - 0 of 139 bits
      - 0 of 139 bits
      - 0 of 139 bits
      - 0 of 139 bits
    * - Short channel eye height, transistors and model
      - 778.4 mV, 786.6 mV (1.0 %)
      - 817.5 mV, 828.6 mV (1.4 %)
+     - 758.0 mV, 762.7 mV (0.6 %)
      - 709.8 mV, 718.1 mV (1.2 %)
    * - Short channel eye width, transistors and model
      - 0.975 UI, 0.999 UI (2.5 %)
      - 0.905 UI, 0.999 UI (10.3 %)
+     - 0.910 UI, 0.999 UI (9.8 %)
      - 0.986 UI, 0.999 UI (1.3 %)
 
 Each run compares a few hundred bits at most, which proves no low error
 rate. The short channel's eye is flat-topped with two small reflections, and
 the eye measurement decides such an eye in the middle of its widest opening
-(design note 15.5). At ss_hot the transistor eye is 0.905 UI wide against the
-model's 0.999 UI (10.3 %, within the 20 % row). The model's short-channel eye
+(design note 15.5). At ss_hot and ss_cold the transistor eye is 0.905 and
+0.910 UI wide against the model's 0.999 UI (10.3 % and 9.8 %, within the
+20 % row). The model's short-channel eye
 is that of the linear model, without the edge corrections, which are fitted
 on the long channel alone (section 9.3); the cause of the difference at
-ss_hot was not looked into. ss_cold has not been
-run on the present circuits. On the circuits of commit 33b7f33 the modes
-bench at ss_cold was error-free in every mode, and the short-channel deck
-alone, rerun there with the repaired measurement, gave a width agreement of
-8.55 % (0.920 UI against 0.999 UI).
+ss_hot and ss_cold was not looked into.
 
 .. image:: plots/short_eye_tt.png
 
@@ -747,8 +758,8 @@ The idle run judges the common mode by its largest departure from its value
 in data before idle, and the window checks by the decisions of tx_dcd with
 dcd_sel on the upper tap (must read 0) and the lower tap (must read 1),
 before idle and after the return. The same bench runs at every corner with
-``make modes-corners``, outside CI: tt, ss_hot and ff_cold as above, and
-ss_cold on older circuits.
+``make modes-corners``, outside CI, and every corner has been run, as
+above.
 
 8. Channels and far end
 =======================

@@ -101,6 +101,10 @@ The project's own rows from the plan:
 | PRBS7 over the short channel, errors, eye height and width | 0, >= 80 mV, >= 0.5 UI | 0 of 139 bits, 778.4 mV, 0.975 UI | tt |
 | Short channel model agreement, height and width | <= 20 % | 1.0 %, 2.5 % | tt |
 
+Outside CI, `make modes-corners` ran the modes bench at ss_hot and ff_cold
+(commit 9f3c14e) and at ss_cold (commit ea5457e): every mode row was met
+there, with 0 errors in every mode (datasheet section 7).
+
 The routed logic has 1163 cells (12391 um2, 49 % utilisation). OpenSTA
 estimates 3.90 mW at the fast corner with its default switching activity,
 against the 2 mW that the plan gives the logic stage; no workload has been
