@@ -127,14 +127,33 @@ termination unit drawn at the wrong length) fail the cm_loop_margin,
 model_eye_width, logic_failures and lvs checks, as they must. Every open
 item is listed in signoff/pending.
 
-`signoff run signoff/drvcore.toml --release` on the working tree of commit
-6860a3b (the drawing of 51421d2) ended `SIGNOFF PASS drvcore: 6 passed`.
-The release run of signoff/dipdrive.toml was not made, because one run of
-that configuration takes more than an hour on this machine. What it would
-decide follows from the rows above: a release admits no open row except one recorded as
-out of reach, and the serializer rows at the DCC range ends carry no such
-records, so the slice cannot be released until the corrector is redesigned.
-dcc_step and pad_capacitance carry three recorded attempts each.
+Both configurations were run with `--release` in the clean clone of
+b70b514 after its CI run, with the shared runs of that CI run deleted first:
+
+    signoff run signoff/drvcore.toml --release
+    SIGNOFF PASS drvcore: 6 passed; not applicable: lef, rebuilt, goals
+
+    signoff run signoff/dipdrive.toml --release
+    FAIL  spec         53 of 58 items passed, 4436 s
+            fail dcc_step: 14.761 ps (at most 3) at ss_cold; 4 values from 4.005 to 14.761, 4 outside
+            fail serializer_setup: -1 ns (at least 0.15) at ss_hot; 12 values from -1 to 0.24979, 4 outside
+            fail serializer_hold: -1 ns (at least 0.15) at ss_hot; 12 values from -1 to 0.33338, 2 outside
+            fail serializer_order: 672 bits (at most 0) at ss_hot; 6 values from 0 to 672, 2 outside
+            fail pad_capacitance: 1058.83 fF (at most 900) at ff_cold temp=105; 8 values from 735.12 to 1058.8, 3 outside
+            note: dcc_step is unmet and recorded as out of reach: doc/attempts/dcc_step_1.txt, ...
+            note: pad_capacitance is unmet and recorded as out of reach: doc/attempts/pad_capacitance_1.txt, ...
+    PASS  faults       3 of 3 items passed, 1108 s
+    SIGNOFF FAIL dipdrive (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+(the fail lines are cut before the open item's text that signoff appends,
+and the two notes at their first attempt file). The slice is not released.
+Signoff lists five failed rows: the corrector's (the serializer rows at the
+DCC range ends, which carry no out-of-reach records, and dcc_step) and
+pad_capacitance. Whether a release would admit the two rows recorded as out
+of reach can't be read from this run, since the serializer rows fail it in
+any case. The dipdrive release
+run took 92.4 minutes and 424.2 CPU minutes, with `make lane`, `make model`
+and the modes bench at ss_cold beside it on the machine.
 
 ## Getting started
 
