@@ -734,15 +734,14 @@ circuits of b70b514).
      - 0.910 UI, 0.999 UI (9.8 %)
      - 0.986 UI, 0.999 UI (1.3 %)
 
-Each run compares a few hundred bits at most, which proves no low error
-rate. The short channel's eye is flat-topped with two small reflections, and
-the eye measurement decides such an eye in the middle of its widest opening
-(design note 15.5). At ss_hot and ss_cold the transistor eye is 0.905 and
-0.910 UI wide against the model's 0.999 UI (10.3 % and 9.8 %, within the
-20 % row). The model's short-channel eye
-is that of the linear model, without the edge corrections, which are fitted
-on the long channel alone (section 9.3); the cause of the difference at
-ss_hot and ss_cold was not looked into.
+Each run compares a few hundred bits at most, which proves no low error rate.
+The short channel's eye is flat-topped with two small reflections, and the eye
+measurement decides such an eye in the middle of its widest opening (design
+note 15.5). At ss_hot and ss_cold the transistor eye is 0.905 and 0.910 UI
+wide against the model's 0.999 UI (10.3 % and 9.8 %, within the 20 % row). The
+model's short-channel eye is that of the linear model, without the edge
+corrections, which are fitted on the long channel alone (section 9.3); the
+cause of the difference at ss_hot and ss_cold was not looked into.
 
 .. image:: plots/short_eye_tt.png
 

@@ -145,15 +145,15 @@ b70b514 after its CI run, with the shared runs of that CI run deleted first:
     PASS  faults       3 of 3 items passed, 1108 s
     SIGNOFF FAIL dipdrive (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-(the fail lines are cut before the open item's text that signoff appends,
-and the two notes at their first attempt file). The slice is not released.
-Signoff lists five failed rows: the corrector's (the serializer rows at the
-DCC range ends, which carry no out-of-reach records, and dcc_step) and
-pad_capacitance. Whether a release would admit the two rows recorded as out
-of reach can't be read from this run, since the serializer rows fail it in
-any case. The dipdrive release
-run took 92.4 minutes and 424.2 CPU minutes, with `make lane`, `make model`
-and the modes bench at ss_cold beside it on the machine.
+(the fail lines are cut before the open item's text that signoff appends, and
+the two notes at their first attempt file). The slice is not released. Signoff
+lists five failed rows: the corrector's (the serializer rows at the DCC range
+ends, which carry no out-of-reach records, and dcc_step) and pad_capacitance.
+Whether a release would admit the two rows recorded as out of reach can't be
+read from this run, since the serializer rows fail it in any case. The
+dipdrive release run took 92.4 minutes and 424.2 CPU minutes, with
+`make lane`, `make model` and the modes bench at ss_cold beside it on the
+machine.
 
 ## Getting started
 
