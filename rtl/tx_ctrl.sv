@@ -20,7 +20,7 @@ module tx_ctrl #(
     output logic [15:0] d16,
     output logic        bias_en,
     output logic        idle,
-    output logic [5:0]  code,
+    output logic [6:0]  code,
     output logic [2:0]  swing,
     output logic [3:0]  post,
     output logic [1:0]  pre,
@@ -32,7 +32,7 @@ module tx_ctrl #(
 
     logic [2:0] mode;
     logic [2:0] pattern;
-    logic [5:0] dcc_code;
+    logic [6:0] dcc_code;
     logic       dcc_override;
     logic [7:0] bias_timeout_us;
     logic [7:0] cm_timeout_us;
@@ -47,8 +47,8 @@ module tx_ctrl #(
     logic       valid;
     logic       decision;
 
-    logic [5:0] flip0;
-    logic [5:0] flip1;
+    logic [6:0] flip0;
+    logic [6:0] flip1;
     logic       range_flag;
     logic       cal_done;
     logic       bias_timeout;

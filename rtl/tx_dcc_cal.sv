@@ -9,14 +9,14 @@ module tx_dcc_cal #(
     input  logic       rst_n,
     input  logic       start,
     input  logic       force_code,
-    input  logic [5:0] start_code,
-    output logic [5:0] code,
+    input  logic [6:0] start_code,
+    output logic [6:0] code,
     output logic       request,
     output logic       swap,
     input  logic       valid,
     input  logic       decision,
-    output logic [5:0] flip0,
-    output logic [5:0] flip1,
+    output logic [6:0] flip0,
+    output logic [6:0] flip1,
     output logic       range_flag,
     output logic       done
 );
@@ -28,25 +28,25 @@ module tx_dcc_cal #(
     logic   step_down;
     logic   at_end;
     logic   down_now;
-    logic   [5:0] flip_code;
-    logic   [5:0] flip_mean;
-    logic   [5:0] entry_code;
+    logic   [6:0] flip_code;
+    logic   [6:0] flip_mean;
+    logic   [6:0] entry_code;
 
     // Direction from a decision
     // swap = 0 reads avg(main) > avg(mainb) as 1, swap = 1 reads the opposite.
     assign down_now  = decision ^ swap ^ ~DECISION_LOWERS_CODE;
-    assign at_end    = step_down ? (code == 6'd0) : (code == 6'd63);
+    assign at_end    = step_down ? (code == 7'd0) : (code == 7'd127);
 
     // The flip code is the lower of the two codes either side of the change,
     // so it does not depend on the direction of approach.
-    assign flip_code = step_down ? code : code - 6'd1;
-    assign flip_mean = 6'((7'(flip0) + 7'(flip1) + 7'd1) >> 1);
+    assign flip_code = step_down ? code : code - 7'd1;
+    assign flip_mean = 7'((8'(flip0) + 8'(flip1) + 8'd1) >> 1);
 
     always_ff @(posedge clk187 or negedge rst_n) begin
         if (!rst_n) begin
             state          <= IDLE;
-            code           <= 6'd32;
-            entry_code     <= 6'd32;
+            code           <= 7'd64;
+            entry_code     <= 7'd64;
             request        <= 1'b0;
             swap           <= 1'b0;
             first_decision <= 1'b0;
@@ -95,7 +95,7 @@ module tx_dcc_cal #(
                         done       <= 1'b1;
                         state      <= IDLE;
                     end else begin
-                        code    <= step_down ? code - 6'd1 : code + 6'd1;
+                        code    <= step_down ? code - 7'd1 : code + 7'd1;
                         request <= 1'b1;
                         state   <= WAIT;
                     end

@@ -13,7 +13,7 @@ module tx_regs (
     output logic [3:0] post,
     output logic [1:0] pre,
     output logic [2:0] swing,
-    output logic [5:0] dcc_code,
+    output logic [6:0] dcc_code,
     output logic       dcc_override,
     output logic [7:0] bias_timeout_us,
     output logic [7:0] cm_timeout_us,
@@ -23,9 +23,9 @@ module tx_regs (
     input  logic       bias_timeout,
     input  logic       cal_done,
     input  logic       running,
-    input  logic [5:0] flip0,
-    input  logic [5:0] flip1,
-    input  logic [5:0] code
+    input  logic [6:0] flip0,
+    input  logic [6:0] flip1,
+    input  logic [6:0] code
 );
 
     // ------------------------------------------------------------------------
@@ -54,7 +54,7 @@ module tx_regs (
             post            <= 4'd0;
             pre             <= 2'd0;
             swing           <= 3'd4;
-            dcc_code        <= 6'd32;
+            dcc_code        <= 7'd64;
             dcc_override    <= 1'b0;
             bias_timeout_us <= 8'd20;
             cm_timeout_us   <= 8'd20;
@@ -64,7 +64,7 @@ module tx_regs (
                 A_MODE:    mode <= wdata[2:0];
                 A_TAPS:    {pre, post} <= wdata[5:0];
                 A_SWING:   swing <= wdata[2:0];
-                A_DCC:     {dcc_override, dcc_code} <= {wdata[7], wdata[5:0]};
+                A_DCC:     {dcc_override, dcc_code} <= wdata;
                 A_BIAS_TO: bias_timeout_us <= wdata;
                 A_CM_TO:   cm_timeout_us <= wdata;
                 A_SETTLE:  settle_us <= wdata[3:0];
@@ -85,14 +85,14 @@ module tx_regs (
                 A_MODE:    rdata <= {5'd0, mode};
                 A_TAPS:    rdata <= {2'd0, pre, post};
                 A_SWING:   rdata <= {5'd0, swing};
-                A_DCC:     rdata <= {dcc_override, 1'b0, dcc_code};
+                A_DCC:     rdata <= {dcc_override, dcc_code};
                 A_BIAS_TO: rdata <= bias_timeout_us;
                 A_CM_TO:   rdata <= cm_timeout_us;
                 A_SETTLE:  rdata <= {4'd0, settle_us};
                 A_STATUS:  rdata <= {3'd0, running, cal_done, bias_timeout, cm_timeout, range_flag};
-                A_FLIP0:   rdata <= {2'd0, flip0};
-                A_FLIP1:   rdata <= {2'd0, flip1};
-                A_CODE:    rdata <= {2'd0, code};
+                A_FLIP0:   rdata <= {1'b0, flip0};
+                A_FLIP1:   rdata <= {1'b0, flip1};
+                A_CODE:    rdata <= {1'b0, code};
                 default:   rdata <= '0;
             endcase
     end
