@@ -7,11 +7,12 @@ import numbers
 
 import numpy as np
 
-CODE_MIN = 0
-CODE_MAX = 63
+CODE_MIN       = 0
+CODE_MAX       = 127
+RESET_CODE     = 64
 SELECT_AVERAGE = (0b00, 0b11)
-SELECT_UPPER = 0b01
-SELECT_LOWER = 0b10
+SELECT_UPPER   = 0b01
+SELECT_LOWER   = 0b10
 
 
 # ------------------------------------------------------------------------------
@@ -177,7 +178,7 @@ class DccPlant:
 
     def reset(self):
         self.now_ns = 0.0
-        self.code = 32
+        self.code = RESET_CODE
         self.swap = 0
         self.select = 0b00
         self.alternating = False

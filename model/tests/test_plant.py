@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from dipdrive.plant import DccPlant
+from dipdrive.plant import CODE_MAX, DccPlant
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 TAU = 165.0
@@ -19,7 +19,7 @@ BALANCE = 30.25  # code where skew crosses zero
 
 def linear_plant():
     """vdiff = 8 mV a code through zero at code 30.25, skew = vdiff / 2.56."""
-    codes = [0, 16, 28, 29, 30, 31, 32, 33, 34, 48, 63]
+    codes = [0, 16, 28, 29, 30, 31, 32, 33, 34, 48, 127]
     vdiff = [SLOPE * (c - BALANCE) for c in codes]
     fine = [28, 29, 30, 31, 32, 33, 34]
     return {
@@ -90,7 +90,7 @@ def test_constant_order_keeps_its_decision():
     assert plant.polarity[1] == 0 and plant.flip_point(1) is None
     plant.set_pattern(True, 0.0)
     plant.set_swap(1, 0.0)
-    plant.set_code(63, 0.0)
+    plant.set_code(CODE_MAX, 0.0)
     assert plant.strobe(5000.0) == 0
     plant.set_code(0, 5000.0)
     assert plant.strobe(10000.0) == 0
@@ -182,7 +182,7 @@ BAD = {
     "unequal lengths": lambda t: t["skew_ps"].pop(),
     "unequal decisions": lambda t: t["decisions"]["0"]["dcd_out"].pop(),
     "nan": lambda t: t["vdiff_mv"].__setitem__(3, float("nan")),
-    "code above 63": lambda t: t["codes"].__setitem__(-1, 64),
+    "code above 127": lambda t: t["codes"].__setitem__(-1, 128),
     "negative code": lambda t: t["decisions"]["0"]["codes"].__setitem__(0, -1),
     "descending codes": lambda t: t["codes"].reverse(),
     "decision not a bit": lambda t: t["decisions"]["1"]["dcd_out"].__setitem__(0, 2),
@@ -204,7 +204,7 @@ def test_bad_use_raises():
     with pytest.raises(ValueError):
         DccPlant(linear_plant(), float("nan"))
     with pytest.raises(ValueError):
-        plant.set_code(64, 0.0)
+        plant.set_code(CODE_MAX + 1, 0.0)
     with pytest.raises(ValueError):
         plant.vdiff(-1)
     plant.advance(10.0)
