@@ -7,13 +7,14 @@ import numbers
 from pathlib import Path
 
 import sim
-from dipdrive.plant import DccPlant
+from dipdrive.plant import CODE_MAX, RESET_CODE, DccPlant
 
-# Bias and CM waits of up to 255 us each and two full searches of 64 codes
-CYCLE_LIMIT = 200_000
+# Bias and CM waits of up to 255 us each take 96 000 cycles, and two whole
+# searches of 128 codes about 100 000 more.
+CYCLE_LIMIT = 300_000
 
 
-def calibrate(plant: dict, offset_mv: float, folder: Path, start_code: int = 32,
+def calibrate(plant: dict, offset_mv: float, folder: Path, start_code: int = RESET_CODE,
               decision_lowers_code: int | None = None) -> dict:
     """Runs tx_ctrl from reset through bias, CM check and calibration against DccPlant.
 
@@ -27,8 +28,8 @@ def calibrate(plant: dict, offset_mv: float, folder: Path, start_code: int = 32,
     ends within CYCLE_LIMIT cycles.
     """
     DccPlant(plant, offset_mv)
-    if isinstance(start_code, bool) or not isinstance(start_code, numbers.Integral) or not 0 <= start_code <= 63:
-        raise ValueError(f"start_code must be an integer in 0..63, got {start_code!r}")
+    if isinstance(start_code, bool) or not isinstance(start_code, numbers.Integral) or not 0 <= start_code <= CODE_MAX:
+        raise ValueError(f"start_code must be an integer in 0..{CODE_MAX}, got {start_code!r}")
     if decision_lowers_code not in (None, 0, 1):
         raise ValueError(f"decision_lowers_code must be None, 0 or 1, got {decision_lowers_code!r}")
 

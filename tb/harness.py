@@ -15,10 +15,9 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from dipdrive.plant import DccPlant  # noqa: E402
+from dipdrive.plant import RESET_CODE, DccPlant  # noqa: E402
+from sim import CLOCK_PS  # noqa: E402
 
-# 187.5 MHz rounded to a whole even number of picoseconds
-CLOCK_PS = 5334
 SETTLE_NS = 1000.0
 DECISION_DELAY_NS = 1.0
 
@@ -107,6 +106,8 @@ class PlantLoop:
         self.last_change_ns = None
         self.idle_seen_low = False
         self.cycles = 0
+        self.search_start = None
+        self.search_cycles = None
         self._state = None
 
     def _changed(self, time_ns):
@@ -124,9 +125,15 @@ class PlantLoop:
                      int(dut.swap.value), int(dut.code.value), int(dut.strobe.value))
             if not int(dut.idle.value):
                 self.idle_seen_low = True
-            previous = self._state or (0, False, 0, 0, 32, 0)
+            previous = self._state or (0, False, 0, 0, RESET_CODE, 0)
             self._state = state
             bias, alternating, select, swap, code, strobe = state
+
+            # Search time, from the start pulse to done
+            if self.search_start is None and int(dut.sequencer.cal_start.value):
+                self.search_start = self.cycles
+            elif self.search_start is not None and self.search_cycles is None and int(dut.regs.cal_done.value):
+                self.search_cycles = self.cycles - self.search_start
 
             # Events in the order the hardware sees them
             if bias != previous[0]:
@@ -166,15 +173,22 @@ async def run_until(dut, condition, limit):
     return None
 
 
-async def bring_up(dut, plant, offset_mv, start_code=None, writes=(), limit=120000):
-    """Reset, optional start code through the override field, run to done or a park."""
+# Two whole searches of 128 codes each take about 100 000 cycles.
+BRING_UP_CYCLES = 200_000
+
+
+async def bring_up(dut, plant, offset_mv, start_code=None, writes=(), limit=BRING_UP_CYCLES, case=None):
+    """Reset, optional start code through the override field, run to done or a park.
+
+    A case name has the search time written to the file in DIPDRIVE_SEARCHES.
+    """
     await start(dut)
     loop = PlantLoop(dut, plant, offset_mv)
     cocotb.start_soon(loop.run())
 
     # The first decision takes a microsecond, so these land before the search.
     if start_code is not None:
-        await write(dut, DCC, start_code & 0x3F)
+        await write(dut, DCC, start_code & 0x7F)
     for address, value in writes:
         await write(dut, address, value)
 
@@ -199,10 +213,20 @@ async def bring_up(dut, plant, offset_mv, start_code=None, writes=(), limit=1200
         "running": int(bool(status & STATUS_RUNNING)),
         "idle": int(dut.idle.value),
         "trace": [list(row) for row in loop.trace],
+        "search_cycles": loop.search_cycles,
     }
     if int(dut.code.value) != result["code"]:
         raise RuntimeError("code register reads back differently from the code output")
+    if case is not None:
+        note_search(case, loop.search_cycles)
     return result, loop
+
+
+def note_search(case, cycles):
+    path = os.environ.get("DIPDRIVE_SEARCHES")
+    if path:
+        with open(path, "a") as handle:
+            handle.write(json.dumps({"case": case, "cycles": cycles}) + "\n")
 
 
 def job():

@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import sim  # noqa: E402
+from dipdrive.plant import CODE_MAX, RESET_CODE  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Builds and runs
@@ -33,11 +34,15 @@ RUNS = [
 # Every case that must report, so a case that never ran counts as failed
 EXPECTED = (
     [f"calibration/plant={p}/start={s}/offset={o}"
-     for p in ("high", "low") for s in (32, 0, 63) for o in ("plus", "zero", "minus")]
+     for p in ("high", "low") for s in (RESET_CODE, 0, CODE_MAX) for o in ("plus", "zero", "minus")]
     + ["range_runs_out"] + [f"swap_tied_keeps_flip/offset={o}" for o in ("plus", "zero", "minus")]
     + ["override_after_range_out", "cm_timeout", "bias_timeout", "prbs/order=7", "prbs/order=15",
        "gearbox", "registers", "reversed_slope", "early_strobe_caught"]
 )
+
+
+def microseconds(cycles):
+    return cycles * sim.CLOCK_PS * 1e-6
 
 
 def main():
@@ -50,8 +55,13 @@ def main():
         builds = {name: sim.build(work / f"build_{name}", parameters) for name, parameters in BUILDS.items()}
 
         cases = []
+        searches = []
         for name, build, module, testcase in RUNS:
-            cases += sim.run(builds[build], module, work / name, testcase=testcase)
+            log = work / name / "searches.jsonl"
+            cases += sim.run(builds[build], module, work / name, testcase=testcase,
+                             env={"DIPDRIVE_SEARCHES": str(log)})
+            if log.is_file():
+                searches += [json.loads(line) for line in log.read_text().splitlines() if line.strip()]
 
         reset_file = work / "reset.json"
         sim.run(builds["default"], "test_reset", work / "reset", env={"DIPDRIVE_RESET_RESULT": str(reset_file)})
@@ -70,6 +80,18 @@ def main():
         print(f"  {'pass' if passed else 'FAIL'}  {name}")
     for name, message in failed:
         print(f"failed case: {name}: {message}", file=sys.stderr)
+
+    # Search times, calibration start to done
+    timed = [row for row in searches if row["cycles"] is not None]
+    for row in searches:
+        if row["cycles"] is None:
+            print(f"  search  {row['case']}: no end")
+        else:
+            print(f"  search  {row['case']}: {row['cycles']} cycles, {microseconds(row['cycles']):.1f} us")
+    if timed:
+        longest = max(timed, key=lambda row: row["cycles"])
+        print(f"  longest search  {longest['case']}: {longest['cycles']} cycles, "
+              f"{microseconds(longest['cycles']):.1f} us")
     if reset["unknown"]:
         print(f"unknown after reset: {', '.join(reset['unknown'])}", file=sys.stderr)
 

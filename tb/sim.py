@@ -13,6 +13,9 @@ ROOT = TB.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "tx_ctrl"
 
+# 187.5 MHz rounded to a whole even number of picoseconds
+CLOCK_PS = 5334
+
 for path in (str(TB), str(ROOT / "model")):
     if path not in sys.path:
         sys.path.insert(0, path)

@@ -7,6 +7,7 @@ import json
 import cocotb
 
 from harness import bring_up, job
+from dipdrive.plant import RESET_CODE
 
 
 @cocotb.test()
@@ -15,7 +16,7 @@ async def calibrate_once(dut):
     assert settings is not None, "DIPDRIVE_JOB is not set"
     start_code = settings["start_code"]
     result, loop = await bring_up(dut, settings["plant"], settings["offset_mv"],
-                                  start_code=None if start_code == 32 else start_code,
+                                  start_code=None if start_code == RESET_CODE else start_code,
                                   limit=settings["limit"])
     result["early_strobes"] = len(loop.early)
     with open(settings["result"], "w") as handle:

@@ -11,7 +11,7 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 from harness import (ALT1010, CM_TIMEOUT, BIAS_TIMEOUT, CODE, DCC, FLIP0, FLIP1, MODE, PRBS7,
                      PRBS15, ROOT, SETTLE, STATUS, STATUS_RANGE, STATUS_RUNNING, SWING, TAPS,
                      bring_up, load_plant, read, run_until, start, write)
-from dipdrive.plant import DccPlant
+from dipdrive.plant import CODE_MAX, RESET_CODE, DccPlant
 from dipdrive.prbs import prbs7, prbs15
 
 PLANTS = {"high": "plant_ss_cold_high.json", "low": "plant_ss_cold_low.json"}
@@ -57,12 +57,14 @@ def check_calibration(plant_dict, offset_mv, result, loop):
 # ------------------------------------------------------------------------------
 
 @cocotb.test()
-@cocotb.parametrize(plant=list(PLANTS), start=[32, 0, 63], offset=list(OFFSETS))
+@cocotb.parametrize(plant=list(PLANTS), start=[RESET_CODE, 0, CODE_MAX], offset=list(OFFSETS))
 async def calibration(dut, plant, start, offset):
     plant_dict = load_plant(PLANTS[plant])
     offset_mv = OFFSETS[offset] * plant_dict["offset_3sigma_mv"]
-    result, loop = await bring_up(dut, plant_dict, offset_mv, start_code=None if start == 32 else start)
-    dut._log.info("code %d, flips %d and %d", result["code"], result["flip0"], result["flip1"])
+    result, loop = await bring_up(dut, plant_dict, offset_mv, start_code=None if start == RESET_CODE else start,
+                                  case=f"calibration/plant={plant}/start={start}/offset={offset}")
+    dut._log.info("code %d, flips %d and %d, search %s cycles", result["code"], result["flip0"],
+                  result["flip1"], result["search_cycles"])
     check_calibration(plant_dict, offset_mv, result, loop)
 
 
@@ -86,36 +88,36 @@ async def check_range_park(dut, loop, result, code):
 @cocotb.test()
 async def range_runs_out(dut):
     plant_dict = load_plant("plant_no_flip.json")
-    result, loop = await bring_up(dut, plant_dict, 0.0)
+    result, loop = await bring_up(dut, plant_dict, 0.0, case="range_runs_out")
     assert result["flip0"] == 0, f"flip0 {result['flip0']} does not record the range end"
     assert {row[2] for row in result["trace"]} == {0}, "order 1 ran after the range ran out"
     assert min(row[1] for row in result["trace"]) == 0, "the search stopped short of code 0"
-    await check_range_park(dut, loop, result, 32)
+    await check_range_park(dut, loop, result, RESET_CODE)
 
 
 @cocotb.test()
 @cocotb.parametrize(offset=list(OFFSETS))
 async def swap_tied_keeps_flip(dut, offset):
-    """Order 1 reads like order 0, so it never flips and walks to code 63."""
+    """Order 1 reads like order 0, so it never flips and walks to code 127."""
     plant_dict = load_plant("plant_swap_tied.json")
     offset_mv = OFFSETS[offset] * plant_dict["offset_3sigma_mv"]
-    result, loop = await bring_up(dut, plant_dict, offset_mv)
+    result, loop = await bring_up(dut, plant_dict, offset_mv, case=f"swap_tied_keeps_flip/offset={offset}")
     dut._log.info("code %d, flips %d and %d", result["code"], result["flip0"], result["flip1"])
     allowed = flip_codes_allowed(DccPlant(plant_dict, offset_mv), 0)
     assert result["flip0"] in allowed, f"flip0 {result['flip0']}, expected one of {sorted(allowed)}"
-    assert result["flip1"] == 63, f"flip1 {result['flip1']} does not record the range end"
+    assert result["flip1"] == CODE_MAX, f"flip1 {result['flip1']} does not record the range end"
     order1 = [row[1] for row in result["trace"] if row[2] == 1]
-    assert order1 and max(order1) == 63, "order 1 did not run to code 63"
+    assert order1 and max(order1) == CODE_MAX, f"order 1 did not run to code {CODE_MAX}"
     await check_range_park(dut, loop, result, result["flip0"])
 
 
 @cocotb.test()
 async def override_after_range_out(dut):
-    result, loop = await bring_up(dut, load_plant("plant_no_flip.json"), 0.0)
+    result, loop = await bring_up(dut, load_plant("plant_no_flip.json"), 0.0, case="override_after_range_out")
     assert result["range_flag"] and not result["running"], "no range-out park to start from"
-    await write(dut, DCC, 0x80 | 40)
+    await write(dut, DCC, 0x80 | 100)
     await prbs_check(dut, 7)
-    assert int(dut.code.value) == 40, f"override to 40 left the code at {int(dut.code.value)}"
+    assert int(dut.code.value) == 100, f"override to 100 left the code at {int(dut.code.value)}"
     assert int(dut.idle.value) == 0, "idle in PRBS7"
     status = await read(dut, STATUS)
     assert status & STATUS_RUNNING and status & STATUS_RANGE, f"status {status:#x} after the override"
@@ -135,13 +137,13 @@ async def check_park(dut, loop, result, flag):
     await ReadOnly()
     assert not loop.idle_seen_low, "idle went low"
     assert int(dut.idle.value) == 1
-    assert int(dut.code.value) == 32, "code moved without a calibration"
+    assert int(dut.code.value) == RESET_CODE, "code moved without a calibration"
     assert len(loop.trace) == strobes, "detector still strobed after the park"
-    assert all(row[1] == 32 for row in loop.trace)
+    assert all(row[1] == RESET_CODE for row in loop.trace)
     assert not loop.early, f"early strobes {loop.early[:3]}"
 
     # The override must not start data after a time-out
-    await write(dut, DCC, 0x80 | 32)
+    await write(dut, DCC, 0x80 | RESET_CODE)
     await ClockCycles(dut.clk187, 8)
     await ReadOnly()
     assert int(dut.idle.value) == 1 and not int(dut.regs.running.value), "the override started data"
@@ -166,7 +168,7 @@ async def bias_timeout(dut):
 async def to_data(dut):
     """Bring-up with the calibration skipped through the override."""
     result, loop = await bring_up(dut, load_plant("plant_ss_cold_high.json"), 0.0,
-                                  writes=[(DCC, 0x80 | 32)])
+                                  writes=[(DCC, 0x80 | RESET_CODE)])
     assert result["running"] and not result["done"], "override did not skip the calibration"
     return loop
 
@@ -245,7 +247,7 @@ FIELDS = [
     (MODE, 0x07, 0x00, None),
     (TAPS, 0x3F, 0x00, lambda dut: int(dut.pre.value) << 4 | int(dut.post.value)),
     (SWING, 0x07, 0x04, lambda dut: int(dut.swing.value)),
-    (DCC, 0xBF, 0x20, None),
+    (DCC, 0xFF, RESET_CODE, None),
     (BIAS_TIMEOUT, 0xFF, 20, None),
     (CM_TIMEOUT, 0xFF, 20, None),
     (SETTLE, 0x0F, 0x02, None),
@@ -274,12 +276,12 @@ async def registers(dut):
         await write(dut, address, reset)
 
     # Override drives the code output
-    for forced in (13, 0, 63):
+    for forced in (13, 0, CODE_MAX):
         await write(dut, DCC, 0x80 | forced)
         await ClockCycles(dut.clk187, 2)
         if int(dut.code.value) != forced or await read(dut, CODE) != forced:
             problems.append(f"override to {forced} left the code at {int(dut.code.value)}")
-    await write(dut, DCC, 0x20)
+    await write(dut, DCC, RESET_CODE)
 
     # Read-only and unused addresses ignore writes
     for address in (FLIP0, FLIP1, CODE, 0xB, 0xF):

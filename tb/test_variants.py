@@ -12,8 +12,9 @@ from test_cases import check_calibration
 async def reversed_slope(dut):
     """Built with DECISION_LOWERS_CODE = 0, on a plant whose skew falls with code."""
     plant_dict = load_plant("plant_reversed.json")
-    for offset_mv in (plant_dict["offset_3sigma_mv"], -plant_dict["offset_3sigma_mv"]):
-        result, loop = await bring_up(dut, plant_dict, offset_mv)
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        offset_mv = sign * plant_dict["offset_3sigma_mv"]
+        result, loop = await bring_up(dut, plant_dict, offset_mv, case=f"reversed_slope/offset={name}")
         check_calibration(plant_dict, offset_mv, result, loop)
 
 
@@ -21,7 +22,7 @@ async def reversed_slope(dut):
 async def early_strobe_caught(dut):
     """Built with a 75-cycle wait unit, so the reset wait of two units is 150 cycles, which the strobe check must flag."""
     plant_dict = load_plant("plant_ss_cold_high.json")
-    result, loop = await bring_up(dut, plant_dict, 0.0)
+    result, loop = await bring_up(dut, plant_dict, 0.0, case="early_strobe_caught")
     assert result["done"], "calibration did not finish"
     assert loop.early, "no early strobe was flagged"
     shortest = min(gap for _, gap in loop.early)
