@@ -5,17 +5,23 @@
 
 import json
 import re
+import sys
 from pathlib import Path
 
 CASES = Path(__file__).resolve().parent
+sys.path.insert(0, str(CASES.parent.parent / "model"))
 
-CODE_MAX        = 127
-MV_PER_PS       = 2.56
-TAU_NS          = 165.0
-OFFSET_3SIGMA   = 13.4
-FINE_REACH      = 12
-DECISION_REACH  = 8
-SOURCE          = "written by tests/cases/make_plants.py"
+from dipdrive.plant import CODE_MAX  # noqa: E402
+
+MV_PER_PS      = 2.56
+TAU_NS         = 165.0
+OFFSET_3SIGMA  = 13.4
+SOURCE         = "written by tests/cases/make_plants.py"
+
+# Every code near the balance is listed, because the flips move about four
+# codes either way at 3 sigma of detector offset.
+FINE_REACH     = 12
+DECISION_REACH = 8
 
 
 # ------------------------------------------------------------------------------
@@ -43,7 +49,7 @@ def cm(vcm_v=0.7):
 
 
 def plant(text, skew, balance, order0, order1, vcm_v=0.7):
-    """order0 and order1 map a code to dcd_out, or are None for a flip above balance."""
+    """order0 and order1 give the dcd_out of each input order at a code."""
     middle = int(balance)
     fine = range(max(0, middle - FINE_REACH), min(CODE_MAX, middle + FINE_REACH) + 1)
     codes = sorted(set(range(0, CODE_MAX, 16)) | {CODE_MAX} | set(fine))
