@@ -6,13 +6,13 @@
 * One phase: starved edge interpolated between an early and a late start
 * ----------------------------------------------------------------------------
 
-.subckt tx_dcc_phase in early0 early1 early2 early3 early4 early5
-+ late0 late1 late2 late3 late4 late5 vbn vcas pulse vdd vss
+.subckt tx_dcc_phase in early0 early1 early2 early3 early4 early5 early6
++ late0 late1 late2 late3 late4 late5 late6 vbn vbr vcas pulse vdd vss
 
-* Stretch the evaluation window past the falling input edge by three gate
-* delays. At 1.71 V the slowest crossing comes after the input falls, and
-* without the stretch its set pulse never forms. Minimum inverters set the
-* delay, the last one at fanout 3.5 into the window gate.
+* Second input complement for the window gate. The two inverters behind it
+* are its load and set how long after the falling input the window closes.
+* At ss the latest crossing (code 0) and the recovery of the other phase both
+* sit within a few picoseconds of that edge, so this chain stays as drawn.
 XMD1N in_d1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD1P in_d1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMD2N in_d2 in_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -20,16 +20,18 @@ XMD2P in_d2 in_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 XMD3N in_d3 in_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD3P in_d3 in_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input complement at fanout 3.5 into the window gate
+* input complement, two copies at fanout 3.5 into the window gate
 XMIVN in_inv in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMIVP in_inv in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Window NAND, high from the rising input edge to the delayed falling one.
+* Window NAND, high while the input is high. It has no stretch past the
+* falling input edge, so each phase recovers for its whole low phase and the
+* short phase of a 45 % clock starts from the same state as the long one.
 * Its rise comes through the parallel PMOS, so the early edge stays sharp.
 XMWPA win in_inv vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
-XMWPB win in_d3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
+XMWPB win in_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
 XMWNA win in_inv win_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMWNB win_m in_d3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWNB win_m in_d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 CWWIN win vss 2f
 
 * Local complement of the window. It falls one gate after win rises, so every
@@ -37,15 +39,17 @@ CWWIN win vss 2f
 XMIN in_b win vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMIP in_b win vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* reference ramp, precharge restores the ramp within the shortened low phase
+* reference ramp
 XMRP ramp win vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMRS ramp win ramp_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRD vdd in_b ramp_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRK vdd vcas ramp_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRC ramp_s vcas ramp_c vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 56 devices (about 190 uA) into about 11 fF, sized for 90 ps of range at ff_cold
-XMRI ramp_c vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=56 mult=56
+* 80 devices (about 270 uA) into about 13 fF, sized for 90 ps of range at ff_cold
+XMRI ramp_c vbr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=80 mult=80
 XCR ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* clamp, holds the ramp near 0.8 V once late has fired so it recovers sooner
+XRCL vdd late ramp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWRAMP ramp vss 0.5f
 
 * late start, threshold near 1.1 V; complement at fanout 2
@@ -54,13 +58,17 @@ XMLP late ramp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.
 XMLBN late_b late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMLBP late_b late vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-* interpolating node, precharge restores 25 fF within the 170 ps low window
+* interpolating node, precharge restores 25 fF within the 300 ps low phase
 XMXP edge win vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMES edge win early_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMED vdd in_b early_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLS edge late late_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLD vdd late_b late_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* second dump, lifts late_s as soon as the window closes rather than after the ramp
+XMLE vdd in_b late_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCE edge vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* clamp, holds the crossed node off the rail for the same reason
+XECL vdd pulse edge vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWEDGE edge vss 1f
 CWEARLY early_s vss 0.5f
 CWLATE late_s vss 0.5f
@@ -73,18 +81,20 @@ XMLK vdd vcas late_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMEC early_s vcas early_c vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMLC late_s vcas late_c vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Fixed halves, so a code step moves 1/126 of the current and the reference
-* delay can be twice the span.
-XMOE early_c vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
-XMOL late_c vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=31 mult=31
+* Fixed halves of 64 and 63 units, so a code step moves 1/254 of the current.
+* With the code at either end, 191 units start early and the node still
+* crosses after the late start at every corner, which keeps the steps even.
+XMOE early_c vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
+XMOL late_c vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=63 mult=63
 
-* binary current DAC, unit 1.7 uA, L = 1 um for matching and output resistance
+* binary current DAC, unit 0.63 uA, L = 1 um for matching and output resistance
 XMB0 bit0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
 XMB1 bit1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 XMB2 bit2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 XMB3 bit3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 XMB4 bit4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
 XMB5 bit5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
+XMB6 bit6 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
 
 * steering, scaled with the bit so every bit drain sits at the same voltage
 XMSE0 early_c early0 bit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1 mult=1
@@ -93,12 +103,14 @@ XMSE2 early_c early2 bit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 XMSE3 early_c early3 bit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
 XMSE4 early_c early4 bit4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16
 XMSE5 early_c early5 bit5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32 mult=32
+XMSE6 early_c early6 bit6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64 mult=64
 XMSL0 late_c late0 bit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1 mult=1
 XMSL1 late_c late1 bit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
 XMSL2 late_c late2 bit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
 XMSL3 late_c late3 bit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
 XMSL4 late_c late4 bit4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16
 XMSL5 late_c late5 bit5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32 mult=32
+XMSL6 late_c late6 bit6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64 mult=64
 
 * sense NOR, threshold near 1 V so the crossing stays on the straight part of the ramp
 XMPN pulse edge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -115,12 +127,13 @@ XMPC pulse in_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * Corrector
 * ----------------------------------------------------------------------------
 
-.subckt tx_dcc ckb_p ckb_n code0 code1 code2 code3 code4 code5 ibias c15_p c15_n vdd vss
+.subckt tx_dcc ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 ibias c15_p c15_n vdd vss
 
-* bias from the ibias sink, vbn at four times ibias for a stiff node
+* bias from the ibias sink; vbn carries the unit current of the interpolators
 XMBD ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBM vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
-XMBN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 mult=48
+XMBM vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 20 uA into 32 units gives the 0.63 uA unit
+XMBN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
 XMBC vcas ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBK vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * decoupling, keeps the clock ripple on both bias lines under a few mV
@@ -128,6 +141,11 @@ XCVCAS vcas vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCVBN vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 CWVBN vbn vss 5f
 CWVCAS vcas vss 3f
+* ramp bias at four times ibias, apart from vbn so the ramp and the unit can be set alone
+XMBR vbr ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+XMBRN vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 mult=48
+XCVBR vbr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+CWVBR vbr vss 5f
 
 * code buffers, both polarities local and sized with the bit weight, since the
 * steering gates couple the switching nodes into these lines and a weak driver
@@ -156,13 +174,17 @@ XMC5BN code5_b code5 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.
 XMC5BP code5_b code5 vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
 XMC5TN code5_t code5_b vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMC5TP code5_t code5_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMC6BN code6_b code6 vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMC6BP code6_b code6 vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XMC6TN code6_t code6_b vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMC6TP code6_t code6_b vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
 
 * phases; a higher code moves current to the late start of the n phase and
 * away from it in the p phase, which lengthens the high time of c15_p
-XPHP ckb_p code0_t code1_t code2_t code3_t code4_t code5_t
-+ code0_b code1_b code2_b code3_b code4_b code5_b vbn vcas set vdd vss tx_dcc_phase
-XPHN ckb_n code0_b code1_b code2_b code3_b code4_b code5_b
-+ code0_t code1_t code2_t code3_t code4_t code5_t vbn vcas reset vdd vss tx_dcc_phase
+XPHP ckb_p code0_t code1_t code2_t code3_t code4_t code5_t code6_t
++ code0_b code1_b code2_b code3_b code4_b code5_b code6_b vbn vbr vcas set vdd vss tx_dcc_phase
+XPHN ckb_n code0_b code1_b code2_b code3_b code4_b code5_b code6_b
++ code0_t code1_t code2_t code3_t code4_t code5_t code6_t vbn vbr vcas reset vdd vss tx_dcc_phase
 
 * output latch, set by the p pulse and reset by the n pulse; pull-downs
 * three times the keeper PMOS so a pulse always flips it
