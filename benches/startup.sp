@@ -14,7 +14,7 @@
 .include ../circuits/tx_bias.sp
 
 .param vdd=1.8
-.param code=32
+.param code=64
 
 * ----------------------------------------------------------------------------
 * Supply, reference, bench clock
@@ -41,6 +41,7 @@ vcode2 code2 0 {vdd*(floor(code/4)  - 2*floor(code/8))}
 vcode3 code3 0 {vdd*(floor(code/8)  - 2*floor(code/16))}
 vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vcode6 code6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
 vswing0 swing0 0 0
 vswing1 swing1 0 0
 vswing2 swing2 0 {vdd}
@@ -52,7 +53,7 @@ vdata data 0 0
 
 xbias    iref swing0 swing1 swing2 bias_en vbp ibias vcmref vdd 0             tx_bias
 xclkbuf  ck_p ck_n ckb_p ckb_n vdd 0                                          tx_clkbuf
-xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 ibias c15_p c15_n vdd 0 tx_dcc
+xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 ibias c15_p c15_n vdd 0 tx_dcc
 xclkdist c15_p c15_n clk1500 clk1500b vdd 0                                   tx_clkdist
 xdiv750  clk1500 clk750 clk750b vdd 0                                         tx_div2
 xdiv375  clk750 clk375 clk375b vdd 0                                          tx_div2
@@ -79,16 +80,16 @@ cpreb   preb   0 15f
 * KLU halves the transient time of decks this size, as in the lane
 .options klu
 
-* The reset code 32 and both range ends, where the calibration parks when
+* The reset code 64 and both range ends, where the calibration parks when
 * its range runs out. A clock that stops leaves its measure empty, and the
 * ngspice error that follows voids the run.
 
 .control
 set noaskquit
 let codes = vector(3)
-let codes[0] = 32
+let codes[0] = 64
 let codes[1] = 0
-let codes[2] = 63
+let codes[2] = 127
 let k = 0
 while k lt 3
   let value = codes[k]
