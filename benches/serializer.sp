@@ -16,7 +16,7 @@ serializer testbench: clock path, dividers, 16:2 tree and tap generator
 .param tck     = {1/1.5g}
 .param duty    = 0.45
 .param tedge   = 50p
-.param code    = 32
+.param code    = 64
 .param mission = 1
 
 * Outside a mission run every even word bit is held high and every odd one
@@ -56,6 +56,7 @@ Vcode2 code2 0 {vdd*(floor(code/4)  - 2*floor(code/8))}
 Vcode3 code3 0 {vdd*(floor(code/8)  - 2*floor(code/16))}
 Vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 Vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+Vcode6 code6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
 
 Xbias iref swing0 swing1 swing2 bias_en vbp ibias vcmref vdd 0 tx_bias
 
@@ -64,7 +65,7 @@ Xbias iref swing0 swing1 swing2 bias_en vbp ibias vcmref vdd 0 tx_bias
 * ----------------------------------------------------------------------------
 
 Xclkbuf  ck_p ck_n ckb_p ckb_n vdd 0 tx_clkbuf
-Xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 ibias c15_p c15_n vdd 0 tx_dcc
+Xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 ibias c15_p c15_n vdd 0 tx_dcc
 Xclkdist c15_p c15_n clk1500 clk1500b vdd 0 tx_clkdist
 
 Xdiv750 clk1500 clk750 clk750b vdd 0 tx_div2
@@ -260,11 +261,12 @@ set noaskquit
 * With the 1010 pattern the calibrated code is the one whose main and mainb
 * averages differ least, on either side of the sign change. The difference
 * rises with the code. The search keeps the highest code known to be below
-* balance (low) and the lowest known to be above it (high), where -1 and 64
-* stand for range ends not yet tried. The first trial is code 52, near
-* balance at tt, and the second assumes 4 ps a code. Every later trial is a
-* secant step from the last two, kept strictly between low and high, so the
-* search always ends.
+* balance (low) and the lowest known to be above it (high), where -1 and 128
+* stand for range ends not yet tried. The bench clock's 45 % duty alone puts
+* main about 67 ps off balance, so the first trial is code 96, 32 codes
+* above reset at 2 ps a code, and the second also assumes 2 ps a code. Every
+* later trial is a secant step from the last two, kept strictly between low
+* and high, so the search always ends.
 *
 * The averages are taken over the last eight periods of a 9 ns run (one
 * clk187 period), because the even-odd difference on main moves by a few ps
@@ -275,12 +277,12 @@ alterparam mission = 0
 setplot const
 let clock_period = 1/1.5e9
 let cal_low     = -1
-let cal_high    = 64
+let cal_high    = 128
 let cal_low_ps  = 0
 let cal_high_ps = 0
-let cal_last    = 52
+let cal_last    = 96
 let cal_last_ps = 0
-let cal_prev    = 52
+let cal_prev    = 96
 let cal_prev_ps = 0
 let cal_trials  = 0
 let cal_stale   = 0
@@ -288,7 +290,7 @@ let cal_stale   = 0
 while cal_high - cal_low > 1
   let trial = cal_last
   if cal_trials = 1
-    let trial = cal_last - cal_last_ps/4
+    let trial = cal_last - cal_last_ps/2
   end
   if cal_trials > 1
     let trial = (cal_low + cal_high)/2
@@ -350,8 +352,8 @@ end
 if cal_low < 0
   let cal_code = 0
 end
-if cal_high > 63
-  let cal_code = 63
+if cal_high > 127
+  let cal_code = 127
 end
 if cal_stale <> 0
   echo "no calibrated code, the 1010 pattern had not reached main"
@@ -367,7 +369,7 @@ echo "dcc_calibration_trials = $&cal_trials"
 set calibrated = $&cal_code
 alterparam mission = 1
 
-foreach dcc_code 0 $calibrated 63
+foreach dcc_code 0 $calibrated 127
   alterparam code = $dcc_code
   reset
   tran 20p 51n
