@@ -30,19 +30,20 @@ CLOCK_EDGE   = 50e-12
 CLOCK_START  = 0.2e-9
 IREF         = 100e-6
 SWING_CODE   = 4
-CODE_BITS    = 6
+CODE_BITS    = 7
 CODE_EDGE    = 100e-12
 
-# Reset code first, as at power-up. Every corner balances above code 48, and
-# below code 14 at ss_cold and code 17 at ss_hot the tap generator's clock
-# pulse is too short for 1010 at main, so the coarse sweep stays at 32 and
-# above and the plant holds its code-32 values below that.
-COARSE_CODES = [32, 48, 63]
+# Reset code first, as at power-up. The bench clock's 45 % duty puts the
+# balance above the reset code, and at low codes the slow corners lose 1010
+# at main because the tap generator's clock pulse gets too short. The coarse
+# sweep therefore stays at 64 and above, and the plant holds its code-64
+# values below that.
+COARSE_CODES = [64, 96, 127]
 FINE_REACH   = 1
 
 # The first periods out of the operating point are lost and the corrector
 # then drifts by about 0.7 ps a period, so the first window opens at 4 ns.
-# At ss_cold a jump of 16 codes is still 7 ps off two periods after the
+# At ss_cold a coarse jump is still a few ps off two periods after the
 # change, so the coarse sweep waits three. A step of one code is still half
 # a step off one period after the change, so the fine sweep waits two.
 STARTUP        = 4.0e-9
@@ -222,8 +223,8 @@ def figures(plant):
     if not near:
         raise PlantError("no two measured codes are adjacent")
     slope = np.mean([vdiff[k + 1] - vdiff[k] for k in near])
-    result = {"dcc_range_low_ps": skew[32] - skew[0] if 0 in skew and 32 in skew else None,
-              "dcc_range_high_ps": skew[63] - skew[32] if 63 in skew and 32 in skew else None,
+    result = {"dcc_range_low_ps": skew[64] - skew[0] if 0 in skew and 64 in skew else None,
+              "dcc_range_high_ps": skew[127] - skew[64] if 127 in skew and 64 in skew else None,
               "dcc_balance_code": balance_code(codes, plant["skew_ps"]),
               "dcc_null_code": balance_code(codes, vdiff),
               "dcc_step_max_ps": largest_step(codes, plant["skew_ps"]),
@@ -315,7 +316,7 @@ def sweep_deck(header, netlist, folder, vdd, codes, changes, stop, output):
               "* clock path and dividers",
               "xbias    iref swing0 swing1 swing2 bias_en vbp ibias vcmref vdd 0 tx_bias",
               "xclkbuf  ck_p ck_n ckb_p ckb_n vdd 0 tx_clkbuf",
-              "xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 ibias c15_p c15_n vdd 0 tx_dcc",
+              "xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 ibias c15_p c15_n vdd 0 tx_dcc",
               "xclkdist c15_p c15_n clk1500 clk1500b vdd 0 tx_clkdist",
               "xdiv750  clk1500 clk750 clk750b vdd 0 tx_div2",
               "xdiv375  clk750 clk375 clk375b vdd 0 tx_div2",
@@ -432,10 +433,10 @@ def sweep(header, netlist, folder, vdd, codes, settle, name):
 
 
 def fine_codes(codes, vdiff):
-    """Codes around the detector's null (vdiff = 0), FINE_REACH either way, inside 0..63."""
+    """Codes around the detector's null (vdiff = 0), FINE_REACH either way, inside 0..127."""
     null = balance_code(codes, vdiff)
     centre = int(round(null))
-    low = max(0, min(centre - FINE_REACH, 63 - 2 * FINE_REACH))
+    low = max(0, min(centre - FINE_REACH, 127 - 2 * FINE_REACH))
     return list(range(low, low + 2 * FINE_REACH + 1)), null
 
 
@@ -710,7 +711,7 @@ def main():
     parser.add_argument("--folder", default="")
     parser.add_argument("--output", default="", help="plant JSON, default folder/plant_CORNER.json")
     parser.add_argument("--coarse", default=",".join(map(str, COARSE_CODES)),
-                        help="coarse codes in sweep order; leaving out 0 or 63 leaves its range unmeasured")
+                        help="coarse codes in sweep order; leaving out 0 or 127 leaves its range unmeasured")
     arguments = parser.parse_args()
 
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/plant" / arguments.corner)
@@ -728,8 +729,8 @@ def main():
         coarse = [int(code) for code in arguments.coarse.split(",")]
     except ValueError:
         raise SystemExit(f"dccplant: --coarse {arguments.coarse} is not a list of codes")
-    if len(set(coarse)) < 3 or any(not 0 <= code <= 63 for code in coarse):
-        raise SystemExit("dccplant: --coarse needs at least three distinct codes in 0..63")
+    if len(set(coarse)) < 3 or any(not 0 <= code <= 127 for code in coarse):
+        raise SystemExit("dccplant: --coarse needs at least three distinct codes in 0..127")
 
     try:
         plant = run(header, netlist, folder, vdd, arguments.corner, coarse)

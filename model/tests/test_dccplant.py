@@ -11,8 +11,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 
-from dccplant import (CLOCK_PERIOD, PlantError, balance_code, decision_threshold, edge_times,  # noqa: E402
-                      largest_step, period_widths, read_data, skew_and_vdiff, time_constants, trapezoid)
+from dccplant import (CLOCK_PERIOD, CODE_BITS, CODE_EDGE, PlantError, balance_code, code_source,  # noqa: E402
+                      decision_threshold, edge_times, figures, fine_codes, largest_step, period_widths,
+                      read_data, skew_and_vdiff, time_constants, trapezoid)
 
 VDD = 1.8
 EDGE = 40e-12
@@ -90,6 +91,36 @@ def test_largest_step_takes_adjacent_codes_only():
     skew = [-100.0, -20.0, 10.0, 13.0, 19.0, 21.0]
     assert largest_step(codes, skew) == pytest.approx(6.0)
     assert largest_step(codes, [-s for s in skew]) == pytest.approx(6.0)
+
+
+def test_ranges_run_from_the_reset_code_to_both_ends():
+    decided = {"codes": [96, 97], "dcd_out": [0, 1]}
+    plant = {"codes": [0, 64, 96, 97, 127],
+             "skew_ps": [-180.0, -70.0, -2.0, 0.5, 40.0],
+             "vdiff_mv": [-95.0, -37.0, -1.0, 0.3, 21.0],
+             "decisions": {"0": decided, "1": decided}}
+    values = figures(plant)
+    assert values["dcc_range_low_ps"] == pytest.approx(110.0)
+    assert values["dcc_range_high_ps"] == pytest.approx(110.0)
+    assert values["dcc_step_max_ps"] == pytest.approx(2.5)
+    without_top = dict(plant, codes=[0, 64, 96, 97, 126])
+    assert figures(without_top)["dcc_range_high_ps"] is None
+
+
+def test_fine_codes_stay_inside_the_range():
+    codes, null = fine_codes([64, 96, 127], [-40.0, -20.0, 0.2])
+    assert null == pytest.approx(96 + 31 * 20 / 20.2)
+    assert codes == [125, 126, 127]
+    codes, _ = fine_codes([64, 96, 127], [-10.0, 22.0, 50.0])
+    assert codes == [73, 74, 75]
+
+
+def test_top_code_bit_follows_the_code():
+    assert CODE_BITS == 7
+    text = code_source(6, [64, 96, 127, 0], [1e-9, 2e-9, 3e-9], VDD)
+    numbers = np.array(text[4:-1].split(), dtype=float).reshape(-1, 2)
+    expected = [[0.0, VDD], [3e-9 - CODE_EDGE / 2, VDD], [3e-9 + CODE_EDGE / 2, 0.0]]
+    assert np.allclose(numbers, expected, rtol=1e-6, atol=1e-15)
 
 
 def test_threshold_and_polarity_both_orders():
