@@ -52,8 +52,10 @@ PAD_MARGIN = 0.1e-9
 
 # Register values of runs that skip training (behavioural swap runs and
 # --fixed). Sign-off runs take the DCC code from the logic's calibration of
-# the corner's plant and the taps from the model's search.
-DCC_CODE = 52
+# the corner's plant and the taps from the model's search. The fixed DCC
+# code sits 32 codes above reset, about the 67 ps that the bench clock's
+# 45 % duty needs at 2 ps a code.
+DCC_CODE = 96
 POST_CODE = 15
 PRE_CODE = 3
 SWING_CODE = 4
@@ -148,7 +150,7 @@ def deck(header, netlist, folder, vdd, clock_phase, behavioural, registers, data
     lines.append("")
 
     driven = controls or {}
-    static = {f"code{index}": level for index, level in enumerate(bits_of(registers["dcc"], 6))}
+    static = {f"code{index}": level for index, level in enumerate(bits_of(registers["dcc"], 7))}
     static |= {f"swing{index}": level for index, level in enumerate(bits_of(SWING_CODE, 3))}
     static |= {f"post{index}": level for index, level in enumerate(bits_of(registers["post"], 4))}
     static |= {f"pre{index}": level for index, level in enumerate(bits_of(registers["pre"], 2))}
@@ -164,7 +166,7 @@ def deck(header, netlist, folder, vdd, clock_phase, behavioural, registers, data
 
     ports = " ".join(f"d{bit}" for bit in range(16))
     lines += ["xlane " + ports,
-              "+ ck_p ck_n iref code0 code1 code2 code3 code4 code5 swing0 swing1 swing2 bias_en idle",
+              "+ ck_p ck_n iref code0 code1 code2 code3 code4 code5 code6 swing0 swing1 swing2 bias_en idle",
               "+ post0 post1 post2 post3 pre0 pre1 dcd_sel0 dcd_sel1 swap strobe dcd_out clk187",
               "+ txp txn vdd 0 tx_lane",
               "cclk187 clk187 0 20f",

@@ -46,14 +46,15 @@ cn ckb_n vss 15f
 .ends tx_clkbuf
 
 * The clock is smoothed and sliced at a threshold that the code moves, which
-* lengthens the high time of c15_p by about 1.5 ps a code above 32.
-.subckt tx_dcc ckb_p ckb_n code0 code1 code2 code3 code4 code5 ibias c15_p c15_n vdd vss
+* lengthens the high time of c15_p by about 1.5 ps a code above 64.
+.subckt tx_dcc ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 ibias c15_p c15_n vdd vss
 bsmooth xs vss v = v(ckb_p,vss)
 rsmooth xs smooth 1k
 csmooth smooth vss 80f
 bcode code vss v = (v(code0,vss) > 0.9) + 2*(v(code1,vss) > 0.9) + 4*(v(code2,vss) > 0.9)
 + + 8*(v(code3,vss) > 0.9) + 16*(v(code4,vss) > 0.9) + 32*(v(code5,vss) > 0.9)
-bp xp vss v = v(vdd,vss)*(0.5+0.5*tanh(20*(v(smooth,vss)-v(vdd,vss)*0.5+0.0084*(v(code,vss)-32))))
++ + 64*(v(code6,vss) > 0.9)
+bp xp vss v = v(vdd,vss)*(0.5+0.5*tanh(20*(v(smooth,vss)-v(vdd,vss)*0.5+0.0084*(v(code,vss)-64))))
 bn xn vss v = v(vdd,vss)-v(xp,vss)
 rp xp c15_p 1k
 rn xn c15_n 1k

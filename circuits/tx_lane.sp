@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ ck_p ck_n iref code0 code1 code2 code3 code4 code5 swing0 swing1 swing2 bias_en idle
++ ck_p ck_n iref code0 code1 code2 code3 code4 code5 code6 swing0 swing1 swing2 bias_en idle
 + post0 post1 post2 post3 pre0 pre1 dcd_sel0 dcd_sel1 swap strobe dcd_out clk187
 + txp txn vdd vss
 
@@ -12,7 +12,7 @@
 * ----------------------------------------------------------------------------
 
 xclkbuf  ck_p ck_n ckb_p ckb_n vdd vss                                        tx_clkbuf
-xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 ibias c15_p c15_n vdd vss tx_dcc
+xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 ibias c15_p c15_n vdd vss tx_dcc
 xclkdist c15_p c15_n clk1500 clk1500b vdd vss                                 tx_clkdist
 xdiv750  clk1500 clk750 clk750b vdd vss                                       tx_div2
 xdiv375  clk750 clk375 clk375b vdd vss                                        tx_div2
