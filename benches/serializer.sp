@@ -530,9 +530,9 @@ foreach dcc_code 0 $calibrated 127
 * inputs, so it is repeated at the end of the expected stream.
 *
 * UI k opens at clk1500 crossing k+1 (a rising edge for even k) plus the
-* delay to main. At the range ends the two halves of the period differ by
-* 200 ps and more, so every UI is sampled midway between its own opening
-* and closing edges. The rising and falling delays are taken at the end of
+* delay to main. At code 0 the two halves of the period differ by well
+* over 100 ps, so every UI is sampled midway between its own opening and
+* closing edges. The rising and falling delays are taken at the end of
 * word 0 (UI 36, rising) and after the first bit of word 2 (UI 53, falling).
 
   compose words values 65535 0 1 21845 15450 50085 32768 255 255
