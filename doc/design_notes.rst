@@ -38,7 +38,7 @@ lane ran 1.7 times faster with the larger step and 1.5 times faster again
 with KLU.
 
 1.3 Behavioural runs stopped on a time step of 1e-23 s
------------------------------------------------------
+------------------------------------------------------
 
 Symptom: every mixed run with transistor predrivers and a behavioural tree
 stopped with ``Timestep too small`` at 7.58 ns, the first change of the
@@ -570,6 +570,99 @@ from a MIM switched once a period, so that the ramp time depends on a
 capacitor ratio, a voltage ratio and the period) would meet the row, and
 needs a change of the tx_dcc bias.
 
+7.9 The span followed where the crossing sat, not the reference
+---------------------------------------------------------------
+
+Symptom: with 64 codes the range was 108 ps at ff_cold against 253 ps at
+ss_cold, and the step grew to 14.8 ps at ss_cold.
+
+Cause: exploratory transients of tx_clkbuf, tx_dcc and tx_clkdist alone (45 %
+bench clock, one transient a code, timed after 3 ns, outside the benches) put
+the late start at 131 to 167 ps after the window opens over eight corners, so
+the mirrored reference moves by about 12 % either way. The spread came from
+the interpolating node. At the codes where most units start early it crossed
+before the late start (the p cell at code 63 at 120 ps at ss_cold, 24 ps ahead
+of its late start), and there the crossing follows one over the early
+current rather than the split of the units.
+
+Fix: 128 codes over 254 units, fixed halves of 64 early and 63 late units, and
+a unit current of 0.63 uA on a line of its own, so the node crosses after the
+late start at every code at tt and at the fast corners. The ramp moved to a
+mirror of its own (vbr) and grew to 80 devices, which sets 94.6 and 91.4 ps of
+range at ff_cold.
+
+7.10 The corrector doubled the duty error of its input at ss
+------------------------------------------------------------
+
+Symptom: at code 64 at ss_cold the even-odd difference was -140 ps with the
+45 % bench clock, +28 ps with a 50 % one and +200 ps with 55 % (exploratory
+runs as in 7.9), a gain of 2.5 on the input's error.
+
+Cause: the cell whose input has the shorter low phase had not recovered when
+its window opened again. Its late steering node started at 0.55 V against
+0.70 V, and its ramp and ramp switch node started lower, so it fired 15 to 18
+ps earlier than the other cell.
+
+Fix: the window follows the input with no stretch, clamps hold the ramp and
+the crossed node off the rail, and a second dump lifts the late steering node
+when the window closes. The gain fell to 2.2 at ss_cold, 1.3 at tt and 1.15
+at ff_cold. A window set by the rising edge and cleared after the crossing
+made both cells independent of the input's duty at ss_cold, but its chain
+from the crossing back to the precharge was longer than a period at tt, so it
+was not kept.
+
+7.11 A period-locked ramp current was not kept
+----------------------------------------------
+
+Symptom: the plan's reference, a 32 fF MIM charged to VDD while ckb_p is low
+and dumped into a diode-connected mirror while it is high, gave late starts
+of 126 ps at ff_cold, 135 ps at tt and 213 ps at ss_cold (exploratory runs as
+in 7.9), a wider spread than the mirrored current's 131 to 167 ps.
+
+Cause: the ramp itself is under half of the late start, the rest being the
+delays of the window, the ramp switch and the late inverter, which no
+reference sets. The pumped mirror also has no current in the DC operating
+point, because the clock is still, and took 10 to 15 ns to settle, so every
+bench that starts from the operating point would have started from an
+unsettled corrector.
+
+Fix: none. The ramp stays on a current mirrored from ibias.
+
+7.12 The low end of the range at the slow corners
+-------------------------------------------------
+
+Symptom: the steps are 2.2 ps at tt and 1.6 ps at ff_cold but 7.2 ps at code 1
+at ss_hot, 7.5 ps at ss_cold and 60 ps at ss (1.89 V, -40 C, high passives),
+against 3 ps (exploratory runs as in 7.9, codes 0 to 2, 63 to 65, 126 and 127).
+
+Cause: with the 45 % clock, code 64 already sits 85 to 140 ps below an even
+clock at ss, so code 0 leaves clk1500 high for 150 to 180 ps. The p cell's
+crossing at code 0 comes close to its window's end, the set pulse narrows, and
+the output latch and tx_clkdist shorten the short high phase further. The
+range at ss is about twice that at ff_cold, so no unit current meets both the
+90 ps range at ff_cold and 3 ps steps at ss.
+
+Status: open, recorded as the fourth attempt on dcc_step.
+
+7.13 The serializer cannot hold its margins at both range ends
+--------------------------------------------------------------
+
+Symptom: serializer_setup fails at code 0 at every slow corner, as it did with
+64 codes.
+
+Cause: the tap generator's two half-period hops share one clock period. In the
+serializer bench of the 64-code circuits at ss_hot (signoff sim of e2c595d,
+calibrated code 53,
+clk1500 even-odd difference +48.8 ps), tapgen_fall had 0.154 ns of setup and
+tapgen_rise 0.175 ns. Each moves by half the even-odd change in opposite
+directions, so both stay at 0.15 ns only for even-odd differences from +41 to
++99 ps, a 58 ps window. The range rows put the two ends at least 180 ps apart,
+so at least one end misses by 60 ps or more whatever the corrector does. At
+tt the window is -121 to +155 ps and at ss_cold -76 to +107 ps.
+
+Status: open. Meeting it needs a tap generator about 60 ps faster on each
+half-period hop at ss_hot.
+
 8. Lane at the slow corner
 ==========================
 
@@ -664,7 +757,7 @@ constants). A register can still lengthen it, and the logic bench still
 checks that no strobe comes less than 1 us after a change.
 
 9.6 A range-out sent data from the range end
----------------------------------------------
+--------------------------------------------
 
 Symptom: on the bench's never-flipping plant the logic ended the calibration
 with code 0, range flag 1, running 1 and idle 0. On a plant with the
@@ -760,6 +853,122 @@ The change adds 67 cells to the routed logic (1163 against 1096). The flow
 bench (``python3 flow/run.py`` at commit bd0e515, whose RTL is that of
 7930797) gave 0.199 ns of setup slack at the slow corner, 0.123 ns of hold
 slack at the fast corner and no router violations, in 643 CPU seconds.
+
+9.8 The logic carried a six-bit corrector code
+----------------------------------------------
+
+Symptom: the corrector now has 128 codes of about 1.5 to 2.5 ps, but the
+logic, the plant model and the bench's plants held code[5:0], a reset and start code of 32 and range ends
+at 0 and 63. A code from the wider corrector could be neither forced nor
+searched, and the bench's plants had steps of 1.5 to 3.4 ps.
+
+Cause: the code width and every constant tied to it (reset code, upper range
+end, the width of the flip-code mean, the register fields) were written for
+64 codes.
+
+Fix: tx_dcc_cal, tx_regs and tx_ctrl carry code[6:0]. The code and the entry
+code reset to 64, the upper range end is 127, and the mean of the flip codes
+is formed in eight bits, so (127 + 127 + 1) / 2 cannot wrap. The DCC register
+keeps the override in bit 7 and holds the code in bits 6:0 (reset 0x40), and
+the read-back registers of flip0, flip1 and the present code return 7 bits.
+The loop is unchanged: both input orders, the settling wait of each decision,
+the mean of the two flip codes, the range flag and the range-out park. The
+plant model (model/dipdrive/plant.py) takes codes 0 to 127 and resets to 64.
+The seven synthetic plants in tests/cases are now written by
+tests/cases/make_plants.py, which says so in each plant's corner text, and
+each keeps its purpose on 128 codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Plant
+     - Purpose
+     - Steps (ps a code)
+   * - plant_ss_cold_high
+     - balance near code 82.6, above the start code
+     - 1.10 to 1.59
+   * - plant_ss_cold_low
+     - balance near code 39.2, below the start code
+     - 1.26 to 1.73
+   * - plant_reversed
+     - skew falls with code, balance near 54.8
+     - 1.35
+   * - plant_swap_tied
+     - both orders decide alike, balance near 82.6
+     - 1.10 to 1.59
+   * - plant_no_flip
+     - skew positive at every code, runs out at code 0
+     - 1.00
+   * - plant_cm_high
+     - common mode 100 mV above vcmref
+     - 1.10 to 1.59
+   * - plant_no_bias
+     - common mode never reaches the lower trip point
+     - 1.10 to 1.59
+
+The calibration cases start from codes 64, 0 and 127 on both the high and
+the low plant at offsets of +13.4, 0 and -13.4 mV. range_runs_out now expects
+code 64 after the park, and swap_tied_keeps_flip expects flip1 at 127. The
+register case forces codes 13, 0 and 127, and the override after a range-out
+forces code 100, so bit 6 is written, read back and sent to the code output.
+
+9.9 Search time with 128 codes
+------------------------------
+
+Each decision of the search takes 384 cycles of clk187 at the reset settling
+wait of two units (376 cycles of settling, the strobe, the synchronizer and
+the step). The logic bench now prints the search time of each case, counted
+from the sequencer's start pulse to the done bit, in cycles and in
+microseconds. The times below come from ``signoff sim
+signoff/dipdrive.toml logic --out build/logic7_head`` at commit 2aaf6a6 (no
+transistor corner bears on the bench), which passed every case (failures 0,
+cases 31, unknown outputs 0) in 155 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Cases
+     - Cycles
+     - us
+   * - high plant, start 64
+     - 8448 to 13056
+     - 45.1 to 69.6
+   * - high plant, start 0
+     - 33024 to 37632
+     - 176.2 to 200.7
+   * - high plant, start 127
+     - 18432 to 23040
+     - 98.3 to 122.9
+   * - low plant, start 64
+     - 10752 to 14208
+     - 57.4 to 75.8
+   * - low plant, start 0
+     - 16512 to 19968
+     - 88.1 to 106.5
+   * - low plant, start 127 (longest, offset +13.4 mV)
+     - 34944 to 38400
+     - 186.4 to 204.8
+   * - range_runs_out, 64 down to 0
+     - 24961
+     - 133.1
+   * - swap_tied_keeps_flip, order 1 up to 127
+     - 24960
+     - 133.1
+   * - reversed_slope
+     - 6144 and 9600
+     - 32.8 and 51.2
+
+The longest search the loop can make runs both orders across the whole
+range, 256 decisions or 98304 cycles (524 us) at the reset settling wait.
+tx_sequencer has no time-out on the search itself, and its bias and CM
+time-outs (up to 255 us each) end before the search starts, so none of them
+cuts a search short. The bench's limit for a bring-up is now 200000 cycles,
+twice the longest possible search, and calibrate() allows 300000 cycles for
+both 255 us waits (96000 cycles) and two whole searches. A settling wait
+raised to 15 units makes each decision 2828 cycles long, and a whole
+two-order search 3.9 ms, which neither limit covers.
 
 10. Duty-cycle plant
 ====================
@@ -879,7 +1088,7 @@ Symptom: a floor near 5e-14, only 20 times below the 1e-12 target.
 Fix: no clipping; the floor is now about 1e-15.
 
 11.6 The model's eye was 24 to 38 % taller than the lane's
------------------------------------------------------------
+----------------------------------------------------------
 
 Symptom: against the lane's own PRBS7 bits, the model's eye was 27.3 % taller
 at tt, 38.4 % at ss_cold and 23.6 % at ff_cold. The long-run levels agreed
@@ -1085,7 +1294,7 @@ commit 33b7f33. The run-length delay of the lanes' PRBS runs is -0.8 ps at
 tt, 11.8 ps at ss_hot, 13.8 ps at ss_cold and -0.4 ps at ff_cold.
 
 11.15 The model's comparison read a waveform file the lane no longer wrote
--------------------------------------------------------------------------
+--------------------------------------------------------------------------
 
 Symptom: with the lane split into a transistor deck and a far-end deck
 (16.4), the model's comparison still read one lane.dat holding the time, the
@@ -1101,7 +1310,7 @@ comparison does, which still covers every bit that reaches the far end
 within it. The tt lane on commit 812dcff gave 4.32 % and 0.34 %.
 
 11.16 The tap-stream delay outputs carried no wire load
------------------------------------------------------
+-------------------------------------------------------
 
 Symptom: in circuits/tx_output.sp the lines from the tap generator carried
 their estimated loads on the inputs of the delay inverters of note 11.13
@@ -1514,6 +1723,39 @@ whatever CTS_CLUSTER_SIZE was set to.
 
 Fix: the limit is 20, which every leaf meets.
 
+14.4 Flow figures with the seven-bit code
+-----------------------------------------
+
+The wider code adds 67 cells (1230 against 1163). ``make flow`` on the RTL of
+commit 19d9590 (tree of commit 2aaf6a6) gave the figures below, in 499 s of
+wall time and 749 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Setup slack, 5 % derate (limit >= 0 ns)
+     - 0.126 ns
+     - 1.016 ns
+   * - Hold slack, 5 % derate (limit >= 0 ns)
+     - 0.170 ns
+     - 0.080 ns
+   * - Power, OpenSTA default activity
+     - 2.93 mW
+     - 4.29 mW
+   * - Violations left by the detailed router (limit 0)
+     - 0
+     -
+   * - Cells, without fill and tap cells
+     - 1230
+     -
+   * - Cell area, utilisation
+     - 12972 um2, 51 % of the core
+     -
+
 15. Benches
 ===========
 
@@ -1801,6 +2043,47 @@ used a scratch
 configuration with the logic bench, its three rows and the one_detector_order
 entry taken unchanged from signoff/dipdrive.toml and its limits, because a
 full ``--only faults`` reruns the model rows at every corner.
+
+15.8 A sweep of every code would double the clock bench
+-------------------------------------------------------
+
+Symptom: the clock bench ran every one of the 64 codes, 309.1 CPU seconds
+at tt (commit 65e6f80, the former six-bit tx_dcc). Every code of 128 would
+take about twice that.
+
+Cause: each code runs its own 4.25 ns transient with 2 ns of settling, and
+the rows need the range from code 64 to both ends, the largest step between
+neighbouring codes and the centred code, not every code.
+
+Fix: the deck runs two passes. The first takes every eighth code (0 to 120,
+and 127), both codes around every carry of bits 3 to 6 (7 and 8 up to 119
+and 120) and the four codes at each range end, 38 codes. The second runs
+every code within eight of the first pass's code nearest zero. On a
+monotonic curve the zero crossing lies between two first-pass codes at most
+eight apart, so it falls inside that run and dcc_code_centred is the true
+nearest code. The second pass adds at most 12 codes, so a corner never runs
+more than 50. dcc_step_max_ps is the largest difference of two measured
+codes one apart. The figures keep their names, and every code keeps its own
+transient and settling.
+
+At tt the bench took 309.1 CPU seconds with 64 codes (commit 65e6f80) and
+273.6 CPU seconds with the first 128-code corrector (commit f428aed, sizes
+before the final ones).
+
+15.9 The serializer's calibration search started on the former scale
+--------------------------------------------------------------------
+
+Symptom: the search began at code 52 and took its second trial at 4 ps a
+code, values of the six-bit corrector.
+
+Cause: with 128 codes a code moves the duty by about 1.5 to 2.5 ps, and the
+reset code is 64.
+
+Fix: the bench clock's 45 % duty alone puts main about 67 ps off balance,
+so the first trial is code 96 (32 codes above reset at 2 ps a code), and
+the second trial also assumes 2 ps a code. The range ends not yet tried are
+-1 and 128, a search that runs out parks on 0 or 127, and the mission runs
+are at 0, the calibrated code and 127. The secant steps are unchanged.
 
 16. Sign-off time
 =================
