@@ -58,9 +58,9 @@ circuits/. Every block has the supply pins vdd and vss last.
      - restores complementary CMOS edges of the input clock
      - ck_p ck_n ckb_p ckb_n
    * - tx_dcc
-     - current-starved duty-cycle corrector, 6-bit code, starving currents
+     - current-starved duty-cycle corrector, 7-bit code, starving currents
        mirrored from ibias
-     - ckb_p ckb_n code0..code5 ibias c15_p c15_n
+     - ckb_p ckb_n code0..code6 ibias c15_p c15_n
    * - tx_clkdist
      - clk1500 buffers for the tap generator and the first divider
      - c15_p c15_n clk1500 clk1500b
@@ -112,9 +112,9 @@ of their own. The ports of tx_lane are listed in the next table.
    * - iref
      - in
      - 100 uA reference current into the pin
-   * - code0..code5
+   * - code0..code6
      - in
-     - DCC code, 32 at reset. A higher code lengthens the high time of clk1500
+     - DCC code, 64 at reset. A higher code lengthens the high time of clk1500
    * - swing0..swing2
      - in
      - unit current 154 uA x (0.6 + 0.1 code), code 4 gives 8 mA in all
@@ -329,9 +329,18 @@ unit nodes, and the rest the devices, whose lvt switches are sized for a
 5. Duty-cycle correction and common-mode check
 ==============================================
 
-The corrector interpolates between an early and a late current-starved edge,
-with the 6-bit code splitting the starving current between them. Its currents
-are mirrored from ibias, so range and step follow capacitance and supply.
+The corrector interpolates between an early and a late current-starved edge.
+Each input phase has a cell whose interpolating node (about 25 fF) is
+precharged while its input is low and discharged while it is high by 254
+unit currents of 0.63 uA. An early group starts with the rising input edge and
+a late group with the crossing of a reference ramp, 130 to 170 ps later
+depending on corner. Fixed halves of 64 early and 63 late units and a 7-bit
+binary DAC of 127 units make the split. The code moves units into the early
+group of the p cell and the late group of the n cell, so a step moves each
+crossing by about 1/254 of the late start and the even-odd difference by about
+2 ps at tt. The unit and ramp currents are mirrored from ibias, so range and
+step follow capacitance, supply and gate delay rather than the clock period
+(design notes 7.9 to 7.12).
 During calibration the logic sends 1010 with the driver in idle and the
 detector compares the RC averages of main and mainb (poles at 7 ns and
 143 ns). The code is stepped until the decision flips in each input order,
@@ -350,7 +359,7 @@ measured trip points lie within -81.4 and +79.1 mV of vcmref at every corner
 
 The logic is synthesisable SystemVerilog in rtl/, one module a file, in one
 clock domain on clk187 with an asynchronous active-low reset (rst_n). Every
-output is driven from reset, and the DCC code resets to 32, so clk187 runs
+output is driven from reset, and the DCC code resets to 64, so clk187 runs
 from reset with bias_en low.
 
 .. list-table::
@@ -406,8 +415,8 @@ rdata[7:0]). Read data appear one cycle after the address.
      - RW
    * - 0x3
      - DCC code (start of the search, or the forced code), override (skip calibration)
-     - 5:0, 7
-     - 32, 0
+     - 6:0, 7
+     - 64, 0
      - RW
    * - 0x4
      - bias time-out (us)
@@ -431,8 +440,8 @@ rdata[7:0]). Read data appear one cycle after the address.
      - RO
    * - 0x8, 0x9, 0xA
      - flip code of input order 0, of order 1, present DCC code
-     - 5:0
-     - 0, 0, 32
+     - 6:0
+     - 0, 0, 64
      - RO
 
 6.2 Bring-up sequence
@@ -457,7 +466,7 @@ changes, and the lower of the two codes on either side of the change is the
 flip code of that order. The search is repeated with swap at 1, and the code
 is set to (flip0 + flip1 + 1) / 2, rounded down. With swap at 0, dcd_out high
 means that main's average is above mainb's, and the code is stepped down. A
-search that reaches code 0 or 63 without a change stops there and sets the
+search that reaches code 0 or 127 without a change stops there and sets the
 range flag. The code then returns to flip0 when order 0 had flipped, or to
 the code the search started from when order 0 ran out, and the sequencer
 parks the driver in idle (running 0), as after a bias or CM time-out, so that
@@ -476,7 +485,7 @@ no data is sent from a range end. The outcomes are listed below.
      - 0
      - data
    * - order 0 runs out
-     - start code (32 after reset)
+     - start code (64 after reset)
      - 1
      - parked in idle
    * - order 0 flips, order 1 runs out

@@ -663,6 +663,29 @@ tt the window is -121 to +155 ps and at ss_cold -76 to +107 ps.
 Status: open. Meeting it needs a tap generator about 60 ps faster on each
 half-period hop at ss_hot.
 
+7.14 clk1500b stopped at the lowest codes at ss_cold
+----------------------------------------------------
+
+Symptom: at ss_cold, codes 0 to 8 left clk1500b high while clk1500 still
+toggled (design review finding 33), and the start-up bench found no clk187
+at code 0 at ss_cold (signoff sim of fd913d9).
+
+Cause: at those codes c15_p is high for 110 to 140 ps and does not reach the
+rail, because the p cell's crossing comes late and its sense NOR switches on
+the flat tail of the interpolating node (finding 32). tx_clkdist drops so
+short a phase.
+
+Attempts, none kept (exploratory transients of the clock path at ss_cold,
+ss_hot, tt and ff_cold, codes 0 to 8, 63 to 65, 126 and 127, checking both
+clk1500 and clk1500b): a NOR pull-up of 6 and 10 um or 8 and 12 um in place
+of 2.5 and 5 um, and a NOR pull-down of 0.6 and 1.5 um length, left codes 0
+to 8 without clk1500b at ss_cold and ss_hot; a hold of four inverters that
+kept c15_p and c15_n in each state for a set time stopped the clock at every
+code; the window chain without its two load inverters closed the window
+before the code-0 crossing at ss_cold.
+
+Status: open (startup_clock at ss_cold, the serializer rows at code 0).
+
 8. Lane at the slow corner
 ==========================
 

@@ -434,9 +434,10 @@ not been redesigned yet.
      - The corrector's step and range rows need a 3.3 % window with 64 codes
      - 31 steps from code 32 to 63 must add to 90 ps with none over 3 ps.
      - moderate
-     - Not built yet: 128 codes and a reference delay locked to the clock
-       period.
-     - clock bench rows dcc_range_low, dcc_range_high and dcc_step (open)
+     - 128 codes built (section 6). The reference delay locked to the clock
+       period was not built (finding 39).
+     - clock bench rows dcc_range_low and dcc_range_high (met) and dcc_step
+       (open at ss, findings 35 and 36)
    * - 31
      - Sign-off does not fit a 2-core machine
      - 256 CPU minutes for .ci/run on a clean clone.
@@ -454,3 +455,126 @@ not been redesigned yet.
        attempts.
      - .ci/run on a clean clone under /usr/bin/time (README); open item
        ci:signoff_time with doc/attempts/signoff_time_1.txt to _3.txt
+
+6. Review of the 128-code corrector
+===================================
+
+The 128-code tx_dcc was shown, before it was integrated, to one reviewer with
+no part in it, who saw the specification, the plan and the design (its
+netlist, with tx_clkbuf and tx_clkdist, and a note of its sizing and of the
+figures of exploratory runs at ten corners). The reviewer ran transients of
+the clock path of their own: every code at ss_cold, sets of codes at tt,
+ss_hot, ss (1.89 V, -40 C, high passives), ff and ss corners of their choice,
+runs with a 55 % clock, runs with the references held by ideal capacitors and
+DC operating points for the unit's gm/Id. No divider, tap generator or
+serializer was in the reviewer's runs, no Monte Carlo was run and nothing was
+extracted. Findings 32 to 42 continue the numbering of the record. Their fixes
+were not built before the release runs that the README records; the last
+column names the row or run that shows each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The sense NOR switches on the flat tail of the interpolating node
+     - With the pulse at VDD/2 the node sits at 0.32 to 0.62 V and falls at
+       1.3 to 2.9 mV/ps. The delay from 1.0 V to the pulse is 90 ps at
+       ff_cold and 153 to 167 ps at ss_cold, and at code 0 the set pulse is a
+       runt of 1.41 V when the window closes.
+     - serious
+     - Open. A stronger pull-up or a longer pull-down in the NOR moved nothing
+       at ss_cold codes 0 to 8 (design note 7.14).
+     - clock bench at ss; startup_clock at ss_cold
+   * - 33
+     - Codes at the low end stop clk1500b at the slow corners
+     - ss_cold codes 0, 4 and 8 leave clk1500b high (1.35 to 1.69 V at its
+       lowest) while clk1500 still toggles, so the clock bench's figure looks
+       valid. With a 55 % clock, code 127 stops clk1500 at ss (1.89 V, -40 C).
+     - serious
+     - Open. Confirmed on the project's own runs: clk187 does not start at
+       code 0 at ss_cold (startup bench), and the serializer finds no edges
+       at code 0 at ss_hot and ss_cold.
+     - startup_clock and the serializer rows (open)
+   * - 34
+     - Start-up at the low codes gives runts and missing edges
+     - At ss_cold code 0 the first set pulse does not flip the latch; at ss
+       (1.89 V, -40 C) code 0 clk1500 has no edge until 3.06 ns. Start-up
+       at code 64 is clean at every corner tried.
+     - moderate
+     - Open, with finding 33. The logic starts at code 64.
+     - startup bench
+   * - 35
+     - The step and the span miss at the slow corners
+     - Every code of ss_cold: steps over 3 ps from code 1 to 23 (7.5 down to
+       3.1 ps); 7.2 ps at ss_hot; 26 ps at ss (1.89 V, -40 C) after 17 ns.
+     - serious
+     - Open; the fourth recorded attempt on dcc_step (design note 7.12).
+     - clock bench row dcc_step
+   * - 36
+     - Unit mismatch breaks the step at the major carries
+     - From the kit's matching data a w=1 l=1 unit has 4.5 mV sigma of Vt,
+       7.9 to 9.3 % of its current. At 63 to 64, sigma of the step is 0.63 to
+       0.74 of the step, about a 39 % chance of a step over 3 ps at ss_cold
+       and 18 % at tt (a calculation, not a Monte Carlo).
+     - serious
+     - Open. Longer units at lower gm/Id and unary top bits are the
+       suggested fix.
+     - none yet; no mismatch run of the clock bench
+   * - 37
+     - Clock ripple on vcas sets part of the code gain
+     - vcas carries 18 to 26 mV of ripple. With ideal capacitors on the
+       references the range at tt grows from 125.8 and 117.2 ps to 146.5 and
+       139.9 ps and the mid-range step at ss_cold from 2.49 to 2.92 ps.
+     - moderate
+     - Open. Separate gates for the cascodes and the clamps and more
+       decoupling on vcas are suggested.
+     - clock bench
+   * - 38
+     - The DC operating point is not the settled bias
+     - vcas rises 3.5 mV over about 8 ns at tt; at ss (1.89 V, -40 C) code 0
+       reads -410.6 ps at 3 ns and -334.9 ps at 17 ns.
+     - moderate
+     - Open. The clock bench still measures after 2 ns.
+     - clock bench
+   * - 39
+     - No reference follows the period
+     - The span spreads from 91 to 264 ps and the nominal step from 1.4 to
+       26 ps over the corners while the late start spreads by a quarter. The
+       switched-capacitor trial of design note 7.11 fed a ramp of mostly MOS
+       capacitance judged by an inverter threshold, which no switched current
+       sets, and a fixed mirror in parallel would place its DC point.
+     - serious
+     - Not built. The plan's form needs the ramp as a MIM in ratio to the
+       switched capacitor and the late threshold as a fraction of the same
+       voltage.
+     - open item plan:dcc_period_reference in signoff/pending
+   * - 40
+     - The window closes 170 to 225 ps after the input falls
+     - At ss_cold the n cell recovers for 166 ps, its ramp starts at 1.744 V
+       against 1.803 V and its late start is 11 ps shorter.
+     - minor
+     - Open. Closing the window sooner cut the code-0 crossing at ss (design
+       note 7.14).
+     - clock bench (dcc_even_odd_mid_ps)
+   * - 41
+     - The output latch is asymmetric
+     - Set to c15_p rising takes about 100 ps, reset to c15_p falling about
+       40 ps at tt. Code 64 sits at -59 to -115 ps over corners, against -67 ps
+       from the input alone, and balance at ss_cold is 18 codes from the top.
+     - minor
+     - Open.
+     - clock bench (dcc_even_odd_mid_ps, dcc_code_centred)
+   * - 42
+     - The serializer cannot keep its margins at the range ends
+     - An estimate: at code 0 clk1500 is high for 108 to 167 ps at the slow
+       corners, against the tap generator's half-period hops.
+     - serious
+     - Open (design note 7.13).
+     - serializer rows (open at code 0)
