@@ -189,7 +189,15 @@ XPHN ckb_n code0_b code1_b code2_b code3_b code4_b code5_b code6_b
 * output latch, set by the p pulse and reset by the n pulse; pull-downs
 * three times the keeper PMOS so a pulse always flips it
 XMSN c15_n set vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMRN c15_p reset vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRN c15_p reset_d vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The set reaches c15_p through two stages (c15_n, then the keeper PMOS), so
+* the reset passes two inverters to match. Without them c15_p fell 60 ps
+* early, code 64 sat 50 ps below the input's own duty at ss_cold and the low
+* codes left clk1500 high for too short a time to clock clk1500b.
+XMRDN reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRDP reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMREN reset_d reset_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREP reset_d reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLPN c15_p c15_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLPP c15_p c15_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XMLNN c15_n c15_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
