@@ -33,21 +33,21 @@ SWING_CODE   = 4
 CODE_BITS    = 7
 CODE_EDGE    = 100e-12
 
-# Reset code first, as at power-up. The bench clock's 45 % duty puts the
-# balance above the reset code, and at low codes the slow corners lose 1010
-# at main because the tap generator's clock pulse gets too short. The coarse
-# sweep therefore stays at 64 and above, and the plant holds its code-64
-# values below that.
-COARSE_CODES = [64, 96, 127]
+# Reset code first, as at power-up. Every corner balances within a few codes
+# of reset, and at the range ends the slow corners lose 1010 at main because
+# the tap generator's clock pulse gets too short, so the coarse sweep stays
+# 24 codes either side and the plant holds its end values beyond them.
+COARSE_CODES = [64, 40, 88]
 FINE_REACH   = 1
 
 # The first periods out of the operating point are lost and the corrector
 # then drifts by about 0.7 ps a period, so the first window opens at 4 ns.
 # At ss_cold a coarse jump is still a few ps off two periods after the
-# change, so the coarse sweep waits three. A step of one code is still half
+# change, and the jump of 48 codes is the largest, so the coarse sweep waits
+# four. A step of one code is still half
 # a step off one period after the change, so the fine sweep waits two.
 STARTUP        = 4.0e-9
-COARSE_SETTLE  = 3 * CLOCK_PERIOD
+COARSE_SETTLE  = 4 * CLOCK_PERIOD
 FINE_SETTLE    = 2 * CLOCK_PERIOD
 MEASURED       = 2
 SETTLED_PS     = 2.0

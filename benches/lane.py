@@ -53,9 +53,8 @@ PAD_MARGIN = 0.1e-9
 # Register values of runs that skip training (behavioural swap runs and
 # --fixed). Sign-off runs take the DCC code from the logic's calibration of
 # the corner's plant and the taps from the model's search. The fixed DCC
-# code sits 32 codes above reset, about the 67 ps that the bench clock's
-# 45 % duty needs at 2 ps a code.
-DCC_CODE = 96
+# code is the reset code, within a few codes of balance at every corner.
+DCC_CODE = 64
 POST_CODE = 15
 PRE_CODE = 3
 SWING_CODE = 4

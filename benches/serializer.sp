@@ -262,9 +262,9 @@ set noaskquit
 * averages differ least, on either side of the sign change. The difference
 * rises with the code. The search keeps the highest code known to be below
 * balance (low) and the lowest known to be above it (high), where -1 and 128
-* stand for range ends not yet tried. The bench clock's 45 % duty alone puts
-* main about 67 ps off balance, so the first trial is code 96, 32 codes
-* above reset at 2 ps a code, and the second also assumes 2 ps a code. Every
+* stand for range ends not yet tried. Every corner balances within a few
+* codes of reset, so the first trial is code 64, and the second assumes
+* 2 ps a code. Every
 * later trial is a secant step from the last two, kept strictly between low
 * and high, so the search always ends.
 *
@@ -280,9 +280,9 @@ let cal_low     = -1
 let cal_high    = 128
 let cal_low_ps  = 0
 let cal_high_ps = 0
-let cal_last    = 96
+let cal_last    = 64
 let cal_last_ps = 0
-let cal_prev    = 96
+let cal_prev    = 64
 let cal_prev_ps = 0
 let cal_trials  = 0
 let cal_stale   = 0

@@ -338,9 +338,11 @@ depending on corner. Fixed halves of 64 early and 63 late units and a 7-bit
 binary DAC of 127 units make the split. The code moves units into the early
 group of the p cell and the late group of the n cell, so a step moves each
 crossing by about 1/254 of the late start and the even-odd difference by about
-2 ps at tt. The unit and ramp currents are mirrored from ibias, so range and
-step follow capacitance, supply and gate delay rather than the clock period
-(design notes 7.9 to 7.12).
+2 ps at tt. The p cell's pulse sets and the n cell's pulse resets an output
+latch, the reset through two inverters so that both edges of c15_p pass two
+stages. The unit and ramp currents are mirrored from ibias, so range and step
+follow capacitance, supply and gate delay rather than the clock period
+(design notes 7.9 to 7.15).
 During calibration the logic sends 1010 with the driver in idle and the
 detector compares the RC averages of main and mainb (poles at 7 ns and
 143 ns). The code is stepped until the decision flips in each input order,

@@ -686,6 +686,24 @@ before the code-0 crossing at ss_cold.
 
 Status: open (startup_clock at ss_cold, the serializer rows at code 0).
 
+7.15 The output latch ran its reset a stage ahead of its set
+------------------------------------------------------------
+
+Symptom: code 64 sat at -113 ps at ss_cold against -67 ps from the 45 % input
+alone, and the low codes stopped clk1500b at ss (7.14).
+
+Cause: the p pulse raises c15_p through two stages (it pulls c15_n low, then
+the keeper PMOS lifts c15_p), while the n pulse pulled c15_p low directly, so
+every high phase came out about 60 ps short (design review finding 41).
+
+Fix: the reset passes two inverters before its pull-down. The range became
+symmetric and narrower at the slow corners (exploratory runs as in 7.9):
+153.5 and 157.7 ps at ss_cold with a largest step of 2.87 ps, 166.5 and
+187.4 ps at ss_hot with 3.97 ps at code 127, 118.4 and 118.6 ps at tt and
+94.3 and 91.7 ps at ff_cold, and every code from 0 to 8 clocks both clk1500
+and clk1500b at tt, ss_hot, ss_cold and ff_cold. Code 64 now sits within
+35 ps of an even clock at those corners, near where the logic balances.
+
 8. Lane at the slow corner
 ==========================
 
