@@ -460,7 +460,17 @@ foreach dcc_code 0 $calibrated 127
         break
       end
       let tc = tfirst + 100e-12
+      let captures = 0
       while tc + period < tstop
+        * A clock that dithers about mid-rail gives many more crossings than
+        * periods and would keep this loop going for hours; more than twice
+        * the periods of the run fails the hop.
+        let captures = captures + 1
+        if captures > 2*tstop/period
+          echo "clock $riser crosses mid-rail more often than once a period in hop $hopname"
+          let hop_failed = 1
+          break
+        end
         let trise = -1
         meas tran trise when v($riser)=$&vmid rise=1 td=$&tc > /dev/null
         if trise < 0

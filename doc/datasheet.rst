@@ -879,7 +879,7 @@ error rate.
 The plant comes from transistor runs of the corner. The clock path, the
 dividers and the tap generator run with e high and o low, so main and mainb
 carry 1010 into their real loads (tx_output in idle and tx_dcd). A coarse
-sweep (codes 32, 48, 63) and three codes around the detector's null give
+sweep (codes 64, 40, 88) and three codes around the detector's null give
 the even-odd difference of main - mainb and the difference of the averages of
 main and mainb. tx_dcd alone then decides at each of the fine codes in both
 input orders, with its inputs replaying the measured edges and its filter
@@ -887,8 +887,8 @@ preset to the measured averages. In each order the plant fits a threshold and
 a polarity to those decisions, and adds the detector offset of the dcc bench
 (13.4 mV, 3 sigma) with the same sign in both orders, because the comparator's
 offset does not swap. The filter is one pole of the slow corner's mean delay
-(319 ns). Codes below 32 hold the values of code 32, so a search that walks
-down runs on to code 0. The logic's calibration runs on this plant in Icarus,
+(319 ns). Codes beyond 40 and 88 hold the values of those codes, so a search
+that walks past them runs on to the range end. The logic's calibration runs on this plant in Icarus,
 once with each sign of the offset, and the lane uses the code whose plant
 skew is larger.
 
@@ -1235,7 +1235,7 @@ which runs the RTL in Icarus under cocotb.
      - the same training with the plant runs (benches/dccplant.py) and the logic's
        calibration on the plant at +13.4 and -13.4 mV of detector offset, which
        print the DCC codes of both signs and the one used, the range flag, the
-       plant's skew at that code, its range above code 32 and its largest step;
+       plant's skew at that code, its range either way from code 64 where measured and its largest step;
        then the whole slice from bench clock and stand-in words
        to the pads, then the channel and far end alone driven by the pads' voltages,
        105.3 ns of PRBS7 at the far end, with the code and the preset found. Prints prbs_errors, prbs_bits, eye_height_mv, eye_width_ui,
@@ -1275,14 +1275,17 @@ which runs the RTL in Icarus under cocotb.
      - tx_bias and tx_dcd, vcm at 0, +-25 and +-125 mV about vcmref at both taps.
        Prints window_errors and the trip points
    * - clock
-     - tx_clkbuf, tx_dcc and tx_clkdist over all 64 codes. Prints the range and largest
-       step of the even-odd difference
+     - tx_clkbuf, tx_dcc and tx_clkdist at every eighth code, both codes of every
+       carry of bits 3 to 6, codes 0 to 3 and 124 to 127, and every code within
+       eight of the one nearest zero (at most 50 codes). Prints the range from code 64
+       each way, the largest step of two measured codes one apart and the code nearest
+       zero
    * - serializer
      - the clock path from a 45 % bench clock, dividers, tx_ser16 and tx_tapgen, at
-       codes 0 and 63 and at the code that balances main and mainb. Prints the least
+       codes 0 and 127 and at the code that balances main and mainb. Prints the least
        setup and hold of every hop and the bits out of place, for each code
    * - startup
-     - the clock path from reset with bias_en low at codes 32, 0 and 63. Prints the
+     - the clock path from reset with bias_en low at codes 64, 0 and 127. Prints the
        clk187 period for each code
 
 The measurements of the lane (bit decisions, PRBS alignment, eye, UI widths,

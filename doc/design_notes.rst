@@ -2126,6 +2126,38 @@ the second trial also assumes 2 ps a code. The range ends not yet tried are
 -1 and 128, a search that runs out parks on 0 or 127, and the mission runs
 are at 0, the calibrated code and 127. The secant steps are unchanged.
 
+15.10 The plant's coarse sweep missed the balance
+-------------------------------------------------
+
+Symptom: with the matched output latch the lane bench stopped in the plant at
+tt ("the skew keeps one sign over the codes"), and at ss_hot and ss_cold code
+127 was still moving 4.6 and 3.0 ps after three periods (signoff sim of the
+lane on 38e6322).
+
+Cause: the coarse sweep ran codes 64, 96 and 127 and held code 64's values
+below, which suited a corrector that balanced 30 to 60 codes above reset. The
+matched latch puts balance at codes 58 to 67, and the jump to code 127 lands
+on the steepest part of the range at ss.
+
+Fix: coarse codes 64, 40 and 88, each end value held beyond it, and four
+periods of settling after a coarse change.
+
+15.11 The serializer bench ran past its time-out at ss_cold
+-----------------------------------------------------------
+
+Symptom: the serializer deck at ss_cold did not finish within signoff's 30
+minutes in the clean-clone run of d8cd680, and stopped in the falling-phase
+hop of the tap generator at code 0.
+
+Cause: at code 0 at ss_cold clk1500b dithers about mid-rail (design review
+finding 33), so the hop's search from one clock edge to the next advanced a
+picosecond at a time through thousands of crossings.
+
+Fix: a hop whose clock crosses mid-rail more than twice as often as the run
+has periods is failed at once, with its own message. The ss_cold deck alone
+(code 0, run beside the clean-clone run) now prints -1 ns for that hop and 288
+bits out of place.
+
 16. Sign-off time
 =================
 
