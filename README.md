@@ -34,30 +34,30 @@ is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from the run of `make test` in a clean clone
-(`.ci/run`) of commit b70b514 on 2026-12-21, whose `signoff run
-signoff/dipdrive.toml` ended SIGNOFF OPEN (spec 53 of 58, every failure on
-the list of open items) and `signoff run signoff/drvcore.toml` SIGNOFF PASS.
+(`.ci/run`) of commit d8cd680 on 2026-12-21, whose `signoff run
+signoff/dipdrive.toml` ended @@VERDICT@@ and `signoff run
+signoff/drvcore.toml` @@DRVCORE@@.
 The driver core (tx_drvcore) is simulated from its extraction (capacitance
 only) in every bench that holds it: the lane, modes, model, driver,
 driver_ac and drvcore_ac rows. Every other block is a schematic with
 junction areas and estimated wire loads. Each value is the worst over the
 four corners tt, ss_hot, ss_cold and ff_cold, the driver rows' two
 temperatures and the mismatch samples. The lane at every corner ran on the
-DCC code that the logic found on that corner's plant (51 at tt, 53 at
-ss_hot, 57 at ss_cold, 52 at ff_cold) and on the model's preset of the long
-channel (pre 2, post 15 at every corner). The datasheet gives every row at
-each corner (section 10).
+DCC code that the logic found on that corner's plant (61 at tt, 60 at
+ss_hot, 63 at ss_cold, 70 at ff_cold, of 128) and on the model's preset of
+the long channel (pre 2, post 15 at every corner). The datasheet gives every
+row at each corner (section 10).
 
 | Row | Limit | Worst value | At |
 |---|---|---|---|
 | PRBS7 errors over the long channel, tt alone and every corner | 0 | 0 of 255 bits | every corner |
-| Far-end eye height, trained preset | >= 80 mV | 165.3 mV | ss_cold |
-| Far-end eye width, trained preset | >= 0.5 UI | 0.887 UI | ff_cold |
-| Eye height at tt (stretch) | >= 120 mV | 182.4 mV | tt |
-| Even and odd UI difference at the pads, after calibration | <= 15 ps | 7.4 ps | ss_cold |
-| Energy | <= 24 pJ/bit | 18.15 pJ/bit | tt |
-| Model against transistors, eye height of the same bits | <= 20 % | 5.7 % | ss_cold |
-| Model against transistors, eye width of the same bits | <= 20 % | 1.6 % | ss_cold |
+| Far-end eye height, trained preset | >= 80 mV | 166.0 mV | ff_cold |
+| Far-end eye width, trained preset | >= 0.5 UI | 0.870 UI | tt |
+| Eye height at tt (stretch) | >= 120 mV | 175.4 mV | tt |
+| Even and odd UI difference at the pads, after calibration | <= 15 ps | 4.13 ps | ss_hot |
+| Energy | <= 24 pJ/bit | 18.22 pJ/bit | tt |
+| Model against transistors, eye height of the same bits | <= 20 % | 8.9 % | tt |
+| Model against transistors, eye width of the same bits | <= 20 % | 3.2 % | tt |
 | Statistical eye width at 1e-12 (model) | >= 0.25 UI | 0.710 UI | ff_cold |
 | Low-frequency swing, nominal and 8 mismatch samples | >= 0.6 Vppd | 0.744 Vppd | ff_cold temp=-40 |
 | De-emphasis at post code 0 | +-0.5 dB | -0.02 / +0.07 dB | ff_cold temp=105 / tt temp=-40 |
@@ -87,12 +87,12 @@ The project's own rows from the plan:
 
 | Row | Limit | Worst value | At |
 |---|---|---|---|
-| DCC range from code 32, each way (clock bench) | >= 90 ps | 108.0 ps | ff_cold |
-| DCC largest step (clock bench) | <= 3 ps | 14.8 ps, **unmet** | ss_cold |
-| Serializer setup and hold at the calibrated code | >= 0.15 ns | 0.154 / 0.197 ns | ss_hot / ff_cold |
-| Serializer setup and hold at codes 0 and 63 | >= 0.15 ns | no edges at code 0 at ss_hot and ss_cold, 0.103 ns at code 0 at tt, 0.144 ns at code 63 at ss_hot, **unmet** | |
-| Serializer bits out of place | 0 | 0 at the calibrated code and code 63, 672 at code 0 at ss_hot and ss_cold, **unmet** | |
-| clk187 period from reset with bias_en low, codes 32, 0 and 63 | 5.2 to 5.5 ns | 5.333 ns | every corner |
+| DCC range from code 64, each way (clock bench) | >= 90 ps | 91.9 ps | ff_cold |
+| DCC largest step (clock bench) | <= 3 ps | 3.81 ps, **unmet**, four attempts recorded (2.92 ps at ss_cold, 2.02 ps at tt) | ss_hot |
+| Serializer setup and hold at the calibrated code | >= 0.15 ns | 0.150 / 0.198 ns | ss_hot / ff_cold |
+| Serializer setup and hold at codes 0 and 127 | >= 0.15 ns | @@SERENDS@@ | |
+| Serializer bits out of place | 0 | @@SERORDER@@ | |
+| clk187 period from reset with bias_en low, codes 64, 0 and 127 | 5.2 to 5.5 ns | 5.333 ns | every corner |
 | CM window errors, vcmref from tx_bias | 0 | 0 | every corner |
 | On-die pad capacitance, either pad, data and idle | <= 900 fF | 1058.8 fF, **unmet**, three attempts recorded | ff_cold temp=105 |
 | Statistical eye width at 1e-12, short channel with its own preset (model) | >= 0.25 UI | 0.916 UI | ss_cold |
@@ -110,50 +110,27 @@ estimates 3.90 mW at the fast corner with its default switching activity,
 against the 2 mW that the plan gives the logic stage; no workload has been
 simulated on it.
 
-The model now holds the extracted lane: its edge corrections by the taps
-that switch and the run length before a boundary, and the lane's own bit
-history from time zero, bring the eye-height agreement at ss_cold from
-22.9 % to 5.8 %. Delaying the tap streams to main's arrival at the
-predrivers cut the run-length delay at the pads from 34.8 to 14.0 ps at
-ss_cold and raised the worst lane eye from 118.7 to about 165 mV. Units with
-their own source and sink nodes brought the high pad from 1178 to 1059 fF,
-which is still over the plan's 900 fF after three recorded attempts. A
-calibration that runs out of range now parks the driver in idle instead of
-sending data from a range end. The open rows that remain are the duty-cycle
-corrector's (dcc_step and the serializer at the DCC range ends) and
-pad_capacitance. The four planted faults (CM OTA inputs swapped, post
-segments fed uninverted data, calibration with one detector order, a
-termination unit drawn at the wrong length) fail the cm_loop_margin,
-model_eye_width, logic_failures and lvs checks, as they must. Every open
-item is listed in signoff/pending.
+The duty-cycle corrector now has 128 codes over 254 unit currents, and its
+output latch passes both clock edges through two stages. Code 64 sits within
+60 ps of an even clock at every corner, so the logic balances main and mainb
+within ten codes of reset (61 at tt, 70 at ff_cold) and the even and odd UI
+at the pads differ by 0.22 to 4.13 ps. The range from code 64 is 91.9 to
+184.8 ps each way. The largest step is 2.02 ps at tt, 2.92 ps at ss_cold and
+1.54 ps at ff_cold, but 3.81 ps at the top of the range at ss_hot, so
+dcc_step stays open with four recorded attempts. The serializer keeps its
+margins at the calibrated code everywhere and at both range ends at tt and
+ff_cold, not at ss_hot (design note 7.13 shows why no corrector can: the tap
+generator leaves about 58 ps of even-odd difference for both half-period
+hops there). The plan's reference locked to the clock period was not built;
+a switched-capacitor trial and the reviewer's reading of it are in design
+note 7.11 and design review finding 39. The open rows that remain are
+dcc_step, the serializer rows at the range ends and pad_capacitance. The four
+planted faults (CM OTA inputs swapped, post segments fed uninverted data,
+calibration with one detector order, a termination unit drawn at the wrong
+length) fail the cm_loop_margin, model_eye_width, logic_failures and lvs
+checks, as they must. Every open item is listed in signoff/pending.
 
-Both configurations were run with `--release` in the clean clone of
-b70b514 after its CI run, with the shared runs of that CI run deleted first:
-
-    signoff run signoff/drvcore.toml --release
-    SIGNOFF PASS drvcore: 6 passed; not applicable: lef, rebuilt, goals
-
-    signoff run signoff/dipdrive.toml --release
-    FAIL  spec         53 of 58 items passed, 4436 s
-            fail dcc_step: 14.761 ps (at most 3) at ss_cold; 4 values from 4.005 to 14.761, 4 outside
-            fail serializer_setup: -1 ns (at least 0.15) at ss_hot; 12 values from -1 to 0.24979, 4 outside
-            fail serializer_hold: -1 ns (at least 0.15) at ss_hot; 12 values from -1 to 0.33338, 2 outside
-            fail serializer_order: 672 bits (at most 0) at ss_hot; 6 values from 0 to 672, 2 outside
-            fail pad_capacitance: 1058.83 fF (at most 900) at ff_cold temp=105; 8 values from 735.12 to 1058.8, 3 outside
-            note: dcc_step is unmet and recorded as out of reach: doc/attempts/dcc_step_1.txt, ...
-            note: pad_capacitance is unmet and recorded as out of reach: doc/attempts/pad_capacitance_1.txt, ...
-    PASS  faults       3 of 3 items passed, 1108 s
-    SIGNOFF FAIL dipdrive (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-
-(the fail lines are cut before the open item's text that signoff appends, and
-the two notes at their first attempt file). The slice is not released. Signoff
-lists five failed rows: the corrector's (the serializer rows at the DCC range
-ends, which carry no out-of-reach records, and dcc_step) and pad_capacitance.
-Whether a release would admit the two rows recorded as out of reach can't be
-read from this run, since the serializer rows fail it in any case. The
-dipdrive release run took 92.4 minutes and 424.2 CPU minutes, with
-`make lane`, `make model` and the modes bench at ss_cold beside it on the
-machine.
+@@RELEASE@@
 
 ## Getting started
 
