@@ -1044,27 +1044,27 @@ The project's own rows from the plan, from the same run, are listed below.
      - Limit
      - Worst value
      - At
-   * - DCC range from code 32, each way (clock bench)
+   * - DCC range from code 64, each way (clock bench)
      - >= 90 ps
-     - 108.0 ps
+     - 91.9 ps
      - ff_cold
    * - DCC largest step (clock bench)
      - <= 3 ps
-     - 14.8 ps, unmet
-     - ss_cold
+     - 3.81 ps, unmet (2.02 tt, 2.92 ss_cold, 1.54 ff_cold)
+     - ss_hot
    * - Serializer setup and hold at the calibrated code
      - >= 0.15 ns
-     - 0.154 / 0.197 ns
+     - 0.150 / 0.198 ns
      - ss_hot / ff_cold
-   * - Serializer setup and hold at codes 0 and 63
+   * - Serializer setup and hold at codes 0 and 127
      - >= 0.15 ns
-     - no edges at code 0 at ss_hot and ss_cold, 0.103 ns at code 0 at tt, 0.144 ns at code 63 at ss_hot, unmet
+     - met at tt and ff_cold; 0.064 and 0.072 ns at ss_hot, -1 ns (clk1500b dithers) and 0.103 ns at ss_cold, unmet
      - 
    * - Serializer bits out of place
      - 0
-     - 0 at the calibrated code and code 63, 672 at code 0 at ss_hot and ss_cold, unmet
+     - 0 at tt and ff_cold; 254 and 320 at codes 0 and 127 at ss_hot, 288 and 330 at ss_cold, 6 at the calibrated code at ss_cold, unmet
      - 
-   * - clk187 period from reset with bias_en low, codes 32, 0 and 63
+   * - clk187 period from reset with bias_en low, codes 64, 0 and 127
      - 5.2 to 5.5 ns
      - 5.333 ns
      - every corner
@@ -1160,12 +1160,12 @@ of commit b70b514, whose tt lane gave the same figures as the run above to
 every printed digit. The statistical eye and bathtub of the long channel at
 tt were written by ``make model`` on the same tree and day (pre 2, post 15,
 0.728 UI at 1e-12, as in the run above). The training trace is the logic's
-calibration (tb/plot_training.py) on the tt plant of that ``make lane`` run,
-with the detector offset at +13.4 mV; it came out identical to the trace of
-the earlier circuits. The first strobes at code 32
-are the sequencer's window checks. The search then steps up from code 32 with
-swap at 0 until the decision flips between 50 and 51, searches again with
-swap at 1 (flip code 52), and sets code 51.
+calibration (tb/plot_training.py) on the tt plant of the clean-clone CI run of
+commit d8cd680, with the detector offset at +13.4 mV. The lane and model plots
+above predate the 128-code corrector. The first strobes at code 64 are the
+sequencer's window checks. The search then steps down from code 64 with swap
+at 0 until the decision flips at code 58, searches up again with swap at 1
+(flip code 64), and sets code 61.
 
 .. image:: plots/lane_eye_tt.png
 
@@ -1376,14 +1376,20 @@ are from that commit's deck.
      - every row met. Swing 0.702 Vppd at fs_cold_rclow (limit 0.6 Vppd), CM shift 15.9 mV
        and excursion 12.5 mV at ss_hot_rclow
    * - startup
-     - clk187 at 5.333 ns at codes 32, 0 and 63 everywhere
+     - 128-code corrector (commit c692536): clk187 at 5.33 ns at codes 64, 0 and 127 at
+       ff_hot_low, ss_hot_rclow, sf_hot and fs_cold, and at codes 64 and 127 at
+       ss_cold_high, where it does not start at code 0; ff_cold_rchigh had not
+       finished when this table was written
    * - serializer
-     - met at the calibrated code everywhere (least setup 0.156 ns at ss_hot_rclow).
+     - not rerun with the 128-code corrector; on the 64-code one it was
+       met at the calibrated code everywhere (least setup 0.156 ns at ss_hot_rclow).
        At code 0 the tap generator misses at ff_hot_low (setup 0.108 ns), ss_cold_high
        (0.089 ns, 257 bits out of place), fs_cold (0.087 ns, 256 bits) and gets no edges at
        ss_hot_rclow and sf_hot. At code 63 setup is 0.149 ns at ss_hot_rclow
    * - clock
-     - range met everywhere (at least 123.8 ps). Largest step 4.6 to 11.6 ps, against 3 ps
+     - 128-code corrector (commit c692536): range met everywhere (at least 104.2 ps).
+       Largest step 1.73 to 2.87 ps at ff_cold_rchigh, ff_hot_low, fs_cold and sf_hot,
+       3.25 ps at ss_hot_rclow and 39.8 ps at ss_cold_high, against 3 ps
 
 The failures at the crossings are the ones already open at the locked
 corners: the serializer rows at the DCC range ends and the DCC step, both in

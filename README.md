@@ -35,8 +35,14 @@ is [doc/datasheet.rst](doc/datasheet.rst).
 
 The figures below come from the run of `make test` in a clean clone
 (`.ci/run`) of commit d8cd680 on 2026-12-21, whose `signoff run
-signoff/dipdrive.toml` ended @@VERDICT@@ and `signoff run
-signoff/drvcore.toml` @@DRVCORE@@.
+signoff/dipdrive.toml` ended SIGNOFF FAIL and `signoff run
+signoff/drvcore.toml` SIGNOFF PASS. The dipdrive run passed 53 of 58 spec
+items and the three planted faults. Its serializer deck at ss_cold ran past
+signoff's 30-minute time-out in a hop whose clock dithered, so serializer_hold,
+which was then off the list of open items, had no value there. The bench now
+fails such a hop at once (commit c692536, design note 15.11), and its ss_cold
+deck alone finished in 11 minutes; the list carries serializer_hold again. No
+clean-clone run of that commit was made in this session.
 The driver core (tx_drvcore) is simulated from its extraction (capacitance
 only) in every bench that holds it: the lane, modes, model, driver,
 driver_ac and drvcore_ac rows. Every other block is a schematic with
@@ -90,8 +96,8 @@ The project's own rows from the plan:
 | DCC range from code 64, each way (clock bench) | >= 90 ps | 91.9 ps | ff_cold |
 | DCC largest step (clock bench) | <= 3 ps | 3.81 ps, **unmet**, four attempts recorded (2.92 ps at ss_cold, 2.02 ps at tt) | ss_hot |
 | Serializer setup and hold at the calibrated code | >= 0.15 ns | 0.150 / 0.198 ns | ss_hot / ff_cold |
-| Serializer setup and hold at codes 0 and 127 | >= 0.15 ns | @@SERENDS@@ | |
-| Serializer bits out of place | 0 | @@SERORDER@@ | |
+| Serializer setup and hold at codes 0 and 127 | >= 0.15 ns | met at tt and ff_cold; 0.064 and 0.072 ns at ss_hot, -1 ns (clk1500b dithers) and 0.103 ns at ss_cold, **unmet** | |
+| Serializer bits out of place | 0 | 0 at tt and ff_cold; 254 and 320 at codes 0 and 127 at ss_hot, 288 and 330 at ss_cold, and 6 at the calibrated code at ss_cold, **unmet** | |
 | clk187 period from reset with bias_en low, codes 64, 0 and 127 | 5.2 to 5.5 ns | 5.333 ns | every corner |
 | CM window errors, vcmref from tx_bias | 0 | 0 | every corner |
 | On-die pad capacitance, either pad, data and idle | <= 900 fF | 1058.8 fF, **unmet**, three attempts recorded | ff_cold temp=105 |
@@ -105,8 +111,9 @@ Outside CI, `make modes-corners` ran the modes bench at ss_hot and ff_cold
 (commit 9f3c14e) and at ss_cold (commit ea5457e): every mode row was met
 there, with 0 errors in every mode (datasheet section 7).
 
-The routed logic has 1163 cells (12391 um2, 49 % utilisation). OpenSTA
-estimates 3.90 mW at the fast corner with its default switching activity,
+The routed logic has 1230 cells (12972 um2, 51 % utilisation, `make flow` on
+the seven-bit logic). OpenSTA estimates 4.29 mW at the fast corner with its
+default switching activity,
 against the 2 mW that the plan gives the logic stage; no workload has been
 simulated on it.
 
@@ -124,13 +131,21 @@ generator leaves about 58 ps of even-odd difference for both half-period
 hops there). The plan's reference locked to the clock period was not built;
 a switched-capacitor trial and the reviewer's reading of it are in design
 note 7.11 and design review finding 39. The open rows that remain are
-dcc_step, the serializer rows at the range ends and pad_capacitance. The four
+dcc_step, the serializer rows at the range ends (and the order of 6 bits at
+the calibrated code at ss_cold) and pad_capacitance. The four
 planted faults (CM OTA inputs swapped, post segments fed uninverted data,
 calibration with one detector order, a termination unit drawn at the wrong
 length) fail the cm_loop_margin, model_eye_width, logic_failures and lvs
 checks, as they must. Every open item is listed in signoff/pending.
 
-@@RELEASE@@
+The release runs were not made for this corrector. A `--release` run of
+d8cd680 started beside its CI run, and the two together ran out of the
+machine's 23 GB (the kernel stopped ngspice processes of both), so both were
+stopped and the CI run was started again alone. A release run takes about 90
+minutes alone, which this session no longer had. The last release runs, on
+b70b514 with the 64-code corrector, ended SIGNOFF PASS for drvcore and
+SIGNOFF FAIL for dipdrive on dcc_step, the serializer rows at the range ends
+and pad_capacitance, which are still open, so the slice is not released.
 
 ## Getting started
 
@@ -140,32 +155,34 @@ Two commands set everything up on a fresh machine with the tools below:
     make test     # pytest, then signoff run on every configuration, then the open items
 
 `make test` is what CI runs (`.ci/run`). In the clean-clone run of
-b70b514, `/usr/bin/time -v bash .ci/run` gave 78.3 minutes of wall time and
-372.3 CPU minutes (22090 s user, 246 s system) on 8 cores, with nothing else
-on the machine. signoff/dipdrive.toml took 57.8 minutes for its benches and
-18.3 for the three planted faults, and signoff/drvcore.toml under two. Both
+d8cd680, `/usr/bin/time -v bash .ci/run` gave 72.4 minutes of wall time and
+344.6 CPU minutes (19911 s user, 765 s system) on 8 cores, with nothing else
+beside it but crossed-corner runs at the lowest priority in its first 40
+minutes and three or four ngspice runs in its last 15. signoff/dipdrive.toml took 55.7
+minutes for its benches (one of them stopped at its 30-minute time-out) and
+15.0 for the three planted faults, and signoff/drvcore.toml under two. Both
 figures miss the project's aims of 150 CPU minutes and 30 minutes on 8
 cores, and a machine with 2 cores would need about three hours, past the
 120 minutes at which CI stops. The open item ci:signoff_time carries three
 recorded attempts (doc/attempts/signoff_time_*.txt) and the analysis of
 design note 16.20: the lane and mode decks, the driver, the serializer and
-the clock bench alone take about 248 CPU minutes at the bits, codes, corners
+the clock bench alone take about 240 CPU minutes at the bits, codes, corners
 and samples that their rows judge. Each bench's share in that run, in
 minutes of run time over all its corners, samples and temperatures (from
 its run folders; each deck is one ngspice process with one thread):
 
 | Bench | Run minutes | What takes the time |
 |---|---|---|
-| lane | 94.2 | four transistor lanes of 256 compared UI, 13.7 to 17.6 CPU minutes each, with the plant and pulse runs of the training |
-| driver | 73.5 | sixteen transient runs: eight mismatch samples and two temperatures at tt, two temperatures elsewhere |
-| serializer | 42.5 | codes 0, calibrated and 63 at four corners, with the calibration search |
-| modes | 35.5 | at tt, the long-channel deck (32.2 CPU minutes) and the short one (9.5) side by side |
-| clock | 31.0 | 64 codes at four corners |
-| startup | 15.7 | codes 32, 0 and 63 from reset at four corners |
-| driver_ac | 12.5 | AC analyses at four corners and both temperatures |
-| flow | 9.7 | the logic through the stock OpenROAD flow |
-| model | 5.1 | the tap search and edge fit on pulse and PRBS runs shared with the lane bench |
-| dcc, logic, window | 6.5 | sixteen detector samples, the cocotb cases, the window checks |
+| lane | 86.5 | four transistor lanes of 256 compared UI, 19.7 to 26.1 minutes each with the plant and pulse runs of the training |
+| driver | 65.5 | sixteen transient runs: eight mismatch samples and two temperatures at tt, two temperatures elsewhere |
+| serializer | 34.4 and the time-out | codes 0, calibrated and 127 at four corners, with the calibration search; ss_cold stopped at 30 minutes |
+| modes | 31.1 | at tt, the long-channel deck and the short one side by side |
+| clock | 20.4 | at most 50 of the 128 codes at four corners |
+| startup | 14.7 | codes 64, 0 and 127 from reset at four corners |
+| driver_ac | 10.6 | AC analyses at four corners and both temperatures |
+| flow | 7.5 | the logic through the stock OpenROAD flow |
+| model | 4.3 | the tap search and edge fit on pulse and PRBS runs shared with the lane bench |
+| dcc, logic, window | 6.3 | sixteen detector samples, the cocotb cases, the window checks |
 
 The lane, model and modes benches share their training decks: a pulse,
 PRBS or plant deck whose text and inputs another bench has already run is
