@@ -103,9 +103,9 @@ The project's own rows from the plan:
 | On-die pad capacitance, either pad, data and idle | <= 900 fF | 1058.8 fF, **unmet**, three attempts recorded | ff_cold temp=105 |
 | Statistical eye width at 1e-12, short channel with its own preset (model) | >= 0.25 UI | 0.916 UI | ss_cold |
 | Errors of PRBS7, idle and back, 1010, PRBS15 and mission data in one deck, logic under d_cosim, long channel | 0 | 0 of 136, 128, 45, 109 and 97 bits | tt |
-| CM window errors and CM departure through idle | 0, <= 50 mV | 0 of 6, 2.71 mV | tt |
-| PRBS7 over the short channel, errors, eye height and width | 0, >= 80 mV, >= 0.5 UI | 0 of 139 bits, 778.4 mV, 0.975 UI | tt |
-| Short channel model agreement, height and width | <= 20 % | 1.0 %, 2.5 % | tt |
+| CM window errors and CM departure through idle | 0, <= 50 mV | 0 of 6, 3.59 mV | tt |
+| PRBS7 over the short channel, errors, eye height and width | 0, >= 80 mV, >= 0.5 UI | 0 of 139 bits, 778.1 mV, 0.979 UI | tt |
+| Short channel model agreement, height and width | <= 20 % | 1.1 %, 2.1 % | tt |
 
 Outside CI, `make modes-corners` ran the modes bench at ss_hot and ff_cold
 (commit 9f3c14e) and at ss_cold (commit ea5457e): every mode row was met
