@@ -24,9 +24,10 @@ XMD3P in_d3 in_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XMIVN in_inv in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMIVP in_inv in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Window NAND, high while the input is high. It has no stretch past the
-* falling input edge, so each phase recovers for its whole low phase and the
-* short phase of a 45 % clock starts from the same state as the long one.
+* Window NAND, high from the rising input edge until both complements are
+* high. Its slow fall through the series NMOS still holds it open 170 to
+* 225 ps past the falling input at ss_cold, which the latest crossing needs
+* there, at the cost of recovery time for the other phase.
 * Its rise comes through the parallel PMOS, so the early edge stays sharp.
 XMWPA win in_inv vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
 XMWPB win in_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78

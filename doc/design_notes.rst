@@ -603,9 +603,11 @@ its window opened again. Its late steering node started at 0.55 V against
 0.70 V, and its ramp and ramp switch node started lower, so it fired 15 to 18
 ps earlier than the other cell.
 
-Fix: the window follows the input with no stretch, clamps hold the ramp and
-the crossed node off the rail, and a second dump lifts the late steering node
-when the window closes. The gain fell to 2.2 at ss_cold, 1.3 at tt and 1.15
+Fix: the window takes both of its inputs from single inverters rather than a
+three-gate delay, clamps hold the ramp and the crossed node off the rail, and a
+second dump lifts the late steering node when the window closes. The window
+still closes 170 to 225 ps after the falling input at ss_cold (design review
+finding 40). The gain fell to 2.2 at ss_cold, 1.3 at tt and 1.15
 at ff_cold. A window set by the rising edge and cleared after the crossing
 made both cells independent of the input's duty at ss_cold, but its chain
 from the crossing back to the precharge was longer than a period at tt, so it
