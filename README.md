@@ -42,7 +42,7 @@ signoff's 30-minute time-out in a hop whose clock dithered, so serializer_hold,
 which was then off the list of open items, had no value there. The bench now
 fails such a hop at once (commit c692536, design note 15.11), and its ss_cold
 deck alone finished in 11 minutes; the list carries serializer_hold again. No
-clean-clone run of that commit was made in this session.
+clean-clone run of that commit has been made yet.
 The driver core (tx_drvcore) is simulated from its extraction (capacitance
 only) in every bench that holds it: the lane, modes, model, driver,
 driver_ac and drvcore_ac rows. Every other block is a schematic with
@@ -126,7 +126,8 @@ at the pads differ by 0.22 to 4.13 ps. The range from code 64 is 91.9 to
 1.54 ps at ff_cold, but 3.81 ps at the top of the range at ss_hot, so
 dcc_step stays open with four recorded attempts. The serializer keeps its
 margins at the calibrated code everywhere and at both range ends at tt and
-ff_cold, not at ss_hot (design note 7.13 shows why no corrector can: the tap
+ff_cold, not at ss_hot and ss_cold (design note 7.13 shows why no corrector
+can at ss_hot: the tap
 generator leaves about 58 ps of even-odd difference for both half-period
 hops there). The plan's reference locked to the clock period was not built;
 a switched-capacitor trial and the reviewer's reading of it are in design
@@ -142,7 +143,7 @@ The release runs were not made for this corrector. A `--release` run of
 d8cd680 started beside its CI run, and the two together ran out of the
 machine's 23 GB (the kernel stopped ngspice processes of both), so both were
 stopped and the CI run was started again alone. A release run takes about 90
-minutes alone, which this session no longer had. The last release runs, on
+minutes alone and was not started again. The last release runs, on
 b70b514 with the 64-code corrector, ended SIGNOFF PASS for drvcore and
 SIGNOFF FAIL for dipdrive on dcc_step, the serializer rows at the range ends
 and pad_capacitance, which are still open, so the slice is not released.
