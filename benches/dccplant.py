@@ -44,8 +44,8 @@ FINE_REACH   = 1
 # then drifts by about 0.7 ps a period, so the first window opens at 4 ns.
 # At ss_cold a coarse jump is still a few ps off two periods after the
 # change, and the jump of 48 codes is the largest, so the coarse sweep waits
-# four. A step of one code is still half
-# a step off one period after the change, so the fine sweep waits two.
+# four. A step of one code is still half a step off one period after the
+# change, so the fine sweep waits two.
 STARTUP        = 4.0e-9
 COARSE_SETTLE  = 4 * CLOCK_PERIOD
 FINE_SETTLE    = 2 * CLOCK_PERIOD

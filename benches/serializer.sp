@@ -264,9 +264,8 @@ set noaskquit
 * balance (low) and the lowest known to be above it (high), where -1 and 128
 * stand for range ends not yet tried. Every corner balances within a few
 * codes of reset, so the first trial is code 64, and the second assumes
-* 2 ps a code. Every
-* later trial is a secant step from the last two, kept strictly between low
-* and high, so the search always ends.
+* 2 ps a code. Every later trial is a secant step from the last two, kept
+* strictly between low and high, so the search always ends.
 *
 * The averages are taken over the last eight periods of a 9 ns run (one
 * clk187 period), because the even-odd difference on main moves by a few ps
@@ -463,8 +462,8 @@ foreach dcc_code 0 $calibrated 127
       let captures = 0
       while tc + period < tstop
         * A clock that dithers about mid-rail gives many more crossings than
-        * periods and would keep this loop going for hours; more than twice
-        * the periods of the run fails the hop.
+        * periods and kept this loop going past the bench's time-out; more
+        * than twice the periods of the run fails the hop.
         let captures = captures + 1
         if captures > 2*tstop/period
           echo "clock $riser crosses mid-rail more often than once a period in hop $hopname"

@@ -11,8 +11,8 @@
 
 * Second input complement for the window gate. The two inverters behind it
 * are its load and set how long after the falling input the window closes.
-* At ss the latest crossing (code 0) and the recovery of the other phase both
-* sit within a few picoseconds of that edge, so this chain stays as drawn.
+* Without them the window closed before the code-0 crossing at ss_cold, and
+* with more load the other phase lost its recovery (design note 7.14).
 XMD1N in_d1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD1P in_d1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMD2N in_d2 in_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
