@@ -48,7 +48,9 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 # Magic exits 0 even when the GDS writer reports problems, so its log is read.
-layout: build/layout/tx_drvcore.gds
+# The extraction that every bench simulates has the fingers of each drawn
+# device joined into one multi-finger device (layout/lump.py).
+layout: build/layout/tx_drvcore.gds build/layout/tx_drvcore.spice
 
 build/layout/tx_drvcore.gds: layout/tx_drvcore.tcl
 	mkdir -p build/layout
@@ -56,6 +58,12 @@ build/layout/tx_drvcore.gds: layout/tx_drvcore.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tx_drvcore.tcl > build/layout/magic.log 2>&1
 	@if grep -q 'problems occurred' build/layout/magic.log; then grep 'problems occurred' build/layout/magic.log; exit 1; fi
 	@test -s $@ || { echo "layout: Magic wrote no GDS, see build/layout/magic.log"; exit 1; }
+
+build/layout/tx_drvcore.spice: build/layout/tx_drvcore.gds layout/extract.tcl layout/lump.py circuits/tx_drvcore.sp
+	rm -f $@ build/layout/tx_drvcore_fingers.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1
+	@test -s build/layout/tx_drvcore_fingers.spice || { echo "layout: Magic wrote no extraction, see build/layout/extract.log"; exit 1; }
+	$(PYTHON_BASE) layout/lump.py build/layout/tx_drvcore_fingers.spice circuits/tx_drvcore.sp tx_drvcore $@
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/tx_drvcore.gds doc/plots/drvcore_layout.png

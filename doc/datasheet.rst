@@ -159,10 +159,12 @@ receiver's PRBS checker aligns itself.
 4. Driver
 =========
 
-The driver has 52 unit segments of 154 uA. Each unit has its own PMOS source,
-lvt PMOS and NMOS switches to each pad, and its own NMOS sink whose gate the
-CM OTA drives. Groups are built from one unit cell, so tap weights are device
-ratios.
+The driver has 52 unit currents of 154 uA in eight groups. Each group is one
+cell of six multi-finger devices: a PMOS source, lvt PMOS and NMOS switches
+to each pad, and an NMOS sink whose gate the CM OTA drives. A unit is one
+finger pair of the source and of the sink and one finger of each switch, so
+tap weights are finger ratios of one device and every group is built from
+the same finger.
 
 .. list-table::
    :header-rows: 1
@@ -185,12 +187,88 @@ ratios.
      - main or inverted pre
      - negative
 
-In idle exactly one PMOS and one NMOS switch is on in every unit, so the
+In idle exactly one PMOS and one NMOS switch is on in every group, so the
 output impedance is that of the data state and the differential current
-cancels to unit mismatch. The common-mode reference vcmref is a kit-resistor
-tap at 0.41 vdd, which leaves the sources and the sinks about 0.4 V each at
-1.71 V. The Miller capacitor (5 pF, cap_mim_m3_1) runs from the OTA output to
-vcm, which carries only the common mode.
+cancels to group mismatch. The common-mode reference vcmref is a
+kit-resistor tap at 0.41 vdd, which leaves the sources and the sinks about
+0.4 V each at 1.71 V. The Miller capacitor (5 pF, cap_mim_m3_1) runs from
+the OTA output to vcm, which carries only the common mode.
+
+The devices of one unit finger are listed below. A group of N units has
+2N source and sink fingers and N fingers in each switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 13 13 26
+
+   * - Device
+     - Kit device
+     - Finger width (um)
+     - Length (um)
+     - Fingers a unit, reason
+   * - source
+     - pfet_01v8
+     - 6
+     - 0.35
+     - 2, 154 uA with 0.4 V across it at ss
+   * - PMOS switch (each pad)
+     - pfet_01v8_lvt
+     - 4
+     - 0.35
+     - 1, 0.4 V drop at ss
+   * - NMOS switch (each pad)
+     - nfet_01v8_lvt
+     - 2
+     - 0.15
+     - 1, 0.12 V drop at ss
+   * - sink
+     - nfet_01v8_lvt
+     - 3
+     - 0.5
+     - 2, keeps vng inside the OTA's range
+
+The groups as drawn follow. Current is at the default swing code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 20 20 15 15
+
+   * - Group
+     - Units
+     - Source and sink fingers
+     - Switch fingers (each)
+     - Current (mA)
+     - Cell width (um)
+   * - main A, main B
+     - 17
+     - 34
+     - 17
+     - 2.62
+     - 30.2
+   * - post 8
+     - 8
+     - 16
+     - 8
+     - 1.23
+     - 16.0
+   * - post 4
+     - 4
+     - 8
+     - 4
+     - 0.62
+     - 10.4
+   * - post 2, pre 2
+     - 2
+     - 4
+     - 2
+     - 0.31
+     - 7.9
+   * - post 1, pre 1
+     - 1
+     - 2
+     - 1
+     - 0.15
+     - 6.6
 
 4.1 Drawn core
 --------------
@@ -198,27 +276,25 @@ vcm, which carries only the common mode.
 tx_drvcore is drawn by layout/tx_drvcore.tcl, a Magic script that places the
 kit's device generators and wires them with plain paint, and ``make layout``
 writes build/layout/tx_drvcore.gds. Every other block, the predrivers
-included, stays schematic. The 52 units stand in one row of columns at a
-3 um pitch, each column the same five generated devices with the same wiring
-pattern. From the bottom, a column holds the vss rail, the n gate tracks, the
-sink, the two n switches, the pad buses, the p switch pair, the source, the p
-gate tracks and the vdd rail. Odd columns are mirrored, so that each column
-boundary carries one pad vertical shared by two units, txp and txn in turn.
-Every unit keeps its own source node (sp) and sink node (sn) inside its
-column on one short met2 vertical, and no track joins the units of a group,
-because a group-wide node hangs all of its wiring on the high pad through the
-on switches. The schematic writes the unit once (tx_drvcore_unit) and each
-group as that many instances of it, so LVS compares unit by unit. The source
-is folded into two 6 um fingers and the sink into two 3 um fingers round
-their drain, which halves the drain junction on sp and sn, and metal 1 covers
-only the middle 40 % of the source and switch strips. Each gate track runs
-from its port at the left edge to its group's last column, with the two
-lines of a segment side by side.
+included, stays schematic. The eight group cells stand side by side (main A,
+post 8, post 4, post 2, post 1, pre 1, pre 2, main B) against the OTA end of
+the array. From the bottom, the array holds the vss rail, the n gate tracks,
+the sinks, the n switches, the pad buses, the p switches, the sources, the p
+gate tracks and the vdd rail. In each cell the left switches (to txp) take
+the left half of their rows and the right switches the right half.
 
-The column order spreads main A and B with the post and pre ladders and is
-mirrored about the centre, so every group of two units or more has its
-centroid on the centre of the row. The single post and pre units take the
-centre pair, and the odd units of A and B one mirrored pair.
+Inside a group cell each device row carries a met2 strap for each of its two
+diffusion nets, joined by via1 to metal 1 over the li strips. The source and
+sink put their drains (sp, sn) on the inner strips, each shared by two
+fingers, and every switch puts its pad on its odd strips, the fewer of the
+two. The sp and sn nodes reach the switch rows on short met3 risers inside
+the cell, so no track joins two groups. The pads leave each switch strap on
+met3 risers to the met4 buses, and the supplies leave the source and sink
+straps on met2 risers to the rails. The switch gates leave on met1 bars to a
+side channel at each edge of the cell and rise on met2 to the group's met3
+gate track, which runs to its port at the left edge. The l = 0.15 um NMOS
+switches have their gate contacts on alternate sides, so their two bars join
+in the side channel.
 
 The twelve termination units sit under the pad buses at their port end,
 txp and txn alternating. The CM OTA stands above them, each device in its own
@@ -226,14 +302,23 @@ guard ring and each input device in a well tied to the tail. The vbp
 decoupling (seven 26.5 um units) lies over the vdd rail and the Miller
 capacitor (four 25 um units) under the vss rail. The supply rails are met1 to
 met4, 2.4 um wide, and the well and substrate tap rows between the device
-rows are strapped in met1 and tied to their rails at both ends.
+rows are strapped in met1 and tied to their rails.
+
+Magic extracts every finger as a device of its own. layout/extract.tcl runs
+the same flat capacitance extraction that signoff runs, and layout/lump.py
+joins the fingers of each drawn device into one multi-finger device (total
+width, nf and the summed junction areas and perimeters), so each group draws
+one mismatch sample for its whole area, as the kit's models do for one
+device. signoff/drvcore.toml and signoff/dipdrive.toml name that netlist as
+the project's extraction, and signoff matches it against the schematic
+before any bench simulates it.
 
 .. image:: plots/drvcore_layout.png
 
-The drawing's figures are given below. DRC, LVS and area come from
-``signoff run signoff/drvcore.toml`` in the clean-clone run of section 10, and
-the wiring figures from the core's extraction at commit 7a217ce (the same
-geometry), summed over each net's capacitors.
+The drawing's figures are given below. DRC, LVS, area and the device count
+come from ``signoff run signoff/drvcore.toml`` in the clean-clone run of
+section 10, and the wiring figures from the core's extraction at the same
+commit, summed over each net's capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -242,27 +327,27 @@ geometry), summed over each net's capacitors.
    * - Figure
      - Value
    * - Size
-     - 211.3 um by 143.5 um, 30322 um2
-   * - Devices
-     - 452 as extracted, 362 after parallel devices merge; the schematic writes a unit cell of 6 devices once, 52 instances of it and 30 devices at the top level (specification: at most 150, open item count:drvcore_devices)
+     - 211.3 um by 143.5 um, 30322 um2 (the array itself 119.9 um by 85.9 um)
+   * - Devices (kit device-generator instances, drvcore_devices)
+     - 78: 48 in the eight group cells, 12 terminations, 7 in the OTA, 11 capacitors (specification: at most 150); the extraction as simulated holds the same 78
    * - DRC (KLayout deck and Magic full rules)
      - 0 errors
    * - LVS (Magic extraction, netgen)
-     - match
+     - match, 78 devices and 39 ports
    * - Extraction
-     - capacitance only
+     - capacitance only, 2809 fF of wiring
    * - Wiring on each pad
-     - 122.4 fF (txp), 125.3 fF (txn), 27.2 fF of it between them
+     - 113.6 fF (txp), 117.8 fF (txn), 22.3 fF of it between them
    * - Wiring on the source and sink nodes
-     - 168.8 fF (all 52 sp), 128.8 fF (all 52 sn)
-   * - Wiring on the main gate lines
-     - 73 to 113 fF; 16 to 17 fF on the one-unit lines
+     - 213.4 fF (all eight sp), 127.4 fF (all eight sn)
+   * - Wiring on the gate lines
+     - 13.9 to 31.6 fF on the main lines, 17.8 to 20.4 fF on the one-unit lines
 
-The gate lines are long, because every group spans the row. Each predriver
-therefore sizes its output gates for its segment's line capacitance from the
-extraction (gp_wire and gn_wire in circuits/tx_output.sp), and its two
-buffers for those gates, so that every segment keeps the edge rates of the
-one-unit cell (design note 13.9).
+Each predriver sizes its output gates for its segment's line capacitance
+from the extraction (gp_wire and gn_wire in circuits/tx_output.sp), and its
+two buffers for those gates, so that every segment keeps the edge rates of
+the one-unit cell (design note 13.9). With the groups packed, the main lines
+carry 14 to 32 fF instead of the 73 to 113 fF of the unit-column drawing.
 
 The ports are labelled on metal in the top cell: the 32 gate lines on met3
 at the left edge, txp and txn on met4 and vcm on met1 at the right end of

@@ -1728,6 +1728,81 @@ The mismatch rows at tt (8 samples) read 0.7983 Vppd for swing_mismatch
 (0.7788 in the clean-clone run of d394f75) and 0.7580 dB for
 deemphasis_step_mismatch (0.7538 there). Every driver row stays met.
 
+13.13 The drawn core held 342 device instances
+----------------------------------------------
+
+Symptom: the unit-column drawing placed 290 generator instances, 342
+devices with each switch pair counted as two, and extracted as 452 devices
+(362 after netgen's parallel merge), against the specification's at most
+150 devices in the drawn stage.
+
+Cause: each group was drawn as m copies of a six-device unit cell, so that
+every unit kept its own source and sink node, and the plan had counted a
+multiplier once.
+
+Fix: each group is one cell of six multi-finger devices whose sp and sn
+nodes stay inside the cell (section 4.1 of the datasheet). The drawing
+holds 78 generator instances, and the drvcore_devices bench counts them
+from the GDS.
+
+13.14 The group array ran into the OTA
+--------------------------------------
+
+Symptom: the first build of the group cells gave 143 GDS writer problems,
+most of them "parent and child disagree on CIF" at the OTA's input pair.
+
+Cause: the array's left edge was found by summing the cell widths over the
+group list reversed with ``lreverse``, which reversed the flat list of
+pairs, so every unit count was read as a segment index and the reverse.
+The array came out wider than its place and overlapped the OTA.
+
+Fix: the widths are summed over the list in its own order (the sum does
+not depend on it).
+
+13.15 Every finger extracted as a device
+----------------------------------------
+
+Symptom: the group-cell drawing still extracted as 427 MOSFETs, one a
+finger, so the decks that hold the core cost as much as before. Magic's own
+merge of parallel devices gave lines with M=17 and M=34.
+
+Cause: Magic writes every finger of a generated device as a device of its
+own. An M multiplier on the kit's subcircuits scales the current, but the
+kit's mismatch terms divide by sqrt(l w mult) with mult left at 1, so one
+finger's mismatch sample would be copied to every finger of the group, a
+sigma sqrt(34) times too large for a main source.
+
+Fix: layout/lump.py joins the fingers of each drawn device into one line
+with the total width, nf and the summed junction areas and perimeters,
+which BSIM4 takes as one multi-finger device, and signoff simulates that
+netlist as the project's extraction after matching it against the
+schematic. The deck holds 53 MOSFETs of the core instead of 427.
+
+13.16 The gate lines shrank with the groups
+-------------------------------------------
+
+Symptom: the extraction put 14 to 32 fF on the main gate lines, where the
+predrivers were sized for 79 to 115 fF.
+
+Cause: with the groups packed into cells, a gate track runs only from the
+left edge to its own cell and no longer along every column of its group.
+
+Fix: gp_wire and gn_wire in circuits/tx_output.sp take the new mean of
+each segment's two lines, so the output stages of the main predrivers
+shrink by 30 to 65 % and keep the edge rates of the one-unit segments.
+
+13.17 Riser vias lost to the grid
+--------------------------------
+
+Symptom: with the pad risers spread 1.2 um apart, Magic's GDS writer gave
+five "no room for contacts" problems on via2 and via3 at main B.
+
+Cause: a riser's x came out between two 5 nm grid points, so its 0.28 um
+via2 was cut to 0.275 um when painted.
+
+Fix: riser positions are rounded to 10 nm, and kept at least 1 um apart so
+that the via pads of two risers never merge.
+
 14. Logic flow
 ==============
 

@@ -578,3 +578,110 @@ column names the row or run that shows each one.
      - serious
      - Open (design note 7.13).
      - serializer rows (open at code 0)
+
+7. Review of the group-cell floorplan
+=====================================
+
+The plan's review of the trained slice at the 128-code corrector found that
+the drawn core held 342 device instances against the specification's 150
+(finding 47 of the plan's record): each group was m copies of a six-device
+unit. Its fix is one cell of six multi-finger devices for each group. Before
+the group cells were drawn, one reviewer with no part in them saw the
+specification, the plan, a written floorplan of the cells (rows, finger
+pitches, straps, risers, side channels and the placement of the OTA and
+capacitors) and the new schematic circuits/tx_drvcore.sp. The reviewer ran
+ngspice decks of their own on the kit's models: pad capacitance of the
+devices alone at ff and 105 C and -40 C against a 52-unit reference,
+operating-point capacitances, the per-unit current of every group size with
+and without ngbehavior=hsa, eight tt_mm samples of the group weights, twelve
+samples of three ways of writing a multi-finger device, the PMOS headroom at
+ss, and one Magic extraction of a four-finger generator. Wiring capacitance
+and current density were hand estimates, and the OTA loop, the capacitor
+routes and the termination fit were not checked. Findings 49 to 55 continue
+the numbering of the record. The last column names the run that covers each
+one; the figures of the drawing are in section 4.1 of the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - The pad stays at the edge of its 0.9 pF budget
+     - At ff, 1.89 V and 105 C in data the devices alone put 836 fF on the
+       high pad, 74 fF less than 52 units; about 565 fF of it is the channel
+       of the on PMOS switches. With about 85 to 135 fF of wiring the pad
+       lands at 0.89 to 0.98 pF.
+     - moderate
+     - Accepted. The drawing measures 1027 fF at ff_cold and 105 C (836.6 fF
+       for the devices alone), lower than the unit-column drawing's 1058.8
+       fF, and pad_capacitance stays open with its recorded attempts.
+     - driver_ac (pad_capacitance, return_loss_data)
+   * - 50
+     - The group cells do not cut the extracted device count
+     - Magic extracts one device a finger, so the core still extracts as 427
+       MOSFETs; merging with m= copies one finger's mismatch sample to all
+       (sigma 1.91 % against 0.56 % for w=102 nf=34 over 12 seeds).
+     - moderate
+     - Fixed. layout/lump.py joins the fingers of each drawn device into one
+       line with the total width, nf and summed junctions, and signoff
+       simulates that netlist as the project's extraction after matching it
+       against the schematic (design note 13.15).
+     - drvcore lvs (78 devices match); drvcore_devices netlist_count;
+       driver_match (8 samples)
+   * - 51
+     - Without ngbehavior=hsa the one-unit groups are 17 to 24 % weak
+     - Their sinks (w=6 in total) fall in another model bin than the larger
+       groups when the kit's scaling is off.
+     - moderate
+     - No change needed. Every deck that signoff runs, and every deck of
+       benches/spicerun.py, sets ngbehavior=hsa in its .spiceinit.
+     - driver (deemphasis_step at every corner)
+   * - 52
+     - Group straps near the kit's electromigration limit in idle
+     - A main n switch carries 2.62 mA DC in idle through straps at most 0.93
+       um wide, 2.8 mA/um with one vertical at the strap's end; a main pad
+       path needs six via2 and via3 or more.
+     - moderate
+     - Fixed in the drawing. Every strap is fed from risers spread along it,
+       no more than 2.5 um apart for sp and sn, 3 um for the supplies
+       and 1.2 um for the pads, so a main switch has seven pad risers, each with its own
+       via2 and via3.
+     - layout/tx_drvcore.tcl (riser spacing); not checked by a current-density
+       run
+   * - 53
+     - Equal supply verticals would weaken the main groups
+     - One 1 um vertical a cell costs a main group 5.9 % of its weight (4.1
+       ohm), and the largest step becomes 0.815 dB.
+     - minor
+     - No change needed. The supply risers of each cell are spread 3 um apart
+       across its source and sink, so their number follows the group's size.
+     - driver (deemphasis_step); the extraction has no wire resistance
+   * - 54
+     - The PMOS switch drops about 0.37 V at ss, not 0.2 V
+     - One unit at ss, 1.71 V and 0.90 V on the pad: 0.363 V at -40 C and
+       0.373 V at 105 C, leaving the source 0.437 to 0.447 V.
+     - minor
+     - Fixed in the schematic's comments and the datasheet; the 4 um finger
+       stays, because 2 um collapses the source to 0.25 V.
+     - driver (swing at ss_cold and ss_hot)
+   * - 55
+     - The one-unit cells are set by their p switch row
+     - PL and PR side by side need 2.13 um against a 1.88 um sink row, and
+       the generator's default guard ring does not fit the rows.
+     - minor
+     - Already so in the drawing: each cell is as wide as its widest row and
+       every array device has guard 0.
+     - drvcore drc
+
+The reviewer also found no fault in the mismatch of a multi-finger group
+(the kit's Vth term divides by the square root of the total area, so a
+group has the statistics of its units; the largest de-emphasis step over
+eight samples was 0.773 dB), in gradients across contiguous groups (under
+0.01 dB for 5 % a 100 um), in the device count (78), in the met4 pad bus
+(1.9 mA/um DC in idle) or in the row spacings of the floorplan.

@@ -88,35 +88,86 @@ proc place {cell x y} {
 }
 
 # ----------------------------------------------------------------------------
-# Unit devices
+# Group devices
 # ----------------------------------------------------------------------------
-# Gate contacts face the track regions, so source and drain leave on the
-# other side. The two switches of a side share one diffusion with their
-# common source in the middle, and the short n switches are two single
-# fingers because the generator staggers the contacts of 0.15 um gates.
-# Source and sink are folded around their drain, which hangs on a pad
-# through an on switch, so that drain has half the area and no outer edge.
-# Metal 1 covers only the middle 40 % of the source strips and of the switch
-# pair's sp strip, to take fringe off sp. The li at the strip ends drops at
-# most about 3 mV.
+# Every group is one cell of six multi-finger devices. The generator leaves
+# its diffusion strips in li, so each strip gets mcon and met1 here and via1
+# only where its net's met2 strap crosses it. Source and sink keep their
+# drains (sp, sn) on the inner odd strips, and the switches put the pad on
+# their odd strips, so the pads and the nodes that hang on them see as
+# little junction as the fingers allow. The l = 0.15 n switches get gate
+# contacts on alternate sides, joined by a bar on each side.
 
-set source_p [device sky130_fd_pr__pfet_01v8     w 6 l 0.35 nf 2 guard 0 topc 0 botc 1 viasrc 40 viadrn 40]
-set switch_p [device sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 2 guard 0 topc 1 botc 0 viasrc 40]
-set switch_n [device sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf 1 guard 0 topc 0 botc 1]
-set sink_n   [device sky130_fd_pr__nfet_01v8_lvt w 3 l 0.5  nf 2 guard 0 topc 1 botc 0]
+proc group_devices {units} {
+    set fingers [expr {2 * $units}]
+    return [list \
+        source [device sky130_fd_pr__pfet_01v8     w 6 l 0.35 nf $fingers guard 0 topc 0 botc 1 viasrc 0 viadrn 0] \
+        switch_p [device sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf $units guard 0 topc 1 botc 0 viasrc 0 viadrn 0] \
+        switch_n [device sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf $units guard 0 topc 1 botc 1 viasrc 0 viadrn 0] \
+        sink [device sky130_fd_pr__nfet_01v8_lvt w 3 l 0.5  nf $fingers guard 0 topc 1 botc 0 viasrc 0 viadrn 0]]
+}
+
+# finger pitch and outer width of each generated device
+set pitch_p   0.64
+set pitch_n   0.48
+set pitch_k   0.79
+
+# x of diffusion strip k of an nf-finger device centred on xc
+proc strip_x {xc nf pitch k} {
+    return [expr {$xc + ($k - $nf / 2.0) * $pitch}]
+}
+
+# mcon and met1 along a strip
+proc strip_metal {x y1 y2} {
+    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+    rect mcon   [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
+}
+
+# met2 strap over a row, with via1 on every strip of the given parity
+proc strap {xc nf pitch parity y height} {
+    set x1 [strip_x $xc $nf $pitch 0]
+    set x2 [strip_x $xc $nf $pitch $nf]
+    rect metal2 [expr {$x1 - 0.16}] [expr {$y - $height / 2.0}] [expr {$x2 + 0.16}] [expr {$y + $height / 2.0}]
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set x [strip_x $xc $nf $pitch $k]
+        rect via1 [expr {$x - 0.13}] [expr {$y - $height / 2.0 + 0.03}] [expr {$x + 0.13}] [expr {$y + $height / 2.0 - 0.03}]
+        rect metal1 [expr {$x - 0.16}] [expr {$y - $height / 2.0}] [expr {$x + 0.16}] [expr {$y + $height / 2.0}]
+    }
+}
+
+# met3 verticals from one strap to another, at the given x
+proc riser {xs y1 y2} {
+    foreach x $xs {
+        rect metal3 [expr {$x - 0.3}] [expr {min($y1, $y2) - 0.19}] [expr {$x + 0.3}] [expr {max($y1, $y2) + 0.19}]
+        via2 $x $y1
+        via2 $x $y2
+    }
+}
+
+# points at most spacing apart across a strap, each inside it, at least 1 um
+# apart so that the via pads of two risers never merge, and on a 10 nm grid
+# so that no via loses its last 5 nm to the grid
+proc spread {x1 x2 spacing} {
+    set span [expr {$x2 - $x1}]
+    set count [expr {max(1, min(int(ceil($span / $spacing)), int($span / 1.0)))}]
+    set points {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend points [expr {round(100 * ($x1 + $span * ($i + 0.5) / $count)) / 100.0}]
+    }
+    return $points
+}
 
 # ----------------------------------------------------------------------------
-# Floorplan of the unit array
+# Floorplan of the array
 # ----------------------------------------------------------------------------
-# One column a unit, 3 um pitch. Rows from the bottom: vss rail, n gate
-# tracks, sinks, n switches, pad buses, p switches, sources, p gate tracks,
-# vdd rail. In data every unit's sp node hangs on one pad through its switch
-# and its sn node on the other, so each stays inside its own column on one
-# short met2 vertical. No track joins the units of a group.
+# Rows from the bottom: vss rail, n gate tracks, sinks, n switches, pad
+# buses, p switches, sources, p gate tracks, vdd rail. The group cells sit
+# side by side against the OTA end of the array. In each cell the left
+# switches (PL, NL) take the left half of their rows and the right ones the
+# right half, and the switch gates leave through a side channel on each
+# side of the cell.
 
-set pitch    3.0
-set columns  52
-set x_end    [expr {$pitch * $columns}]
+set x_end    156.0
 
 set y_vss    0.6
 set y_ngate  2.6
@@ -132,7 +183,7 @@ set y_pgate  61.0
 set y_vdd    84.1
 
 # gate tracks on met3 at 1.4 um pitch, the two lines of a segment side by
-# side so that their verticals match
+# side
 proc gate_track {kind segment} {
     global y_pgate y_ngate
     switch -- $kind {
@@ -150,105 +201,150 @@ proc via23 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
-# Column order: main A (0) and main B (1) spread with the post ladder (2 to 5:
-# 1, 2, 4, 8 units) and pre ladder (6, 7: 1, 2 units), mirrored about the
-# centre. Every group of two units or more has its centroid there, the single
-# post and pre units take the centre pair, and the odd units of A and B one
-# mirrored pair, 0.05 columns off centre.
-set order {
-    0 1 0 5 1 0 4 1 0 5 1 0 0 3 7 1 5 0 1 4 0 1 5 0 1 2
-    6 1 0 5 1 0 4 1 0 5 1 7 3 1 0 1 5 0 1 4 0 1 5 0 1 0
+# Group cells from left to right: segment index and units. The post and
+# pre ladders sit between the two main groups.
+set groups {0 17  5 8  4 4  3 2  2 1  6 1  7 2  1 17}
+
+# widths of a cell's rows, the sink row being the widest
+proc cell_core {units} {
+    global pitch_p pitch_n pitch_k
+    set sink   [expr {1.33 + (2 * $units - 1) * $pitch_k}]
+    set source [expr {1.29 + (2 * $units - 1) * $pitch_p}]
+    set psw    [expr {2 * (1.29 + ($units - 1) * $pitch_p) + 1.2}]
+    set nsw    [expr {2 * (1.02 + ($units - 1) * $pitch_n) + 1.2}]
+    return [expr {max($sink, $source, $psw, $nsw)}]
 }
 
-# ----------------------------------------------------------------------------
-# Unit columns
-# ----------------------------------------------------------------------------
-
-# Odd columns are mirrored, so that neighbours share their pad verticals on
-# the column boundary: txp on even boundaries, txn on odd ones.
-for {set column 0} {$column < $columns} {incr column} {
-    set cx [expr {$pitch * ($column + 0.5)}]
-    set s  [lindex $order $column]
-    set m  [expr {$column % 2 ? -1 : 1}]
-
-    # sink: middle strip sn, outer strips joined below it and down to vss
-    # on one line in the middle, clear of the n gate verticals
-    place $sink_n $cx $y_sink
-    foreach side {-1 1} {
-        set xs [expr {$cx + 0.79 * $side}]
-        rect metal1 [expr {$xs - 0.115}] [expr {$y_sink - 2.0}] [expr {$xs + 0.115}] [expr {$y_sink - 1.6}]
-    }
-    rect metal1 [expr {$cx - 0.905}] [expr {$y_sink - 2.3}] [expr {$cx + 0.905}] [expr {$y_sink - 1.9}]
-    rect metal1 [expr {$cx - 0.15}] [expr {$y_vss + 0.5}] [expr {$cx + 0.15}] [expr {$y_sink - 2.0}]
-    via1 $cx [expr {$y_sink + 0.9}]
-
-    # n switches: outer strips to the pads, inner strips bridged as sn
-    place $switch_n [expr {$cx - 0.6}] $y_nsw
-    place $switch_n [expr {$cx + 0.6}] $y_nsw
-    rect metal1 [expr {$cx - 0.495}] [expr {$y_nsw - 0.3}] [expr {$cx + 0.495}] [expr {$y_nsw + 0.3}]
-    via1 $cx $y_nsw
-    vm2 $cx [expr {$y_sink + 0.9}] $y_nsw
-
-    # n switch gates down to their tracks
-    foreach {side dx} [list gnl [expr {-1.1 * $m}] gnr [expr {1.1 * $m}]] {
-        set xp [expr {$cx + ($dx < 0 ? -0.6 : 0.6)}]
-        set xv [expr {$cx + $dx}]
-        rect metal1 [expr {min($xp, $xv) - 0.16}] [expr {$y_nsw - 1.235}] [expr {max($xp, $xv) + 0.16}] [expr {$y_nsw - 1.005}]
-        rect metal1 [expr {$xv - 0.16}] [expr {$y_nsw - 1.46}] [expr {$xv + 0.16}] [expr {$y_nsw - 1.005}]
-        via1 $xv [expr {$y_nsw - 1.3}]
-        vm2 $xv [expr {$y_nsw - 1.3}] [gate_track $side $s]
-        via2 $xv [gate_track $side $s]
-    }
-
-    # p switches: outer strips to the pads, middle strip is sp
-    place $switch_p $cx $y_psw
-    via1 $cx [expr {$y_psw - 0.18}]
-    foreach {side dx} [list gpl [expr {-1.1 * $m}] gpr [expr {1.1 * $m}]] {
-        set xp [expr {$cx + ($dx < 0 ? -0.32 : 0.32)}]
-        set xv [expr {$cx + $dx}]
-        rect metal1 [expr {min($xp, $xv) - 0.155}] [expr {$y_psw + 2.025}] [expr {max($xp, $xv) + 0.155}] [expr {$y_psw + 2.255}]
-        rect metal1 [expr {$xv - 0.16}] [expr {$y_psw + 2.025}] [expr {$xv + 0.16}] [expr {$y_psw + 2.76}]
-        via1 $xv [expr {$y_psw + 2.6}]
-        vm2 $xv [expr {$y_psw + 2.6}] [gate_track $side $s]
-        via2 $xv [gate_track $side $s]
-    }
-
-    # outer strips of both switch rows jog to the column boundaries
-    foreach side {-1 1} {
-        set xb [expr {$cx + 1.5 * $side}]
-        set xn [expr {$cx + 0.82 * $side}]
-        set xq [expr {$cx + 0.64 * $side}]
-        rect metal1 [expr {$xn - 0.115}] [expr {$y_nsw + 1.1}] [expr {$xn + 0.115}] [expr {$y_nsw + 1.6}]
-        rect metal1 [expr {min($xn, $xb) - 0.115}] [expr {$y_nsw + 1.3}] [expr {max($xn, $xb) + 0.115}] [expr {$y_nsw + 1.6}]
-        rect metal1 [expr {$xq - 0.115}] [expr {$y_psw - 2.6}] [expr {$xq + 0.115}] [expr {$y_psw - 2.1}]
-        rect metal1 [expr {min($xq, $xb) - 0.115}] [expr {$y_psw - 2.6}] [expr {max($xq, $xb) + 0.115}] [expr {$y_psw - 2.3}]
-    }
-
-    # source: middle strip sp, outer strips step out from it, join over the
-    # source and rise to vdd on one line in the middle, clear of the p gate
-    # verticals
-    place $source_p $cx $y_source
-    foreach side {-1 1} {
-        set xs [expr {$cx + 0.64 * $side}]
-        set xo [expr {$cx + 0.9 * $side}]
-        rect metal1 [expr {min($xs, $xo) - 0.115}] [expr {$y_source + 1.1}] [expr {max($xs, $xo) + 0.115}] [expr {$y_source + 1.415}]
-        rect metal1 [expr {$xo - 0.115}] [expr {$y_source + 1.1}] [expr {$xo + 0.115}] [expr {$y_source + 3.8}]
-    }
-    rect metal1 [expr {$cx - 1.015}] [expr {$y_source + 3.5}] [expr {$cx + 1.015}] [expr {$y_source + 3.8}]
-    rect metal1 [expr {$cx - 0.15}] [expr {$y_source + 3.5}] [expr {$cx + 0.15}] [expr {$y_vdd - 0.3}]
-
-    # sp from switch to source on one narrow met2 line
-    via1 $cx [expr {$y_source + 0.18}]
-    rect metal2 [expr {$cx - 0.1}] [expr {$y_psw - 0.18}] [expr {$cx + 0.1}] [expr {$y_source + 0.18}]
+set channel 1.4
+set gap     0.6
+set x_array $x_end
+foreach {s units} $groups {
+    set x_array [expr {$x_array - [cell_core $units] - 2 * $channel - $gap}]
 }
+set x_array [expr {$x_array + $gap}]
 
-# pad verticals on the column boundaries
-for {set boundary 0} {$boundary <= $columns} {incr boundary} {
-    set xb [expr {$pitch * $boundary}]
-    via1 $xb [expr {$y_nsw + 1.45}]
-    via1 $xb [expr {$y_psw - 2.45}]
-    vm2 $xb [expr {$y_nsw + 1.45}] [expr {$y_psw - 2.45}]
-    via23 $xb [expr {$boundary % 2 ? $y_txn : $y_txp}]
+# ----------------------------------------------------------------------------
+# Group cells
+# ----------------------------------------------------------------------------
+
+set x_cell $x_array
+set gate_end {}
+foreach {s units} $groups {
+    set core [cell_core $units]
+    set xc   [expr {$x_cell + $channel + $core / 2.0}]
+    set x_l  [expr {$x_cell + 0.45}]
+    set x_r  [expr {$x_cell + 2 * $channel + $core - 0.45}]
+    dict set gate_end $s [list $x_l $x_r]
+    set cell [group_devices $units]
+    set nf   [expr {2 * $units}]
+
+    # source: odd strips sp, even strips vdd
+    place [dict get $cell source] $xc $y_source
+    for {set k 0} {$k <= $nf} {incr k} {
+        strip_metal [strip_x $xc $nf $pitch_p $k] [expr {$y_source - 2.75}] [expr {$y_source + 3.1}]
+    }
+    strap $xc $nf $pitch_p 1 [expr {$y_source - 1.9}] 0.9
+    strap $xc $nf $pitch_p 0 [expr {$y_source + 2.3}] 1.2
+
+    # sink: odd strips sn, even strips vss
+    place [dict get $cell sink] $xc $y_sink
+    for {set k 0} {$k <= $nf} {incr k} {
+        strip_metal [strip_x $xc $nf $pitch_k $k] [expr {$y_sink - 1.6}] [expr {$y_sink + 1.3}]
+    }
+    strap $xc $nf $pitch_k 1 [expr {$y_sink + 0.75}] 0.7
+    strap $xc $nf $pitch_k 0 [expr {$y_sink - 1.05}] 0.9
+
+    # p switches: PL left of centre, PR right, even strips sp, odd strips pad
+    set w_p [expr {1.29 + ($units - 1) * $pitch_p}]
+    set x_pl [expr {$xc - 0.6 - $w_p / 2.0}]
+    set x_pr [expr {$xc + 0.6 + $w_p / 2.0}]
+    foreach x [list $x_pl $x_pr] {
+        place [dict get $cell switch_p] $x $y_psw
+        for {set k 0} {$k <= $units} {incr k} {
+            strip_metal [strip_x $x $units $pitch_p $k] [expr {$y_psw - 2.1}] [expr {$y_psw + 1.75}]
+        }
+        strap $x $units $pitch_p 0 [expr {$y_psw + 1.0}] 0.9
+        strap $x $units $pitch_p 1 [expr {$y_psw - 1.3}] 0.9
+    }
+    rect metal2 [expr {[strip_x $x_pl $units $pitch_p 0] - 0.16}] [expr {$y_psw + 0.55}] \
+                [expr {[strip_x $x_pr $units $pitch_p $units] + 0.16}] [expr {$y_psw + 1.45}]
+
+    # n switches: NL left, NR right, even strips sn, odd strips pad
+    set w_n [expr {1.02 + ($units - 1) * $pitch_n}]
+    set x_nl [expr {$xc - 0.6 - $w_n / 2.0}]
+    set x_nr [expr {$xc + 0.6 + $w_n / 2.0}]
+    foreach x [list $x_nl $x_nr] {
+        place [dict get $cell switch_n] $x $y_nsw
+        for {set k 0} {$k <= $units} {incr k} {
+            strip_metal [strip_x $x $units $pitch_n $k] [expr {$y_nsw - 0.95}] [expr {$y_nsw + 0.95}]
+        }
+        strap $x $units $pitch_n 0 [expr {$y_nsw - 0.5}] 0.5
+        strap $x $units $pitch_n 1 [expr {$y_nsw + 0.5}] 0.5
+    }
+    rect metal2 [expr {[strip_x $x_nl $units $pitch_n 0] - 0.16}] [expr {$y_nsw - 0.75}] \
+                [expr {[strip_x $x_nr $units $pitch_n $units] + 0.16}] [expr {$y_nsw - 0.25}]
+
+    # sp and sn stay in the cell, on met3 risers between the rows
+    set x1 [expr {max([strip_x $xc $nf $pitch_p 0], [strip_x $x_pl $units $pitch_p 0]) + 0.3}]
+    set x2 [expr {min([strip_x $xc $nf $pitch_p $nf], [strip_x $x_pr $units $pitch_p $units]) - 0.3}]
+    riser [spread $x1 $x2 2.5] [expr {$y_psw + 1.0}] [expr {$y_source - 1.9}]
+    set x1 [expr {max([strip_x $xc $nf $pitch_k 0], [strip_x $x_nl $units $pitch_n 0]) + 0.3}]
+    set x2 [expr {min([strip_x $xc $nf $pitch_k $nf], [strip_x $x_nr $units $pitch_n $units]) - 0.3}]
+    riser [spread $x1 $x2 2.5] [expr {$y_nsw - 0.5}] [expr {$y_sink + 0.75}]
+
+    # pads: each switch's pad strap down or up to its bus, one riser for
+    # about every 2.5 units so that no via2 or via3 carries more than 0.4 mA
+    # of an idle group's DC
+    foreach {x_p x_n y_bus} [list $x_pl $x_nl $y_txp $x_pr $x_nr $y_txn] {
+        set x1 [expr {max([strip_x $x_p $units $pitch_p 0], [strip_x $x_n $units $pitch_n 0])}]
+        set x2 [expr {min([strip_x $x_p $units $pitch_p $units], [strip_x $x_n $units $pitch_n $units])}]
+        foreach x [spread $x1 $x2 1.2] {
+            rect metal3 [expr {$x - 0.3}] [expr {$y_nsw + 0.31}] [expr {$x + 0.3}] [expr {$y_psw - 1.11}]
+            via2 $x [expr {$y_nsw + 0.5}]
+            via2 $x [expr {$y_psw - 1.3}]
+            via3 $x $y_bus
+        }
+    }
+
+    # supplies: met2 risers from the source and sink straps to the rails
+    set x1 [expr {[strip_x $xc $nf $pitch_p 0] + 0.2}]
+    set x2 [expr {[strip_x $xc $nf $pitch_p $nf] - 0.2}]
+    foreach x [spread $x1 $x2 3.0] {
+        rect metal2 [expr {$x - 0.3}] [expr {$y_source + 2.3}] [expr {$x + 0.3}] $y_vdd
+    }
+    set x1 [expr {[strip_x $xc $nf $pitch_k 0] + 0.2}]
+    set x2 [expr {[strip_x $xc $nf $pitch_k $nf] - 0.2}]
+    foreach x [spread $x1 $x2 3.0] {
+        rect metal2 [expr {$x - 0.3}] $y_vss [expr {$x + 0.3}] [expr {$y_sink - 1.05}]
+    }
+
+    # p switch gates: top contacts on a bar out to the side channel
+    set g_pl [expr {[strip_x $x_pl $units $pitch_p 0] + $pitch_p / 2.0}]
+    set g_pr [expr {[strip_x $x_pr $units $pitch_p $units] - $pitch_p / 2.0}]
+    rect metal1 [expr {$x_l - 0.16}] [expr {$y_psw + 2.025}] [expr {$g_pl + ($units - 1) * $pitch_p + 0.155}] [expr {$y_psw + 2.255}]
+    rect metal1 [expr {$g_pr - ($units - 1) * $pitch_p - 0.155}] [expr {$y_psw + 2.025}] [expr {$x_r + 0.16}] [expr {$y_psw + 2.255}]
+    foreach {x kind} [list $x_l gpl $x_r gpr] {
+        via1 $x [expr {$y_psw + 2.14}]
+        vm2 $x [expr {$y_psw + 2.14}] [gate_track $kind $s]
+        via2 $x [gate_track $kind $s]
+    }
+
+    # n switch gates: contacts on both sides, two bars joined in the channel
+    foreach {x x_edge kind} [list $x_nl $x_l gnl $x_nr $x_r gnr] {
+        set g1 [expr {[strip_x $x $units $pitch_n 0] + $pitch_n / 2.0 - 0.165}]
+        set g2 [expr {[strip_x $x $units $pitch_n $units] - $pitch_n / 2.0 + 0.165}]
+        set xa [expr {min($g1, $x_edge - 0.16)}]
+        set xb [expr {max($g2, $x_edge + 0.16)}]
+        rect metal1 $xa [expr {$y_nsw + 1.16}] $xb [expr {$y_nsw + 1.39}]
+        rect metal1 $xa [expr {$y_nsw - 1.39}] $xb [expr {$y_nsw - 1.16}]
+        rect metal1 [expr {$x_edge - 0.16}] [expr {$y_nsw - 1.39}] [expr {$x_edge + 0.16}] [expr {$y_nsw + 1.39}]
+        via1 $x_edge [expr {$y_nsw - 1.6}]
+        rect metal1 [expr {$x_edge - 0.16}] [expr {$y_nsw - 1.76}] [expr {$x_edge + 0.16}] [expr {$y_nsw - 1.16}]
+        vm2 $x_edge [expr {$y_nsw - 1.6}] [gate_track $kind $s]
+        via2 $x_edge [gate_track $kind $s]
+    }
+
+    set x_cell [expr {$x_cell + 2 * $channel + $core + $gap}]
 }
 
 # ----------------------------------------------------------------------------
@@ -284,16 +380,17 @@ rect metal1 0.8 [expr {$y_source - 3.455}] 160.0 [expr {$y_source - 3.025}]
 # nwell over p switches, sources and p gate tracks
 rect nwell -2.0 [expr {$y_psw - 2.49}] $x_end [expr {$y_vdd + 0.9}]
 
-# gate tracks from the ports to their group's last column
-for {set s 0} {$s < 8} {incr s} {
-    set last [lindex [lsearch -exact -all $order $s] end]
-    set x2 [expr {$pitch * ($last + 0.5) + 1.5}]
-    foreach kind {gpl gpr gnl gnr} { hm3 [gate_track $kind $s] -3.0 $x2 }
+# gate tracks from the ports to their group's side channels
+dict for {s ends} $gate_end {
+    lassign $ends x_l x_r
+    foreach {kind x} [list gpl $x_l gnl $x_l gpr $x_r gnr $x_r] {
+        hm3 [gate_track $kind $s] -3.0 [expr {$x + 0.25}]
+    }
 }
 
 # pad buses on met4, 2 um wide for the 8 mA that reaches the terminations
-rect metal4 -0.5 [expr {$y_txp - 1.0}] 206.0 [expr {$y_txp + 1.0}]
-rect metal4 -0.5 [expr {$y_txn - 1.0}] 206.0 [expr {$y_txn + 1.0}]
+rect metal4 [expr {$x_array - 0.5}] [expr {$y_txp - 1.0}] 206.0 [expr {$y_txp + 1.0}]
+rect metal4 [expr {$x_array - 0.5}] [expr {$y_txn - 1.0}] 206.0 [expr {$y_txn + 1.0}]
 
 # ----------------------------------------------------------------------------
 # Terminations
