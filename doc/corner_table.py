@@ -19,6 +19,7 @@ SOURCES = {
     "modes":      "transistors, extracted core",
     "driver":     "transistors, extracted core",
     "driver_ac":  "transistors, extracted core",
+    "driver_match": "transistors, extracted core",
     "model":      "model",
     "clock":      "schematic",
     "serializer": "schematic",

@@ -24,7 +24,7 @@ duty-cycle plant. The transistor lane is signed off with the code and the
 preset found that way.
 
 The driver core (tx_drvcore) is drawn, and every figure that involves it
-comes from its extraction (capacitance only, section 4.1). Every other block
+comes from its extraction (capacitance only, fingers joined, section 4.1). Every other block
 is simulated from its schematic with junction areas and estimated wire
 loads, and figures of the model say so.
 
@@ -81,7 +81,7 @@ circuits/. Every block has the supply pins vdd and vss last.
        (parameter units)
      - main mainb tap tapb sel idle idlepol gp_l gp_r gn_l gn_r
    * - tx_drvcore
-     - 52 unit segments, terminations, CM OTA and Miller capacitor
+     - eight group cells of 52 unit currents, terminations, CM OTA and Miller capacitor
      - gpl0 gpr0 gnl0 gnr0 ... gpl7 gpr7 gnl7 gnr7 vbp vcmref vcm txp txn
    * - tx_bias
      - reference mirrors, swing scaling, DCC bias, common-mode reference
@@ -1266,8 +1266,9 @@ at 0 until the decision flips at code 58, searches up again with swap at 1
 Every figure is judged by ``signoff run signoff/dipdrive.toml`` against the
 locked limits of the specification and the project's own rows, at the corners
 below. The drawn core is judged by ``signoff run signoff/drvcore.toml`` (DRC,
-LVS, extraction and the row drawn_return_loss), and both configurations
-simulate its extraction wherever tx_drvcore is instantiated. Driver rows also run at -40 C and 105 C at every corner, and the
+LVS, the rows drawn_return_loss and drawn_devices), and both configurations
+simulate its extraction, with the fingers of each device joined, wherever
+tx_drvcore is instantiated. Driver rows also run at -40 C and 105 C at every corner, and the
 mismatch rows draw fixed-seed samples at tt.
 
 .. list-table::
@@ -1354,6 +1355,13 @@ which runs the RTL in Icarus under cocotb.
      - the core alone with 200 fF pads, its gate lines held by kit inverters in
        data and in idle. Prints rl_data_db (the drvcore row), rl_idle_db and the
        pad capacitance of each state
+   * - driver_match
+     - the driver deck again with 8 mismatch samples at tt, for the rows
+       swing_mismatch and deemphasis_step_mismatch
+   * - drvcore_devices
+     - the drawn core's GDS (benches/drvcore_devices.py), once. Prints count, the
+       kit device-generator instances through the hierarchy (the drvcore row),
+       and netlist_count, the kit devices of the netlist that signoff simulates
    * - dcc
      - detector offset in one input order by a search, swap and window checks
    * - window

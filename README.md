@@ -12,7 +12,8 @@ OTA loop holds the output common mode in data and in idle.
 Every block is a hand-written SPICE subcircuit on the SKY130 kit, simulated
 with junction areas and estimated wire loads, except the driver's output
 stage (tx_drvcore), which is drawn in Magic from the kit's device generators
-and simulated from its extraction in every bench that holds it. The control logic is
+as eight group cells of multi-finger devices, 78 devices in all, and
+simulated from its extraction in every bench that holds it. The control logic is
 synthesisable SystemVerilog, and a statistical link model in Python is built
 at each corner from transistor block runs. The slice trains itself: the
 logic calibrates the duty-cycle corrector on the model's plant, the model
@@ -195,7 +196,7 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the driver core into build/layout/tx_drvcore.gds |
+| `make layout` | draws the driver core into build/layout/tx_drvcore.gds and extracts it into build/layout/tx_drvcore.spice, the fingers of each device joined |
 | `make layout-plot` | renders doc/plots/drvcore_layout.png from the drawing |
 | `make model` | the model bench at tt, with the statistical eye and bathtub plots |
 | `make training-plot` | the logic's calibration trace on the plant of the tt lane run (doc/plots/training_tt.png) |
@@ -214,7 +215,7 @@ The project needs these tools of the machine image:
 |---|---|
 | `signoff` | the project's sign-off: runs every bench at every corner and holds each figure to its limit; for the drawn core also DRC, LVS and the extraction. Its SDC helpers (`/opt/signoff/sdc.tcl`) set the logic's port budgets in flow/tx_ctrl.sdc |
 | ngspice 45 | every simulation |
-| Magic 8.3 | draws tx_drvcore from the kit's device generators (`make layout`) |
+| Magic 8.3 | draws tx_drvcore from the kit's device generators and extracts its capacitance (`make layout`) |
 | KLayout's Python module (`$PYTHON_EXE`) | the picture of the drawn core (`make layout-plot`) |
 | SKY130 kit under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) and the standard cells of the bench's stand-in logic |
 | Icarus Verilog 13 | the logic bench, the calibration runs of the model and lane benches, and the logic inside the mode runs (ngspice's d_cosim through `ivlng.so`) |
@@ -235,7 +236,7 @@ that every failure is on the list of open items in
 | rtl/ | the SystemVerilog control logic, one module a file |
 | tb/ | the cocotb logic bench, its reset test, the calibration runner and its trace plot, and the d_cosim wrapper of the mode runs (tb/cosim) |
 | flow/ | the stock OpenROAD flow of the logic: script, configuration, SDC and the after-tree repair |
-| layout/ | the Magic script of the drawn driver core and its picture |
+| layout/ | the Magic scripts that draw and extract the driver core, the script that joins each device's extracted fingers, and the core's picture |
 | model/ | the Python package (link model, statistical eye, DCC plant, measurements) and its pytest cases |
 | signoff/ | the configuration, the locked limits and the open items |
 | tests/ | pytest cases, test inputs written here (tests/cases), planted faults (tests/faults) and trial copies (tests/trials) |
