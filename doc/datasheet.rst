@@ -215,7 +215,7 @@ The devices of one unit finger are listed below. A group of N units has
      - pfet_01v8_lvt
      - 4
      - 0.35
-     - 1, 0.4 V drop at ss
+     - 1, about 0.37 V drop at ss
    * - NMOS switch (each pad)
      - nfet_01v8_lvt
      - 2
@@ -337,11 +337,11 @@ commit, summed over each net's capacitors.
    * - Extraction
      - capacitance only, 2809 fF of wiring
    * - Wiring on each pad
-     - 113.6 fF (txp), 117.8 fF (txn), 22.3 fF of it between them
+     - 116.9 fF (txp), 121.2 fF (txn), 25.1 fF of it between them
    * - Wiring on the source and sink nodes
-     - 213.4 fF (all eight sp), 127.4 fF (all eight sn)
+     - 213.5 fF (all eight sp), 127.6 fF (all eight sn)
    * - Wiring on the gate lines
-     - 13.9 to 31.6 fF on the main lines, 17.8 to 20.4 fF on the one-unit lines
+     - 13.9 to 31.7 fF on the main lines, 17.8 to 20.4 fF on the one-unit lines
 
 Each predriver sizes its output gates for its segment's line capacitance
 from the extraction (gp_wire and gn_wire in circuits/tx_output.sp), and its
@@ -359,11 +359,14 @@ below, from the drvcore_ac runs of the clean-clone run of section 10 (the
 core alone, 200 fF pads, gates held by kit inverters). The ss corners give the
 same figures at the same temperature. The budget of the plan is 0.9 pF
 on-die a pad, 1.1 pF with the pad, and the high pad in data exceeds it at
-105 C at tt and ff_cold. The devices alone (``driver_ac --schematic`` at
-ff_cold) give 866.6 fF there, so the wiring would have to stay within
-33 fF, where the pad bus alone carries about 120 fF. pad_capacitance stays
-open after three recorded attempts (doc/attempts, design notes 13.10 to
-13.12).
+105 C at tt and at both temperatures at ff_cold. The devices alone
+(``driver_ac --schematic`` at ff_cold) give 836.6 fF there, of which about
+565 fF is the channel of the on PMOS switches (design review finding 49), so
+the wiring would have to stay within 63 fF, where it adds about 200 fF:
+116.9 fF on txp's own buses, risers and straps, and the rest on the sp nodes
+that the on switches hang on the high pad. pad_capacitance stays open after three recorded
+attempts (doc/attempts, design notes 13.10 to 13.12), and the group cells'
+figure is recorded beside them (doc/attempts/pad_capacitance_4.txt).
 
 .. list-table::
    :header-rows: 1
@@ -375,41 +378,39 @@ open after three recorded attempts (doc/attempts, design notes 13.10 to
      - Idle, txp / txn (fF)
      - Return loss, data (dB)
    * - tt -40 C
-     - 789
-     - 726
-     - 580 / 584
-     - 12.60
+     - 751
+     - 654
+     - 521 / 525
+     - 12.90
    * - tt 105 C
-     - 999
-     - 729
-     - 685 / 689
-     - 11.81
+     - 964
+     - 655
+     - 626 / 631
+     - 12.09
    * - ss -40 C
-     - 627
-     - 740
-     - 524 / 528
-     - 13.05
+     - 583
+     - 663
+     - 462 / 466
+     - 13.49
    * - ss 105 C
-     - 859
-     - 747
-     - 617 / 621
-     - 12.23
+     - 816
+     - 669
+     - 554 / 559
+     - 12.61
    * - ff_cold -40 C
-     - 944
-     - 701
-     - 643 / 647
-     - 11.74
+     - 912
+     - 636
+     - 589 / 594
+     - 11.91
    * - ff_cold 105 C
-     - 1067
-     - 702
-     - 751 / 755
-     - 11.51
+     - 1038
+     - 634
+     - 698 / 704
+     - 11.68
 
-The first drawing, with group tracks on the source and sink nodes, gave
-1186 fF and 10.91 dB at ff_cold and 105 C in the same bench. About 120 fF of
-each pad's figure is its own wiring, about 190 fF the wiring left on the
-unit nodes, and the rest the devices, whose lvt switches are sized for a
-0.4 V drop at ss.
+The unit-column drawing gave 1067 fF and 11.51 dB at ff_cold and 105 C in
+the same bench, and the first drawing, with group tracks on the source and
+sink nodes, 1186 fF and 10.91 dB.
 
 5. Duty-cycle correction and common-mode check
 ==============================================
@@ -981,15 +982,15 @@ skew is larger.
 ===============
 
 The figures below come from the run of ``make test`` in a clean clone
-(``.ci/run``) of commit b70b514 on 2026-12-21. Its ``signoff run
+(``.ci/run``) of commit FINALRUN on 2026-12-21. Its ``signoff run
 signoff/dipdrive.toml`` ended SIGNOFF OPEN and ``signoff run
 signoff/drvcore.toml`` SIGNOFF PASS. The driver core is simulated from its
-extraction (capacitance only) in the lane, modes, model, driver, driver_ac
-and drvcore_ac rows. Every other block is a schematic, the rows marked model
+extraction (capacitance only, fingers joined) in the lane, modes, model,
+driver, driver_match, driver_ac and drvcore_ac rows. Every other block is a schematic, the rows marked model
 come from the model, and the flow rows from the routed logic. Each figure is
 the worst over the four corners, the driver rows' two temperatures and the
-mismatch samples. The lane at tt draws 54.5 mW from the IP supply
-(18.15 pJ/bit).
+mismatch samples. The lane at tt draws 44.4 mW from the IP supply
+(14.82 pJ/bit).
 
 .. list-table::
    :header-rows: 1
@@ -1005,75 +1006,75 @@ mismatch samples. The lane at tt draws 54.5 mW from the IP supply
      - every corner
    * - Far-end eye height, trained preset
      - >= 80 mV
-     - 165.3 mV
-     - ss_cold
+     - 158.3 mV
+     - ff_cold
    * - Far-end eye width, trained preset
      - >= 0.5 UI
-     - 0.887 UI
+     - 0.877 UI
      - ff_cold
    * - Eye height at tt (stretch)
      - >= 120 mV
-     - 182.4 mV
+     - 183.0 mV
      - tt
    * - Even and odd UI difference at the pads, after calibration
      - <= 15 ps
-     - 7.4 ps
-     - ss_cold
+     - 3.79 ps
+     - ss_hot
    * - Energy
      - <= 24 pJ/bit
-     - 18.15 pJ/bit
+     - 14.82 pJ/bit
      - tt
    * - Model against transistors, eye height of the same bits
      - <= 20 %
-     - 5.7 %
-     - ss_cold
+     - 6.4 %
+     - ff_cold
    * - Model against transistors, eye width of the same bits
      - <= 20 %
-     - 1.6 %
-     - ss_cold
+     - 1.2 %
+     - ss_hot
    * - Statistical eye width at 1e-12 (model)
      - >= 0.25 UI
-     - 0.710 UI
+     - 0.703 UI
      - ff_cold
    * - Low-frequency swing, nominal and 8 mismatch samples
      - >= 0.6 Vppd
-     - 0.744 Vppd
+     - 0.742 Vppd
      - ff_cold temp=-40
    * - De-emphasis at post code 0
      - +-0.5 dB
-     - -0.02 / +0.07 dB
-     - ff_cold temp=105 / tt temp=-40
+     - -0.11 / +0.02 dB
+     - ff_cold temp=105 / ss_hot temp=105
    * - Largest de-emphasis
      - >= 6 dB
-     - 7.26 dB
+     - 7.20 dB
      - ff_cold temp=105
    * - Largest de-emphasis step, nominal and 8 mismatch samples
      - <= 1.0 dB
-     - 0.764 dB
-     - tt sample 3
+     - 0.766 dB
+     - tt sample 2
    * - Idle differential
      - <= 10 mV
-     - 1.04 mV
+     - 0.53 mV
      - ff_cold temp=105
    * - CM excursion, data to idle and back
      - <= 50 mV
-     - 12.9 mV
-     - ss_hot temp=-40
+     - 9.4 mV
+     - ss_hot temp=105
    * - CM shift between data, 1010 and idle
      - <= 30 mV
-     - 14.0 mV
+     - 15.6 mV
      - ss_hot temp=105
    * - Return loss, 100 MHz to 1.5 GHz, data
      - >= 10 dB
-     - 11.48 dB
+     - 11.67 dB
      - ff_cold temp=105
    * - Return loss, 100 MHz to 1.5 GHz, idle
      - >= 10 dB
-     - 12.98 dB
+     - 13.31 dB
      - ff_cold temp=105
    * - Return loss at 1.5 GHz (stretch)
      - >= 14 dB
-     - 11.76 dB, unmet
+     - 11.93 dB, unmet
      - ff_cold
    * - CM loop phase margin, pads, short and long channel
      - >= 45 deg
@@ -1085,7 +1086,7 @@ mismatch samples. The lane at tt draws 54.5 mW from the IP supply
      - tt (Icarus)
    * - Setup and hold slack of the routed logic, 5 % derate
      - >= 0 ns
-     - 0.199 / 0.123 ns
+     - 0.126 / 0.080 ns
      - slow / fast (flow)
    * - Violations left by the detailed router
      - 0
@@ -1108,11 +1109,15 @@ The drawn core's own configuration gives the rows below.
      - 
    * - LVS against circuits/tx_drvcore.sp
      - match
-     - match, 452 devices as extracted
+     - match, 78 devices and 39 ports
+     - 
+   * - Kit device-generator instances in the drawing
+     - <= 150
+     - 78
      - 
    * - Return loss of the extracted core alone, 200 fF pads, data
      - >= 10 dB
-     - 11.51 dB
+     - 11.68 dB
      - ff_cold temp=105
    * - Area
      - 
@@ -1159,32 +1164,32 @@ The project's own rows from the plan, from the same run, are listed below.
      - every corner
    * - On-die pad capacitance, either pad, data and idle
      - <= 900 fF
-     - 1058.8 fF, unmet, three attempts recorded
+     - 1030.4 fF, unmet, three attempts recorded and the group cells measured
      - ff_cold temp=105
    * - Statistical eye width at 1e-12, short channel with its own preset (model)
      - >= 0.25 UI
-     - 0.916 UI
-     - ss_cold
+     - 0.911 UI
+     - ss_hot
    * - Errors of PRBS7, idle and back, 1010, PRBS15 and mission data in one deck, logic under d_cosim, long channel
      - 0
      - 0 of 136, 128, 45, 109 and 97 bits
      - tt
    * - CM window errors and CM departure through idle
      - 0, <= 50 mV
-     - 0 of 6, 2.71 mV
+     - 0 of 6, 2.79 mV
      - tt
    * - PRBS7 over the short channel, errors, eye height and width
      - 0, >= 80 mV, >= 0.5 UI
-     - 0 of 139 bits, 778.4 mV, 0.975 UI
+     - 0 of 139 bits, 778.8 mV, 0.983 UI
      - tt
    * - Short channel model agreement, height and width
      - <= 20 %
-     - 1.0 %, 2.5 %
+     - 0.8 %, 1.6 %
      - tt
 
 The lane at each corner ran on the DCC code that the logic found on that
-corner's plant and on the model's preset of the long channel (pre 2, post 15
-at every corner). The model's short-channel preset is pre 0, post 0 at every
+corner's plant and on the model's preset of the long channel (pre 2, post 15,
+and pre 3, post 15 at ff_cold). The model's short-channel preset is pre 0, post 0 at every
 corner. Each lane compares 255 bits, which proves no low error rate. The
 model error is that of the model's eye of exactly the lane's bits, from time
 zero and without noise and jitter, against the transistor eye.
@@ -1202,37 +1207,37 @@ zero and without noise and jitter, against the transistor eye.
      - Model error, height / width
      - Model eye at 1e-12
    * - tt
-     - 51
+     - 61
      - 0 of 255
-     - 182.4 mV
-     - 0.895 UI
-     - 4.4 ps
-     - 4.5 / 0.5 %
-     - 0.728 UI
-   * - ss_hot
-     - 53
-     - 0 of 255
-     - 180.7 mV
-     - 0.904 UI
-     - 6.2 ps
-     - 4.7 / 0.3 %
-     - 0.753 UI
-   * - ss_cold
-     - 57
-     - 0 of 255
-     - 165.3 mV
+     - 183.0 mV
      - 0.899 UI
-     - 7.4 ps
-     - 5.7 / 1.6 %
-     - 0.750 UI
-   * - ff_cold
-     - 52
+     - 1.1 ps
+     - 3.0 / 0.5 %
+     - 0.722 UI
+   * - ss_hot
+     - 60
      - 0 of 255
-     - 165.4 mV
-     - 0.887 UI
-     - 3.5 ps
-     - 5.1 / 0.2 %
-     - 0.710 UI
+     - 186.3 mV
+     - 0.913 UI
+     - 3.8 ps
+     - 3.0 / 1.2 %
+     - 0.756 UI
+   * - ss_cold
+     - 63
+     - 0 of 255
+     - 169.2 mV
+     - 0.910 UI
+     - 2.3 ps
+     - 2.1 / 0.2 %
+     - 0.737 UI
+   * - ff_cold
+     - 70
+     - 0 of 255
+     - 158.3 mV
+     - 0.877 UI
+     - 1.1 ps
+     - 6.4 / 0.1 %
+     - 0.703 UI
 
 The table that follows gives every row of the configuration at each corner,
 generated from the same run.

@@ -1803,6 +1803,51 @@ via2 was cut to 0.275 um when painted.
 Fix: riser positions are rounded to 10 nm, and kept at least 1 um apart so
 that the via pads of two risers never merge.
 
+Figures of the group cells
+--------------------------
+
+The slice rows that hold the core are listed below for the unit-column
+drawing (the clean-clone run of d8cd680 for the driver bench and the
+drawing kept in 13.12 for driver_ac) and for the group cells (the
+clean-clone run of FINALRUN). Each cell gives before, then after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row (limit)
+     - tt -40 C
+     - tt 105 C
+     - ff_cold -40 C
+     - ff_cold 105 C
+   * - pad_capacitance, fF (900)
+     - 783.7 / 746.2
+     - 987.7 / 952.5
+     - 939.2 / 907.9
+     - 1058.8 / 1030.4
+   * - return_loss_data, dB (10)
+     - 12.62 / 12.93
+     - 11.77 / 12.07
+     - 11.76 / 11.93
+     - 11.48 / 11.67
+   * - return_loss_idle, dB (10)
+     - 14.45 / 15.00
+     - 13.47 / 13.96
+     - 13.65 / 13.99
+     - 12.98 / 13.31
+   * - cm_loop_margin, deg (45)
+     - 83.55 / 83.56
+     - 90.10 / 90.11
+     - 82.40 / 82.39
+     - 91.49 / 91.55
+
+Every driver row stays met at every corner on the group cells, with the
+predrivers resized as in 13.16: swing 0.742 to 0.860 Vppd, the largest
+de-emphasis step 0.744 to 0.761 dB and 0.766 dB over the eight mismatch
+samples, CM shift at most 15.6 mV. The lane at tt reads 183.0 mV and 0.899
+UI against 175.4 mV and 0.870 UI on the unit-column drawing, and 14.82
+pJ/bit against 18.22.
+
 14. Logic flow
 ==============
 

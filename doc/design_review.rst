@@ -618,9 +618,9 @@ one; the figures of the drawing are in section 4.1 of the datasheet.
        of the on PMOS switches. With about 85 to 135 fF of wiring the pad
        lands at 0.89 to 0.98 pF.
      - moderate
-     - Accepted. The drawing measures 1027 fF at ff_cold and 105 C (836.6 fF
-       for the devices alone), lower than the unit-column drawing's 1058.8
-       fF, and pad_capacitance stays open with its recorded attempts.
+     - Accepted. The drawing measures 1030.4 fF at ff_cold and 105 C (836.6
+       fF for the devices alone), lower than the unit-column drawing's
+       1058.8 fF, and pad_capacitance stays open with its recorded attempts.
      - driver_ac (pad_capacitance, return_loss_data)
    * - 50
      - The group cells do not cut the extracted device count
