@@ -982,7 +982,7 @@ skew is larger.
 ===============
 
 The figures below come from the run of ``make test`` in a clean clone
-(``.ci/run``) of commit FINALRUN on 2026-12-21. Its ``signoff run
+(``.ci/run``) of commit c59f678 on 2026-12-21. Its ``signoff run
 signoff/dipdrive.toml`` ended SIGNOFF OPEN and ``signoff run
 signoff/drvcore.toml`` SIGNOFF PASS. The driver core is simulated from its
 extraction (capacitance only, fingers joined) in the lane, modes, model,

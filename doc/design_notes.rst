@@ -1809,7 +1809,7 @@ Figures of the group cells
 The slice rows that hold the core are listed below for the unit-column
 drawing (the clean-clone run of d8cd680 for the driver bench and the
 drawing kept in 13.12 for driver_ac) and for the group cells (the
-clean-clone run of FINALRUN). Each cell gives before, then after.
+clean-clone run of c59f678). Each cell gives before, then after.
 
 .. list-table::
    :header-rows: 1

@@ -107,7 +107,7 @@ proc group_devices {units} {
         sink [device sky130_fd_pr__nfet_01v8_lvt w 3 l 0.5  nf $fingers guard 0 topc 1 botc 0 viasrc 0 viadrn 0]]
 }
 
-# finger pitch and outer width of each generated device
+# finger pitch of each generated device
 set pitch_p   0.64
 set pitch_n   0.48
 set pitch_k   0.79

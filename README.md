@@ -35,7 +35,7 @@ is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from the run of `make test` in a clean clone
-(`.ci/run`) of commit FINALRUN on 2026-12-21, whose `signoff run
+(`.ci/run`) of commit c59f678 on 2026-12-21, whose `signoff run
 signoff/dipdrive.toml` ended SIGNOFF OPEN and `signoff run
 signoff/drvcore.toml` SIGNOFF PASS. The dipdrive run passed 53 of 58 spec
 items, every failure on the list of open items, and the three planted faults.
@@ -162,14 +162,14 @@ Two commands set everything up on a fresh machine with the tools below:
     make test     # pytest, then signoff run on every configuration, then the open items
 
 `make test` is what CI runs (`.ci/run`). In the clean-clone run of
-FINALRUN, `/usr/bin/time -v bash .ci/run` gave WALLMIN minutes of wall time and
-CPUMIN CPU minutes (USERS s user, SYSS s system) on 8 cores, with nothing
-else on the machine. signoff/dipdrive.toml took BENCHMIN minutes for its
-benches and FAULTMIN for the three planted faults, and signoff/drvcore.toml
+c59f678, `/usr/bin/time -v bash .ci/run` gave 33.9 minutes of wall time and
+182.3 CPU minutes (10761 s user, 178 s system) on 8 cores, with nothing
+else on the machine. signoff/dipdrive.toml took 25.3 minutes for its
+benches and 7.3 for the three planted faults, and signoff/drvcore.toml
 under one. The wall time is within the 60 minutes that the plan budgets and
 the 120 at which CI stops, but both figures miss the project's aims of 150
 CPU minutes and 30 minutes on 8 cores, and a machine with 2 cores would need
-about 95 minutes for the CPU alone. The open item ci:signoff_time carries
+about 91 minutes for the CPU alone. The open item ci:signoff_time carries
 three recorded attempts (doc/attempts/signoff_time_*.txt) and the analysis of
 design note 16.20. Each bench's share in that run, in minutes of run time
 over all its corners, samples and temperatures (from the first to the last
@@ -177,19 +177,19 @@ file of each run folder; each deck is one ngspice process with one thread):
 
 | Bench | Run minutes | What takes the time |
 |---|---|---|
-| lane | LANEMIN | four transistor lanes of 256 compared UI, with the plant and pulse runs of the training |
-| serializer | SERMIN | codes 0, calibrated and 127 at four corners, with the calibration search |
-| modes | MODESMIN | at tt, the long-channel deck (21.1 minutes) and the short one side by side, after 3.9 minutes of training |
-| driver | DRVMIN | eight transient runs: two temperatures at each corner |
-| clock | CLKMIN | at most 50 of the 128 codes at four corners |
-| startup | STARTMIN | codes 64, 0 and 127 from reset at four corners |
-| driver_match | MATCHMIN | the driver deck with eight mismatch samples at tt |
-| flow | FLOWMIN | the logic through the stock OpenROAD flow |
-| model | MODELMIN | the tap search and edge fit on pulse and PRBS runs shared with the lane bench |
-| dcc, logic, window, driver_ac | SMALLMIN | sixteen detector samples, the cocotb cases, the window checks, AC analyses at four corners and both temperatures |
+| lane | 50.1 | four transistor lanes of 256 compared UI, with the plant and pulse runs of the training |
+| serializer | 29.7 | codes 0, calibrated and 127 at four corners, with the calibration search |
+| modes | 22.9 | at tt, the long-channel deck (19.4 minutes) and the short one (5.5 minutes) side by side, after 3.5 minutes of training |
+| driver | 15.7 | eight transient runs: two temperatures at each corner |
+| clock | 13.9 | at most 50 of the 128 codes at four corners |
+| startup | 11.0 | codes 64, 0 and 127 from reset at four corners |
+| driver_match | 7.3 | the driver deck with eight mismatch samples at tt |
+| flow | 4.4 | the logic through the stock OpenROAD flow |
+| model | 2.7 | the tap search and edge fit on pulse and PRBS runs shared with the lane bench |
+| dcc, logic, window, driver_ac | 6.3 | sixteen detector samples, the cocotb cases, the window checks, AC analyses at four corners and both temperatures |
 
 The joined-finger extraction of the core took the driver deck from 4.1 to
-2.4 minutes a run and the lane from 21.6 to 14.5 minutes a corner. The lane,
+2.0 minutes a run and the lane from 21.6 to 12.5 minutes a corner. The lane,
 model and modes benches still share their training decks: a pulse, PRBS or
 plant deck whose text and inputs another bench has already run is copied
 from build/spice_shared, not simulated again (design note 16.17).
