@@ -1246,14 +1246,14 @@ generated from the same run.
 
 The far-end eye at tt below was drawn by benches/lane.py (measure_lane) from
 the waveform of a ``make lane`` run on 2026-12-21 of the circuits and benches
-of commit b70b514, whose tt lane gave the same figures as the run above to
+of commit c59f678, whose tt lane gave the same figures as the run above to
 every printed digit. The statistical eye and bathtub of the long channel at
 tt were written by ``make model`` on the same tree and day (pre 2, post 15,
-0.728 UI at 1e-12, as in the run above). The training trace is the logic's
-calibration (tb/plot_training.py) on the tt plant of the clean-clone CI run of
-commit d8cd680, with the detector offset at +13.4 mV. The lane and model plots
-above predate the 128-code corrector. The first strobes at code 64 are the
-sequencer's window checks. The search then steps down from code 64 with swap
+0.722 UI at 1e-12, as in the run above). The training trace is the logic's
+calibration (tb/plot_training.py) on the tt plant of that ``make lane`` run,
+with the detector offset at +13.4 mV. The plot came out identical to the one
+drawn from the plant of the clean-clone CI run of commit d8cd680. The first
+strobes at code 64 are the sequencer's window checks. The search then steps down from code 64 with swap
 at 0 until the decision flips at code 58, searches up again with swap at 1
 (flip code 64), and sets code 61.
 
