@@ -144,6 +144,27 @@ proc riser {xs y1 y2} {
     }
 }
 
+# One row of switches, the left device (to txp) left of the cell's centre
+# and the right one (to txn) right of it. Each gets strip metal and a strap
+# for its pad (odd strips) and for the row's node (even strips), and one
+# strap joins the node of both. Offsets are from the row's centre line.
+proc switch_row {cell xc units pitch width y strip_low strip_high node pad height} {
+    set width [expr {$width + ($units - 1) * $pitch}]
+    set x_left [expr {$xc - 0.6 - $width / 2.0}]
+    set x_right [expr {$xc + 0.6 + $width / 2.0}]
+    foreach x [list $x_left $x_right] {
+        place $cell $x $y
+        for {set k 0} {$k <= $units} {incr k} {
+            strip_metal [strip_x $x $units $pitch $k] [expr {$y + $strip_low}] [expr {$y + $strip_high}]
+        }
+        strap $x $units $pitch 0 [expr {$y + $node}] $height
+        strap $x $units $pitch 1 [expr {$y + $pad}] $height
+    }
+    rect metal2 [expr {[strip_x $x_left $units $pitch 0] - 0.16}] [expr {$y + $node - $height / 2.0}] \
+                [expr {[strip_x $x_right $units $pitch $units] + 0.16}] [expr {$y + $node + $height / 2.0}]
+    return [list $x_left $x_right]
+}
+
 # points at most spacing apart across a strap, each inside it, at least 1 um
 # apart so that the via pads of two risers never merge, and on a 10 nm grid
 # so that no via loses its last 5 nm to the grid
@@ -255,34 +276,10 @@ foreach {s units} $groups {
     strap $xc $nf $pitch_k 0 [expr {$y_sink - 1.05}] 0.9
 
     # p switches: PL left of centre, PR right, even strips sp, odd strips pad
-    set w_p [expr {1.29 + ($units - 1) * $pitch_p}]
-    set x_pl [expr {$xc - 0.6 - $w_p / 2.0}]
-    set x_pr [expr {$xc + 0.6 + $w_p / 2.0}]
-    foreach x [list $x_pl $x_pr] {
-        place [dict get $cell switch_p] $x $y_psw
-        for {set k 0} {$k <= $units} {incr k} {
-            strip_metal [strip_x $x $units $pitch_p $k] [expr {$y_psw - 2.1}] [expr {$y_psw + 1.75}]
-        }
-        strap $x $units $pitch_p 0 [expr {$y_psw + 1.0}] 0.9
-        strap $x $units $pitch_p 1 [expr {$y_psw - 1.3}] 0.9
-    }
-    rect metal2 [expr {[strip_x $x_pl $units $pitch_p 0] - 0.16}] [expr {$y_psw + 0.55}] \
-                [expr {[strip_x $x_pr $units $pitch_p $units] + 0.16}] [expr {$y_psw + 1.45}]
+    lassign [switch_row [dict get $cell switch_p] $xc $units $pitch_p 1.29 $y_psw -2.1 1.75 1.0 -1.3 0.9] x_pl x_pr
 
     # n switches: NL left, NR right, even strips sn, odd strips pad
-    set w_n [expr {1.02 + ($units - 1) * $pitch_n}]
-    set x_nl [expr {$xc - 0.6 - $w_n / 2.0}]
-    set x_nr [expr {$xc + 0.6 + $w_n / 2.0}]
-    foreach x [list $x_nl $x_nr] {
-        place [dict get $cell switch_n] $x $y_nsw
-        for {set k 0} {$k <= $units} {incr k} {
-            strip_metal [strip_x $x $units $pitch_n $k] [expr {$y_nsw - 0.95}] [expr {$y_nsw + 0.95}]
-        }
-        strap $x $units $pitch_n 0 [expr {$y_nsw - 0.5}] 0.5
-        strap $x $units $pitch_n 1 [expr {$y_nsw + 0.5}] 0.5
-    }
-    rect metal2 [expr {[strip_x $x_nl $units $pitch_n 0] - 0.16}] [expr {$y_nsw - 0.75}] \
-                [expr {[strip_x $x_nr $units $pitch_n $units] + 0.16}] [expr {$y_nsw - 0.25}]
+    lassign [switch_row [dict get $cell switch_n] $xc $units $pitch_n 1.02 $y_nsw -0.95 0.95 -0.5 0.5 0.5] x_nl x_nr
 
     # sp and sn stay in the cell, on met3 risers between the rows
     set x1 [expr {max([strip_x $xc $nf $pitch_p 0], [strip_x $x_pl $units $pitch_p 0]) + 0.3}]
