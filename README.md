@@ -169,7 +169,10 @@ benches and 7.3 for the three planted faults, and signoff/drvcore.toml
 under one. The wall time is within the 60 minutes that the plan budgets and
 the 120 at which CI stops, but both figures miss the project's aims of 150
 CPU minutes and 30 minutes on 8 cores, and a machine with 2 cores would need
-about 91 minutes for the CPU alone. The open item ci:signoff_time carries
+about 91 minutes for the CPU alone. A second clean-clone run, of commit
+325f8f6 (the switch rows drawn by one procedure, the same extraction), gave
+the same figures in 38.3 minutes and 190.6 CPU minutes (11257 s user, 180 s
+system). The open item ci:signoff_time carries
 three recorded attempts (doc/attempts/signoff_time_*.txt) and the analysis of
 design note 16.20. Each bench's share in that run, in minutes of run time
 over all its corners, samples and temperatures (from the first to the last
