@@ -358,7 +358,7 @@ def sweep_deck(header, netlist, folder, vdd, codes, changes, stop, output):
 def ngspice(folder, name, text):
     """Runs one deck in batch mode; returns the CPU seconds it took."""
     try:
-        return spicerun.run(folder, name, text, share=True)[1]
+        return spicerun.run(folder, name, text)[1]
     except spicerun.SpiceError as error:
         raise PlantError(str(error)) from None
 

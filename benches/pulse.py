@@ -519,7 +519,7 @@ def run(header, netlist, folder, vdd, swing_code=4):
     for name, text in (("zout", impedance_deck(header, netlist, folder, vdd, swing_code)),
                        ("pulse", deck(header, netlist, folder, vdd, swing_code))):
         try:
-            cpu += spicerun.run(folder, f"{name}.sp", text, share=True)[1]
+            cpu += spicerun.run(folder, f"{name}.sp", text)[1]
         except spicerun.SpiceError as error:
             raise PulseError(f"pulse: {error}") from None
 
@@ -541,7 +541,7 @@ def run_prbs(header, netlist, folder, vdd, swing_code, preset, bits):
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     try:
         cpu = spicerun.run(folder, "prbs.sp", prbs_deck(header, netlist, folder, vdd, swing_code, preset, list(bits)),
-                           outputs=("prbs.dat",), share=True)[1]
+                           outputs=("prbs.dat",))[1]
     except spicerun.SpiceError as error:
         raise PulseError(f"pulse: {error}") from None
 

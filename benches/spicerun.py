@@ -2,11 +2,8 @@
 # spicerun.py  Headers, netlists, kit cells and ngspice runs for benches
 # ============================================================================
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -84,19 +81,13 @@ def statistics(log):
     return found
 
 
-def run(folder, name, text, outputs=(), share=False):
+def run(folder, name, text, outputs=()):
     """Writes deck name into folder and runs it there in batch mode.
 
     The log goes beside the deck as a .log file. A non-zero exit, an error
     line or a missing output raises SpiceError. Returns the log and the CPU
     seconds of this ngspice process alone.
-
-    With share, a run whose deck and input files are the same as those of an
-    earlier run is not simulated again: its log and output files are copied
-    from the shared store (see shared_run), and the CPU seconds are 0.
     """
-    if share:
-        return shared_run(Path(folder), name, text, outputs)
     folder = Path(folder)
     log_path = folder / (Path(name).stem + ".log")
     for output in outputs:
@@ -119,95 +110,3 @@ def run(folder, name, text, outputs=(), share=False):
         raise SpiceError(f"ngspice failed on {name} (exit {process.returncode}, {trouble[:2]}, missing {missing}); "
                          f"see {log_path}")
     return log, cpu
-
-
-# ----------------------------------------------------------------------------
-# Shared runs
-# ----------------------------------------------------------------------------
-# The lane, model and modes benches train on the same pulse, PRBS and plant
-# decks at a corner, each in its own run folder. A deck run with share=True
-# is stored under SHARED by a key made of everything that ngspice reads: the
-# deck's text, with each input file it names replaced by the key of that
-# file's text and its own folder by a placeholder, the ngspice version and
-# .spiceinit. Full-line comments are left out of the key, since the netlist
-# that signoff writes for each bench starts with the bench's name. Files
-# under the kit's root are keyed by their path. A run is reused only when
-# every byte that reaches ngspice is the same, so a changed circuit, header
-# or corner always runs again. A lock on each key makes a bench that needs
-# a run another bench has started wait for it instead of running it twice.
-
-SHARED = ROOT / "build" / "spice_shared"
-OUTPUT_COMMANDS = re.compile(r"(?mi)^\s*(?:wrdata|write|wrs2p)\s+(\S+)")
-PATH_TOKEN = re.compile(r"(?<![\w.])(/[^\s\"'\]\[(),]+)")
-_file_keys = {}
-_version = []
-
-
-def ngspice_version():
-    if not _version:
-        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-        _version.append(done.stdout.strip())
-    return _version[0]
-
-
-def text_key(text, folder, skip=()):
-    """Key of a deck's or netlist's text: comments out, inputs by their own keys."""
-    lines = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
-    kit = os.environ.get("PDK_ROOT", "/nonexistent")
-
-    def replace(match):
-        path = match[1]
-        if path in skip or path.startswith(kit) or not Path(path).is_file():
-            return path.replace(str(folder), "<folder>")
-        return "<file " + file_key(path) + ">"
-
-    normal = PATH_TOKEN.sub(replace, "\n".join(lines))
-    return hashlib.sha256(normal.encode()).hexdigest()
-
-
-def file_key(path):
-    path = str(Path(path).resolve())
-    stat = os.stat(path)
-    memo = (path, stat.st_mtime_ns, stat.st_size)
-    if memo not in _file_keys:
-        _file_keys[memo] = text_key(Path(path).read_text(errors="replace"), Path(path).parent)
-    return _file_keys[memo]
-
-
-def shared_run(folder, name, text, outputs):
-    folder = folder.resolve()
-    written = [(folder / path).resolve() for path in OUTPUT_COMMANDS.findall(text)]
-    if any(not path.is_relative_to(folder) for path in written):
-        raise SpiceError(f"{name} writes outside its folder, which a shared run can't copy")
-    names = set(outputs) | {str(path.relative_to(folder)) for path in written}
-    for output in names:
-        (folder / output).unlink(missing_ok=True)
-    key = hashlib.sha256("\n".join([ngspice_version(), SPICEINIT, name, " ".join(sorted(names)),
-                                     text_key(text, folder, {str(folder / n) for n in names})]).encode()).hexdigest()
-
-    SHARED.mkdir(parents=True, exist_ok=True)
-    store = SHARED / key
-    log_name = Path(name).stem + ".log"
-    with open(SHARED / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (store / "done").is_file():
-            (folder / name).write_text(text)
-            for output in names:
-                shutil.copyfile(store / output, folder / output)
-            origin = (store / "done").read_text().strip()
-            log = f"* spicerun: the same deck and inputs ran in {origin}; its log follows\n" + \
-                (store / log_name).read_text(errors="replace")
-            (folder / log_name).write_text(log)
-            return log, 0.0
-        log, cpu = run(folder, name, text, outputs=tuple(sorted(names)))
-        partial = SHARED / f"{key}.partial"
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir()
-        for output in names:
-            (partial / output).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(folder / output, partial / output)
-        shutil.copyfile(folder / log_name, partial / log_name)
-        (partial / "done").write_text(f"{folder / name}\n")
-        shutil.rmtree(store, ignore_errors=True)
-        partial.rename(store)
-        return log, cpu

@@ -3181,3 +3181,21 @@ runs 32 CPU minutes in one process; the faults then follow.
 Fix: none that keeps every judged bit, code, corner and sample. The item
 ci:signoff_time stays open with three recorded attempts
 (doc/attempts/signoff_time_1.txt to signoff_time_3.txt).
+
+16.21 Benches shared their training runs through a store
+--------------------------------------------------------
+
+Symptom: the lane, model and modes benches and the planted fault copied
+pulse, PRBS and plant runs from build/spice_shared when another bench had
+run the same deck, so a row's figure could come from another bench's
+simulation, or from a stale store (design review finding 46 of the plan's
+record).
+
+Cause: the store of 16.17 was added to save CPU, against the rule that
+benches share no results and write no cache.
+
+Fix: benches/spicerun.py has no store and no share option; every bench runs
+its own decks, and tests/test_spicerun.py checks that a deck run twice
+simulates twice and that a failed run or a missing output raises. The CPU
+the store saved is now paid again; the README gives the clean-clone run
+without it.

@@ -77,7 +77,7 @@ def lump(lines, ports):
         if lowered.startswith(".subckt"):
             header = line.split()
             continue
-        if lowered.startswith(".ends") or lowered.startswith(".end"):
+        if lowered.startswith(".end"):
             continue
         if line[0] in "Xx" and MOS.search(line):
             name, (drain, gate, source, body), model, params = parse_device(line)

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_spicerun.py  Shared ngspice runs: reused only for the same deck and inputs
+# test_spicerun.py  ngspice runs of the benches: each deck simulates itself
 # =============================================================================
 
 import sys
@@ -16,7 +16,7 @@ import spicerun  # noqa: E402
 def rc_deck(folder, netlist, resistance="1k"):
     """An RC step with its netlist in another file, written into folder."""
     return "\n".join([
-        "* shared run check",
+        "* run check",
         f".include {netlist}",
         "vin in 0 pwl(0 0 1n 0 1.01n 1)",
         f"xrc in out rc r={resistance}",
@@ -30,64 +30,44 @@ def rc_deck(folder, netlist, resistance="1k"):
     ]) + "\n"
 
 
-@pytest.fixture
-def store(tmp_path, monkeypatch):
-    monkeypatch.setattr(spicerun, "SHARED", tmp_path / "shared")
-    return tmp_path
-
-
-def netlist(path, capacitance="1p", title="* netlist"):
-    path.write_text(f"{title}\n.subckt rc a b r=1k\nr1 a b {{r}}\nc1 b 0 {capacitance}\n.ends\n")
+def netlist(path, capacitance="1p"):
+    path.write_text(f"* netlist\n.subckt rc a b r=1k\nr1 a b {{r}}\nc1 b 0 {capacitance}\n.ends\n")
     return path
 
 
-def test_same_deck_in_another_folder_is_reused(store):
-    first, second = store / "first", store / "second"
+def settled_at(path, time):
+    for line in path.read_text().splitlines():
+        t, v = map(float, line.split()[:2])
+        if t >= time:
+            return v
+    raise AssertionError("no sample")
+
+
+def test_same_deck_twice_simulates_twice(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
     first.mkdir()
     second.mkdir()
-    # the netlists differ only in their comment line, as signoff's do
-    log, cpu = spicerun.run(first, "rc.sp", rc_deck(first, netlist(first / "cells.spice", title="* bench a")),
-                            share=True)
-    again, reused_cpu = spicerun.run(second, "rc.sp",
-                                     rc_deck(second, netlist(second / "cells.spice", title="* bench b")), share=True)
-    assert cpu > 0 and reused_cpu == 0
-    assert again.startswith("* spicerun: the same deck and inputs ran in ")
-    assert (second / "out.dat").read_bytes() == (first / "out.dat").read_bytes()
+    _, cpu = spicerun.run(first, "rc.sp", rc_deck(first, netlist(first / "cells.spice")), outputs=("out.dat",))
+    again, cpu_again = spicerun.run(second, "rc.sp", rc_deck(second, netlist(second / "cells.spice")),
+                                    outputs=("out.dat",))
+    assert cpu > 0 and cpu_again > 0
+    assert "ran in" not in again
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["first", "second"]
 
 
-def test_changed_netlist_runs_again(store):
-    first, second = store / "first", store / "second"
-    first.mkdir()
-    second.mkdir()
-    spicerun.run(first, "rc.sp", rc_deck(first, netlist(first / "cells.spice")), share=True)
-    _, cpu = spicerun.run(second, "rc.sp", rc_deck(second, netlist(second / "cells.spice", "2p")), share=True)
-    assert cpu > 0
-    assert (second / "out.dat").read_bytes() != (first / "out.dat").read_bytes()
+def test_known_rc_answer(tmp_path):
+    # 1 kohm and 1 pF: one time constant after the step the output is at 63 %
+    spicerun.run(tmp_path, "rc.sp", rc_deck(tmp_path, netlist(tmp_path / "cells.spice")), outputs=("out.dat",))
+    assert settled_at(tmp_path / "out.dat", 2.01e-9) == pytest.approx(0.632, abs=0.02)
 
 
-def test_changed_deck_runs_again(store):
-    first, second = store / "first", store / "second"
-    first.mkdir()
-    second.mkdir()
-    spicerun.run(first, "rc.sp", rc_deck(first, netlist(first / "cells.spice")), share=True)
-    _, cpu = spicerun.run(second, "rc.sp", rc_deck(second, netlist(second / "cells.spice"), "2k"), share=True)
-    assert cpu > 0
+def test_failed_run_raises(tmp_path):
+    text = rc_deck(tmp_path, netlist(tmp_path / "cells.spice")).replace("xrc in out rc", "xrc in out nosuchcell")
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.run(tmp_path, "rc.sp", text)
 
 
-def test_failed_run_is_not_stored(store):
-    folder = store / "bad"
-    folder.mkdir()
-    text = rc_deck(folder, netlist(folder / "cells.spice")).replace("xrc in out rc", "xrc in out nosuchcell")
-    for _ in range(2):
-        with pytest.raises(spicerun.SpiceError):
-            spicerun.run(folder, "rc.sp", text, share=True)
-    assert not [path for path in spicerun.SHARED.iterdir() if path.is_dir()]
-
-
-def test_output_outside_folder_refused(store):
-    folder = store / "out"
-    folder.mkdir()
-    text = rc_deck(folder, netlist(folder / "cells.spice")).replace(str(folder / "out.dat"),
-                                                                    str(store / "elsewhere.dat"))
-    with pytest.raises(spicerun.SpiceError, match="outside its folder"):
-        spicerun.run(folder, "rc.sp", text, share=True)
+def test_missing_output_raises(tmp_path):
+    with pytest.raises(spicerun.SpiceError, match="missing"):
+        spicerun.run(tmp_path, "rc.sp", rc_deck(tmp_path, netlist(tmp_path / "cells.spice")),
+                     outputs=("never.dat",))

@@ -188,14 +188,15 @@ file of each run folder; each deck is one ngspice process with one thread):
 | startup | 11.0 | codes 64, 0 and 127 from reset at four corners |
 | driver_match | 7.3 | the driver deck with eight mismatch samples at tt |
 | flow | 4.4 | the logic through the stock OpenROAD flow |
-| model | 2.7 | the tap search and edge fit on pulse and PRBS runs shared with the lane bench |
+| model | 2.7 | the tap search and edge fit, on pulse and PRBS runs then shared with the lane bench |
 | dcc, logic, window, driver_ac | 6.3 | sixteen detector samples, the cocotb cases, the window checks, AC analyses at four corners and both temperatures |
 
 The joined-finger extraction of the core took the driver deck from 4.1 to
-2.0 minutes a run and the lane from 21.6 to 12.5 minutes a corner. The lane,
-model and modes benches still share their training decks: a pulse, PRBS or
-plant deck whose text and inputs another bench has already run is copied
-from build/spice_shared, not simulated again (design note 16.17).
+2.0 minutes a run and the lane from 21.6 to 12.5 minutes a corner. In those
+two runs the lane, model and modes benches still shared their training
+decks through a store in build/spice_shared. The store is gone (design note
+16.21): every bench now simulates its own decks, and the run of the present
+commit below gives the cost of that.
 
 Other targets:
 
