@@ -414,9 +414,12 @@ def run(name, header, netlist, folder, vdd, registers, vvp):
                          controls=controls, stop=run_stop(name), probes=probes, title=title)
         return lane.simulate(folder, text, outputs)
 
+    # ngspice folds the deck to lower case, quoted strings included, so
+    # d_cosim gets the logic by its path from the run folder, which has no
+    # capitals wherever the project lies.
     reason = vvp if isinstance(vvp, str) else None
     if reason is None:
-        log = simulate(cosim_words(vdd, spec["patterns"], vvp))
+        log = simulate(cosim_words(vdd, spec["patterns"], os.path.relpath(vvp, folder)))
         if "tx_pattern_cosim: running" not in log:
             reason = "d_cosim loaded no logic: the start message of tx_pattern_cosim is missing from lane.log"
             (folder / "lane.log").rename(folder / "lane_cosim.log")

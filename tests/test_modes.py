@@ -2,6 +2,7 @@
 # test_modes.py  Mode bench measurements and the logic under d_cosim
 # =============================================================================
 
+import os
 import shutil
 import subprocess
 import sys
@@ -330,3 +331,23 @@ def test_cosim_patterns_and_launch(tmp_path):
     changed = numpy.flatnonzero(numpy.diff(levels[:, 6] > vdd / 2))
     after = (time[changed] - first_edge) % period
     assert numpy.all((after > 0.3e-9) & (after < 2.0e-9 - 0.2e-9))
+
+
+def test_cosim_loads_from_a_folder_with_capitals(tmp_path):
+    # ngspice folds the deck to lower case, so an absolute path with capitals
+    # never reaches d_cosim; the bench names the logic from its run folder
+    bench = tmp_path / "CleanClone" / "modes"
+    run_folder = bench / "run_long"
+    run_folder.mkdir(parents=True)
+    vvp = modes.compile_logic(bench)
+    shutil.copy(modes.MISSION_WORDS, run_folder / "mission_words.hex")
+    vdd, period = 1.8, 16 * UI
+    lines = ["d_cosim from a folder with capitals",
+             f"vclk clk187 0 pulse(0 {vdd} 1n 50p 50p {period / 2 - 50e-12:.5g} {period:.5g})"]
+    lines += [line for line in modes.cosim_words(vdd, [(0.0, "prbs7")], os.path.relpath(vvp, run_folder))
+              if not line.startswith("xbw")]
+    lines += [f"rw{bit} w{bit} 0 10k" for bit in range(16)]
+    lines += [f".tran 10p {4 * period:.4g}", ".control", "run", ".endc", ".end"]
+    (run_folder / "check.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=run_folder, capture_output=True, text=True)
+    assert done.returncode == 0 and "tx_pattern_cosim: running" in done.stdout
