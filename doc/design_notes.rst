@@ -2280,6 +2280,24 @@ has periods is failed at once, with its own message. The ss_cold deck alone
 (code 0, run beside the clean-clone run) now prints -1 ns for that hop and 288
 bits out of place.
 
+15.12 The mode decks lost their logic in a folder with capitals
+----------------------------------------------------------------
+
+Symptom: in a clean clone under /tmp/tmp.LB08dxzV58 the modes bench ran
+each mode deck twice, and the long deck's first log read
+"/tmp/tmp.lb08dxzv58/.../tx_pattern_cosim.vvp: Unable to open input file",
+with d_cosim reporting 0 inputs and 0 outputs. The bench then fell back to
+stand-in words, as it does when the logic can't run. The modes bench had
+run 46 minutes when that run was stopped, against about 25 before.
+
+Cause: ngspice folds the deck to lower case, the quoted sim_args of the
+d_cosim model included, so an absolute path with capitals names a file
+that does not exist.
+
+Fix: the bench passes the logic as a path from the run folder
+(../tx_pattern_cosim.vvp), which has no capitals wherever the project lies,
+and tests/test_modes.py runs the logic from a folder with capitals.
+
 16. Sign-off time
 =================
 

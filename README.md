@@ -162,41 +162,43 @@ Two commands set everything up on a fresh machine with the tools below:
     make test     # pytest, then signoff run on every configuration, then the open items
 
 `make test` is what CI runs (`.ci/run`). In the clean-clone run of
-c59f678, `/usr/bin/time -v bash .ci/run` gave 33.9 minutes of wall time and
-182.3 CPU minutes (10761 s user, 178 s system) on 8 cores, with nothing
-else on the machine. signoff/dipdrive.toml took 25.3 minutes for its
-benches and 7.3 for the three planted faults, and signoff/drvcore.toml
-under one. The wall time is within the 60 minutes that the plan budgets and
-the 120 at which CI stops, but both figures miss the project's aims of 150
-CPU minutes and 30 minutes on 8 cores, and a machine with 2 cores would need
-about 91 minutes for the CPU alone. A second clean-clone run, of commit
-325f8f6 (the switch rows drawn by one procedure, the same extraction), gave
-the same figures in 38.3 minutes and 190.6 CPU minutes (11257 s user, 180 s
-system). The open item ci:signoff_time carries
-three recorded attempts (doc/attempts/signoff_time_*.txt) and the analysis of
-design note 16.20. Each bench's share in that run, in minutes of run time
-over all its corners, samples and temperatures (from the first to the last
-file of each run folder; each deck is one ngspice process with one thread):
+957e7b5, with every bench simulating its own decks and no store of shared
+runs, `/usr/bin/time -v bash .ci/run` gave 31.7 minutes of wall time and
+180.8 CPU minutes (10669 s user, 179 s system) on 8 cores, with nothing
+else on the machine. signoff/dipdrive.toml took 26.1 minutes for its
+benches and 4.4 for the three planted faults, and signoff/drvcore.toml
+under one. Every figure equals that of the run of c59f678 quoted above,
+except cm_shift, within 0.02 mV. The wall time is within the 60 minutes
+that the plan budgets and the 120 at which CI stops, but both figures miss
+the project's aims of 150 CPU minutes and 30 minutes on 8 cores, and a
+machine with 2 cores would need about 90 minutes for the CPU alone. The
+runs of c59f678 and 325f8f6, which still shared training decks, took 33.9
+and 38.3 minutes and 182.3 and 190.6 CPU minutes; the spread between runs
+of the same decks is about 10 %. The open item ci:signoff_time carries
+three recorded attempts (doc/attempts/signoff_time_*.txt) and the analysis
+of design note 16.20. Each bench's share in the run of 957e7b5, in minutes
+of run time over all its corners, samples and temperatures (from the first
+to the last file of each run folder; each deck is one ngspice process with
+one thread, and runs beside each other stretch each other's run time):
 
 | Bench | Run minutes | What takes the time |
 |---|---|---|
-| lane | 50.1 | four transistor lanes of 256 compared UI, with the plant and pulse runs of the training |
-| serializer | 29.7 | codes 0, calibrated and 127 at four corners, with the calibration search |
-| modes | 22.9 | at tt, the long-channel deck (19.4 minutes) and the short one (5.5 minutes) side by side, after 3.5 minutes of training |
-| driver | 15.7 | eight transient runs: two temperatures at each corner |
-| clock | 13.9 | at most 50 of the 128 codes at four corners |
-| startup | 11.0 | codes 64, 0 and 127 from reset at four corners |
-| driver_match | 7.3 | the driver deck with eight mismatch samples at tt |
-| flow | 4.4 | the logic through the stock OpenROAD flow |
-| model | 2.7 | the tap search and edge fit, on pulse and PRBS runs then shared with the lane bench |
-| dcc, logic, window, driver_ac | 6.3 | sixteen detector samples, the cocotb cases, the window checks, AC analyses at four corners and both temperatures |
+| lane | 64.9 | four transistor lanes of 256 compared UI, each with its own plant and pulse runs for the training |
+| driver | 29.8 | eight transient runs: two temperatures at each corner |
+| modes | 24.2 | at tt, its own training (6.3 minutes), then the long-channel deck (17.9 minutes) and the short one (7.1 minutes) side by side |
+| serializer | 18.7 | codes 0, calibrated and 127 at four corners, with the calibration search |
+| clock | 12.1 | at most 50 of the 128 codes at four corners |
+| model | 9.6 | its own pulse and PRBS runs, the tap search and the edge fit |
+| driver_match | 8.0 | the driver deck with eight mismatch samples at tt |
+| startup | 6.5 | codes 64, 0 and 127 from reset at four corners |
+| flow | 4.0 | the logic through the stock OpenROAD flow |
+| dcc, logic, window, driver_ac | 5.3 | sixteen detector samples, the cocotb cases, the window checks, AC analyses at four corners and both temperatures |
 
 The joined-finger extraction of the core took the driver deck from 4.1 to
-2.0 minutes a run and the lane from 21.6 to 12.5 minutes a corner. In those
-two runs the lane, model and modes benches still shared their training
-decks through a store in build/spice_shared. The store is gone (design note
-16.21): every bench now simulates its own decks, and the run of the present
-commit below gives the cost of that.
+about 2 minutes a run and the lane from 21.6 to 12.5 minutes a corner (run
+of c59f678). The store of shared training runs is gone (design note
+16.21), and a clone under a path with capitals now runs the mode decks with
+their logic under d_cosim (design note 15.12).
 
 Other targets:
 
