@@ -7,6 +7,8 @@ import argparse
 import json
 import math
 import os
+import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -68,8 +70,13 @@ TAU_STOP       = 3e-6
 TAU_VDD        = 1.71
 TAU_TEMPS      = (-40, 105)
 
-OFFSET_3SIGMA  = 13.4
 CM_SETTLE_US   = 2.0
+
+# The detector offset comes from the dcc bench's own deck at the plant's
+# corner. The seeds are those of sign-off's 16 mismatch samples of that
+# bench, so at tt the plant and the detector_offset row share their samples.
+OFFSET_DECK    = ROOT / "benches/dcc.sp"
+OFFSET_SEEDS   = tuple(range(1, 17))
 
 
 class PlantError(RuntimeError):
@@ -644,6 +651,86 @@ def tau(header, netlist, folder, vdd, vcmref):
 
 
 # ----------------------------------------------------------------------------
+# Detector offset
+# ----------------------------------------------------------------------------
+
+def sample_header(header, folder, seed):
+    """The corner's header with mismatch switched on and drawn from seed."""
+    try:
+        text = spicerun.mismatch_header(header.read_text(), seed)
+    except spicerun.SpiceError as error:
+        raise PlantError(f"{header}: {error}") from None
+    path = folder / f"offset_{seed}.header.spice"
+    path.write_text(text)
+    return path
+
+
+def offset_deck(header, netlist):
+    """dcc.sp as it stands, with the header and the netlist after its title line."""
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), OFFSET_DECK.read_text())
+    title, _, body = text.partition("\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def printed_offset(log, name):
+    """The one offset_mv that dcc.sp prints, in mV."""
+    printed = re.findall(r"(?m)^offset_mv = (\S+)[ \t]*$", log)
+    if not printed:
+        raise PlantError(f"{name} printed no offset_mv, so dcd_out did not flip within its search; see the log")
+    if len(printed) > 1:
+        raise PlantError(f"{name} printed offset_mv {len(printed)} times")
+    try:
+        value = float(printed[0])
+    except ValueError:
+        raise PlantError(f"{name} printed offset_mv = {printed[0]}") from None
+    if not math.isfinite(value):
+        raise PlantError(f"{name} printed offset_mv = {printed[0]}")
+    return value
+
+
+def offset_statistics(seeds, samples):
+    """Mean, sigma and the bounds mean - 3 sigma and mean + 3 sigma of the samples (mV).
+
+    sigma is the sample standard deviation (n - 1), as sign-off's 3sigma
+    statistic takes it.
+    """
+    if len(samples) < 2 or len(seeds) != len(samples):
+        raise PlantError(f"{len(samples)} offset samples of {len(seeds)} seeds")
+    mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
+    return {"seeds": list(seeds),
+            "samples": list(samples),
+            "mean": round(mean, 3),
+            "sigma": round(sigma, 3),
+            "low": round(mean - 3 * sigma, 3),
+            "high": round(mean + 3 * sigma, 3)}
+
+
+def offsets(headers, netlist, folder):
+    """offset_mv of dcc.sp at every seed, one ngspice process after another."""
+    samples, cpu = [], 0.0
+    for seed, header in headers.items():
+        name = f"offset_{seed}.sp"
+        try:
+            log, seconds = spicerun.run(folder, name, offset_deck(header, netlist))
+        except spicerun.SpiceError as error:
+            raise PlantError(f"detector offset, seed {seed}: {error}") from None
+        samples.append(printed_offset(log, f"{folder / name} (seed {seed})"))
+        cpu += seconds
+    return offset_statistics(list(headers), samples), cpu
+
+
+def offset_figures(plant):
+    """The detector offset's bounds, mean, sigma and samples of a plant dict."""
+    offset = plant["detector_offset_mv"]
+    figures = {"dcc_offset_low_mv": offset["low"],
+               "dcc_offset_high_mv": offset["high"],
+               "dcc_offset_mean_mv": offset["mean"],
+               "dcc_offset_sigma_mv": offset["sigma"]}
+    figures |= {f"dcc_offset_seed{seed}_mv": sample for seed, sample in zip(offset["seeds"], offset["samples"])}
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Plant
 # ----------------------------------------------------------------------------
 
@@ -656,6 +743,9 @@ def run(header, netlist, folder, vdd, corner, coarse_codes=COARSE_CODES):
         if not path.is_file():
             raise PlantError(f"{path} is missing")
 
+    # A header that can't draw mismatch fails here, before the long sweeps.
+    headers = {seed: sample_header(header, folder, seed) for seed in OFFSET_SEEDS}
+
     coarse, levels, cpu_coarse = sweep(header, netlist, folder, vdd, coarse_codes, COARSE_SETTLE, "coarse")
     codes = sorted(coarse)
     fine, _ = fine_codes(codes, [coarse[code]["vdiff_mv"] for code in codes])
@@ -664,6 +754,7 @@ def run(header, netlist, folder, vdd, corner, coarse_codes=COARSE_CODES):
     records = coarse | measured
     table, cpu_decisions = decisions(header, netlist, folder, vdd, {code: records[code] for code in fine}, levels)
     tau_ns, taus, cpu_tau = tau(header, netlist, folder, vdd, levels["vcmref_v"])
+    offset, cpu_offset = offsets(headers, netlist, folder)
 
     codes = sorted(records)
     null = balance_code(codes, [records[code]["vdiff_mv"] for code in codes])
@@ -674,7 +765,7 @@ def run(header, netlist, folder, vdd, corner, coarse_codes=COARSE_CODES):
              "vdiff_mv": [round(records[code]["vdiff_mv"], 3) for code in codes],
              "tau_ns": round(tau_ns, 2),
              "decisions": table,
-             "offset_3sigma_mv": OFFSET_3SIGMA,
+             "detector_offset_mv": offset,
              "cm": {"vcmref_v": round(levels["vcmref_v"], 5),
                     "vcm_v": round(levels["vcm_v"], 5),
                     "window_mv": [round((levels["vlow_v"] - levels["vcmref_v"]) * 1e3, 2),
@@ -689,7 +780,8 @@ def run(header, netlist, folder, vdd, corner, coarse_codes=COARSE_CODES):
               "skew_differential_at_null_ps": float(np.interp(null, codes, [records[code]["skew_differential_ps"]
                                                                             for code in codes])),
               "tau": taus,
-              "cpu_s": {"coarse": cpu_coarse, "fine": cpu_fine, "decisions": cpu_decisions, "tau": cpu_tau}}
+              "cpu_s": {"coarse": cpu_coarse, "fine": cpu_fine, "decisions": cpu_decisions, "tau": cpu_tau,
+                        "offset": cpu_offset}}
     (folder / "dccplant_detail.json").write_text(json.dumps(detail, indent=1) + "\n")
     return plant
 
@@ -743,7 +835,9 @@ def main():
     values["skew_at_null_ps"] = detail["skew_at_null_ps"]
     values["skew_differential_at_null_ps"] = detail["skew_differential_at_null_ps"]
     values["tau_corner_ns"] = detail["tau"]["corner"]["mean_delay_ns"]
+    values |= offset_figures(plant)
     values["cpu_s"] = sum(detail["cpu_s"].values())
+    values["cpu_offset_s"] = detail["cpu_s"]["offset"]
     missing = [name for name, value in values.items() if value is None]
     for name, value in values.items():
         if value is not None:

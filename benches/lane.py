@@ -19,7 +19,7 @@ import dccplant  # noqa: E402
 import pulse  # noqa: E402
 import spicerun  # noqa: E402
 from calibrate import calibrate  # noqa: E402
-from dipdrive import edges, history, link, measure, prbs, stateye  # noqa: E402
+from dipdrive import edges, history, measure, prbs, stateye  # noqa: E402
 from dipdrive.plant import DccPlant  # noqa: E402
 
 CELLS = ["tx_clkbuf", "tx_dcc", "tx_clkdist", "tx_div2", "tx_latch", "tx_mux2",
@@ -362,17 +362,22 @@ def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plot
     code.
     """
     # The pulse and plant runs are separate ngspice processes, run side by
-    # side. The PRBS run at the pads needs the preset that the pulses train,
-    # so it follows the pulse run while the plant is still running.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # side. The PRBS run of each channel needs the preset that the pulses
+    # train, so it follows the pulse run while the plant is still running.
+    # The edge model is fitted on a PRBS9 segment, never on the PRBS7 that
+    # the lane and the model are compared on.
+    with ThreadPoolExecutor(max_workers=1 + len(channels)) as pool:
         pulse_run = pool.submit(pulse.run, header, netlist, folder / "pulse", vdd, SWING_CODE)
         plant_run = pool.submit(dccplant.run, header, netlist, folder / "plant", vdd, corner) if dcc else None
         pulses = pulse_run.result()
         training = stateye.train(pulses, channels)
-        prbs_run = pool.submit(pulse.run_prbs, header, netlist, folder / "pulse", vdd, SWING_CODE,
-                               training["long"]["preset"], prbs.prbs7(pulse.PRBS_BITS))
-        plant, pads = plant_run.result() if dcc else None, prbs_run.result()
-    training["long"] |= {"linear_eye": training["long"]["eye"]} | edges.train(pulses, pads, "long")
+        fit_runs = {channel: pool.submit(pulse.run_prbs, header, netlist, folder / "pulse", vdd, SWING_CODE,
+                                         training[channel]["preset"], prbs.prbs9(pulse.FIT_BITS), f"fit_{channel}")
+                    for channel in channels}
+        plant = plant_run.result() if dcc else None
+        pads = {channel: run.result() for channel, run in fit_runs.items()}
+    for channel in channels:
+        training[channel] |= {"linear_eye": training[channel]["eye"]} | edges.train(pulses, pads[channel], channel)
     figures, registers = eye_figures(training), {"pre": training["long"]["preset"][0],
                                                   "post": training["long"]["preset"][1]}
     if plots:
@@ -385,23 +390,25 @@ def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plot
         return figures, registers, training
     dccplant.write(plant, folder / "plant.json")
 
-    # calibration with the detector offset at +3 sigma and -3 sigma
-    offset = plant["offset_3sigma_mv"]
-    runs = {sign: calibrate(plant, sign * offset, folder / f"calibrate_{name}")
-            for sign, name in ((+1, "plus"), (-1, "minus"))}
-    for sign, result in runs.items():
+    # calibration with the detector offset at both bounds of its mean +-3 sigma
+    model = DccPlant(plant, 0.0)
+    bounds = {"low": model.offset_low_mv, "high": model.offset_high_mv}
+    runs = {name: calibrate(plant, offset, folder / f"calibrate_{name}") for name, offset in bounds.items()}
+    for name, result in runs.items():
         # a parked sequencer sends no data, so the lane has nothing to run
         if not result["done"] or result["parked"] or result["cm_timeout"] or result["bias_timeout"]:
-            raise SystemExit(f"lane: calibration at offset {sign * offset:+.1f} mV did not end in data: {result}")
+            raise SystemExit(f"lane: calibration at offset {bounds[name]:+.1f} mV did not end in data: {result}")
 
-    # the lane runs the code of the worse sign, by the plant's skew of main - mainb
-    skew = DccPlant(plant, 0.0).skew
-    worse = max(runs, key=lambda sign: abs(skew(runs[sign]["code"])))
-    figures |= {"dcc_code_plus": runs[+1]["code"],
-                "dcc_code_minus": runs[-1]["code"],
+    # the lane runs the code of the worse bound, by the plant's skew of main - mainb
+    skew = {name: model.skew(result["code"]) for name, result in runs.items()}
+    worse = max(runs, key=lambda name: abs(skew[name]))
+    figures |= {"dcc_code_low": runs["low"]["code"],
+                "dcc_code_high": runs["high"]["code"],
                 "dcc_code": runs[worse]["code"],
-                "dcc_range_flag": max(runs[sign]["range_flag"] for sign in runs),
-                "dcc_skew_at_code_ps": skew(runs[worse]["code"])}
+                "dcc_range_flag": max(result["range_flag"] for result in runs.values()),
+                "dcc_skew_at_code_ps": skew[worse],
+                "dcc_skew_at_code_low_ps": skew["low"],
+                "dcc_skew_at_code_high_ps": skew["high"]} | dccplant.offset_figures(plant)
     for name, value in dccplant.figures(plant).items():
         if name in ("dcc_range_low_ps", "dcc_range_high_ps", "dcc_step_max_ps", "dcc_balance_code") \
                 and value is not None:
@@ -411,45 +418,36 @@ def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plot
 
 
 def eye_figures(training):
-    """The model's eyes and presets of the trained channels."""
-    long = training["long"]
-    figures = {"eye_width_ui": long["eye"].width_ui,
-               "eye_height_mv": long["eye"].height * 1e3,
-               "pre_code": long["preset"][0],
-               "post_code": long["preset"][1],
-               "linear_eye_width_ui": long["linear_eye"].width_ui,
-               "linear_eye_height_mv": long["linear_eye"].height * 1e3,
-               "run_length_delay_ps": long["run_length_delay"] * 1e12,
-               "model_run_length_delay_ps": long["model_run_length_delay"] * 1e12}
-    if "short" in training:
-        short = training["short"]
-        figures |= {"short_eye_width_ui": short["eye"].width_ui,
-                    "short_eye_height_mv": short["eye"].height * 1e3,
-                    "short_pre_code": short["preset"][0],
-                    "short_post_code": short["preset"][1]}
+    """The model's eyes, presets and edge fits of the trained channels."""
+    figures = {}
+    for channel, prefix in (("long", ""), ("short", "short_")):
+        if channel not in training:
+            continue
+        trained = training[channel]
+        figures |= {f"{prefix}eye_width_ui": trained["eye"].width_ui,
+                    f"{prefix}eye_height_mv": trained["eye"].height * 1e3,
+                    f"{prefix}pre_code": trained["preset"][0],
+                    f"{prefix}post_code": trained["preset"][1],
+                    f"{prefix}linear_eye_width_ui": trained["linear_eye"].width_ui,
+                    f"{prefix}linear_eye_height_mv": trained["linear_eye"].height * 1e3,
+                    f"{prefix}run_length_delay_ps": trained["run_length_delay"] * 1e12,
+                    f"{prefix}model_run_length_delay_ps": trained["model_run_length_delay"] * 1e12,
+                    f"{prefix}fit_residual_mv": trained["model"].fit_rms * 1e3}
     return figures
 
 
-def model_eye(taps, registers, sent, lane=None, trained=None):
+def model_eye(trained, sent, lane, start=START_COMPARE, stop=STOP):
     """Model eye of the lane's own bits, no noise and no jitter, measured as the lane's.
 
-    With the lane's run folder and the long channel's edge training, the
-    model follows the bits at the lane's pads from time zero. Without them
-    it takes the periodic steady state of PRBS7 at the preset.
+    The edge model of the channel's training follows the bits at the pads
+    of the lane run in folder lane from time zero, start-up included.
+    Returns height (V), width (UI) and the rms of the lane's pads less the
+    model's pads into the same loaded channel over the compared window (V).
     """
-    if lane is not None:
-        time, far = read_far(lane)
-        pads_time, pads, _ = read_pads(lane)
-        return history.lane_eye(trained["model"], trained["far"], time, far, pads, START_COMPARE, STOP, sent,
-                                pads_time)
-    period = prbs.prbs7(127)
-    time, voltage = link.waveform(taps, period, registers["pre"], registers["post"], periodic=True)
-    repeats = int(numpy.ceil(sent.size / period.size)) + 2
-    step = time[1] - time[0]
-    time = time[0] + step * numpy.arange(voltage.size * repeats)
-    voltage = numpy.tile(voltage, repeats)
-    eye = measure.eye(time, voltage, UI, time[0] + UI, time[0] + (sent.size + 1) * UI)
-    return eye["height"], eye["width_ui"]
+    time, far = read_far(lane)
+    pads_time, pads, _ = read_pads(lane)
+    return history.lane_eye(trained["model"], trained["far"], time, far, pads, start, stop, sent, pads_time,
+                            trained["loaded"])
 
 
 def error_pct(model, transistors):
@@ -547,14 +545,17 @@ def main():
             for name, value in trained.items():
                 print(f"{name} = {value:.6g}")
             return
-        figures = {"dcc_code": registers["dcc"], "pre_code": registers["pre"], "post_code": registers["post"]}
+        # the plant's detector offset and the logic's codes at both of its bounds
+        figures = {name: value for name, value in trained.items() if name.startswith("dcc_")}
+        figures |= {"dcc_code": registers["dcc"], "pre_code": registers["pre"], "post_code": registers["post"]}
 
     plot = arguments.plot.format(corner=corner) if arguments.plot else None
     lane, sent = run_lane(header, netlist, folder, vdd, behavioural, registers, plot)
     figures |= lane
     if not arguments.fixed:
-        height, width = model_eye(training["long"]["taps"], registers, sent, folder, training["long"])
+        height, width, residual = model_eye(training["long"], sent, folder)
         figures |= {"model_eye_height_mv": height * 1e3, "model_eye_width_ui": width,
+                    "fit_residual_mv": training["long"]["model"].fit_rms * 1e3, "lane_pad_residual_mv": residual * 1e3,
                     "eye_height_error_pct": error_pct(height * 1e3, lane["eye_height_mv"]),
                     "eye_width_error_pct": error_pct(width, lane["eye_width_ui"])}
     for name, value in figures.items():

@@ -522,11 +522,14 @@ def main():
             figures |= results[name]["figures"]
     if "short" in results:
         lane_short = results["short"]["figures"]
-        height, width = lane.model_eye(training["short"]["taps"], short, results["short"]["sent"])
+        height, width, residual = lane.model_eye(training["short"], results["short"]["sent"], folder / "run_short",
+                                                 SHORT_LEAD, SHORT_STOP)
         figures |= {"short_prbs_errors": lane_short["prbs_errors"], "short_prbs_bits": lane_short["prbs_bits"],
                     "short_eye_height_mv": lane_short["eye_height_mv"],
                     "short_eye_width_ui": lane_short["eye_width_ui"],
                     "short_model_eye_height_mv": height * 1e3, "short_model_eye_width_ui": width,
+                    "short_fit_residual_mv": training["short"]["model"].fit_rms * 1e3,
+                    "short_lane_pad_residual_mv": residual * 1e3,
                     "short_eye_height_error_pct": lane.error_pct(height * 1e3, lane_short["eye_height_mv"]),
                     "short_eye_width_error_pct": lane.error_pct(width, lane_short["eye_width_ui"])}
     for name, value in figures.items():

@@ -54,15 +54,14 @@ TAPGEN_IC |= {f"x{mux}.{latch}": level for mux, level in
               [("pre", 1), ("preb", 0), ("main", 1), ("mainb", 0), ("post", 1), ("postb", 0)]
               for latch in ("held0", "mid1", "held1")}
 
-# PRBS run: the first 80 bits of PRBS7 after the zeros of the operating
-# point. Fitted on them, the edge model holds the pads of the whole period
-# within 2.3 mV rms and 2.2 ps at tt, against 2.0 mV and 2.3 ps fitted on
-# the whole period, at 60 % of the run time. Its largest step is 20 ps,
-# because three quarters of the pulse runs' time points sit at their
-# 7.5 ps limit, and the model is fitted to this run alone. main passes
-# vdd/2 0.1 ns (tt) to 0.22 ns (ss_cold) after its bit leaves the
-# multiplexer, so bits are read from it at 0.95 UI, ahead of the next bit.
-PRBS_BITS     = 80
+# PRBS runs at the pads: the edge model is fitted on the first 96 bits of
+# PRBS9 after the zeros of the operating point, which hold every 4-bit class
+# four times or more and determine each of its 40 terms a phase, so the
+# lane's PRBS7 stays out of the fit. Its largest step is 20 ps, because
+# three quarters of the pulse runs' time points sit at their 7.5 ps limit.
+# main passes vdd/2 0.1 ns (tt) to 0.22 ns (ss_cold) after its bit leaves
+# the multiplexer, so bits are read from it at 0.95 UI, ahead of the next bit.
+FIT_BITS      = 96
 PRBS_TAIL     = 1           # UI recorded after the last bit
 PRBS_STEP     = 20e-12      # s
 STREAM_READ   = 0.95        # UI
@@ -240,9 +239,10 @@ def prbs_stop(count):
     return PULSE_START + (count + PRBS_TAIL) * UI
 
 
-def prbs_deck(header, netlist, folder, vdd, swing_code, preset, bits):
+def prbs_deck(header, netlist, folder, vdd, swing_code, preset, bits, name="prbs"):
     """The pads under a bit sequence through the tap generator at one preset."""
-    lines = common_lines(header, netlist, vdd, swing_code, "* dipdrive pads under PRBS7 at the trained preset", preset)
+    title = f"* dipdrive pads under {len(bits)} PRBS bits at pre {preset[0]} post {preset[1]}"
+    lines = common_lines(header, netlist, vdd, swing_code, title, preset)
     lines += clock_lines(vdd)
     lines += ["* stand-in registers, even bits on e and odd bits on o",
               stream_source("e", vdd, bits[0::2]),
@@ -254,7 +254,7 @@ def prbs_deck(header, netlist, folder, vdd, swing_code, preset, bits):
               "set wr_vecnames",
               "option numdgt=8",
               f"tran 1p {prbs_stop(len(bits)):.5e} 0 {PRBS_STEP:.3g}",
-              f"wrdata {folder / 'prbs.dat'} v(txp) v(txn) " + " ".join(f"v({s})" for s in STREAMS),
+              f"wrdata {folder / f'{name}.dat'} v(txp) v(txn) " + " ".join(f"v({s})" for s in STREAMS),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -530,22 +530,24 @@ def run(header, netlist, folder, vdd, swing_code=4):
     return result
 
 
-def run_prbs(header, netlist, folder, vdd, swing_code, preset, bits):
+def run_prbs(header, netlist, folder, vdd, swing_code, preset, bits, name="prbs"):
     """Pad differential under a bit sequence at one preset (pre, post).
 
-    Returns time (s, from the clock edge that puts bit 0 onto main, on the
-    pulse grid), pads (V), the bits and cpu_seconds.
+    The deck and its output are named after name, so that runs at two
+    presets can share a folder. Returns time (s, from the clock edge that
+    puts bit 0 onto main, on the pulse grid), pads (V), the bits and
+    cpu_seconds.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    text = prbs_deck(header, netlist, folder, vdd, swing_code, preset, list(bits), name)
     try:
-        cpu = spicerun.run(folder, "prbs.sp", prbs_deck(header, netlist, folder, vdd, swing_code, preset, list(bits)),
-                           outputs=("prbs.dat",))[1]
+        cpu = spicerun.run(folder, f"{name}.sp", text, outputs=(f"{name}.dat",))[1]
     except spicerun.SpiceError as error:
         raise PulseError(f"pulse: {error}") from None
 
-    time, pads = prbs_response(folder / "prbs.dat", vdd, bits)
+    time, pads = prbs_response(folder / f"{name}.dat", vdd, bits)
     return {"time": time, "pads": pads, "bits": numpy.asarray(bits), "preset": tuple(preset),
             "cpu_seconds": cpu}
 
@@ -600,7 +602,7 @@ def print_prbs(header, netlist, folder, vdd, swing_code, preset, pulses):
 
     preset = tuple(int(code) for code in preset.split(","))
     try:
-        run_result = run_prbs(header, netlist, folder, vdd, swing_code, preset, prbs.prbs7(PRBS_BITS))
+        run_result = run_prbs(header, netlist, folder, vdd, swing_code, preset, prbs.prbs9(FIT_BITS))
     except PulseError as error:
         raise SystemExit(str(error))
     trained = edges.train(pulses, run_result)
@@ -609,7 +611,8 @@ def print_prbs(header, netlist, folder, vdd, swing_code, preset, pulses):
     print(f"pads cross {numpy.mean(times[edges.SINGLE]) * 1e12:.1f} ps after a single bit and "
           f"{numpy.mean(times[edges.RUN]) * 1e12:.1f} ps after a run, from the clock edge")
     print(f"run_length_delay {trained['run_length_delay'] * 1e12:.2f} ps  model "
-          f"{trained['model_run_length_delay'] * 1e12:.2f} ps  cpu {run_result['cpu_seconds']:.1f} s")
+          f"{trained['model_run_length_delay'] * 1e12:.2f} ps  fit residual {trained['model'].fit_rms * 1e3:.2f} mV rms"
+          f"  cpu {run_result['cpu_seconds']:.1f} s")
 
 
 if __name__ == "__main__":

@@ -41,6 +41,45 @@ def own_header(folder, process, vdd, temperature):
     return path
 
 
+def mismatch_header(text, seed):
+    """A header's text with the kit's mismatch switched on, drawn from seed.
+
+    A sign-off header lists the kit's model files and sets MC_MM_SWITCH and
+    the seed itself. An own_header header loads a kit section, whose _mm
+    twin holds the same models with mismatch on.
+    """
+    switch = re.compile(r"(?mi)^(\.param\s+MC_MM_SWITCH\s*=\s*)\S+[ \t]*$")
+    option = re.compile(r"(?mi)^(\.options?\s.*?\bseed\s*=\s*)\d+")
+    section = re.compile(r"(?mi)^(\.lib\s+(\S*sky130\.lib\.spice)\s+)(\w+)[ \t]*$")
+    switches, options, sections = len(switch.findall(text)), len(option.findall(text)), section.findall(text)
+    if options > 1:
+        raise SpiceError(f"the header sets the seed {options} times")
+
+    # sign-off form
+    if switches == 1 and not sections:
+        if options != 1:
+            raise SpiceError("the header switches mismatch with MC_MM_SWITCH but sets no seed (.option seed=N)")
+        return option.sub(rf"\g<1>{seed}", switch.sub(r"\g<1>1", text))
+
+    # own_header form
+    if len(sections) == 1 and switches == 0:
+        library, name = sections[0][1], sections[0][2]
+        twin = name if name.lower().endswith("_mm") else f"{name}_mm"
+        try:
+            library_text = Path(library).read_text(errors="replace")
+        except OSError as error:
+            raise SpiceError(f"the header's model library can't be read: {error}") from None
+        if not re.search(rf"(?mi)^\.lib\s+{twin}\s*$", library_text):
+            raise SpiceError(f"{library} has no section {twin}")
+        text = section.sub(rf"\g<1>{twin}", text)
+        if options:
+            return option.sub(rf"\g<1>{seed}", text)
+        return text.rstrip("\n") + f"\n.option seed={seed}\n"
+
+    raise SpiceError("the header has neither one .param MC_MM_SWITCH line nor one .lib section of the kit, "
+                     "so no mismatch sample can be drawn from it")
+
+
 def own_netlist(folder, cells):
     """The schematics of the named blocks, one file."""
     path = Path(folder) / "cells.spice"

@@ -34,8 +34,8 @@ RUNS = [
 # Every case that must report, so a case that never ran counts as failed
 EXPECTED = (
     [f"calibration/plant={p}/start={s}/offset={o}"
-     for p in ("high", "low") for s in (RESET_CODE, 0, CODE_MAX) for o in ("plus", "zero", "minus")]
-    + ["range_runs_out"] + [f"swap_tied_keeps_flip/offset={o}" for o in ("plus", "zero", "minus")]
+     for p in ("high", "low") for s in (RESET_CODE, 0, CODE_MAX) for o in ("high", "zero", "low")]
+    + ["range_runs_out"] + [f"swap_tied_keeps_flip/offset={o}" for o in ("high", "zero", "low")]
     + ["override_after_range_out", "cm_timeout", "bias_timeout", "prbs/order=7", "prbs/order=15",
        "gearbox", "registers", "reversed_slope", "early_strobe_caught"]
 )

@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from calibrate import calibrate  # noqa: E402
+from dipdrive.plant import offset_bounds  # noqa: E402
 
 
 def draw(trace, result, path, title):
@@ -49,12 +50,12 @@ def main():
     parser.add_argument("plant", help="plant JSON written by the model bench (plant.json)")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--offset-mv", type=float, default=None,
-                        help="detector offset; default +3 sigma of the plant")
+                        help="detector offset; default the plant's high bound, mean + 3 sigma")
     parser.add_argument("--folder", default="build/training")
     arguments = parser.parse_args()
 
     plant = json.loads(Path(arguments.plant).read_text())
-    offset = plant["offset_3sigma_mv"] if arguments.offset_mv is None else arguments.offset_mv
+    offset = offset_bounds(plant)[1] if arguments.offset_mv is None else arguments.offset_mv
     result = calibrate(plant, offset, Path(arguments.folder))
     if not result["done"]:
         raise SystemExit(f"plot_training: the calibration did not finish: {result}")

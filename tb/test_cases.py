@@ -11,17 +11,25 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 from harness import (ALT1010, CM_TIMEOUT, BIAS_TIMEOUT, CODE, DCC, FLIP0, FLIP1, MODE, PRBS7,
                      PRBS15, ROOT, SETTLE, STATUS, STATUS_RANGE, STATUS_RUNNING, SWING, TAPS,
                      bring_up, load_plant, read, run_until, start, write)
-from dipdrive.plant import CODE_MAX, RESET_CODE, DccPlant
+from dipdrive.plant import CODE_MAX, RESET_CODE, DccPlant, offset_bounds
 from dipdrive.prbs import prbs7, prbs15
 
 PLANTS = {"high": "plant_ss_cold_high.json", "low": "plant_ss_cold_low.json"}
-OFFSETS = {"plus": 1, "zero": 0, "minus": -1}
+OFFSETS = ["high", "zero", "low"]
 PARK_CYCLES = 2000
 
 
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
+
+def offset_of(plant_dict, offset):
+    """Detector offset of a case: none, or the plant's low or high bound."""
+    if offset == "zero":
+        return 0.0
+    low, high = offset_bounds(plant_dict)
+    return {"low": low, "high": high}[offset]
+
 
 def flip_codes_allowed(plant, swap):
     """Codes the search may record: the lower code either side of the change."""
@@ -57,10 +65,10 @@ def check_calibration(plant_dict, offset_mv, result, loop):
 # ------------------------------------------------------------------------------
 
 @cocotb.test()
-@cocotb.parametrize(plant=list(PLANTS), start=[RESET_CODE, 0, CODE_MAX], offset=list(OFFSETS))
+@cocotb.parametrize(plant=list(PLANTS), start=[RESET_CODE, 0, CODE_MAX], offset=OFFSETS)
 async def calibration(dut, plant, start, offset):
     plant_dict = load_plant(PLANTS[plant])
-    offset_mv = OFFSETS[offset] * plant_dict["offset_3sigma_mv"]
+    offset_mv = offset_of(plant_dict, offset)
     result, loop = await bring_up(dut, plant_dict, offset_mv, start_code=None if start == RESET_CODE else start,
                                   case=f"calibration/plant={plant}/start={start}/offset={offset}")
     dut._log.info("code %d, flips %d and %d, search %s cycles", result["code"], result["flip0"],
@@ -96,11 +104,11 @@ async def range_runs_out(dut):
 
 
 @cocotb.test()
-@cocotb.parametrize(offset=list(OFFSETS))
+@cocotb.parametrize(offset=OFFSETS)
 async def swap_tied_keeps_flip(dut, offset):
     """Order 1 reads like order 0, so it never flips and walks to code 127."""
     plant_dict = load_plant("plant_swap_tied.json")
-    offset_mv = OFFSETS[offset] * plant_dict["offset_3sigma_mv"]
+    offset_mv = offset_of(plant_dict, offset)
     result, loop = await bring_up(dut, plant_dict, offset_mv, case=f"swap_tied_keeps_flip/offset={offset}")
     dut._log.info("code %d, flips %d and %d", result["code"], result["flip0"], result["flip1"])
     allowed = flip_codes_allowed(DccPlant(plant_dict, offset_mv), 0)

@@ -5,15 +5,15 @@
 import cocotb
 
 from harness import bring_up, load_plant
-from test_cases import check_calibration
+from test_cases import check_calibration, offset_of
 
 
 @cocotb.test()
 async def reversed_slope(dut):
     """Built with DECISION_LOWERS_CODE = 0, on a plant whose skew falls with code."""
     plant_dict = load_plant("plant_reversed.json")
-    for sign, name in ((1, "plus"), (-1, "minus")):
-        offset_mv = sign * plant_dict["offset_3sigma_mv"]
+    for name in ("high", "low"):
+        offset_mv = offset_of(plant_dict, name)
         result, loop = await bring_up(dut, plant_dict, offset_mv, case=f"reversed_slope/offset={name}")
         check_calibration(plant_dict, offset_mv, result, loop)
 

@@ -71,3 +71,31 @@ def test_missing_output_raises(tmp_path):
     with pytest.raises(spicerun.SpiceError, match="missing"):
         spicerun.run(tmp_path, "rc.sp", rc_deck(tmp_path, netlist(tmp_path / "cells.spice")),
                      outputs=("never.dat",))
+
+
+# -----------------------------------------------------------------------------
+# Mismatch headers
+# -----------------------------------------------------------------------------
+
+def test_own_header_gets_its_mismatch_section(tmp_path):
+    text = spicerun.own_header(tmp_path, "ss", 1.71, -40).read_text()
+    sampled = spicerun.mismatch_header(text, 5)
+    assert " ss_mm\n" in sampled and sampled.endswith(".option seed=5\n")
+    assert sampled.replace("ss_mm", "ss").replace(".option seed=5\n", "") == text
+
+
+def test_signoff_header_gets_switch_and_seed():
+    text = ".param MC_MM_SWITCH=0\n.include /kit/models.spice\n.option seed=1 reltol=1e-3\n.temp -40\n"
+    sampled = spicerun.mismatch_header(text, 12)
+    assert sampled == ".param MC_MM_SWITCH=1\n.include /kit/models.spice\n.option seed=12 reltol=1e-3\n.temp -40\n"
+
+
+@pytest.mark.parametrize("text", [
+    ".include /kit/models.spice\n.temp 27\n",
+    ".param MC_MM_SWITCH=0\n.include /kit/models.spice\n.temp 27\n",
+    ".param MC_MM_SWITCH=0\n.option seed=1\n.option seed=2\n",
+    ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=0\n.option seed=1\n",
+], ids=["no switch", "no seed", "two seeds", "two switches"])
+def test_header_without_one_switch_and_seed_fails(text):
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.mismatch_header(text, 1)

@@ -14,6 +14,7 @@ CLASSES     = 16      # d(k-2) d(k-1) d(k) d(k+1) of boundary k, d(k-2) the high
 LAGS        = 4       # UI of each class correction
 LEAD        = 1.5     # UI of a correction ahead of the nominal pad crossing
 SETTLE_BITS = 24      # bits of the first value ahead of a history, beyond the pad pulse
+PARITY_ORDER = 1      # largest bit product that also gets an even-odd term
 SINGLE      = "single"
 RUN         = "run"
 
@@ -92,6 +93,8 @@ class EdgeModel(_Grid):
     start: float             # s, first sample of a correction
     pre: int
     post: int
+    fit_rms: float = 0.0     # V, residual of the fitted run
+    parity: np.ndarray = None  # [class, sample], + at even boundaries, - at odd ones
 
 
 def linear_pad(pulses, pre, post):
@@ -141,11 +144,12 @@ def _switch(codes):
     return (((codes >> 1) & 1) != ((codes >> 2) & 1)).astype(float)
 
 
-def pad_waveform(model, bits, before=0, linear=False):
+def pad_waveform(model, bits, before=0, linear=False, parity=False):
     """Pad voltage of bits after a settled run of `before`, from the origin of bit 0.
 
     Returns time (s, from the origin of bit 0) and voltage (V). With linear
-    the class corrections are left out.
+    the class corrections are left out, and with parity the fitted run's
+    even-odd part is added, bit 0 taken as even.
     """
     bits = _bits(bits)
     settle = int(math.ceil(model.time.size / model.per_ui)) + SETTLE_BITS
@@ -155,8 +159,12 @@ def pad_waveform(model, bits, before=0, linear=False):
     offset = int(round((model.start - model.time[0]) / model.step))
     if not linear:
         corrections = np.zeros_like(voltage)
+        sign = np.where((np.arange(history.size) - settle) % 2, -1.0, 1.0)
         for code in range(CLASSES):
-            part = _superpose(history, [(_class_weights(code), model.correction[code])], model.per_ui, before)
+            parts = [(_class_weights(code), model.correction[code])]
+            if parity and model.parity is not None:
+                parts.append((lambda codes, code=code: sign * (codes == code), model.parity[code]))
+            part = _superpose(history, parts, model.per_ui, before)
             length = min(part.size, voltage.size - offset)
             corrections[offset:offset + length] += part[:length]
         voltage = voltage + corrections
@@ -165,13 +173,51 @@ def pad_waveform(model, bits, before=0, linear=False):
     return time[keep], voltage[keep]
 
 
+def terms():
+    """The identifiable corrections, as (lag, mask) of bit products.
+
+    A sample j UI after the correction start holds the classes of
+    boundaries j .. j - LAGS + 1, which together span the bits d(j-5) ..
+    d(j+1). A sum of one function of each class can only tell apart the
+    products of those bits that lie within four neighbours, 40 of them;
+    the rest of the 64 class values a phase move between lags without
+    changing any waveform. Each product is kept once, at the first lag whose
+    class holds it. mask selects the class bits of the product, bit 0 being
+    d(k+1).
+    """
+    window = range(-(LAGS + 1), 2)
+    found = []
+    for first in window:
+        for span in range(LAGS):
+            last = first + span
+            if last > 1:
+                break
+            inner = list(range(first + 1, last))
+            for choice in range(1 << len(inner)):
+                bits = {first, last} | {inner[n] for n in range(len(inner)) if choice >> n & 1}
+                lag = max(0, -2 - first)
+                found.append((lag, sum(1 << (1 - lag - offset) for offset in bits)))
+    return [(0, 0)] + found
+
+
+def product(codes, mask):
+    """prod (2 d - 1) over the class bits in mask."""
+    zeros = np.zeros(np.shape(codes), dtype=np.int64)
+    for bit in range(4):
+        if mask >> bit & 1:
+            zeros += 1 - ((np.asarray(codes) >> bit) & 1)
+    return 1.0 - 2.0 * (zeros & 1)
+
+
 def fit(pulses, pre, post, time, voltage, bits):
     """Edge model of one preset from its pulse runs and a PRBS run at the pads.
 
     time (s, from the clock edge that puts bit 0 onto main) and voltage (V,
     differential) are the PRBS run on the pulse grid, with zeros sent
     before bit 0. Each phase of the UI is fitted on its own, because the
-    classes of a sample's boundaries do not depend on the phase.
+    classes of a sample's boundaries do not depend on the phase. Only the
+    identifiable terms are fitted, and the run must determine every one of
+    them. The model's fit_rms is the residual of the fitted samples (V).
     """
     pulses, pulse, edge = linear_pad(pulses, pre, post)
     bits = _bits(bits)
@@ -199,16 +245,44 @@ def fit(pulses, pre, post, time, voltage, bits):
     sample = first + np.arange(per_ui)[None, :] + per_ui * rows[:, None]
     inside = np.all(sample < time.size, axis=1)
     rows, sample = rows[inside], sample[inside]
-    design = np.zeros((rows.size, CLASSES * LAGS))
-    for lag in range(LAGS):
-        design[np.arange(rows.size), codes[rows - lag + LAGS] * LAGS + lag] = 1.0
+    kept = terms()
+    paired = [term for term in kept if bin(term[1]).count("1") <= PARITY_ORDER]
+    columns = [product(codes[rows - lag + LAGS], mask) for lag, mask in kept]
+    columns += [product(codes[rows - lag + LAGS], mask) * np.where((rows - lag) % 2, -1.0, 1.0)
+                for lag, mask in paired]
+    design = np.stack(columns, axis=1)
+    rank = np.linalg.matrix_rank(design)
+    if rank < design.shape[1]:
+        raise ValueError(f"the PRBS run determines {rank} of the {design.shape[1]} identifiable terms")
     targets = residual[sample]
-    solution = np.linalg.lstsq(design, targets, rcond=1e-10)[0]
+    solution = np.linalg.lstsq(design, targets, rcond=None)[0]
+    fit_rms = float(np.sqrt(np.mean((targets - design @ solution) ** 2)))
 
-    # solution[class * LAGS + lag, phase] is D[class](start + phase + lag T)
-    correction = solution.reshape(CLASSES, LAGS, per_ui).reshape(CLASSES, LAGS * per_ui)
-    return EdgeModel(time=pulses.time, pulse=pulse, edge=edge, correction=correction,
-                     start=start, pre=pre, post=post)
+    # D[class](start + phase + lag T) from the products kept at that lag
+    every = np.arange(CLASSES)
+    parts = []
+    for terms_of_part, weights_of_part in ((kept, solution[:len(kept)]), (paired, solution[len(kept):])):
+        part = np.zeros((CLASSES, LAGS, per_ui))
+        for (lag, mask), weights in zip(terms_of_part, weights_of_part):
+            part[:, lag, :] += product(every, mask)[:, None] * weights[None, :]
+        parts.append(part.reshape(CLASSES, LAGS * per_ui))
+    return EdgeModel(time=pulses.time, pulse=pulse, edge=edge, correction=parts[0], start=start, pre=pre, post=post,
+                     fit_rms=fit_rms, parity=parts[1])
+
+
+def pad_residual(model, time, voltage, bits, parity=False):
+    """rms of a PRBS run at the pads less the model's waveform of its bits (V).
+
+    The run is taken as fit() takes it, from the clock edge that puts bit 0
+    onto main with zeros before it, over the samples of the rows a fit
+    would use.
+    """
+    bits = _bits(bits)
+    model_time, model_voltage = pad_waveform(model, bits, parity=parity)
+    time = np.asarray(time, dtype=float)
+    inside = (time >= model.start) & (time < model.start + (bits.size - 1) * link.UI)
+    return float(np.sqrt(np.mean((np.asarray(voltage)[inside] - np.interp(time[inside], model_time,
+                                                                           model_voltage)) ** 2)))
 
 
 # ------------------------------------------------------------------------------
@@ -236,23 +310,29 @@ def class_pads(model):
     return responses
 
 
-def transfer(pulses, channel, size, far_pad=link.FAR_PAD):
-    """Pad-to-far-end transfer on the rfft grid of size samples, as link.far_end uses it."""
+def transfer(pulses, channel, size, far_pad=link.FAR_PAD, form=link.far_end_transfer):
+    """Pad-to-far-end transfer on the rfft grid of size samples, as link.far_end uses it.
+
+    form link.pad_transfer gives the pads' own voltage into the loaded channel instead.
+    """
     frequency = np.fft.rfftfreq(size, pulses.step)
     evaluated = frequency.copy()
     evaluated[0] = link.DC_FREQUENCY
-    response = link.far_end_transfer(frequency, link.channel_abcd(channel, evaluated), pulses.r_term,
-                                     pulses.c_pad, c_far=far_pad)
+    response = form(frequency, link.channel_abcd(channel, evaluated), pulses.r_term, pulses.c_pad, c_far=far_pad)
     response[0] = response[0].real
     return response
 
 
-def far_end(model, pulses, channel, record=link.RECORD):
-    """FarEdges of a model through one channel, with both ends' terminations and pads."""
+def far_end(model, pulses, channel, record=link.RECORD, form=link.far_end_transfer):
+    """FarEdges of a model through one channel, with both ends' terminations and pads.
+
+    With form link.pad_transfer the responses are those of the pads driving the
+    loaded channel, as a lane's pads are.
+    """
     pulses = link.check_pulses(pulses)
     pads = class_pads(model)
     size = link.record_size(model.step, pads.shape[1], record)
-    through = transfer(pulses, channel, size)
+    through = transfer(pulses, channel, size, form=form)
     responses = np.fft.irfft(np.fft.rfft(pads, size, axis=1) * through, size, axis=1)
     pulse = np.fft.irfft(np.fft.rfft(model.pulse, size) * through, size)
     time = model.time[0] + model.step * np.arange(size)
@@ -426,7 +506,7 @@ def run_length_delay(time, voltage, bits, delay):
 # ------------------------------------------------------------------------------
 
 def train(pulses, run, channel="long"):
-    """Edge model, far-end classes, statistical eye and run-length delays of one PRBS run.
+    """Edge model, far-end and loaded-pad classes, statistical eye and run-length delays of one PRBS run.
 
     run holds time, pads, bits and preset (pre, post) as benches/pulse.py
     returns them. The delays are the transistors' and the model's own, in
@@ -435,8 +515,9 @@ def train(pulses, run, channel="long"):
     pre, post = run["preset"]
     model = fit(pulses, pre, post, run["time"], run["pads"], run["bits"])
     far = far_end(model, pulses, channel)
+    loaded = far_end(model, pulses, channel, form=link.pad_transfer)
     delay = crossing_delay(model.time, model.pulse)
     model_time, model_pads = pad_waveform(model, run["bits"])
-    return {"model": model, "far": far, "eye": statistical_eye(far),
+    return {"model": model, "far": far, "loaded": loaded, "eye": statistical_eye(far),
             "run_length_delay": run_length_delay(run["time"], run["pads"], run["bits"], delay),
             "model_run_length_delay": run_length_delay(model_time, model_pads, run["bits"], delay)}

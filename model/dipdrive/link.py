@@ -157,6 +157,20 @@ def far_end_transfer(frequency, abcd, r_term, c_pad, r_far=Z0, c_far=FAR_PAD):
     return (source + Z0) / Z0 / (a + b / load + source * (c + d / load))
 
 
+def pad_transfer(frequency, abcd, r_term, c_pad, r_far=Z0, c_far=FAR_PAD):
+    """Pad voltage into the loaded channel over the pad voltage into a matched load, half circuit.
+
+    The channel loaded by ZL has the input impedance Zin = (A ZL + B) / (C ZL + D),
+    so the pad sees Vs Zin / (Zs + Zin) in place of Vs Z0 / (Zs + Z0).
+    """
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    source = r_term / (1 + 1j * omega * r_term * c_pad)
+    load = r_far / (1 + 1j * omega * r_far * c_far)
+    a, b, c, d = abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0], abcd[:, 1, 1]
+    entry = (a * load + b) / (c * load + d)
+    return (source + Z0) / Z0 * entry / (source + entry)
+
+
 # ------------------------------------------------------------------------------
 # Far-end pulses
 # ------------------------------------------------------------------------------

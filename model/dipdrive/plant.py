@@ -4,6 +4,7 @@
 
 import math
 import numbers
+import statistics
 
 import numpy as np
 
@@ -13,6 +14,10 @@ RESET_CODE     = 64
 SELECT_AVERAGE = (0b00, 0b11)
 SELECT_UPPER   = 0b01
 SELECT_LOWER   = 0b10
+
+# dccplant rounds the detector offset's mean, sigma and bounds to 1 uV, so
+# they may stand a few uV off the figures of their samples.
+OFFSET_ROUNDING_MV = 0.01
 
 
 # ------------------------------------------------------------------------------
@@ -72,6 +77,33 @@ def _crossing(codes, values, level):
     return None
 
 
+def offset_bounds(plant):
+    """Low and high bound of the detector offset (mean -3 and +3 sigma, mV), checked against its samples."""
+    offset = _key(plant, "detector_offset_mv")
+    where = "detector_offset_mv"
+    samples = _key(offset, "samples", where)
+    seeds = _key(offset, "seeds", where)
+    if not isinstance(samples, (list, tuple)) or len(samples) < 2:
+        raise ValueError(f"{where}.samples must list at least two samples")
+    if not isinstance(seeds, (list, tuple)) or len(seeds) != len(samples):
+        raise ValueError(f"{where}.seeds must hold one seed a sample")
+    values = [_number(value, f"{where}.samples[{n}]") for n, value in enumerate(samples)]
+    mean = _number(_key(offset, "mean", where), f"{where}.mean")
+    sigma = _number(_key(offset, "sigma", where), f"{where}.sigma")
+    low = _number(_key(offset, "low", where), f"{where}.low")
+    high = _number(_key(offset, "high", where), f"{where}.high")
+
+    # sigma is the sample standard deviation (n - 1)
+    expected = {"mean": (mean, statistics.fmean(values)),
+                "sigma": (sigma, statistics.stdev(values)),
+                "low": (low, mean - 3 * sigma),
+                "high": (high, mean + 3 * sigma)}
+    for name, (given, value) in expected.items():
+        if abs(given - value) > OFFSET_ROUNDING_MV:
+            raise ValueError(f"{where}.{name} is {given}, its samples give {value:.4f}")
+    return low, high
+
+
 # ------------------------------------------------------------------------------
 # Plant
 # ------------------------------------------------------------------------------
@@ -86,7 +118,7 @@ class DccPlant:
         self.skew_ps = _series(_key(plant, "skew_ps"), "skew_ps", len(self.codes))
         self.vdiff_mv = _series(_key(plant, "vdiff_mv"), "vdiff_mv", len(self.codes))
         self.tau_ns = _number(_key(plant, "tau_ns"), "tau_ns", positive=True)
-        self.offset_3sigma_mv = _number(_key(plant, "offset_3sigma_mv"), "offset_3sigma_mv")
+        self.offset_low_mv, self.offset_high_mv = offset_bounds(plant)
         self.offset_mv = _number(offset_mv, "offset_mv")
 
         decisions = _key(plant, "decisions")

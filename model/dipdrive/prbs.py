@@ -1,5 +1,5 @@
 # ==============================================================================
-# prbs.py  PRBS7 and PRBS15 sequences and word packing
+# prbs.py  PRBS7, PRBS9 and PRBS15 sequences and word packing
 # ==============================================================================
 
 import numbers
@@ -41,6 +41,10 @@ def _lfsr(count, seed, order, tap):
 
 def prbs7(count, seed=0b1111111):
     return _lfsr(count, seed, 7, 6)
+
+
+def prbs9(count, seed=0x1FF):
+    return _lfsr(count, seed, 9, 5)
 
 
 def prbs15(count, seed=0x7FFF):

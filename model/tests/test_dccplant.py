@@ -11,9 +11,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 
-from dccplant import (CLOCK_PERIOD, CODE_BITS, CODE_EDGE, PlantError, balance_code, code_source,  # noqa: E402
-                      decision_threshold, edge_times, figures, fine_codes, largest_step, period_widths,
-                      read_data, skew_and_vdiff, time_constants, trapezoid)
+from dccplant import (CLOCK_PERIOD, CODE_BITS, CODE_EDGE, OFFSET_DECK, OFFSET_SEEDS, PlantError,  # noqa: E402
+                      balance_code, code_source, decision_threshold, edge_times, figures, fine_codes,
+                      largest_step, offset_deck, offset_figures, offset_statistics, offsets, period_widths,
+                      printed_offset, read_data, sample_header, skew_and_vdiff, time_constants, trapezoid)
 
 VDD = 1.8
 EDGE = 40e-12
@@ -230,3 +231,96 @@ def test_trapezoid_keeps_the_measured_crossings_and_mean():
     inside = (t >= first) & (t <= last)
     mean = np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0])
     assert mean == pytest.approx(VDD * 310e-12 / CLOCK_PERIOD, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Detector offset
+# ------------------------------------------------------------------------------
+
+SIGNOFF_HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /kit/continuous/models_fet.spice
+.option seed=1 reltol=1e-3
+.temp 27
+.param vdd=1.8
+"""
+
+
+def test_offset_statistics_take_the_sample_sigma():
+    # mean 2, sample sigma (n - 1) exactly 2, population sigma 1.73
+    offset = offset_statistics([1, 2, 3, 4], [0.0, 2.0, 4.0, 2.0])
+    assert offset["mean"] == 2.0
+    assert offset["sigma"] == pytest.approx(math.sqrt(8 / 3), abs=1e-3)
+    assert offset["low"] == pytest.approx(2.0 - 3 * math.sqrt(8 / 3), abs=1e-3)
+    assert offset["high"] == pytest.approx(2.0 + 3 * math.sqrt(8 / 3), abs=1e-3)
+    assert offset["seeds"] == [1, 2, 3, 4] and offset["samples"] == [0.0, 2.0, 4.0, 2.0]
+    printed = offset_figures({"detector_offset_mv": offset})
+    assert printed["dcc_offset_high_mv"] == offset["high"] and printed["dcc_offset_low_mv"] == offset["low"]
+    assert printed["dcc_offset_seed3_mv"] == 4.0 and len(printed) == 8
+    with pytest.raises(PlantError):
+        offset_statistics([1], [3.0])
+    with pytest.raises(PlantError):
+        offset_statistics([1, 2, 3], [3.0, 4.0])
+
+
+def test_seeds_are_sixteen_and_distinct():
+    assert len(OFFSET_SEEDS) == 16 and len(set(OFFSET_SEEDS)) == 16 and min(OFFSET_SEEDS) >= 1
+
+
+def test_printed_offset_must_appear_once():
+    log = "Circuit: * run\noffset_mv = -6.83594\noffset_swapped_mv = 8.00781\nwindow_errors = 0\n"
+    assert printed_offset(log, "offset_1.sp") == pytest.approx(-6.83594)
+    with pytest.raises(PlantError):
+        printed_offset("no flip of dcd_out within 200 mV with swap = 0\noffset_swapped_mv = 1.0\n", "x")
+    with pytest.raises(PlantError):
+        printed_offset("offset_mv = 1.0\noffset_mv = 2.0\n", "x")
+    with pytest.raises(PlantError):
+        printed_offset("offset_mv = nan\n", "x")
+
+
+def test_sample_header_switches_mismatch_and_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(SIGNOFF_HEADER)
+    text = sample_header(header, tmp_path, 7).read_text()
+    assert ".param MC_MM_SWITCH=1\n" in text and ".option seed=7 reltol=1e-3\n" in text
+    assert text.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0").replace("seed=7", "seed=1") == SIGNOFF_HEADER
+
+
+def test_header_without_mismatch_lines_fails(tmp_path):
+    for text in (SIGNOFF_HEADER.replace(".option seed=1 reltol=1e-3\n", ".option reltol=1e-3\n"),
+                 SIGNOFF_HEADER.replace(".param MC_MM_SWITCH=0\n", ""),
+                 ".include models.spice\n.temp 27\n"):
+        header = tmp_path / "header.spice"
+        header.write_text(text)
+        with pytest.raises(PlantError):
+            sample_header(header, tmp_path, 3)
+
+
+def test_offset_deck_keeps_the_bench_deck(tmp_path):
+    text = offset_deck(tmp_path / "h.spice", tmp_path / "cells.spice")
+    lines = text.split("\n")
+    original = OFFSET_DECK.read_text().split("\n")
+    assert lines[0] == original[0]
+    assert lines[1:3] == [f".include {tmp_path / 'h.spice'}", f".include {tmp_path / 'cells.spice'}"]
+    assert lines[3:] == original[1:]
+
+
+def test_offset_deck_resolves_root(tmp_path, monkeypatch):
+    import dccplant
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include $ROOT/circuits/a.sp\n.include ${ROOT}/b.sp\n.end\n")
+    monkeypatch.setattr(dccplant, "OFFSET_DECK", deck)
+    root = Path(__file__).resolve().parents[2]
+    text = offset_deck(tmp_path / "h.spice", tmp_path / "cells.spice")
+    assert f".include {root}/circuits/a.sp\n.include {root}/b.sp\n" in text and "$" not in text
+
+
+def test_failed_sample_fails_the_plant(tmp_path):
+    # a netlist without tx_dcd: ngspice stops on the unknown subcircuit
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    with pytest.raises(PlantError, match="seed 2"):
+        offsets({2: sample_header(header, tmp_path, 2)}, netlist, tmp_path)

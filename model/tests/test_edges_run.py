@@ -35,7 +35,7 @@ def fitted(request):
 
 
 def crossings(model, run, linear=False):
-    time, voltage = edges.pad_waveform(model, run["bits"], linear=linear)
+    time, voltage = edges.pad_waveform(model, run["bits"], linear=linear, parity=not linear)
     delay = edges.crossing_delay(model.time, model.pulse)
     return edges.edge_times(time, voltage, run["bits"], delay)
 

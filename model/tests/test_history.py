@@ -92,6 +92,34 @@ def test_fit_recovers_a_run_length_delay():
     assert abs(edges.run_length_delay(linear_time, linear, bits, delay)) < 0.5e-12
 
 
+def test_fit_separates_an_even_odd_skew():
+    truth = smooth_model(shift=-0.05 * UI)
+    offset = 0.02 * np.sin(np.linspace(0, np.pi, truth.correction.shape[1]))
+    truth = edges.EdgeModel(time=truth.time, pulse=truth.pulse, edge=truth.edge, correction=truth.correction,
+                            start=truth.start, pre=0, post=0, parity=np.tile(offset, (edges.CLASSES, 1)))
+    bits = prbs.prbs9(96)
+    time, pads = edges.pad_waveform(truth, bits, parity=True)
+    pulses = {"time": truth.time, "main": truth.pulse / 52, "post": truth.pulse / 52, "pre": truth.pulse / 52,
+              "r_term": 50.0, "c_pad": 1e-15}
+    model = edges.fit(pulses, 0, 0, time, pads, bits)
+    assert model.fit_rms < 1e-6
+    check = prbs.prbs7(127)
+    for parity in (True, False):
+        truth_time, expected = edges.pad_waveform(truth, check, parity=parity)
+        fitted_time, fitted = edges.pad_waveform(model, check, parity=parity)
+        assert np.max(np.abs(fitted - expected)[truth_time < 120 * UI]) < 1e-6
+
+
+def test_fit_refuses_a_run_that_leaves_terms_undetermined():
+    truth = smooth_model()
+    bits = prbs.prbs7(24)
+    time, pads = edges.pad_waveform(truth, bits)
+    pulses = {"time": truth.time, "main": truth.pulse / 52, "post": truth.pulse / 52, "pre": truth.pulse / 52,
+              "r_term": 50.0, "c_pad": 1e-15}
+    with pytest.raises(ValueError, match="identifiable"):
+        edges.fit(pulses, 0, 0, time, pads, bits)
+
+
 def test_fit_refuses_a_run_off_the_grid():
     truth = smooth_model()
     bits = prbs.prbs7(64)
@@ -157,6 +185,7 @@ def test_lane_eye_of_the_model_itself_is_exact():
     sent = prbs.prbs7(127)[(offset + np.arange(frames)) % 127]
     lane = measure.eye(time, far_lane, UI, frame, frame + frames * UI, bits=sent)
 
-    height, width = history.lane_eye(model, far, time, far_lane, pads, start, stop, sent)
+    height, width, residual = history.lane_eye(model, far, time, far_lane, pads, start, stop, sent)
     assert height == pytest.approx(lane["height"], abs=0.2e-3)
     assert width == pytest.approx(lane["width_ui"], abs=0.01)
+    assert residual < 0.2e-3

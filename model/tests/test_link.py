@@ -64,6 +64,20 @@ def test_mismatched_far_end_at_zero_length():
     assert np.allclose(transfer, 1.5)
 
 
+def test_pads_on_a_matched_line_see_the_matched_load():
+    frequency = np.linspace(0, 20e9, 201)
+    transfer = link.pad_transfer(frequency, lossless_line(frequency, 10 * UI), 50.0, 1e-12, c_far=0.0)
+    assert np.allclose(transfer, 1.0, atol=1e-12)
+
+
+def test_pads_into_a_heavier_load_at_zero_length():
+    # 50 ohm source into 150 ohm: the pad sees 0.75 Vs against 0.5 Vs matched
+    frequency = np.array([0.0, 1e9])
+    through = np.tile(np.eye(2, dtype=complex), (2, 1, 1))
+    transfer = link.pad_transfer(frequency, through, 50.0, 0.0, r_far=150.0, c_far=0.0)
+    assert np.allclose(transfer, 1.5)
+
+
 def test_double_reflection_on_a_line():
     # Both ends 150 ohm on a 50 ohm line: gamma is 0.5 at each end, and the
     # launch wave is the matched pad voltage. The ninth echo wraps onto the

@@ -9,12 +9,15 @@ from pathlib import Path
 
 import pytest
 
-from dipdrive.plant import CODE_MAX, DccPlant
+from dipdrive.plant import CODE_MAX, DccPlant, offset_bounds
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 TAU = 165.0
 SLOPE = 8.0      # mV a code
 BALANCE = 30.25  # code where skew crosses zero
+
+# mean 1 mV, sample sigma 4 mV
+OFFSET = {"seeds": [1, 2, 3], "samples": [-3.0, 1.0, 5.0], "mean": 1.0, "sigma": 4.0, "low": -11.0, "high": 13.0}
 
 
 def linear_plant():
@@ -34,7 +37,7 @@ def linear_plant():
             "0": {"codes": fine, "dcd_out": [0, 0, 1, 1, 1, 1, 1]},
             "1": {"codes": fine, "dcd_out": [1, 1, 1, 1, 0, 0, 0]},
         },
-        "offset_3sigma_mv": 13.4,
+        "detector_offset_mv": copy.deepcopy(OFFSET),
         "cm": {"vcmref_v": 0.70, "vcm_v": 0.70, "window_mv": [-75.0, 75.0], "settle_us": 2.0},
     }
 
@@ -71,14 +74,19 @@ def test_polarity_follows_a_falling_table():
     assert plant.threshold_mv[0] == pytest.approx(-0.5 * (vdiff_at(29) + vdiff_at(30)))
 
 
+def test_offset_bounds_are_mean_and_three_sigma():
+    assert offset_bounds(linear_plant()) == (-11.0, 13.0)
+    plant = DccPlant(linear_plant(), 0.0)
+    assert (plant.offset_low_mv, plant.offset_high_mv) == (-11.0, 13.0)
+
+
 def test_offset_moves_flips_apart():
-    offset = 13.4
     centre0 = 29.5
     centre1 = 31.5
-    for sign in (1, -1):
-        plant = DccPlant(linear_plant(), sign * offset)
-        assert plant.flip_point(0) == pytest.approx(centre0 - sign * offset / SLOPE)
-        assert plant.flip_point(1) == pytest.approx(centre1 + sign * offset / SLOPE)
+    for offset in offset_bounds(linear_plant()):
+        plant = DccPlant(linear_plant(), offset)
+        assert plant.flip_point(0) == pytest.approx(centre0 - offset / SLOPE)
+        assert plant.flip_point(1) == pytest.approx(centre1 + offset / SLOPE)
         mean = 0.5 * (plant.flip_point(0) + plant.flip_point(1))
         assert mean == pytest.approx(0.5 * (centre0 + centre1))
 
@@ -86,7 +94,7 @@ def test_offset_moves_flips_apart():
 def test_constant_order_keeps_its_decision():
     table = linear_plant()
     table["decisions"]["1"]["dcd_out"] = [0] * 7
-    plant = DccPlant(table, 13.4)
+    plant = DccPlant(table, OFFSET["high"])
     assert plant.polarity[1] == 0 and plant.flip_point(1) is None
     plant.set_pattern(True, 0.0)
     plant.set_swap(1, 0.0)
@@ -116,9 +124,9 @@ def test_rc_at_one_time_constant():
 
 
 def test_decisions_with_offset_in_both_orders():
-    plant = DccPlant(linear_plant(), 13.4)
+    plant = DccPlant(linear_plant(), OFFSET["high"])
     plant.set_pattern(True, 0.0)
-    # Order 0 flips at 29.5 - 1.675 = 27.825, order 1 at 31.5 + 1.675 = 33.175
+    # Order 0 flips at 29.5 - 1.625 = 27.875, order 1 at 31.5 + 1.625 = 33.125
     time = 0.0
     for code, swap, expected in [(28, 0, 1), (27, 0, 0), (33, 1, 1), (34, 1, 0)]:
         plant.set_swap(swap, time)
@@ -146,7 +154,7 @@ def test_early_decision_uses_stale_input():
 
 
 def test_common_mode_window():
-    plant = DccPlant(linear_plant(), 13.4)
+    plant = DccPlant(linear_plant(), OFFSET["high"])
     plant.set_select(0b10, 0.0)
     assert plant.strobe(1000.0) == 0           # no bias yet
     plant.set_bias(True, 1000.0)
@@ -190,6 +198,13 @@ BAD = {
     "zero tau": lambda t: t.__setitem__("tau_ns", 0.0),
     "window reversed": lambda t: t["cm"].__setitem__("window_mv", [75.0, -75.0]),
     "string value": lambda t: t.__setitem__("vdd", "1.71"),
+    "no detector offset": lambda t: t.pop("detector_offset_mv"),
+    "one offset sample": lambda t: t["detector_offset_mv"].update(seeds=[1], samples=[1.0]),
+    "seed missing": lambda t: t["detector_offset_mv"]["seeds"].pop(),
+    "offset sample nan": lambda t: t["detector_offset_mv"]["samples"].__setitem__(0, float("nan")),
+    "population sigma": lambda t: t["detector_offset_mv"].update(sigma=3.266, low=-8.798, high=10.798),
+    "symmetric bounds": lambda t: t["detector_offset_mv"].update(low=-13.0),
+    "high bound off": lambda t: t["detector_offset_mv"].update(high=13.1),
 }
 
 
@@ -221,5 +236,7 @@ def test_bad_use_raises():
 
 @pytest.mark.parametrize("path", sorted(CASES.glob("plant_*.json")), ids=lambda p: p.name)
 def test_case_plants_load(path):
-    plant = DccPlant(json.loads(path.read_text()), 13.4)
-    assert "synthetic" in plant.corner
+    table = json.loads(path.read_text())
+    for offset in offset_bounds(table):
+        plant = DccPlant(table, offset)
+        assert "synthetic" in plant.corner

@@ -1,11 +1,11 @@
 # ==============================================================================
-# test_prbs.py  PRBS7, PRBS15 and word packing cases
+# test_prbs.py  PRBS7, PRBS9, PRBS15 and word packing cases
 # ==============================================================================
 
 import numpy as np
 import pytest
 
-from dipdrive.prbs import prbs7, prbs15, words
+from dipdrive.prbs import prbs7, prbs9, prbs15, words
 
 
 def smallest_period(bits, candidates):
@@ -30,6 +30,12 @@ def test_prbs7_visits_every_state():
     assert (0,) * 7 not in states
 
 
+def test_prbs9_period_and_balance():
+    bits = prbs9(2 * 511)
+    assert smallest_period(bits, [7, 73, 511]) == 511
+    assert np.count_nonzero(bits[:511]) == 256
+
+
 def test_prbs15_period_and_balance():
     bits = prbs15(2 * 32767 + 100)
     divisors = [7, 31, 151, 217, 1057, 4681, 32767]
@@ -37,7 +43,7 @@ def test_prbs15_period_and_balance():
     assert np.count_nonzero(bits[:32767]) == 16384
 
 
-@pytest.mark.parametrize("generator, order, tap", [(prbs7, 7, 6), (prbs15, 15, 14)])
+@pytest.mark.parametrize("generator, order, tap", [(prbs7, 7, 6), (prbs9, 9, 5), (prbs15, 15, 14)])
 def test_polynomial_recurrence(generator, order, tap):
     # x^order + x^tap + 1 means b[n] = b[n - order] xor b[n - tap]
     bits = generator(600).astype(int)

@@ -9,14 +9,21 @@ import sys
 from pathlib import Path
 
 CASES = Path(__file__).resolve().parent
-sys.path.insert(0, str(CASES.parent.parent / "model"))
+sys.path[:0] = [str(CASES.parent.parent / "model"), str(CASES.parent.parent / "benches")]
 
+from dccplant import offset_statistics  # noqa: E402
 from dipdrive.plant import CODE_MAX  # noqa: E402
 
 MV_PER_PS      = 2.56
 TAU_NS         = 165.0
-OFFSET_3SIGMA  = 13.4
-SOURCE         = "written by tests/cases/make_plants.py"
+SOURCE         = ("written by tests/cases/make_plants.py, with the detector offset of the dccplant.py run at "
+                  "ss_cold (1.71 V, -40 C, seeds 1 to 16)")
+
+# offset_mv of benches/dcc.sp in the dccplant.py run at ss_cold, on the
+# sign-off netlist with the extracted driver core, one sample a seed
+OFFSET_SEEDS   = list(range(1, 17))
+OFFSET_SAMPLES = [1.75781, 2.53906, 8.78906, 1.75781, 0.195312, 8.39844, 4.88281, 0.585938,
+                  -2.92969, -4.88281, 3.32031, -3.71094, 2.14844, -1.36719, -2.53906, 1.75781]
 
 # Every code near the balance is listed, because the flips move about four
 # codes either way at 3 sigma of detector offset.
@@ -55,7 +62,7 @@ def plant(text, skew, balance, order0, order1, vcm_v=0.7):
     codes = sorted(set(range(0, CODE_MAX, 16)) | {CODE_MAX} | set(fine))
     decided = list(range(max(0, middle - DECISION_REACH + 1), min(CODE_MAX, middle + DECISION_REACH) + 1))
     return {
-        "corner": f"synthetic test plant, not from a simulation, {SOURCE}: {text}",
+        "corner": f"synthetic test plant, tables not from a simulation, {SOURCE}: {text}",
         "vdd": 1.71,
         "codes": codes,
         "skew_ps": [round(skew(code), 3) for code in codes],
@@ -65,7 +72,7 @@ def plant(text, skew, balance, order0, order1, vcm_v=0.7):
             "0": {"codes": decided, "dcd_out": [order0(code) for code in decided]},
             "1": {"codes": decided, "dcd_out": [order1(code) for code in decided]},
         },
-        "offset_3sigma_mv": OFFSET_3SIGMA,
+        "detector_offset_mv": offset_statistics(OFFSET_SEEDS, OFFSET_SAMPLES),
         "cm": cm(vcm_v),
     }
 
