@@ -757,14 +757,12 @@ before their last judged bit and carry the pads to the far end in a linear
 deck of the channel alone (design note 16.4).
 
 The results at tt below come from the modes bench of the clean-clone run of
-section 10 (commit b70b514), in which the logic drove the tree through
-d_cosim. Those at ss_hot and ff_cold come from ``make modes-corners
-MODES_CORNERS="ss_hot ff_cold"`` on commit 9f3c14e, the same circuits but
-for the wire loads on the tap-stream delay outputs (design note 11.16),
-which took 116.7 CPU minutes and 68.7 minutes for both corners beside other
-runs on the machine. The tt column has the wire loads, and so has ss_cold,
-from ``make modes-corners MODES_CORNERS=ss_cold`` on commit ea5457e (the
-circuits of b70b514).
+section 10 (commit f66fd87), in which the logic drove the tree through d_cosim.
+Those at ss_hot, ss_cold and ff_cold come from ``make modes-corners
+MODES_CORNERS="ss_hot ss_cold ff_cold"`` on the benches and circuits of
+commit 614e4b2 (the group-cell core and the 128-code corrector), which ran
+the three corners side by side in 13 minutes, 15.2 to 17.5 minutes of run
+time a corner. Every mode row was met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -776,10 +774,10 @@ circuits of b70b514).
      - ss_cold
      - ff_cold
    * - DCC code, long preset (pre, post), short preset
-     - 51, (2, 15), (0, 0)
-     - 53, (2, 15), (0, 0)
-     - 57, (2, 15), (0, 0)
-     - 52, (2, 15), (0, 0)
+     - 61, (2, 15), (0, 0)
+     - 60, (2, 15), (0, 0)
+     - 63, (2, 15), (0, 0)
+     - 70, (3, 15), (0, 0)
    * - PRBS7 errors from reset, long channel
      - 0 of 136 bits
      - 0 of 136 bits
@@ -811,34 +809,34 @@ circuits of b70b514).
      - 0 of 6
      - 0 of 6
    * - Largest CM departure through idle and after return
-     - 2.71 mV
-     - 2.83 mV
-     - 3.22 mV
-     - 2.58 mV
+     - 2.79 mV
+     - 2.80 mV
+     - 3.34 mV
+     - 3.45 mV
    * - PRBS7 errors, short channel
      - 0 of 139 bits
      - 0 of 139 bits
      - 0 of 139 bits
      - 0 of 139 bits
    * - Short channel eye height, transistors and model
-     - 778.4 mV, 786.6 mV (1.0 %)
-     - 817.5 mV, 828.6 mV (1.4 %)
-     - 758.0 mV, 762.7 mV (0.6 %)
-     - 709.8 mV, 718.1 mV (1.2 %)
+     - 778.8 mV, 782.1 mV (0.4 %)
+     - 818.4 mV, 814.7 mV (0.5 %)
+     - 764.9 mV, 765.1 mV (0.0 %)
+     - 707.4 mV, 711.1 mV (0.5 %)
    * - Short channel eye width, transistors and model
-     - 0.975 UI, 0.999 UI (2.5 %)
-     - 0.905 UI, 0.999 UI (10.3 %)
-     - 0.910 UI, 0.999 UI (9.8 %)
-     - 0.986 UI, 0.999 UI (1.3 %)
+     - 0.983 UI, 0.983 UI (0.0 %)
+     - 0.924 UI, 0.932 UI (0.9 %)
+     - 0.932 UI, 0.935 UI (0.2 %)
+     - 0.991 UI, 0.990 UI (0.2 %)
 
 Each run compares a few hundred bits at most, which proves no low error rate.
 The short channel's eye is flat-topped with two small reflections, and the eye
 measurement decides such an eye in the middle of its widest opening (design
-note 15.5). At ss_hot and ss_cold the transistor eye is 0.905 and 0.910 UI
-wide against the model's 0.999 UI (10.3 % and 9.8 %, within the 20 % row). The
-model's short-channel eye is that of the linear model, without the edge
-corrections, which are fitted on the long channel alone (section 9.3); the
-cause of the difference at ss_hot and ss_cold was not looked into.
+note 15.5). The model's short-channel eye now carries the short channel's own
+edge corrections, fitted on PRBS9 at its preset (section 9.3), and follows the
+short run's own bits. With the linear model and a periodic PRBS7, before
+these, the widths at ss_hot and ss_cold differed by 10.3 % and 9.8 % (the
+64-code corrector and the unit-column drawing, commits 9f3c14e and ea5457e).
 
 .. image:: plots/short_eye_tt.png
 
@@ -854,8 +852,8 @@ The idle run judges the common mode by its largest departure from its value
 in data before idle, and the window checks by the decisions of tx_dcd with
 dcd_sel on the upper tap (must read 0) and the lower tap (must read 1),
 before idle and after the return. The same bench runs at every corner with
-``make modes-corners``, outside CI, and every corner has been run, as
-above.
+``make modes-corners``, outside CI, and every corner has been run on the
+present circuits, as above.
 
 8. Channels and far end
 =======================
@@ -925,26 +923,74 @@ different times (13.8 ps apart at ss_cold, design note 11.13). The model
 therefore adds, at every bit boundary k, a correction c_m(t - kT) picked by
 the boundary's class m, the four bits d(k-2) to d(k+1). The class says which
 of main, post and pre switch there and whether a single bit or a run came
-before. Each correction is four UI long and is fitted by least squares to an
-80-bit PRBS7 run at the pads at the trained preset, through the real tap
-generator, predrivers and extracted core, so that
+before, so that
 
-    v(t) = sum_k (d_k - 1/2) p(t - kT) + sum_k c_m(k)(t - kT)
+    v(t) = sum_k (d_k - 1/2) p(t - kT) + sum_k c_m(k)(t - kT).
 
-holds the pads of that run. Each correction is taken through the far-end
-transfer of section 9.2 as the pulses are. The model and lane benches print
-the run-length delay of the PRBS run (run_length_delay_ps) and of the fitted
-model beside it.
+Each correction is four UI long. At one phase of the UI a sample sees the
+classes of four boundaries, which span seven bits, and a sum of one function
+of each class can only tell apart the products of those bits that lie within
+four neighbours. The fit therefore solves for these 40 products a phase (the
+identifiable terms, design note 11.18), by least squares on a PRBS run at the
+pads at the channel's trained preset, through the real tap generator,
+predrivers and extracted core. The run carries the first 96 bits of PRBS9
+(x^9 + x^5 + 1), which hold every class at least four times, so the PRBS7 of
+the lane, the modes bench and the agreement rows is never fitted. The bench
+clock of that run gives even and odd boundaries different delays, so the fit
+also solves for an even-odd part of the constant and single-bit terms. The
+lane's own even-odd difference is set by its corrector code, so the model
+leaves that part out everywhere except in the check of the fit against the
+bench's own runs. Each channel is fitted at its own preset, and each
+correction is taken through the far-end transfer of section 9.2 as the
+pulses are.
+
+The model and lane benches print the fit's own residual (fit_residual_mv,
+short_fit_residual_mv), and the lane and modes benches the residual of the
+lane's PRBS7 pads against the model driven by the same bits
+(lane_pad_residual_mv, short_lane_pad_residual_mv), which the fit never saw.
+The table below gives the figures of the runs named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Residual at the pads, mV rms
+     - tt
+     - ss_cold
+   * - PRBS9 fit, long channel preset (model bench)
+     - 1.09
+     - 1.34
+   * - PRBS9 fit, short channel preset (model bench)
+     - 1.46
+     - 1.78
+   * - PRBS7 of the pulse bench, fitted on PRBS9 (tests/cases)
+     - 2.11
+     - 2.45
+   * - PRBS7 of the lane, fitted on PRBS9 (lane bench), pads into the channel
+     - 12.11
+     - 14.02
+
+The model and lane bench figures come from the clean-clone run of section 10,
+and the pulse bench's PRBS7 from
+tests/cases/edge_runs_tt.json and edge_runs_ss_cold.json
+(tests/cases/make_edge_runs.py on the header and netlist of those runs).
+Fitted on PRBS9 and checked on PRBS7 of the same bench, or the other way
+round, the model crosses within 1.61 ps of the transistors after a single
+bit and after a run at both corners (model/tests/test_edges_held_out.py,
+limit 3 ps). The check leaves out the first transition, which ends the run
+of zeros from the operating point, and the last boundary of a run, which has
+no next bit.
 
 The lane's comparison drives the model with the lane's own bits from time
 zero, start-up included, read as the sign of the lane's pads at mid-UI on the
 grid of their crossings, and takes the model's eye in the lane's own frames
-on the lane's sent bits (model/dipdrive/history.py).
+on the lane's sent bits (model/dipdrive/history.py). The modes bench does the
+same for the short channel.
 
 9.4 Statistical eye
 -------------------
 
-At each of 64 phases a UI, the far-end responses give the ISI distribution
+At each of 128 phases a UI, the far-end responses give the ISI distribution
 as a forward product over the states d(k-1) d(k) d(k+1) of each boundary, so
 that the eye uses the same class corrections as the waveform. Without
 corrections this is the convolution of the cursors' two-point distributions. Gaussian
@@ -970,19 +1016,58 @@ the even-odd difference of main - mainb and the difference of the averages of
 main and mainb. tx_dcd alone then decides at each of the fine codes in both
 input orders, with its inputs replaying the measured edges and its filter
 preset to the measured averages. In each order the plant fits a threshold and
-a polarity to those decisions, and adds the detector offset of the dcc bench
-(13.4 mV, 3 sigma) with the same sign in both orders, because the comparator's
-offset does not swap. The filter is one pole of the slow corner's mean delay
+a polarity to those decisions, and adds the detector offset with the same
+sign in both orders, because the comparator's offset does not swap. The
+offset is measured with the dcc bench's own deck (benches/dcc.sp) at the
+plant's corner over 16 fixed mismatch seeds (1 to 16), and the plant keeps
+its mean, sample sigma and both bounds, mean - 3 sigma and mean + 3 sigma. The filter is one pole of the slow corner's mean delay
 (319 ns). Codes beyond 40 and 88 hold the values of those codes, so a search
 that walks past them runs on to the range end. The logic's calibration runs on this plant in Icarus,
-once with each sign of the offset, and the lane uses the code whose plant
-skew is larger.
+once at each bound of the offset, and the lane uses the code whose plant
+skew is larger. The table below gives the offsets and codes of the plants
+built by benches/dccplant.py at each corner (runs of the working tree of
+2026-12-21 on the circuits of commit c923856).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 22 16 18
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Bounds (mV)
+     - Codes at both bounds
+     - Plant skew at the code (ps)
+   * - tt
+     - 1.318
+     - 5.061
+     - -13.864, +16.501
+     - 61, 61
+     - +0.37
+   * - ss_hot
+     - 1.367
+     - 5.270
+     - -14.442, +17.177
+     - 60, 60
+     - -2.41
+   * - ss_cold
+     - 1.294
+     - 3.925
+     - -10.481, +13.069
+     - 63, 63
+     - -0.96
+   * - ff_cold
+     - 1.270
+     - 5.259
+     - -14.508, +17.047
+     - 70, 70
+     - -0.27
 
 10. Performance
 ===============
 
 The figures below come from the run of ``make test`` in a clean clone
-(``.ci/run``) of commit c59f678 on 2026-12-21. Its ``signoff run
+(``.ci/run``) of commit f66fd87 on 2026-12-21. Its ``signoff run
 signoff/dipdrive.toml`` ended SIGNOFF OPEN and ``signoff run
 signoff/drvcore.toml`` SIGNOFF PASS. The driver core is simulated from its
 extraction (capacitance only, fingers joined) in the lane, modes, model,
@@ -1026,15 +1111,15 @@ mismatch samples. The lane at tt draws 44.4 mW from the IP supply
      - tt
    * - Model against transistors, eye height of the same bits
      - <= 20 %
-     - 6.4 %
+     - 6.9 %
      - ff_cold
    * - Model against transistors, eye width of the same bits
      - <= 20 %
-     - 1.2 %
+     - 1.4 %
      - ss_hot
    * - Statistical eye width at 1e-12 (model)
      - >= 0.25 UI
-     - 0.703 UI
+     - 0.701 UI
      - ff_cold
    * - Low-frequency swing, nominal and 8 mismatch samples
      - >= 0.6 Vppd
@@ -1168,7 +1253,7 @@ The project's own rows from the plan, from the same run, are listed below.
      - ff_cold temp=105
    * - Statistical eye width at 1e-12, short channel with its own preset (model)
      - >= 0.25 UI
-     - 0.911 UI
+     - 0.850 UI
      - ss_hot
    * - Errors of PRBS7, idle and back, 1010, PRBS15 and mission data in one deck, logic under d_cosim, long channel
      - 0
@@ -1184,7 +1269,7 @@ The project's own rows from the plan, from the same run, are listed below.
      - tt
    * - Short channel model agreement, height and width
      - <= 20 %
-     - 0.8 %, 1.6 %
+     - 0.4 %, 0.0 %
      - tt
 
 The lane at each corner ran on the DCC code that the logic found on that
@@ -1192,7 +1277,14 @@ corner's plant and on the model's preset of the long channel (pre 2, post 15,
 and pre 3, post 15 at ff_cold). The model's short-channel preset is pre 0, post 0 at every
 corner. Each lane compares 255 bits, which proves no low error rate. The
 model error is that of the model's eye of exactly the lane's bits, from time
-zero and without noise and jitter, against the transistor eye.
+zero and without noise and jitter, against the transistor eye. The edge
+corrections of that model were fitted on PRBS9 (section 9.3), so the lane's
+PRBS7 is held out of the fit at every corner. The residual of the lane's pads
+against the model's pads into the same channel was 12.1, 11.9, 14.0 and
+10.9 mV rms at tt, ss_hot, ss_cold and ff_cold, against fit residuals of 1.09,
+1.58, 1.34 and 1.27 mV (most of it the lane's 4 % lower swing, design note
+11.20). The detector offset of each corner's plant and the logic's codes at
+both of its bounds are those of section 9.5, the same in this run.
 
 .. list-table::
    :header-rows: 1
@@ -1213,31 +1305,31 @@ zero and without noise and jitter, against the transistor eye.
      - 0.899 UI
      - 1.1 ps
      - 3.0 / 0.5 %
-     - 0.722 UI
+     - 0.723 UI
    * - ss_hot
      - 60
      - 0 of 255
      - 186.3 mV
      - 0.913 UI
      - 3.8 ps
-     - 3.0 / 1.2 %
-     - 0.756 UI
+     - 3.6 / 1.4 %
+     - 0.758 UI
    * - ss_cold
      - 63
      - 0 of 255
      - 169.2 mV
      - 0.910 UI
      - 2.3 ps
-     - 2.1 / 0.2 %
-     - 0.737 UI
+     - 4.2 / 0.3 %
+     - 0.741 UI
    * - ff_cold
      - 70
      - 0 of 255
      - 158.3 mV
      - 0.877 UI
      - 1.1 ps
-     - 6.4 / 0.1 %
-     - 0.703 UI
+     - 6.9 / 0.4 %
+     - 0.701 UI
 
 The table that follows gives every row of the configuration at each corner,
 generated from the same run.
@@ -1247,9 +1339,10 @@ generated from the same run.
 The far-end eye at tt below was drawn by benches/lane.py (measure_lane) from
 the waveform of a ``make lane`` run on 2026-12-21 of the circuits and benches
 of commit c59f678, whose tt lane gave the same figures as the run above to
-every printed digit. The statistical eye and bathtub of the long channel at
-tt were written by ``make model`` on the same tree and day (pre 2, post 15,
-0.722 UI at 1e-12, as in the run above). The training trace is the logic's
+every printed digit, as did the tt lane of commit f66fd87. The statistical
+eye and bathtub of the long channel at tt were written by ``make model`` on
+the tree of commit f66fd87, whose edge corrections are fitted on PRBS9
+(pre 2, post 15, 0.723 UI at 1e-12, as in the run above). The training trace is the logic's
 calibration (tb/plot_training.py) on the tt plant of that ``make lane`` run,
 with the detector offset at +13.4 mV. The plot came out identical to the one
 drawn from the plant of the clean-clone CI run of commit d8cd680. The first
@@ -1317,21 +1410,26 @@ which runs the RTL in Icarus under cocotb.
      - What it runs and prints
    * - model
      - the pulse runs (benches/pulse.py), the tap search of both channels and the
-       PRBS run at the pads that fits the edge model. Prints eye_width_ui and
+       PRBS9 run at the pads of each channel's preset that fits its edge model.
+       Prints eye_width_ui and
        eye_height_mv of the long channel at 1e-12, the eyes of the short channel,
-       the presets of both channels and the run-length delays. The pulse runs take
+       the presets of both channels, the run-length delays and the fits'
+       residuals. The pulse runs take
        their clock from the bench, so the model's eyes do not depend on the DCC code,
        and the model bench runs no plant
    * - lane
-     - the same training with the plant runs (benches/dccplant.py) and the logic's
-       calibration on the plant at +13.4 and -13.4 mV of detector offset, which
-       print the DCC codes of both signs and the one used, the range flag, the
-       plant's skew at that code, its range either way from code 64 where measured and its largest step;
+     - the same training with the plant runs (benches/dccplant.py), which include
+       the dcc bench's deck over 16 mismatch seeds, and the logic's calibration
+       on the plant at both bounds of the detector offset, which print the
+       offset's mean, sigma and bounds, the DCC codes at both bounds and the one
+       used, the range flag, the plant's skew at both codes, its range either way
+       from code 64 where measured and its largest step;
        then the whole slice from bench clock and stand-in words
        to the pads, then the channel and far end alone driven by the pads' voltages,
        105.3 ns of PRBS7 at the far end, with the code and the preset found. Prints prbs_errors, prbs_bits, eye_height_mv, eye_width_ui,
-       ui_skew_ps, energy_pj_per_bit, the model's eye of the same bits and the
-       errors eye_height_error_pct and eye_width_error_pct
+       ui_skew_ps, energy_pj_per_bit, the model's eye of the same bits, the
+       errors eye_height_error_pct and eye_width_error_pct and the residual of
+       the lane's pads against the model
    * - modes
      - the same training with both channels, then one long-channel and one
        short-channel deck side by side with tx_pattern under d_cosim (section 7),
@@ -1361,8 +1459,9 @@ which runs the RTL in Icarus under cocotb.
        data and in idle. Prints rl_data_db (the drvcore row), rl_idle_db and the
        pad capacitance of each state
    * - driver_match
-     - the driver deck again with 8 mismatch samples at tt, for the rows
-       swing_mismatch and deemphasis_step_mismatch
+     - the driver deck's post-code sweep alone (benches/driver_match.sp) into
+       the matched load, with 8 mismatch samples at tt. Prints swing_vppd and
+       deemph_step_db for the rows swing_mismatch and deemphasis_step_mismatch
    * - drvcore_devices
      - the drawn core's GDS (benches/drvcore_devices.py), once. Prints count, the
        kit device-generator instances through the hierarchy (the drvcore row),

@@ -1403,6 +1403,109 @@ on commit c109834 against the clean-clone run of 51421d2:
 The run-length delay moved by 1.1 ps, the lane's eye width by 0.2 % and its
 UI skew by 0.46 ps; every row at tt stays met.
 
+11.17 The plant's detector offset was typed in
+----------------------------------------------
+
+Symptom: the lane and modes benches calibrated the logic at +13.4 and
+-13.4 mV of detector offset at every corner, while the dcc bench's
+detector_offset row gives -13.9 and +16.5 mV at tt over its 16 mismatch
+samples. At ss_cold an offset of +16.5 mV makes the logic leave code 64
+where +-13.4 mV gives 63.
+
+Cause: benches/dccplant.py and tests/cases/make_plants.py held one
+symmetric 3 sigma of 13.4 mV, typed in rather than measured at the plant's
+corner. The offset has a mean near 1.3 mV, so its bounds are not symmetric,
+and its sigma changes with the corner (3.9 mV at ss_cold, 5.1 to 5.3 mV
+elsewhere).
+
+Fix: dccplant.run runs benches/dcc.sp unchanged at the plant's corner for
+seeds 1 to 16, each with the corner's header switched to mismatch and its
+seed set, one ngspice process after another once the plant's own runs are
+done. The plant holds the samples, their mean, their sample sigma and the
+bounds mean - 3 sigma and mean + 3 sigma, and the logic is calibrated at
+both bounds. The run fails if the header has no mismatch switch or seed, if
+ngspice reports an error, or if a sample prints no offset_mv. At tt the
+samples equal those of the detector_offset row to every printed digit. The
+codes at both bounds were 61, 63, 60 and 70 at tt, ss_cold, ss_hot and
+ff_cold, the same at both bounds of each corner (datasheet section 9.5).
+The samples add 102 to 113 CPU seconds to each plant.
+
+11.18 The edge corrections were fitted on the compared pattern
+--------------------------------------------------------------
+
+Symptom: the agreement rows compare the model with the lane's PRBS7, and
+the edge corrections were fitted on an 80-bit PRBS7 run at the same preset.
+Each phase had 79 equations for 64 unknowns, and on bits left out of the
+fit the residual rose from 1.5 to 2.2 mV rms to 4.9 to 7.5 mV rms
+(design review finding 45 of the plan's record).
+
+Cause: a sample one phase into a UI holds the corrections of four
+boundaries, whose classes span seven bits. A sum of one function of each
+class can only tell apart the 40 products of those bits that lie within
+four neighbours, so 24 of the 64 unknowns a phase moved between lags
+without changing any waveform, and with so few equations the rest followed
+the run's own noise.
+
+Fix: the fit solves for the 40 identifiable products a phase
+(edges.terms) and refuses a run that does not determine each of them. It
+runs on the first 96 bits of PRBS9 at each channel's preset, which hold
+every 4-bit class at least four times, so PRBS7 never enters the fit. On
+pulse-bench runs of PRBS9 and PRBS7 at ss_cold (tests/cases/make_edge_runs.py
+on the header and cells of the clean-clone run of 957e7b5, 128 samples a
+UI), the fit on PRBS9 held the PRBS7 run within 4.67 mV rms and its
+crossings within 3.7 ps after a single bit and 4.7 ps after a run, against
+a fit residual of 2.88 mV. Note 11.19 gives the rest.
+
+11.19 The bench clock's even-odd skew in the edge fit
+-----------------------------------------------------
+
+Symptom: with the fit of note 11.18 the crossing errors on the held-out
+PRBS7 of the same runs had opposite means on even and odd boundaries, -0.75
+and +0.76 ps at tt and -1.22 and +1.64 ps at ss_cold after a single bit.
+
+Cause: the tap generator multiplexes its even and odd streams on the two
+phases of the bench clock, so even and odd boundaries reach the pads at
+different times. The classes carry no parity, so the fit spread that skew
+over the class terms that a short segment happens to hold more often on
+one parity.
+
+Fix: the fit also solves for an even-odd part of the constant and
+single-bit terms (PARITY_ORDER = 1, eight more unknowns a phase). The
+model's waveform adds that part only when asked (pad_waveform with
+parity), which the checks against the bench's own runs do; the lane,
+modes and statistical eye leave it out, because the lane's even-odd
+difference comes from its own corrector code. On the committed cases
+(tests/cases/edge_runs_tt.json and edge_runs_ss_cold.json, 64 samples a UI)
+the held-out residual at ss_cold is 2.45 mV rms against 4.67 mV before, and
+the worst crossing on PRBS7 1.14 ps after a single bit and 1.61 ps after a
+run (2.11 mV, 1.24 ps and 0.94 ps at tt). The first transition
+out of the operating point stays 2.1 to 3.5 ps off in either direction of
+the fit, because it ends a run longer than any in data, and the check
+leaves it out with the last boundary of each run.
+
+11.20 The lane's pads were held against pads into a matched load
+----------------------------------------------------------------
+
+Symptom: the first residual of the lane's PRBS7 pads against the model,
+driven by the same bits, was 20.4 mV rms at tt and 21.1 mV at ss_cold
+(lanes of the working tree of 614e4b2), against 2.1 and 2.5 mV on the
+pulse bench's own PRBS7.
+
+Cause: the model's pad waveform is that of the pulse bench, whose pads
+drive 50 ohm and 200 fF a side. The lane's pads drive the long channel,
+whose input impedance with the far end's load runs from 44.5 to 55.7 ohm
+between 10 MHz and 1.5 GHz.
+
+Fix: the model also takes each class response through the pads' transfer
+into the loaded channel, (Zs + Z0) / Z0 times Zin / (Zs + Zin) with Zin =
+(A ZL + B) / (C ZL + D) (link.pad_transfer), and the lane's comparison
+aligns the model to the lane's pads and forms the residual on those. On the
+same lane runs the residual fell to 12.1 and 14.0 mV, and the eye errors
+did not move (2.98 % and 0.51 % at tt). Most of what is left is a swing
+about 4 % below the model's (a fitted gain of 0.960 leaves 4.8 mV at tt),
+while the crossings agree within 0.64 ps rms. Its cause was not looked into
+and stands in signoff/pending as measure:lane_pad_swing.
+
 12. Lane
 ========
 
@@ -1792,7 +1895,7 @@ each segment's two lines, so the output stages of the main predrivers
 shrink by 30 to 65 % and keep the edge rates of the one-unit segments.
 
 13.17 Riser vias lost to the grid
---------------------------------
+---------------------------------
 
 Symptom: with the pad risers spread 1.2 um apart, Magic's GDS writer gave
 five "no room for contacts" problems on via2 and via3 at main B.
@@ -2281,7 +2384,7 @@ has periods is failed at once, with its own message. The ss_cold deck alone
 bits out of place.
 
 15.12 The mode decks lost their logic in a folder with capitals
-----------------------------------------------------------------
+---------------------------------------------------------------
 
 Symptom: in a clean clone under /tmp/tmp.LB08dxzV58 the modes bench ran
 each mode deck twice, and the long deck's first log read
@@ -3217,3 +3320,36 @@ its own decks, and tests/test_spicerun.py checks that a deck run twice
 simulates twice and that a failed run or a missing output raises. The CPU
 the store saved is now paid again; the README gives the clean-clone run
 without it.
+
+16.22 The mismatch rows ran the whole driver deck
+-------------------------------------------------
+
+Symptom: driver_match ran the whole driver deck for each of its eight
+samples, about 31 CPU seconds a sample at tt, although swing_mismatch and
+deemphasis_step_mismatch read only the post-code sweep. Note 16.15 had found
+shortened runs reading about 4 % less swing (0.7990 and 0.8009 Vppd against
+0.8321 Vppd at tt and 105 C).
+
+Cause: the 4 % was not found again. On the drawing whose whole deck read
+0.8321 Vppd (33b7f33, rebuilt with Magic), runs started 18 and 50 UI ahead
+of the sweep read 0.8327 and 0.8325 Vppd, and on the group-cell core 0.8481
+and 0.8480 Vppd against the whole deck's 0.8475 Vppd. What remains comes
+from the idle phase. Entering and leaving idle kicks vbp, which the tx_bias
+diode holds against the core's source-gate decoupling with a time constant
+of about 25 ns at 27 C and 28 ns at 105 C. At the code 0 window, 64 UI after
+idle, vbp is still 0.11 mV high at 27 C, and the CM loop, whose tail runs
+from vbp, holds vcm about 0.3 mV high, so the swing reads about 0.5 mV low.
+
+Fix: benches/driver_match.sp drives the sweep with pulse sources of the
+driver bench's slot timing and edges (main four ones and four zeros, pre and
+post one slot either side, the post code counting up every 8 UI), with two
+periods at code 0 ahead of the sweep, no idle phase and no long channel.
+Lead-ins of 0, 1, 4 and 40 periods move no sample's swing by more than
+0.05 mV. Against the whole deck at tt (``signoff sim signoff/dipdrive.toml
+driver_match --corner tt`` before and after) every sample reads 0.49 to
+0.55 mV more swing and the largest step moves by -7.9 to +0.5 mdB, most of
+which the 50 ps largest step gives the latency crossing (with a 5 ps step
+-1.4 to -1.9 mdB remains). The worst swing (0.79557 Vppd) and the largest
+step (0.76648 dB) come from the same samples as before. A sample takes about
+18 CPU seconds against 31. The driver bench keeps its whole stimulus with
+idle for the rows it judges at both temperatures.

@@ -685,3 +685,80 @@ group has the statistics of its units; the largest de-emphasis step over
 eight samples was 0.773 dB), in gradients across contiguous groups (under
 0.01 dB for 5 % a 100 um), in the device count (78), in the met4 pad bus
 (1.9 mA/um DC in idle) or in the row spacings of the floorplan.
+
+8. Record findings 43 to 48
+===========================
+
+The plan's review of the 128-code corrector and the release candidate
+(findings 43 to 48 of the plan's record) was made by one reviewer with no
+part in the slice, with runs of their own: the clock path with the code
+bits switched apart, the serializer at the lane's code at ss_hot, the
+logic's calibration in Icarus on the lane's plants with the dcc bench's
+offsets and a held-out fit of the edge corrections. The table gives each
+finding, what was done about it here and the run or test that covers it.
+The clean-clone run is the ``.ci/run`` of commit f66fd87 recorded in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 40 32
+
+   * - #
+     - Finding
+     - Done here
+     - Covered by
+   * - 43
+     - A code step across a major carry can drop a clk1500 cycle
+     - Open. The code still reaches tx_dcc from the routed logic with no
+       bound on the skew of its bits, and no register clocked inside the
+       corrector is built yet. Listed in signoff/pending as
+       plan:dcc_code_register.
+     - nothing yet: the clock bench's carry steps with 150 ps of bit skew
+       come with the register
+   * - 44
+     - The plant's detector offset was typed in, not taken from the
+       duty-cycle bench
+     - The plant runs the dcc bench's own deck over 16 fixed mismatch seeds
+       at its corner and keeps the mean, sigma and both 3 sigma bounds, and
+       the logic is calibrated at both bounds (design note 11.17). The model
+       bench builds no plant (design note 16.18), so the lane bench prints
+       the bounds and the codes.
+     - lane bench at every corner (dcc_offset_low_mv, dcc_offset_high_mv,
+       dcc_code_low, dcc_code_high) in the clean-clone run;
+       model/tests/test_plant.py, model/tests/test_dccplant.py,
+       tests/test_spicerun.py; the logic bench's calibrations at the high,
+       zero and low bounds
+   * - 45
+     - The model's agreement rows were partly in-sample
+     - The corrections are fitted on the first 96 bits of PRBS9 at each
+       channel's preset, on the 40 identifiable products a phase with an
+       even-odd part of the bench clock; the lane and modes benches print
+       the residual of the lane's PRBS7 pads, which the fit never saw
+       (design notes 11.18 and 11.19). The short channel's comparison now
+       uses its own fit and the lane's own bits.
+     - rows model_eye_height_error and model_eye_width_error at every corner
+       and short_model_eye_height_error and short_model_eye_width_error at
+       tt in the clean-clone run; model/tests/test_edges_held_out.py on
+       tests/cases/edge_runs_tt.json and edge_runs_ss_cold.json, fitted on
+       one pattern and checked on the other
+   * - 46
+     - Benches shared ngspice runs through a store
+     - benches/spicerun.py has no store and no share option, and every
+       bench simulates its own decks (design note 16.21).
+     - tests/test_spicerun.py; the clean-clone run, which writes no
+       build/spice_shared
+   * - 47
+     - The drawn core had 342 device instances against 150
+     - One cell of multi-finger devices for each group, 78 devices in all
+       (section 7, design notes 13.13 to 13.17).
+     - drvcore rows drawn_devices, DRC and LVS; driver_ac and drvcore_ac
+       rows on the group-cell extraction
+   * - 48
+     - The sign-off's floor is far above 150 CPU minutes, and row order set
+       its wall time
+     - The mode rows run first, the core is drawn as group cells, the
+       mismatch rows run a short deck of their own (benches/driver_match.sp)
+       and no bench shares a run. The wall time is within the 60 minutes;
+       the CPU stays unmet as ci:signoff_time in signoff/pending.
+     - the clean-clone run under /usr/bin/time -v, with its wall time, CPU
+       and each bench's share in the README

@@ -35,7 +35,7 @@ is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from the run of `make test` in a clean clone
-(`.ci/run`) of commit c59f678 on 2026-12-21, whose `signoff run
+(`.ci/run`) of commit f66fd87 on 2026-12-21, whose `signoff run
 signoff/dipdrive.toml` ended SIGNOFF OPEN and `signoff run
 signoff/drvcore.toml` SIGNOFF PASS. The dipdrive run passed 53 of 58 spec
 items, every failure on the list of open items, and the three planted faults.
@@ -50,6 +50,10 @@ temperatures and the mismatch samples. The lane at every corner ran on the
 DCC code that the logic found on that corner's plant (61 at tt, 60 at
 ss_hot, 63 at ss_cold, 70 at ff_cold, of 128) and on the model's preset of
 the long channel (pre 2, post 15, and pre 3, post 15 at ff_cold). The
+model that the agreement rows judge is fitted on 96 bits of PRBS9 at each
+channel's preset and never sees the PRBS7 it is compared on, and each
+corner's plant takes its detector offset from the dcc bench's own deck over
+16 mismatch seeds at that corner (datasheet sections 9.3 and 9.5). The
 datasheet gives every row at each corner (section 10).
 
 | Row | Limit | Worst value | At |
@@ -60,9 +64,9 @@ datasheet gives every row at each corner (section 10).
 | Eye height at tt (stretch) | >= 120 mV | 183.0 mV | tt |
 | Even and odd UI difference at the pads, after calibration | <= 15 ps | 3.79 ps | ss_hot |
 | Energy | <= 24 pJ/bit | 14.82 pJ/bit | tt |
-| Model against transistors, eye height of the same bits | <= 20 % | 6.4 % | ff_cold |
-| Model against transistors, eye width of the same bits | <= 20 % | 1.2 % | ss_hot |
-| Statistical eye width at 1e-12 (model) | >= 0.25 UI | 0.703 UI | ff_cold |
+| Model against transistors, eye height of the same bits, fitted on another pattern | <= 20 % | 6.9 % | ff_cold |
+| Model against transistors, eye width of the same bits, fitted on another pattern | <= 20 % | 1.4 % | ss_hot |
+| Statistical eye width at 1e-12 (model) | >= 0.25 UI | 0.701 UI | ff_cold |
 | Low-frequency swing, nominal and 8 mismatch samples | >= 0.6 Vppd | 0.742 Vppd | ff_cold temp=-40 |
 | De-emphasis at post code 0 | +-0.5 dB | -0.11 / +0.02 dB | ff_cold temp=105 / ss_hot temp=105 |
 | Largest de-emphasis | >= 6 dB | 7.20 dB | ff_cold temp=105 |
@@ -101,17 +105,18 @@ The project's own rows from the plan:
 | clk187 period from reset with bias_en low, codes 64, 0 and 127 | 5.2 to 5.5 ns | 5.333 ns | every corner |
 | CM window errors, vcmref from tx_bias | 0 | 0 | every corner |
 | On-die pad capacitance, either pad, data and idle | <= 900 fF | 1030.4 fF, **unmet**, three attempts recorded and the group cells measured (1058.8 fF before) | ff_cold temp=105 |
-| Statistical eye width at 1e-12, short channel with its own preset (model) | >= 0.25 UI | 0.911 UI | ss_hot |
+| Statistical eye width at 1e-12, short channel with its own preset (model) | >= 0.25 UI | 0.850 UI | ss_hot |
 | Errors of PRBS7, idle and back, 1010, PRBS15 and mission data in one deck, logic under d_cosim, long channel | 0 | 0 of 136, 128, 45, 109 and 97 bits | tt |
 | CM window errors and CM departure through idle | 0, <= 50 mV | 0 of 6, 2.79 mV | tt |
 | PRBS7 over the short channel, errors, eye height and width | 0, >= 80 mV, >= 0.5 UI | 0 of 139 bits, 778.8 mV, 0.983 UI | tt |
-| Short channel model agreement, height and width | <= 20 % | 0.8 %, 1.6 % | tt |
+| Short channel model agreement, height and width | <= 20 % | 0.4 %, 0.0 % | tt |
 
-Outside CI, `make modes-corners` ran the modes bench at ss_hot and ff_cold
-(commit 9f3c14e) and at ss_cold (commit ea5457e), on the unit-column
-drawing and the 64-code corrector: every mode row was met there, with 0
-errors in every mode (datasheet section 7). It has not been run on the
-group-cell drawing.
+Outside CI, `make modes-corners MODES_CORNERS="ss_hot ss_cold ff_cold"`
+ran the modes bench on the benches and circuits of commit 614e4b2 (the
+group-cell core and the 128-code corrector): every mode row was met at
+every corner, with 0 errors in every mode and on the short channel, and
+the short channel's model within 0.5 % in height and 0.9 % in width
+(datasheet section 7).
 
 The routed logic has 1230 cells (12972 um2, 51 % utilisation, `make flow` on
 the seven-bit logic). OpenSTA estimates 4.29 mW at the fast corner with its
@@ -162,43 +167,35 @@ Two commands set everything up on a fresh machine with the tools below:
     make test     # pytest, then signoff run on every configuration, then the open items
 
 `make test` is what CI runs (`.ci/run`). In the clean-clone run of
-957e7b5, with every bench simulating its own decks and no store of shared
-runs, `/usr/bin/time -v bash .ci/run` gave 31.7 minutes of wall time and
-180.8 CPU minutes (10669 s user, 179 s system) on 8 cores, with nothing
-else on the machine. signoff/dipdrive.toml took 26.1 minutes for its
-benches and 4.4 for the three planted faults, and signoff/drvcore.toml
-under one. Every figure equals that of the run of c59f678 quoted above,
-except cm_shift, within 0.02 mV. The wall time is within the 60 minutes
-that the plan budgets and the 120 at which CI stops, but both figures miss
-the project's aims of 150 CPU minutes and 30 minutes on 8 cores, and a
-machine with 2 cores would need about 90 minutes for the CPU alone. The
-runs of c59f678 and 325f8f6, which still shared training decks, took 33.9
-and 38.3 minutes and 182.3 and 190.6 CPU minutes; the spread between runs
-of the same decks is about 10 %. The open item ci:signoff_time carries
-three recorded attempts (doc/attempts/signoff_time_*.txt) and the analysis
-of design note 16.20. Each bench's share in the run of 957e7b5, in minutes
-of run time over all its corners, samples and temperatures (from the first
-to the last file of each run folder; each deck is one ngspice process with
-one thread, and runs beside each other stretch each other's run time):
+f66fd87, `/usr/bin/time -v bash .ci/run` gave 25.4 minutes of wall time and
+149.4 CPU minutes (8788 s user, 173 s system) on 8 cores, with nothing else
+on the machine: 335 pytest cases, signoff/dipdrive.toml's benches in 19.7
+minutes and its three planted faults in 4.8, and signoff/drvcore.toml in
+under one. No bench reads another's runs and no store of runs is written.
+Both figures are under the plan's 60 minutes and under the project's aims
+of 30 minutes and 150 CPU minutes in this run, but the CPU figure is not
+held as met: the same lane decks, with the same time points and Newton
+iterations, took 30 % less CPU than in the run of 957e7b5 (5.80 against
+8.28 CPU minutes at tt), so most of the drop from that run's 180.8 CPU
+minutes is the machine's speed, not the benches. The open item
+ci:signoff_time keeps the figures and the analysis of design note 16.20.
+Each bench's share in the run of f66fd87, in minutes of run time over all
+its corners, samples and temperatures (from the first to the last file of
+each run folder; each deck is one ngspice process with one thread, and runs
+beside each other stretch each other's run time):
 
 | Bench | Run minutes | What takes the time |
 |---|---|---|
-| lane | 64.9 | four transistor lanes of 256 compared UI, each with its own plant and pulse runs for the training |
-| driver | 29.8 | eight transient runs: two temperatures at each corner |
-| modes | 24.2 | at tt, its own training (6.3 minutes), then the long-channel deck (17.9 minutes) and the short one (7.1 minutes) side by side |
-| serializer | 18.7 | codes 0, calibrated and 127 at four corners, with the calibration search |
-| clock | 12.1 | at most 50 of the 128 codes at four corners |
-| model | 9.6 | its own pulse and PRBS runs, the tap search and the edge fit |
-| driver_match | 8.0 | the driver deck with eight mismatch samples at tt |
-| startup | 6.5 | codes 64, 0 and 127 from reset at four corners |
-| flow | 4.0 | the logic through the stock OpenROAD flow |
-| dcc, logic, window, driver_ac | 5.3 | sixteen detector samples, the cocotb cases, the window checks, AC analyses at four corners and both temperatures |
-
-The joined-finger extraction of the core took the driver deck from 4.1 to
-about 2 minutes a run and the lane from 21.6 to 12.5 minutes a corner (run
-of c59f678). The store of shared training runs is gone (design note
-16.21), and a clone under a path with capitals now runs the mode decks with
-their logic under d_cosim (design note 15.12).
+| lane | 46.5 | four transistor lanes of 256 compared UI, each with its own pulse runs, PRBS9 run, plant and 16 detector samples for the training |
+| modes | 18.3 | at tt, its own training, then the long-channel deck and the short one side by side |
+| serializer | 18.0 | codes 0, calibrated and 127 at four corners, with the calibration search |
+| driver | 14.1 | eight transient runs: two temperatures at each corner |
+| model | 10.4 | its own pulse runs, the tap search, and a PRBS9 run and edge fit for each channel (2.7 CPU minutes a corner at tt and at ss_cold under /usr/bin/time) |
+| clock | 10.2 | at most 50 of the 128 codes at four corners |
+| startup | 6.3 | codes 64, 0 and 127 from reset at four corners |
+| flow | 3.7 | the logic through the stock OpenROAD flow |
+| driver_match | 2.4 | the driver's post-code sweep alone (benches/driver_match.sp) with eight mismatch samples at tt |
+| dcc, logic, driver_ac, window | 4.6 | sixteen detector samples, the cocotb cases, AC analyses at four corners and both temperatures, the window checks |
 
 Other targets:
 
@@ -210,7 +207,7 @@ Other targets:
 | `make training-plot` | the logic's calibration trace on the plant of the tt lane run (doc/plots/training_tt.png) |
 | `make logic` | the logic bench |
 | `make flow` | the logic through the stock OpenROAD flow, outside signoff |
-| `make modes-corners` | the modes bench at every corner, two corners at a time (about 58 CPU minutes a corner) |
+| `make modes-corners` | the modes bench at every corner, side by side (15 to 18 minutes of run time a corner on commit 614e4b2) |
 | `make crossed` | each block's shortest bench at the crossed corners of datasheet section 11.2 |
 | `make trials` | the lane on the two trial copies of the detector in tests/trials |
 | `make lane-behavioural`, `make lane-swaps` | the lane on behavioural stand-ins, and the swap sequence one block at a time |
