@@ -706,6 +706,33 @@ symmetric and narrower at the slow corners (exploratory runs as in 7.9):
 and clk1500b at tt, ss_hot, ss_cold and ff_cold. Code 64 now sits within
 35 ps of an even clock at those corners, near where the logic balances.
 
+7.16 A pumped ramp reference did not follow the period
+------------------------------------------------------
+
+Symptom: with the ramp mirror fed by two MIMs dumped into the vbr diode on
+ckb_p and ckb_n (doc/attempts/dcc_step_5.txt), the clock bench found no
+clk1500 edges at codes 0 to 72 at tt and ss_hot, 0 to 64 at ff_cold and
+every code at ss_cold, and the startup bench found no clk187 at ss_cold.
+Settled after 25 ns, the late start was 106 ps at ff_cold, 141 ps at tt and
+188 to 205 ps at ss_hot, a wider spread than with the mirror from ibias.
+
+Cause: the pump sets an average current, so vbr integrates many dumps and,
+from an operating point with no current, was still far from its value at
+2 ns. The charge a dump moves is C_pump (VDD - V_vbr) and the ramp runs
+from VDD to the late inverter's threshold, so the voltage ratio rests on an
+NMOS gate voltage and an inverter threshold, and about 40 ps of gate delay
+at tt lies in no ratio. The late branch's handoff to the interpolating node
+also scales the span by 0.87 at ff_cold and 1.17 at ss_hot against the late
+start itself.
+
+Fix: none kept, and the ramp stays on the mirror from ibias. A reference
+for this corrector must reach its value within the first clock period (a
+conversion of each period into a voltage rather than an average), take
+both voltages of its ratio from one divider, and keep the ramp node's MOS
+capacitance and the handoff small or inside the ratio. The runs were made
+on a scratch clone of 73801fc (clock at four corners, startup at tt and
+ss_cold, before and after).
+
 8. Lane at the slow corner
 ==========================
 

@@ -98,7 +98,7 @@ The project's own rows from the plan:
 | Row | Limit | Worst value | At |
 |---|---|---|---|
 | DCC range from code 64, each way (clock bench) | >= 90 ps | 91.9 ps | ff_cold |
-| DCC largest step (clock bench) | <= 3 ps | 3.81 ps, **unmet**, four attempts recorded (2.92 ps at ss_cold, 2.02 ps at tt) | ss_hot |
+| DCC largest step (clock bench) | <= 3 ps | 3.81 ps, **unmet**, five attempts recorded (2.92 ps at ss_cold, 2.02 ps at tt) | ss_hot |
 | Serializer setup and hold at the calibrated code | >= 0.15 ns | 0.150 / 0.198 ns | ss_hot / ff_cold |
 | Serializer setup and hold at codes 0 and 127 | >= 0.15 ns | met at tt and ff_cold; 0.064 and 0.072 ns at ss_hot, -1 ns (clk1500b dithers) and 0.103 ns at ss_cold, **unmet** | |
 | Serializer bits out of place | 0 | 0 at tt and ff_cold; 254 and 320 at codes 0 and 127 at ss_hot, 288 and 330 at ss_cold, and 6 at the calibrated code at ss_cold, **unmet** | |
@@ -142,12 +142,12 @@ pad_capacitance stays open.
 The duty-cycle corrector has 128 codes over 254 unit currents. The range
 from code 64 is 91.9 to 184.8 ps each way. The largest step is 2.02 ps at
 tt, 2.92 ps at ss_cold and 1.54 ps at ff_cold, but 3.81 ps at the top of the
-range at ss_hot, so dcc_step stays open with four recorded attempts. The
+range at ss_hot, so dcc_step stays open with five recorded attempts. The
 serializer keeps its margins at the calibrated code everywhere and at both
 range ends at tt and ff_cold, not at ss_hot and ss_cold (design note 7.13),
 and puts 6 bits out of place at the calibrated code at ss_cold. The plan's
-reference locked to the clock period was not built (design note 7.11,
-design review finding 39). The four planted faults (CM OTA inputs swapped,
+reference locked to the clock period was not built: two switched-capacitor
+trials were not kept (design notes 7.11 and 7.16, design review finding 39). The four planted faults (CM OTA inputs swapped,
 post segments fed uninverted data, calibration with one detector order, a
 termination unit drawn at the wrong length) fail the cm_loop_margin,
 model_eye_width, logic_failures and lvs checks, as they must. Every open
