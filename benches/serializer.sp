@@ -371,7 +371,10 @@ alterparam mission = 1
 foreach dcc_code 0 $calibrated 127
   alterparam code = $dcc_code
   reset
-  tran 20p 51n
+
+  * UI 127, the last one the order check samples, closes about 51.3 ns in at
+  * ss_cold, so the run goes on to 52 ns.
+  tran 20p 52n
   echo "dcc_code = $dcc_code"
 
   let vmid  = v(vdd)[0]/2
@@ -593,6 +596,10 @@ foreach dcc_code 0 $calibrated 127
     end
     let tsample = (topen + delay_open + tclose + delay_close)/2
     if (topen < 0) or (tclose < 0)
+      let tsample = -1
+    end
+    if tsample > tstop
+      echo "UI $&n falls after the end of the run"
       let tsample = -1
     end
     let bit_main = expected[n]

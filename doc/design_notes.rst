@@ -381,6 +381,31 @@ the count as it was.
 
 Fix: ``<>``. Any ngspice error now voids the run.
 
+5.7 Six bits out of place at the calibrated code at ss_cold
+-----------------------------------------------------------
+
+Symptom: at ss_cold the serializer bench counted 6 bits out of place at the
+calibrated code (65, clk1500 even-odd difference +35.1 ps), although every
+hop kept its margins (0.166 ns of setup, 0.313 ns of hold).
+
+Cause: all six samples belonged to UI 127, the last UI that the order check
+samples, on main, mainb, pre, preb, post and postb. At ss_cold the first
+clk1500 rising edge comes 1.63 ns into the run, so UI 127 is sampled 51.09 ns
+in, after the 51 ns transient has ended. The failed measure left each sample
+at the threshold, and the check counts such a sample as wrong. The same deck
+run to 53 ns shows the expected levels on all six outputs at that time, and
+its waveforms match the 51 ns run up to 51 ns.
+
+Fix: the mission runs last 52 ns, and a sample past the end of the run is
+reported and still counted as wrong. With this change the serializer bench
+(signoff sim at tt, ss_hot, ss_cold and ff_cold) finds no bit out of place
+at the calibrated code at any corner. Setup and hold at the calibrated codes
+are unchanged, apart from two captures in the added nanosecond (0.9 ps less
+tapgen_fall hold at ss_cold and 0.5 ps less stage 2 setup at ff_cold, neither
+the least margin). At the range ends of the slow corners the counts moved
+from 254 and 320 to 246 and 317 at ss_hot and from 288 and 330 to 272 and
+327 at ss_cold, which still fail for the reason of note 7.13.
+
 6. Predriver
 ============
 
