@@ -1,6 +1,6 @@
 clock path, duty-cycle corrector code sweep
 * ============================================================================
-* clock.sp  Clock path and corrector range and step
+* clock.sp  Clock path, corrector range, step and carry steps
 * ============================================================================
 
 .include ../circuits/tx_clkbuf.sp
@@ -12,6 +12,14 @@ clock path, duty-cycle corrector code sweep
 .param period = {1/1.5g}
 .param edge   = 50p
 .param duty   = 0.45
+
+* carry steps, carry 0 in the code sweep
+.param carry         = 0
+.param skew          = 150p
+.param logic_edge    = 100p
+.param code_delay    = 1n
+.param clk187_first  = 1.2n
+.param clk187_period = {8*period + 5*period/16}
 
 * ----------------------------------------------------------------------------
 * Supply and sources
@@ -28,21 +36,72 @@ RCKN   ckn_src ck_n  50
 * DCC starving reference, sunk out of the pin as tx_bias does
 IBIAS  ibias   0  20u
 
-* code register bits
-VC0    code0   0  {vdd*(floor(code/1)  - 2*floor(code/2))}
-VC1    code1   0  {vdd*(floor(code/2)  - 2*floor(code/4))}
-VC2    code2   0  {vdd*(floor(code/4)  - 2*floor(code/8))}
-VC3    code3   0  {vdd*(floor(code/8)  - 2*floor(code/16))}
-VC4    code4   0  {vdd*(floor(code/16) - 2*floor(code/32))}
-VC5    code5   0  {vdd*(floor(code/32) - 2*floor(code/64))}
-VC6    code6   0  {vdd*(floor(code/64) - 2*floor(code/128))}
+* code bits from the logic
+* A carry run starts at carry - 1 and steps up and down once after each
+* clk187 rising edge. The bit that rises on the way up moves skew ahead of
+* the others in two steps of every four and skew behind them in the other two.
+.func bit(c, w)     {floor(c/w) - 2*floor(c/(2*w))}
+.func rises(w)      {min(carry, 1)*bit(carry, w)*(1 - bit(carry - 1, w))}
+.func falls(w)      {min(carry, 1)*bit(carry - 1, w)*(1 - bit(carry, w))}
+.func start(w)      {vdd*bit(code, w)}
+.func moved(w)      {vdd*(bit(code, w) + rises(w) - falls(w))}
+.func change(s, w)  {s*clk187_period + code_delay + skew*(rises(w)*floor(s/2) + falls(w)*(1 - floor(s/2)))}
+VC0    code0   0  pwl(0 {start(1)}
++ {change(0,1)-logic_edge/2} {start(1)} {change(0,1)+logic_edge/2} {moved(1)}
++ {change(1,1)-logic_edge/2} {moved(1)} {change(1,1)+logic_edge/2} {start(1)}
++ {change(2,1)-logic_edge/2} {start(1)} {change(2,1)+logic_edge/2} {moved(1)}
++ {change(3,1)-logic_edge/2} {moved(1)} {change(3,1)+logic_edge/2} {start(1)}
++ {4*clk187_period} {start(1)}) r=0 td={clk187_first}
+VC1    code1   0  pwl(0 {start(2)}
++ {change(0,2)-logic_edge/2} {start(2)} {change(0,2)+logic_edge/2} {moved(2)}
++ {change(1,2)-logic_edge/2} {moved(2)} {change(1,2)+logic_edge/2} {start(2)}
++ {change(2,2)-logic_edge/2} {start(2)} {change(2,2)+logic_edge/2} {moved(2)}
++ {change(3,2)-logic_edge/2} {moved(2)} {change(3,2)+logic_edge/2} {start(2)}
++ {4*clk187_period} {start(2)}) r=0 td={clk187_first}
+VC2    code2   0  pwl(0 {start(4)}
++ {change(0,4)-logic_edge/2} {start(4)} {change(0,4)+logic_edge/2} {moved(4)}
++ {change(1,4)-logic_edge/2} {moved(4)} {change(1,4)+logic_edge/2} {start(4)}
++ {change(2,4)-logic_edge/2} {start(4)} {change(2,4)+logic_edge/2} {moved(4)}
++ {change(3,4)-logic_edge/2} {moved(4)} {change(3,4)+logic_edge/2} {start(4)}
++ {4*clk187_period} {start(4)}) r=0 td={clk187_first}
+VC3    code3   0  pwl(0 {start(8)}
++ {change(0,8)-logic_edge/2} {start(8)} {change(0,8)+logic_edge/2} {moved(8)}
++ {change(1,8)-logic_edge/2} {moved(8)} {change(1,8)+logic_edge/2} {start(8)}
++ {change(2,8)-logic_edge/2} {start(8)} {change(2,8)+logic_edge/2} {moved(8)}
++ {change(3,8)-logic_edge/2} {moved(8)} {change(3,8)+logic_edge/2} {start(8)}
++ {4*clk187_period} {start(8)}) r=0 td={clk187_first}
+VC4    code4   0  pwl(0 {start(16)}
++ {change(0,16)-logic_edge/2} {start(16)} {change(0,16)+logic_edge/2} {moved(16)}
++ {change(1,16)-logic_edge/2} {moved(16)} {change(1,16)+logic_edge/2} {start(16)}
++ {change(2,16)-logic_edge/2} {start(16)} {change(2,16)+logic_edge/2} {moved(16)}
++ {change(3,16)-logic_edge/2} {moved(16)} {change(3,16)+logic_edge/2} {start(16)}
++ {4*clk187_period} {start(16)}) r=0 td={clk187_first}
+VC5    code5   0  pwl(0 {start(32)}
++ {change(0,32)-logic_edge/2} {start(32)} {change(0,32)+logic_edge/2} {moved(32)}
++ {change(1,32)-logic_edge/2} {moved(32)} {change(1,32)+logic_edge/2} {start(32)}
++ {change(2,32)-logic_edge/2} {start(32)} {change(2,32)+logic_edge/2} {moved(32)}
++ {change(3,32)-logic_edge/2} {moved(32)} {change(3,32)+logic_edge/2} {start(32)}
++ {4*clk187_period} {start(32)}) r=0 td={clk187_first}
+VC6    code6   0  pwl(0 {start(64)}
++ {change(0,64)-logic_edge/2} {start(64)} {change(0,64)+logic_edge/2} {moved(64)}
++ {change(1,64)-logic_edge/2} {moved(64)} {change(1,64)+logic_edge/2} {start(64)}
++ {change(2,64)-logic_edge/2} {start(64)} {change(2,64)+logic_edge/2} {moved(64)}
++ {change(3,64)-logic_edge/2} {moved(64)} {change(3,64)+logic_edge/2} {start(64)}
++ {4*clk187_period} {start(64)}) r=0 td={clk187_first}
+
+* The logic's clock, 5/16 of a clk1500 period longer than eight, so that the
+* 16 steps of a run meet the corrector at 16 phases and each of the four
+* kinds of step (up or down, the rising bit early or late) at four of them,
+* a quarter period apart.
+VCLK   clk187  0  pulse(0 {vdd} {clk187_first} {logic_edge} {logic_edge}
++                       {clk187_period/2-logic_edge} {clk187_period})
 
 * ----------------------------------------------------------------------------
 * Clock path
 * ----------------------------------------------------------------------------
 
 XBUF   ck_p ck_n ckb_p ckb_n vdd 0 tx_clkbuf
-XDCC   ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 ibias c15_p c15_n vdd 0 tx_dcc
+XDCC   ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 clk187 ibias c15_p c15_n vdd 0 tx_dcc
 XDIST  c15_p c15_n clk1500 clk1500b vdd 0 tx_clkdist
 
 * Stand-in for the tap generator and the first divider on each output: 16
@@ -59,7 +118,9 @@ XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.
 CL  out vss 20f
 .ends stand_in_load
 
-.save v(clk1500) v(clk1500b) v(c15_p) v(ckb_p) v(vdd)
+.save v(clk1500) v(clk1500b) v(c15_p) v(ckb_p) v(vdd) v(clk187)
+.save v(xdcc.code0_t) v(xdcc.code1_t) v(xdcc.code2_t) v(xdcc.code3_t) v(xdcc.code4_t) v(xdcc.code5_t) v(xdcc.code6_t)
+.save v(xdcc.code0_b) v(xdcc.code1_b) v(xdcc.code2_b) v(xdcc.code3_b) v(xdcc.code4_b) v(xdcc.code5_b) v(xdcc.code6_b)
 
 * ----------------------------------------------------------------------------
 * Code sweep
@@ -81,6 +142,16 @@ CL  out vss 20f
 * runs every code within eight of the first pass's code nearest zero. The
 * zero crossing then lies inside a run of consecutive codes, so the centred
 * code is the true one. About 50 codes are run in all.
+*
+* Three carry runs then step the code across 31 and 32 (4 steps), 63 and 64
+* (16 steps, since a skewed step there passes through code 0 or 127), and 95
+* and 96 (4 steps), as set out at the code sources. A clk1500 or clk1500b
+* period, rising edge to rising edge at mid-rail from 2 ns on, counts as lost
+* when it is longer than 1.25 or shorter than 0.75 of the bench period: a
+* dropped cycle gives a period of about two, a runt a short one. The code skew
+* is the largest spread, over the bits that change in one step, of the times
+* at which code_t and code_b of a bit cross inside the corrector, since that
+* is where its steering pair hands over.
 
 .control
 set noaskquit
@@ -179,6 +250,124 @@ echo dcc_step_max_ps = $&stepmax
 let middle = eo[64]
 echo dcc_even_odd_mid_ps = $&middle
 echo dcc_code_centred = $&best
+
+* carry runs
+let tck = 1/1.5e9
+let p187 = 8*tck + 5*tck/16
+let carries = vector(3)
+let carries[0] = 32
+let carries[1] = 64
+let carries[2] = 96
+let counts = vector(3)
+let counts[0] = 4
+let counts[1] = 16
+let counts[2] = 4
+let lost = 0
+let longest = 0
+let shortest = 1
+let spread = 0
+let run = 0
+while run < 3
+  let value = carries[run]
+  let start = value - 1
+  let steps = counts[run]
+  let stop = 1.2e-9 + (steps - 0.5)*p187 + 3e-9
+  let scan = stop - 2*tck
+  set lines = ( dif0 dif1 dif2 dif3 dif4 dif5 )
+  if value eq 64
+    set lines = ( dif0 dif1 dif2 dif3 dif4 dif5 dif6 )
+  end
+  alterparam carry = $&value
+  alterparam code = $&start
+  reset
+  tran 1p $&stop 0 2p
+  let vmid = v(vdd)[0]/2
+
+  * periods of both outputs
+  let run_lost = 0
+  let run_long = 0
+  let run_short = 1
+  foreach wave clk1500 clk1500b
+    meas tran edge_at when v($wave)=$&vmid rise=1 td=2n > /dev/null
+    let previous = edge_at
+    while previous < scan
+      let after = previous + 20p
+      meas tran edge_at when v($wave)=$&vmid rise=1 td=$&after > /dev/null
+      let length = edge_at - previous
+      if length > 1.25*tck
+        let run_lost = run_lost + 1
+      end
+      if length < 0.75*tck
+        let run_lost = run_lost + 1
+      end
+      if length > run_long
+        let run_long = length
+      end
+      if length < run_short
+        let run_short = length
+      end
+      let previous = edge_at
+    end
+  end
+
+  * hand-over times of the steering pairs, one step after each clk187 rise
+  let dif0 = v(xdcc.code0_t) - v(xdcc.code0_b)
+  let dif1 = v(xdcc.code1_t) - v(xdcc.code1_b)
+  let dif2 = v(xdcc.code2_t) - v(xdcc.code2_b)
+  let dif3 = v(xdcc.code3_t) - v(xdcc.code3_b)
+  let dif4 = v(xdcc.code4_t) - v(xdcc.code4_b)
+  let dif5 = v(xdcc.code5_t) - v(xdcc.code5_b)
+  let dif6 = v(xdcc.code6_t) - v(xdcc.code6_b)
+  let run_spread = 0
+  let step = 0
+  while step < steps
+    let nth = step + 1
+    meas tran rise_at when v(clk187)=$&vmid rise=$&nth > /dev/null
+    let after = rise_at + 0.3e-9
+    let earliest = 1
+    let latest = 0
+    foreach line $lines
+      meas tran cross_at when $line=0 cross=1 td=$&after > /dev/null
+      if cross_at < earliest
+        let earliest = cross_at
+      end
+      if cross_at > latest
+        let latest = cross_at
+      end
+    end
+    if latest - earliest > run_spread
+      let run_spread = latest - earliest
+    end
+    let step = step + 1
+  end
+
+  let run_long_ps = run_long*1e12
+  let run_short_ps = run_short*1e12
+  let run_spread_ps = run_spread*1e12
+  echo carry $&value lost_periods $&run_lost longest_ps $&run_long_ps shortest_ps $&run_short_ps code_skew_ps $&run_spread_ps
+  set run_lost = $&run_lost
+  set run_long = $&run_long_ps
+  set run_short = $&run_short_ps
+  set run_spread = $&run_spread_ps
+  destroy all
+  let lost = lost + $run_lost
+  if $run_long > longest
+    let longest = $run_long
+  end
+  if $run_short < shortest*1e12
+    let shortest = $run_short*1e-12
+  end
+  if $run_spread > spread
+    let spread = $run_spread
+  end
+  let run = run + 1
+end
+
+let shortest_ps = shortest*1e12
+echo carry_lost_periods = $&lost
+echo carry_period_max_ps = $&longest
+echo carry_period_min_ps = $&shortest_ps
+echo carry_code_skew_ps = $&spread
 .endc
 
 .end

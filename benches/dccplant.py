@@ -43,8 +43,8 @@ COARSE_CODES = [64, 40, 88]
 FINE_REACH   = 1
 
 # The first periods out of the operating point are lost and the corrector
-# then drifts by about 0.7 ps a period, so the first window opens at 4 ns.
-# At ss_cold a coarse jump is still a few ps off two periods after the
+# then drifts by about 0.7 ps a period, so the first window opens at 4 ns or
+# later. At ss_cold a coarse jump is still a few ps off two periods after the
 # change, and the jump of 48 codes is the largest, so the coarse sweep waits
 # four. A step of one code is still half a step off one period after the
 # change, so the fine sweep waits two.
@@ -54,6 +54,17 @@ FINE_SETTLE    = 2 * CLOCK_PERIOD
 MEASURED       = 2
 SETTLED_PS     = 2.0
 SWEEP_STEP     = 10e-12
+
+# The corrector's code register passes the code while clk187 is low and
+# holds it while clk187 is high, so every change is made in a low phase,
+# where it reaches the phases within REGISTER_DELAY (0.29 ns at ss_cold),
+# and the dwells are whole clk187 periods. clk187 first rises 1.3 ns (ff_cold)
+# to 2.5 ns (ss_cold) into the run, so its low phase covers 5.1 to 6.6 ns at
+# every corner, and the changes fall 5.7 ns into a period. The sweep checks
+# each change against the clk187 it ran with.
+LOGIC_PERIOD   = 8 * CLOCK_PERIOD
+CODE_PHASE     = 5.7e-9 - LOGIC_PERIOD
+REGISTER_DELAY = 0.4e-9
 
 # tx_tapgen's last inverter (3 x 6 um PMOS, 3 x 3 um NMOS) is near 120 ohm.
 TAP_SOURCE     = 120.0
@@ -258,13 +269,27 @@ def kit_buffer(folder):
 
 
 def schedule(count, settle):
-    """Code change times and measurement windows of one sweep run."""
+    """Code change times and measurement windows of one sweep run.
+
+    The first window ends at the first change; every later one opens settle
+    after the register has passed its code.
+    """
     window = (MEASURED + 1.25) * CLOCK_PERIOD
-    dwell = settle + window
-    first = STARTUP + window
+    dwell = LOGIC_PERIOD * math.ceil((REGISTER_DELAY + settle + window) / LOGIC_PERIOD - 1e-6)
+    first = CODE_PHASE + LOGIC_PERIOD * math.ceil((STARTUP + window - CODE_PHASE) / LOGIC_PERIOD - 1e-6)
     changes = [first + k * dwell for k in range(count - 1)]
-    windows = [(STARTUP, first)] + [(change + settle, change + dwell) for change in changes]
+    opens = [change + REGISTER_DELAY + settle for change in changes]
+    windows = [(first - window, first)] + [(start, start + window) for start in opens]
     return changes, windows
+
+
+def check_changes(t, clk187, vdd, changes):
+    """Every code change must lie in a low phase of clk187, where the register passes it."""
+    for change in changes:
+        during = (t >= change - CODE_EDGE / 2) & (t <= change + CODE_EDGE / 2 + REGISTER_DELAY)
+        if not during.any() or clk187[during].max() > vdd / 2:
+            raise PlantError(f"the code change at {change * 1e9:.3f} ns meets clk187 high, where the corrector's "
+                             f"register holds the code")
 
 
 def code_source(bit, codes, changes, vdd):
@@ -278,7 +303,7 @@ def code_source(bit, codes, changes, vdd):
     return "pwl(" + " ".join(f"{time:.6e} {level:.4g}" for time, level in points) + ")"
 
 
-SWEEP_VECTORS = ["v(main)", "v(mainb)", "v(vcm)", "v(vcmref)", "v(xdcd.vhigh)", "v(xdcd.vlow)"]
+SWEEP_VECTORS = ["v(main)", "v(mainb)", "v(vcm)", "v(vcmref)", "v(xdcd.vhigh)", "v(xdcd.vlow)", "v(clk187)"]
 
 
 def sweep_deck(header, netlist, folder, vdd, codes, changes, stop, output):
@@ -323,7 +348,7 @@ def sweep_deck(header, netlist, folder, vdd, codes, changes, stop, output):
               "* clock path and dividers",
               "xbias    iref swing0 swing1 swing2 bias_en vbp ibias vcmref vdd 0 tx_bias",
               "xclkbuf  ck_p ck_n ckb_p ckb_n vdd 0 tx_clkbuf",
-              "xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 ibias c15_p c15_n vdd 0 tx_dcc",
+              "xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 clk187 ibias c15_p c15_n vdd 0 tx_dcc",
               "xclkdist c15_p c15_n clk1500 clk1500b vdd 0 tx_clkdist",
               "xdiv750  clk1500 clk750 clk750b vdd 0 tx_div2",
               "xdiv375  clk750 clk375 clk375b vdd 0 tx_div2",
@@ -350,7 +375,7 @@ def sweep_deck(header, netlist, folder, vdd, codes, changes, stop, output):
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=8",
-              "save v(main) v(mainb) v(vcm) v(vcmref) v(xdcd.vhigh) v(xdcd.vlow)",
+              f"save {' '.join(SWEEP_VECTORS)}",
               "run",
               f"wrdata {output} {' '.join(SWEEP_VECTORS)}",
               ".endc",
@@ -423,9 +448,10 @@ def sweep(header, netlist, folder, vdd, codes, settle, name):
     output.unlink(missing_ok=True)
     text = sweep_deck(header, netlist, folder, vdd, codes, changes, windows[-1][1] + 50e-12, output)
     cpu = ngspice(folder, f"{name}.sp", text)
-    t, main, mainb, vcm, vcmref, vhigh, vlow = read_data(output, SWEEP_VECTORS)
+    t, main, mainb, vcm, vcmref, vhigh, vlow, clk187 = read_data(output, SWEEP_VECTORS)
     if t[-1] < windows[-1][1]:
         raise PlantError(f"{name} stopped at {t[-1]:.4g} s")
+    check_changes(t, clk187, vdd, changes)
     records, failures = {}, []
     for code, (start, stop) in zip(codes, windows):
         try:

@@ -46,14 +46,22 @@ cn ckb_n vss 15f
 .ends tx_clkbuf
 
 * The clock is smoothed and sliced at a threshold that the code moves, which
-* lengthens the high time of c15_p by about 1.5 ps a code above 64.
-.subckt tx_dcc ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 ibias c15_p c15_n vdd vss
+* lengthens the high time of c15_p by about 1.5 ps a code above 64. The code
+* register passes the code while clk187 is low.
+.subckt tx_dcc ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 clk187 ibias c15_p c15_n vdd vss
+xreg0 code0 clk187 held0 vdd vss beh_latch_low
+xreg1 code1 clk187 held1 vdd vss beh_latch_low
+xreg2 code2 clk187 held2 vdd vss beh_latch_low
+xreg3 code3 clk187 held3 vdd vss beh_latch_low
+xreg4 code4 clk187 held4 vdd vss beh_latch_low
+xreg5 code5 clk187 held5 vdd vss beh_latch_low
+xreg6 code6 clk187 held6 vdd vss beh_latch_low
 bsmooth xs vss v = v(ckb_p,vss)
 rsmooth xs smooth 1k
 csmooth smooth vss 80f
-bcode code vss v = (v(code0,vss) > 0.9) + 2*(v(code1,vss) > 0.9) + 4*(v(code2,vss) > 0.9)
-+ + 8*(v(code3,vss) > 0.9) + 16*(v(code4,vss) > 0.9) + 32*(v(code5,vss) > 0.9)
-+ + 64*(v(code6,vss) > 0.9)
+bcode code vss v = (v(held0,vss) > 0.9) + 2*(v(held1,vss) > 0.9) + 4*(v(held2,vss) > 0.9)
++ + 8*(v(held3,vss) > 0.9) + 16*(v(held4,vss) > 0.9) + 32*(v(held5,vss) > 0.9)
++ + 64*(v(held6,vss) > 0.9)
 bp xp vss v = v(vdd,vss)*(0.5+0.5*tanh(20*(v(smooth,vss)-v(vdd,vss)*0.5+0.0084*(v(code,vss)-64))))
 bn xn vss v = v(vdd,vss)-v(xp,vss)
 rp xp c15_p 1k

@@ -65,7 +65,7 @@ Xbias iref swing0 swing1 swing2 bias_en vbp ibias vcmref vdd 0 tx_bias
 * ----------------------------------------------------------------------------
 
 Xclkbuf  ck_p ck_n ckb_p ckb_n vdd 0 tx_clkbuf
-Xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 ibias c15_p c15_n vdd 0 tx_dcc
+Xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 clk187 ibias c15_p c15_n vdd 0 tx_dcc
 Xclkdist c15_p c15_n clk1500 clk1500b vdd 0 tx_clkdist
 
 Xdiv750 clk1500 clk750 clk750b vdd 0 tx_div2

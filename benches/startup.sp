@@ -53,7 +53,7 @@ vdata data 0 0
 
 xbias    iref swing0 swing1 swing2 bias_en vbp ibias vcmref vdd 0             tx_bias
 xclkbuf  ck_p ck_n ckb_p ckb_n vdd 0                                          tx_clkbuf
-xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 ibias c15_p c15_n vdd 0 tx_dcc
+xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 clk187 ibias c15_p c15_n vdd 0 tx_dcc
 xclkdist c15_p c15_n clk1500 clk1500b vdd 0                                   tx_clkdist
 xdiv750  clk1500 clk750 clk750b vdd 0                                         tx_div2
 xdiv375  clk750 clk375 clk375b vdd 0                                          tx_div2
@@ -61,6 +61,17 @@ xdiv187  clk375 clk187 clk187b vdd 0                                          tx
 xser16 data data data data data data data data data data data data data data data data
 + clk187 clk187b clk375 clk375b clk750 clk750b clk1500 clk1500b e o vdd 0      tx_ser16
 xtapgen e o clk1500 clk1500b pre preb main mainb post postb vdd 0             tx_tapgen
+
+* The dividers have no reset and come up here with clk187 high, where the
+* corrector's code register holds. Its held nodes, the complement of each
+* bit, start at the run's code, as a register that powered up holding it.
+.ic v(xdcc.held0)={vdd*(1 - floor(code/1)  + 2*floor(code/2))}
++   v(xdcc.held1)={vdd*(1 - floor(code/2)  + 2*floor(code/4))}
++   v(xdcc.held2)={vdd*(1 - floor(code/4)  + 2*floor(code/8))}
++   v(xdcc.held3)={vdd*(1 - floor(code/8)  + 2*floor(code/16))}
++   v(xdcc.held4)={vdd*(1 - floor(code/16) + 2*floor(code/32))}
++   v(xdcc.held5)={vdd*(1 - floor(code/32) + 2*floor(code/64))}
++   v(xdcc.held6)={vdd*(1 - floor(code/64) + 2*floor(code/128))}
 
 * logic clock tree input and the tap generator's fan-out
 cclk187 clk187 0 20f

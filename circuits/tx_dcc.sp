@@ -128,7 +128,7 @@ XMPC pulse in_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * Corrector
 * ----------------------------------------------------------------------------
 
-.subckt tx_dcc ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 ibias c15_p c15_n vdd vss
+.subckt tx_dcc ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 clk187 ibias c15_p c15_n vdd vss
 
 * bias from the ibias sink; vbn carries the unit current of the interpolators
 XMBD ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -148,37 +148,137 @@ XMBRN vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 XCVBR vbr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 CWVBR vbr vss 5f
 
-* code buffers, both polarities local and sized with the bit weight, since the
-* steering gates couple the switching nodes into these lines and a weak driver
-* on a heavy bit shows up as a step error at its transition
-XMC0BN code0_b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMC0BP code0_b code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMC0TN code0_t code0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMC0TP code0_t code0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMC1BN code1_b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMC1BP code1_b code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMC1TN code1_t code1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMC1TP code1_t code1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMC2BN code2_b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMC2BP code2_b code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMC2TN code2_t code2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMC2TP code2_t code2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMC3BN code3_b code3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMC3BP code3_b code3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMC3TN code3_t code3_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMC3TP code3_t code3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMC4BN code4_b code4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMC4BP code4_b code4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMC4TN code4_t code4_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMC4TP code4_t code4_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMC5BN code5_b code5 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMC5BP code5_b code5 vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMC5TN code5_t code5_b vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMC5TP code5_t code5_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMC6BN code6_b code6 vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMC6BP code6_b code6 vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
-XMC6TN code6_t code6_b vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMC6TP code6_t code6_b vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+* ----------------------------------------------------------------------------
+* Code register
+* ----------------------------------------------------------------------------
+
+* The code passes while clk187 is low and is held while it is high. The logic
+* changes it after the clk187 rising edge, so every bit moves from the one
+* falling edge rather than at its own arrival from the routed logic.
+
+* local clocks, load high while clk187 is low
+* Both come two stages from clk187, the pass gate standing in for an
+* inverter as in tx_div2, so the input gates of every bit open together
+* whichever way the bit moves.
+XMKIN  clk187_inv  clk187      vss         vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78           $ fanout 3 into MKB
+XMKIP  clk187_inv  clk187      vdd         vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98           $ twice the NMOS
+XMKBN  load_b      clk187_inv  vss         vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58           $ 23 um of clock gates and the wire
+XMKBP  load_b      clk187_inv  vdd         vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58           $ twice the NMOS
+XMKTN  clk187_pass vdd         clk187      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42           $ always on, as slow as MKI
+XMKTP  clk187_pass vss         clk187      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42           $ always on
+XMKLN  load        clk187_pass vss         vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58           $ 15 um of clock gates and the wire
+XMKLP  load        clk187_pass vdd         vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58           $ twice the NMOS
+CWCLK187 clk187 vss 20f  $ 200 um from the last divider
+CWLOAD   load   vss 4f   $ 40 um along the seven bits
+CWLOADB  load_b vss 4f   $ 40 um along the seven bits
+
+* Each bit: input inverter, input gate, held node, feedback gate from code_b,
+* then the two line buffers. The buffers carry both polarities to the phases
+* and are sized with the bit weight, since the steering gates couple the
+* switching nodes into these lines and a weak driver on a heavy bit shows
+* up as a step error at its transition.
+
+* Bits 0 to 2 load their lines with a few fF only, so their gates are drawn
+* longer (0.19, 0.18 and 0.16 um) to switch with bit 3.
+* bit 0
+XMI0N  code0_i     code0       vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.122 as=0.122 pd=1.42 ps=1.42           $ settles while the register holds
+XMI0P  code0_i     code0       vdd         vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 ad=0.244 as=0.244 pd=2.26 ps=2.26           $ twice the NMOS
+XMG0N  held0       load        code0_i     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.122 as=0.122 pd=1.42 ps=1.42           $ as MI
+XMG0P  held0       load_b      code0_i     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 ad=0.244 as=0.244 pd=2.26 ps=2.26           $ twice the NMOS
+XMF0N  held0       load_b      code0_b     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42           $ minimum finger, overridden by MG
+XMF0P  held0       load        code0_b     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42           $ minimum finger
+XMC0TN code0_t     held0       vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.122 as=0.122 pd=1.42 ps=1.42           $ minimum, 0.84 um of steering gates
+XMC0TP code0_t     held0       vdd         vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 ad=0.244 as=0.244 pd=2.26 ps=2.26           $ twice the NMOS
+XMC0BN code0_b     code0_t     vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.122 as=0.122 pd=1.42 ps=1.42           $ as MCT
+XMC0BP code0_b     code0_t     vdd         vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 ad=0.244 as=0.244 pd=2.26 ps=2.26           $ twice the NMOS
+CWC0T code0_t vss 2.2f  $ 20 um to the phases, then 1 um a steering finger
+CWC0B code0_b vss 2.2f
+
+* bit 1
+XMI1N  code1_i     code1       vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI1P  code1_i     code1       vdd         vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMG1N  held1       load        code1_i     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG1P  held1       load_b      code1_i     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMF1N  held1       load_b      code1_b     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMF1P  held1       load        code1_b     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMC1TN code1_t     held1       vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMC1TP code1_t     held1       vdd         vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMC1BN code1_b     code1_t     vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMC1BP code1_b     code1_t     vdd         vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+CWC1T code1_t vss 2.4f
+CWC1B code1_b vss 2.4f
+
+* bit 2
+XMI2N  code2_i     code2       vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI2P  code2_i     code2       vdd         vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMG2N  held2       load        code2_i     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG2P  held2       load_b      code2_i     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMF2N  held2       load_b      code2_b     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMF2P  held2       load        code2_b     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMC2TN code2_t     held2       vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMC2TP code2_t     held2       vdd         vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMC2BN code2_b     code2_t     vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMC2BP code2_b     code2_t     vdd         vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+CWC2T code2_t vss 2.8f
+CWC2B code2_b vss 2.8f
+
+* Bits 3 to 6 repeat one finger of each device with the bit weight, so every
+* stage carries the same load per finger and the four bits switch together.
+* bit 3
+XMI3N  code3_i     code3       vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42           $ settles while the register holds
+XMI3P  code3_i     code3       vdd         vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26           $ twice the NMOS
+XMG3N  held3       load        code3_i     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42           $ with MI about fanout 3 into MCT
+XMG3P  held3       load_b      code3_i     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26           $ twice the NMOS
+XMF3N  held3       load_b      code3_b     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42           $ minimum finger, overridden by MG
+XMF3P  held3       load        code3_b     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42           $ minimum finger
+XMC3TN code3_t     held3       vss         vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78           $ 6.7 um of steering gates a finger
+XMC3TP code3_t     held3       vdd         vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98           $ twice the NMOS
+XMC3BN code3_b     code3_t     vss         vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78           $ as MCT
+XMC3BP code3_b     code3_t     vdd         vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98           $ twice the NMOS
+CWC3T code3_t vss 3.6f
+CWC3B code3_b vss 3.6f
+
+* bit 4
+XMI4N  code4_i     code4       vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
+XMI4P  code4_i     code4       vdd         vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2 mult=2
+XMG4N  held4       load        code4_i     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
+XMG4P  held4       load_b      code4_i     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2 mult=2
+XMF4N  held4       load_b      code4_b     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
+XMF4P  held4       load        code4_b     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
+XMC4TN code4_t     held4       vss         vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
+XMC4TP code4_t     held4       vdd         vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=2 mult=2
+XMC4BN code4_b     code4_t     vss         vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
+XMC4BP code4_b     code4_t     vdd         vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=2 mult=2
+CWC4T code4_t vss 5.2f
+CWC4B code4_b vss 5.2f
+
+* bit 5
+XMI5N  code5_i     code5       vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
+XMI5P  code5_i     code5       vdd         vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=4 mult=4
+XMG5N  held5       load        code5_i     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
+XMG5P  held5       load_b      code5_i     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=4 mult=4
+XMF5N  held5       load_b      code5_b     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
+XMF5P  held5       load        code5_b     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
+XMC5TN code5_t     held5       vss         vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=4 mult=4
+XMC5TP code5_t     held5       vdd         vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=4 mult=4
+XMC5BN code5_b     code5_t     vss         vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=4 mult=4
+XMC5BP code5_b     code5_t     vdd         vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=4 mult=4
+CWC5T code5_t vss 8.4f
+CWC5B code5_b vss 8.4f
+
+* bit 6
+XMI6N  code6_i     code6       vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
+XMI6P  code6_i     code6       vdd         vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=8 mult=8
+XMG6N  held6       load        code6_i     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
+XMG6P  held6       load_b      code6_i     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=8 mult=8
+XMF6N  held6       load_b      code6_b     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
+XMF6P  held6       load        code6_b     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
+XMC6TN code6_t     held6       vss         vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=8 mult=8
+XMC6TP code6_t     held6       vdd         vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=8 mult=8
+XMC6BN code6_b     code6_t     vss         vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=8 mult=8
+XMC6BP code6_b     code6_t     vdd         vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=8 mult=8
+CWC6T code6_t vss 14.8f
+CWC6B code6_b vss 14.8f
 
 * phases; a higher code moves current to the late start of the n phase and
 * away from it in the p phase, which lengthens the high time of c15_p

@@ -12,7 +12,7 @@
 * ----------------------------------------------------------------------------
 
 xclkbuf  ck_p ck_n ckb_p ckb_n vdd vss                                        tx_clkbuf
-xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 ibias c15_p c15_n vdd vss tx_dcc
+xdcc     ckb_p ckb_n code0 code1 code2 code3 code4 code5 code6 clk187 ibias c15_p c15_n vdd vss tx_dcc
 xclkdist c15_p c15_n clk1500 clk1500b vdd vss                                 tx_clkdist
 xdiv750  clk1500 clk750 clk750b vdd vss                                       tx_div2
 xdiv375  clk750 clk375 clk375b vdd vss                                        tx_div2

@@ -58,9 +58,9 @@ circuits/. Every block has the supply pins vdd and vss last.
      - restores complementary CMOS edges of the input clock
      - ck_p ck_n ckb_p ckb_n
    * - tx_dcc
-     - current-starved duty-cycle corrector, 7-bit code, starving currents
-       mirrored from ibias
-     - ckb_p ckb_n code0..code6 ibias c15_p c15_n
+     - current-starved duty-cycle corrector, 7-bit code through a register
+       clocked by clk187, starving currents mirrored from ibias
+     - ckb_p ckb_n code0..code6 clk187 ibias c15_p c15_n
    * - tx_clkdist
      - clk1500 buffers for the tap generator and the first divider
      - c15_p c15_n clk1500 clk1500b
@@ -428,7 +428,18 @@ crossing by about 1/254 of the late start and the even-odd difference by about
 latch, the reset through two inverters so that both edges of c15_p pass two
 stages. The unit and ramp currents are mirrored from ibias, so range and step
 follow capacitance, supply and gate delay rather than the clock period
-(design notes 7.9 to 7.15).
+(design notes 7.9 to 7.16).
+
+The code reaches the steering pairs through a register inside tx_dcc, seven
+latches transparent while clk187 is low and holding while it is high. The
+logic changes the code after the clk187 rising edge and must settle it
+before the falling edge (flow/tx_ctrl.sdc gives the code ports 40 % of the
+period), so every bit moves from the one falling edge. The pairs hand over
+within 19 ps at tt and 26 to 27 ps at the other corners, against 62 to
+70 ps through the line buffers alone, and a code step across a carry with
+150 ps of skew between its bits loses no clk1500 period (design note 7.17).
+Each latch is an input inverter, a transmission gate and a clocked feedback
+gate in front of the existing line buffers, 50 MOSFETs in all.
 During calibration the logic sends 1010 with the driver in idle and the
 detector compares the RC averages of main and mainb (poles at 7 ns and
 143 ns). The code is stepped until the decision flips in each input order,
@@ -1476,7 +1487,10 @@ which runs the RTL in Icarus under cocotb.
        carry of bits 3 to 6, codes 0 to 3 and 124 to 127, and every code within
        eight of the one nearest zero (at most 50 codes). Prints the range from code 64
        each way, the largest step of two measured codes one apart and the code nearest
-       zero
+       zero. Then 24 code steps across 31 and 32, 63 and 64, and 95 and 96, with the
+       changing MSB 150 ps early or late against the other bits and the register
+       clocked by a bench clk187, which print carry_lost_periods (clk1500 and
+       clk1500b periods outside 0.75 to 1.25 of the clock period)
    * - serializer
      - the clock path from a 45 % bench clock, dividers, tx_ser16 and tx_tapgen, at
        codes 0 and 127 and at the code that balances main and mainb. Prints the least

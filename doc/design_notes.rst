@@ -758,6 +758,42 @@ capacitance and the handoff small or inside the ratio. The runs were made
 on a scratch clone of 73801fc (clock at four corners, startup at tt and
 ss_cold, before and after).
 
+7.17 A code step across 63 and 64 dropped a clk1500 cycle
+---------------------------------------------------------
+
+Symptom: the clock bench's carry runs step the code 24 times across 31 and
+32, 63 and 64, and 95 and 96, with the bit that rises on the way up 150 ps
+early or late against the others, at 16 phases of the corrector's clock. On
+the corrector of 285fe95 one step across 63 and 64 gave a 1351 ps period on
+clk1500 and clk1500b at ss_cold (carry_lost_periods 2) and three did at
+ff_cold (1378 ps, 6). tt and ss_hot lost none, and no step across 31 and 32
+or 95 and 96 lost a period.
+
+Cause: the seven bits reached the steering pairs straight from the routed
+logic, so a carry step showed code 0 or 127 for as long as the bits were
+skewed. The line buffers added their own spread: with all inputs switched
+together, the steering pairs handed over 62 to 70 ps apart at ss_cold,
+because bits 0 to 2 were minimum devices with light loads.
+
+Fix: a latch bank in tx_dcc clocked by clk187, transparent while clk187 is
+low and holding while it is high, so every bit moves from the falling edge.
+Complementary local clocks each come two stages from clk187. Each bit has an
+input inverter, a transmission gate and a clocked feedback gate, bits 3 to 6
+are built from one finger repeated with the bit weight, and bits 0 to 2 use
+longer gates, 50 MOSFETs in all. The pairs hand over within 19.2 ps at tt,
+25.9 ps at ss_hot, 26.9 ps at ss_cold and 25.5 ps at ff_cold, and no period
+is lost at any corner (signoff sim clock at the four corners, before and
+after). Range and step move by at most 0.19 ps. A step across 63 and 64
+still moves one period by up to 10 % at ff_cold, mostly from the phase cells
+themselves. flow/tx_ctrl.sdc gives the code ports 0.60 of the period of
+output delay, as d16, so the code settles before the falling edge. The
+startup bench sets the held nodes in the operating point, because its
+dividers come up with clk187 high, and the plant makes its code changes in a
+clk187 low phase and checks each one. With the register clocked from the
+divider's clk187 the plant's skew at codes 60 to 62 rose by about 1 ps and
+its balance code moved from 60.77 to 60.39 at tt; the coupling path was not
+found.
+
 8. Lane at the slow corner
 ==========================
 

@@ -709,12 +709,12 @@ README.
      - Covered by
    * - 43
      - A code step across a major carry can drop a clk1500 cycle
-     - Open. The code still reaches tx_dcc from the routed logic with no
-       bound on the skew of its bits, and no register clocked inside the
-       corrector is built yet. Listed in signoff/pending as
-       plan:dcc_code_register.
-     - nothing yet: the clock bench's carry steps with 150 ps of bit skew
-       come with the register
+     - A latch bank inside tx_dcc, transparent while clk187 is low, so all
+       seven bits move from the falling edge within 19 to 27 ps; the code
+       ports get the output budget of d16 (design note 7.17).
+     - row dcc_carry_lost_periods (clock bench, 24 carry steps with 150 ps
+       of bit skew, 0 at every corner; 2 at ss_cold and 6 at ff_cold on the
+       circuit before)
    * - 44
      - The plant's detector offset was typed in, not taken from the
        duty-cycle bench

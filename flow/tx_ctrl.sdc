@@ -28,11 +28,12 @@ set analog_inputs   [get_ports dcd_out]
 set host_outputs    [get_ports {rdata[*] word_clk}]
 set data_outputs    [get_ports {d16[*]}]
 set strobe_output   [get_ports strobe]
-set analog_controls [get_ports {bias_en idle code[*] swing[*] post[*] pre[*] dcd_sel[*] swap}]
+set analog_controls [get_ports {bias_en idle swing[*] post[*] pre[*] dcd_sel[*] swap}]
+set dcc_code        [get_ports {code[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 set_load 0.010 $host_outputs
-set_load 0.020 [concat $data_outputs $strobe_output $analog_controls]
+set_load 0.020 [concat $data_outputs $strobe_output $analog_controls $dcc_code]
 
 # rst_n reaches every register, and its removal time at the slow corner
 # grows with its slew. Hold repair can only add delay ahead of a small
@@ -66,6 +67,11 @@ set_input_delay  {*}$outside -min 0.0                         $word_inputs
 # after launch; the other 10 % is its setup and the wire to the tree.
 set_output_delay {*}$outside -max [expr {0.60 * $clk_period}] $data_outputs
 set_output_delay {*}$outside -min 0.0                         $data_outputs
+
+# tx_dcc's code register is open while clk187 is low, so the code must
+# settle before the falling edge, as d16 does for stage 1.
+set_output_delay {*}$outside -max [expr {0.60 * $clk_period}] $dcc_code
+set_output_delay {*}$outside -min 0.0                         $dcc_code
 
 # The codes and enables set bias and driver states that settle for
 # microseconds; they still get a whole cycle, of which the slice keeps 60 %.

@@ -11,10 +11,12 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 
-from dccplant import (CLOCK_PERIOD, CODE_BITS, CODE_EDGE, OFFSET_DECK, OFFSET_SEEDS, PlantError,  # noqa: E402
-                      balance_code, code_source, decision_threshold, edge_times, figures, fine_codes,
+from dccplant import (CLOCK_PERIOD, CODE_BITS, CODE_EDGE, CODE_PHASE, COARSE_SETTLE, FINE_SETTLE,  # noqa: E402
+                      LOGIC_PERIOD, OFFSET_DECK, OFFSET_SEEDS, REGISTER_DELAY, STARTUP, PlantError, balance_code,
+                      check_changes, code_source, decision_threshold, edge_times, figures, fine_codes,
                       largest_step, offset_deck, offset_figures, offset_statistics, offsets, period_widths,
-                      printed_offset, read_data, sample_header, skew_and_vdiff, time_constants, trapezoid)
+                      printed_offset, read_data, sample_header, schedule, skew_and_vdiff, time_constants,
+                      trapezoid)
 
 VDD = 1.8
 EDGE = 40e-12
@@ -122,6 +124,26 @@ def test_top_code_bit_follows_the_code():
     numbers = np.array(text[4:-1].split(), dtype=float).reshape(-1, 2)
     expected = [[0.0, VDD], [3e-9 - CODE_EDGE / 2, VDD], [3e-9 + CODE_EDGE / 2, 0.0]]
     assert np.allclose(numbers, expected, rtol=1e-6, atol=1e-15)
+
+
+@pytest.mark.parametrize("settle", [COARSE_SETTLE, FINE_SETTLE])
+def test_changes_keep_one_phase_of_clk187(settle):
+    changes, windows = schedule(4, settle)
+    periods = [(change - CODE_PHASE) / LOGIC_PERIOD for change in changes]
+    assert np.allclose(periods, np.round(periods), atol=1e-9)
+    assert windows[0][0] >= STARTUP
+    assert windows[0][1] == pytest.approx(changes[0])
+    for k, (start, stop) in enumerate(windows[1:]):
+        assert start == pytest.approx(changes[k] + REGISTER_DELAY + settle)
+        assert stop <= (changes[k + 1] if k + 1 < len(changes) else math.inf)
+
+
+def test_change_while_clk187_is_high_raises():
+    t = np.arange(0.0, 20e-9, 1e-12)
+    clk187 = np.where((t - 1.5e-9) % LOGIC_PERIOD < LOGIC_PERIOD / 2, VDD, 0.0)
+    check_changes(t, clk187, VDD, [5.7e-9, 11.033e-9])
+    with pytest.raises(PlantError, match="clk187 high"):
+        check_changes(t, clk187, VDD, [3.0e-9])
 
 
 def test_threshold_and_polarity_both_orders():

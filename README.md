@@ -145,7 +145,11 @@ tt, 2.92 ps at ss_cold and 1.54 ps at ff_cold, but 3.81 ps at the top of the
 range at ss_hot, so dcc_step stays open with five recorded attempts. The
 serializer keeps its margins at the calibrated code everywhere and at both
 range ends at tt and ff_cold, not at ss_hot and ss_cold (design note 7.13),
-and puts 6 bits out of place at the calibrated code at ss_cold. The plan's
+and now puts no bit out of place at the calibrated code at any corner: the
+6 bits at ss_cold were samples taken after the end of the bench's run
+(design note 5.7). The code enters the corrector through a register clocked
+by clk187 inside tx_dcc, so a code step across a carry with 150 ps of skew
+between its bits loses no clk1500 period (design note 7.17). The plan's
 reference locked to the clock period was not built: two switched-capacitor
 trials were not kept (design notes 7.11 and 7.16, design review finding 39). The four planted faults (CM OTA inputs swapped,
 post segments fed uninverted data, calibration with one detector order, a
