@@ -792,7 +792,11 @@ dividers come up with clk187 high, and the plant makes its code changes in a
 clk187 low phase and checks each one. With the register clocked from the
 divider's clk187 the plant's skew at codes 60 to 62 rose by about 1 ps and
 its balance code moved from 60.77 to 60.39 at tt; the coupling path was not
-found.
+found. In the serializer bench of the clean-clone run of 6e2394a the tap
+generator's falling-phase hop at code 0 at ss_cold has a clean clock again
+(0.093 ns of setup and 0.310 ns of hold, clk1500 even-odd -154.9 ps against
+-162.7 ps before), so serializer_hold is met at every code and corner; why
+the register moved code 0 by 8 ps there was not looked into.
 
 8. Lane at the slow corner
 ==========================
