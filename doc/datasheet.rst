@@ -643,7 +643,10 @@ registers.
    * - d16
      - 60 %
      - stage 1 of the tree samples on the falling edge of clk187
-   * - codes and enables
+   * - code
+     - 60 %
+     - tx_dcc's code register opens on the falling edge of clk187
+   * - enables and other codes
      - 40 %
      - analog settings that settle for microseconds
    * - strobe out, dcd_out in
@@ -651,7 +654,7 @@ registers.
      - dcd_out is valid 1 ns after strobe, timed as a round trip
 
 The routed logic's figures are listed below, from the flow bench of the
-clean-clone run of section 10, which took 580 s of wall time and 681 CPU
+clean-clone run of section 10, which took 239 s of wall time and 296 CPU
 seconds. Setup slack includes the reset's recovery checks, and hold slack its
 removal checks.
 
@@ -663,22 +666,22 @@ removal checks.
      - Slow corner
      - Fast corner
    * - Setup slack, 5 % derate (limit >= 0 ns)
-     - 0.199 ns
-     - 1.058 ns
+     - 0.193 ns
+     - 1.052 ns
    * - Hold slack, 5 % derate (limit >= 0 ns)
-     - 0.488 ns
-     - 0.123 ns
+     - 0.290 ns
+     - 0.113 ns
    * - Power, OpenSTA default activity
-     - 2.66 mW
-     - 3.90 mW
+     - 2.98 mW
+     - 4.35 mW
    * - Violations left by the detailed router (limit 0)
      - 0
      -
    * - Cells, without fill and tap cells
-     - 1163
+     - 1248
      -
    * - Cell area, utilisation
-     - 12391 um2, 49 % of the core
+     - 13141 um2, 52 % of the core
      -
 
 The power is OpenSTA's estimate with its default switching activity, because
@@ -768,7 +771,7 @@ before their last judged bit and carry the pads to the far end in a linear
 deck of the channel alone (design note 16.4).
 
 The results at tt below come from the modes bench of the clean-clone run of
-section 10 (commit f66fd87), in which the logic drove the tree through d_cosim.
+section 10 (commit 3e78fcd), in which the logic drove the tree through d_cosim.
 Those at ss_hot, ss_cold and ff_cold come from ``make modes-corners
 MODES_CORNERS="ss_hot ss_cold ff_cold"`` on the benches and circuits of
 commit 614e4b2 (the group-cell core and the 128-code corrector), which ran
@@ -830,12 +833,12 @@ time a corner. Every mode row was met at every corner.
      - 0 of 139 bits
      - 0 of 139 bits
    * - Short channel eye height, transistors and model
-     - 778.8 mV, 782.1 mV (0.4 %)
+     - 781.0 mV, 782.0 mV (0.1 %)
      - 818.4 mV, 814.7 mV (0.5 %)
      - 764.9 mV, 765.1 mV (0.0 %)
      - 707.4 mV, 711.1 mV (0.5 %)
    * - Short channel eye width, transistors and model
-     - 0.983 UI, 0.983 UI (0.0 %)
+     - 0.982 UI, 0.983 UI (0.0 %)
      - 0.924 UI, 0.932 UI (0.9 %)
      - 0.932 UI, 0.935 UI (0.2 %)
      - 0.991 UI, 0.990 UI (0.2 %)
@@ -978,7 +981,7 @@ The table below gives the figures of the runs named beside it.
      - 2.11
      - 2.45
    * - PRBS7 of the lane, fitted on PRBS9 (lane bench), pads into the channel
-     - 12.11
+     - 12.12
      - 14.02
 
 The model and lane bench figures come from the clean-clone run of section 10,
@@ -1036,8 +1039,8 @@ its mean, sample sigma and both bounds, mean - 3 sigma and mean + 3 sigma. The f
 that walks past them runs on to the range end. The logic's calibration runs on this plant in Icarus,
 once at each bound of the offset, and the lane uses the code whose plant
 skew is larger. The table below gives the offsets and codes of the plants
-built by benches/dccplant.py at each corner (runs of the working tree of
-2026-12-21 on the circuits of commit c923856).
+built by the lane bench at each corner in the clean-clone run of section 10
+(commit 3e78fcd, with the code register of section 5).
 
 .. list-table::
    :header-rows: 1
@@ -1053,40 +1056,40 @@ built by benches/dccplant.py at each corner (runs of the working tree of
      - 1.318
      - 5.061
      - -13.864, +16.501
-     - 61, 61
-     - +0.37
+     - 60, 61
+     - -0.60, +0.95
    * - ss_hot
      - 1.367
      - 5.270
      - -14.442, +17.177
      - 60, 60
-     - -2.41
+     - -1.58
    * - ss_cold
      - 1.294
      - 3.925
      - -10.481, +13.069
      - 63, 63
-     - -0.96
+     - -1.39
    * - ff_cold
      - 1.270
      - 5.259
      - -14.508, +17.047
      - 70, 70
-     - -0.27
+     - -0.22
 
 10. Performance
 ===============
 
 The figures below come from the run of ``make test`` in a clean clone
-(``.ci/run``) of commit f66fd87 on 2026-12-21. Its ``signoff run
+(``.ci/run``) of commit 3e78fcd on 2026-12-22. Its ``signoff run
 signoff/dipdrive.toml`` ended SIGNOFF OPEN and ``signoff run
 signoff/drvcore.toml`` SIGNOFF PASS. The driver core is simulated from its
 extraction (capacitance only, fingers joined) in the lane, modes, model,
 driver, driver_match, driver_ac and drvcore_ac rows. Every other block is a schematic, the rows marked model
 come from the model, and the flow rows from the routed logic. Each figure is
 the worst over the four corners, the driver rows' two temperatures and the
-mismatch samples. The lane at tt draws 44.4 mW from the IP supply
-(14.82 pJ/bit).
+mismatch samples. The lane at tt draws 44.5 mW from the IP supply
+(14.83 pJ/bit).
 
 .. list-table::
    :header-rows: 1
@@ -1106,7 +1109,7 @@ mismatch samples. The lane at tt draws 44.4 mW from the IP supply
      - ff_cold
    * - Far-end eye width, trained preset
      - >= 0.5 UI
-     - 0.877 UI
+     - 0.876 UI
      - ff_cold
    * - Eye height at tt (stretch)
      - >= 120 mV
@@ -1114,11 +1117,11 @@ mismatch samples. The lane at tt draws 44.4 mW from the IP supply
      - tt
    * - Even and odd UI difference at the pads, after calibration
      - <= 15 ps
-     - 3.79 ps
+     - 3.68 ps
      - ss_hot
    * - Energy
      - <= 24 pJ/bit
-     - 14.82 pJ/bit
+     - 14.83 pJ/bit
      - tt
    * - Model against transistors, eye height of the same bits
      - <= 20 %
@@ -1126,7 +1129,7 @@ mismatch samples. The lane at tt draws 44.4 mW from the IP supply
      - ff_cold
    * - Model against transistors, eye width of the same bits
      - <= 20 %
-     - 1.4 %
+     - 1.3 %
      - ss_hot
    * - Statistical eye width at 1e-12 (model)
      - >= 0.25 UI
@@ -1182,7 +1185,7 @@ mismatch samples. The lane at tt draws 44.4 mW from the IP supply
      - tt (Icarus)
    * - Setup and hold slack of the routed logic, 5 % derate
      - >= 0 ns
-     - 0.126 / 0.080 ns
+     - 0.193 / 0.113 ns
      - slow / fast (flow)
    * - Violations left by the detailed router
      - 0
@@ -1240,16 +1243,24 @@ The project's own rows from the plan, from the same run, are listed below.
      - ss_hot
    * - Serializer setup and hold at the calibrated code
      - >= 0.15 ns
-     - 0.150 / 0.198 ns
+     - 0.150 / 0.199 ns
      - ss_hot / ff_cold
-   * - Serializer setup and hold at codes 0 and 127
+   * - Serializer setup at codes 0 and 127
      - >= 0.15 ns
-     - met at tt and ff_cold; 0.064 and 0.072 ns at ss_hot, -1 ns (clk1500b dithers) and 0.103 ns at ss_cold, unmet
+     - met at tt and ff_cold; 0.086 and 0.072 ns at ss_hot, 0.093 and 0.104 ns at ss_cold, unmet
      - 
+   * - Serializer hold at codes 0 and 127
+     - >= 0.15 ns
+     - 0.196 ns
+     - ff_cold
    * - Serializer bits out of place
      - 0
-     - 0 at tt and ff_cold; 254 and 320 at codes 0 and 127 at ss_hot, 288 and 330 at ss_cold, 6 at the calibrated code at ss_cold, unmet
+     - 0 at the calibrated code everywhere and at both ends at tt and ff_cold; 242 and 317 at codes 0 and 127 at ss_hot, 272 and 328 at ss_cold, unmet
      - 
+   * - clk1500 periods lost over 24 code steps across 31/32, 63/64 and 95/96 with 150 ps of bit skew
+     - 0
+     - 0
+     - every corner
    * - clk187 period from reset with bias_en low, codes 64, 0 and 127
      - 5.2 to 5.5 ns
      - 5.333 ns
@@ -1276,11 +1287,11 @@ The project's own rows from the plan, from the same run, are listed below.
      - tt
    * - PRBS7 over the short channel, errors, eye height and width
      - 0, >= 80 mV, >= 0.5 UI
-     - 0 of 139 bits, 778.8 mV, 0.983 UI
+     - 0 of 139 bits, 781.0 mV, 0.982 UI
      - tt
    * - Short channel model agreement, height and width
      - <= 20 %
-     - 0.4 %, 0.0 %
+     - 0.1 %, 0.0 %
      - tt
 
 The lane at each corner ran on the DCC code that the logic found on that
@@ -1295,7 +1306,7 @@ against the model's pads into the same channel was 12.1, 11.9, 14.0 and
 10.9 mV rms at tt, ss_hot, ss_cold and ff_cold, against fit residuals of 1.09,
 1.58, 1.34 and 1.27 mV (most of it the lane's 4 % lower swing, design note
 11.20). The detector offset of each corner's plant and the logic's codes at
-both of its bounds are those of section 9.5, the same in this run.
+both of its bounds are those of section 9.5.
 
 .. list-table::
    :header-rows: 1
@@ -1322,8 +1333,8 @@ both of its bounds are those of section 9.5, the same in this run.
      - 0 of 255
      - 186.3 mV
      - 0.913 UI
-     - 3.8 ps
-     - 3.6 / 1.4 %
+     - 3.7 ps
+     - 3.6 / 1.3 %
      - 0.758 UI
    * - ss_cold
      - 63
@@ -1331,15 +1342,15 @@ both of its bounds are those of section 9.5, the same in this run.
      - 169.2 mV
      - 0.910 UI
      - 2.3 ps
-     - 4.2 / 0.3 %
+     - 4.2 / 0.2 %
      - 0.741 UI
    * - ff_cold
      - 70
      - 0 of 255
      - 158.3 mV
-     - 0.877 UI
-     - 1.1 ps
-     - 6.9 / 0.4 %
+     - 0.876 UI
+     - 1.0 ps
+     - 6.9 / 0.3 %
      - 0.701 UI
 
 The table that follows gives every row of the configuration at each corner,

@@ -696,7 +696,7 @@ bits switched apart, the serializer at the lane's code at ss_hot, the
 logic's calibration in Icarus on the lane's plants with the dcc bench's
 offsets and a held-out fit of the edge corrections. The table gives each
 finding, what was done about it here and the run or test that covers it.
-The clean-clone run is the ``.ci/run`` of commit f66fd87 recorded in the
+The clean-clone run is the ``.ci/run`` of commit 3e78fcd recorded in the
 README.
 
 .. list-table::

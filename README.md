@@ -35,9 +35,9 @@ is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from the run of `make test` in a clean clone
-(`.ci/run`) of commit f66fd87 on 2026-12-21, whose `signoff run
+(`.ci/run`) of commit 3e78fcd on 2026-12-22, whose `signoff run
 signoff/dipdrive.toml` ended SIGNOFF OPEN and `signoff run
-signoff/drvcore.toml` SIGNOFF PASS. The dipdrive run passed 53 of 58 spec
+signoff/drvcore.toml` SIGNOFF PASS. The dipdrive run passed 55 of 59 spec
 items, every failure on the list of open items, and the three planted faults.
 The driver core (tx_drvcore) is drawn as eight group cells of multi-finger
 devices, 78 devices in all, and simulated from its extraction (capacitance
@@ -60,12 +60,12 @@ datasheet gives every row at each corner (section 10).
 |---|---|---|---|
 | PRBS7 errors over the long channel, tt alone and every corner | 0 | 0 of 255 bits | every corner |
 | Far-end eye height, trained preset | >= 80 mV | 158.3 mV | ff_cold |
-| Far-end eye width, trained preset | >= 0.5 UI | 0.877 UI | ff_cold |
+| Far-end eye width, trained preset | >= 0.5 UI | 0.876 UI | ff_cold |
 | Eye height at tt (stretch) | >= 120 mV | 183.0 mV | tt |
-| Even and odd UI difference at the pads, after calibration | <= 15 ps | 3.79 ps | ss_hot |
-| Energy | <= 24 pJ/bit | 14.82 pJ/bit | tt |
+| Even and odd UI difference at the pads, after calibration | <= 15 ps | 3.68 ps | ss_hot |
+| Energy | <= 24 pJ/bit | 14.83 pJ/bit | tt |
 | Model against transistors, eye height of the same bits, fitted on another pattern | <= 20 % | 6.9 % | ff_cold |
-| Model against transistors, eye width of the same bits, fitted on another pattern | <= 20 % | 1.4 % | ss_hot |
+| Model against transistors, eye width of the same bits, fitted on another pattern | <= 20 % | 1.3 % | ss_hot |
 | Statistical eye width at 1e-12 (model) | >= 0.25 UI | 0.701 UI | ff_cold |
 | Low-frequency swing, nominal and 8 mismatch samples | >= 0.6 Vppd | 0.742 Vppd | ff_cold temp=-40 |
 | De-emphasis at post code 0 | +-0.5 dB | -0.11 / +0.02 dB | ff_cold temp=105 / ss_hot temp=105 |
@@ -80,7 +80,7 @@ datasheet gives every row at each corner (section 10).
 | CM loop phase margin, pads, short and long channel | >= 45 deg | 82.4 deg | ff_cold temp=-40 |
 | Detector offset, one input order, mean +-3 sigma of 16 samples | +-25 mV | -13.9 / +16.5 mV | tt |
 | Logic bench failures, cases, unknown outputs after reset | 0, >= 6, 0 | 0, 31, 0 | tt (Icarus) |
-| Setup and hold slack of the routed logic, 5 % derate | >= 0 ns | 0.126 / 0.080 ns | slow / fast (flow) |
+| Setup and hold slack of the routed logic, 5 % derate | >= 0 ns | 0.193 / 0.113 ns | slow / fast (flow) |
 | Violations left by the detailed router | 0 | 0 | flow |
 
 The drawn core's own configuration judges the drawing:
@@ -99,17 +99,19 @@ The project's own rows from the plan:
 |---|---|---|---|
 | DCC range from code 64, each way (clock bench) | >= 90 ps | 91.9 ps | ff_cold |
 | DCC largest step (clock bench) | <= 3 ps | 3.81 ps, **unmet**, five attempts recorded (2.92 ps at ss_cold, 2.02 ps at tt) | ss_hot |
-| Serializer setup and hold at the calibrated code | >= 0.15 ns | 0.150 / 0.198 ns | ss_hot / ff_cold |
-| Serializer setup and hold at codes 0 and 127 | >= 0.15 ns | met at tt and ff_cold; 0.064 and 0.072 ns at ss_hot, -1 ns (clk1500b dithers) and 0.103 ns at ss_cold, **unmet** | |
-| Serializer bits out of place | 0 | 0 at tt and ff_cold; 254 and 320 at codes 0 and 127 at ss_hot, 288 and 330 at ss_cold, and 6 at the calibrated code at ss_cold, **unmet** | |
-| clk187 period from reset with bias_en low, codes 64, 0 and 127 | 5.2 to 5.5 ns | 5.333 ns | every corner |
+| Serializer setup and hold at the calibrated code | >= 0.15 ns | 0.150 / 0.199 ns | ss_hot / ff_cold |
+| Serializer setup at codes 0 and 127 | >= 0.15 ns | met at tt and ff_cold; 0.086 and 0.072 ns at ss_hot, 0.093 and 0.104 ns at ss_cold, **unmet** | |
+| Serializer hold at codes 0 and 127 | >= 0.15 ns | 0.196 ns | ff_cold |
+| Serializer bits out of place | 0 | 0 at the calibrated code everywhere and at both ends at tt and ff_cold; 242 and 317 at codes 0 and 127 at ss_hot, 272 and 328 at ss_cold, **unmet** | |
+| clk1500 periods lost over 24 code steps across 31/32, 63/64 and 95/96 with 150 ps of bit skew | 0 | 0 | every corner |
+| clk187 period from reset with bias_en low, codes 64, 0 and 127 | 5.2 to 5.5 ns | 5.333 to 5.334 ns | every corner |
 | CM window errors, vcmref from tx_bias | 0 | 0 | every corner |
 | On-die pad capacitance, either pad, data and idle | <= 900 fF | 1030.4 fF, **unmet**, three attempts recorded and the group cells measured (1058.8 fF before) | ff_cold temp=105 |
 | Statistical eye width at 1e-12, short channel with its own preset (model) | >= 0.25 UI | 0.850 UI | ss_hot |
 | Errors of PRBS7, idle and back, 1010, PRBS15 and mission data in one deck, logic under d_cosim, long channel | 0 | 0 of 136, 128, 45, 109 and 97 bits | tt |
 | CM window errors and CM departure through idle | 0, <= 50 mV | 0 of 6, 2.79 mV | tt |
-| PRBS7 over the short channel, errors, eye height and width | 0, >= 80 mV, >= 0.5 UI | 0 of 139 bits, 778.8 mV, 0.983 UI | tt |
-| Short channel model agreement, height and width | <= 20 % | 0.4 %, 0.0 % | tt |
+| PRBS7 over the short channel, errors, eye height and width | 0, >= 80 mV, >= 0.5 UI | 0 of 139 bits, 781.0 mV, 0.982 UI | tt |
+| Short channel model agreement, height and width | <= 20 % | 0.1 %, 0.0 % | tt |
 
 Outside CI, `make modes-corners MODES_CORNERS="ss_hot ss_cold ff_cold"`
 ran the modes bench on the benches and circuits of commit 614e4b2 (the
@@ -118,8 +120,9 @@ every corner, with 0 errors in every mode and on the short channel, and
 the short channel's model within 0.5 % in height and 0.9 % in width
 (datasheet section 7).
 
-The routed logic has 1230 cells (12972 um2, 51 % utilisation, `make flow` on
-the seven-bit logic). OpenSTA estimates 4.29 mW at the fast corner with its
+The routed logic has 1248 cells (13141 um2, 52 % utilisation, flow bench of
+the run of 3e78fcd, with the code ports budgeted for the corrector's code
+register). OpenSTA estimates 4.35 mW at the fast corner with its
 default switching activity,
 against the 2 mW that the plan gives the logic stage; no workload has been
 simulated on it.
@@ -134,7 +137,7 @@ the fingers of each drawn device into one multi-finger device before any
 bench simulates it; each group then draws one mismatch sample for its whole
 area, as the kit's models do, and a deck holds 53 MOSFETs of the core
 instead of 427. With the predrivers resized for the shorter gate lines the
-lane at tt draws 44.4 mW (14.82 pJ/bit, 18.22 before). The high pad in data
+lane at tt draws 44.5 mW (14.83 pJ/bit, 18.22 before the group cells). The high pad in data
 carries 1030.4 fF at ff_cold and 105 C, lower than the unit-column
 drawing's 1058.8 fF but still over the 900 fF of the plan, so
 pad_capacitance stays open.
@@ -171,35 +174,36 @@ Two commands set everything up on a fresh machine with the tools below:
     make test     # pytest, then signoff run on every configuration, then the open items
 
 `make test` is what CI runs (`.ci/run`). In the clean-clone run of
-f66fd87, `/usr/bin/time -v bash .ci/run` gave 25.4 minutes of wall time and
-149.4 CPU minutes (8788 s user, 173 s system) on 8 cores, with nothing else
-on the machine: 335 pytest cases, signoff/dipdrive.toml's benches in 19.7
-minutes and its three planted faults in 4.8, and signoff/drvcore.toml in
+3e78fcd, `/usr/bin/time -v bash .ci/run` gave 28.7 minutes of wall time and
+168.0 CPU minutes (9901 s user, 179 s system) on 8 cores, with nothing else
+on the machine: 338 pytest cases, signoff/dipdrive.toml's benches in 22.7
+minutes and its three planted faults in 5.2, and signoff/drvcore.toml in
 under one. No bench reads another's runs and no store of runs is written.
-Both figures are under the plan's 60 minutes and under the project's aims
-of 30 minutes and 150 CPU minutes in this run, but the CPU figure is not
-held as met: the same lane decks, with the same time points and Newton
-iterations, took 30 % less CPU than in the run of 957e7b5 (5.80 against
-8.28 CPU minutes at tt), so most of the drop from that run's 180.8 CPU
-minutes is the machine's speed, not the benches. The open item
+The wall time is within the plan's 60 minutes and the project's aim of 30,
+but the CPU misses the aim of 150 CPU minutes. The run of f66fd87, before
+the code register and the clock bench's carry steps, took 25.4 minutes and
+149.4 CPU minutes, yet its lane decks, with the same time points and Newton
+iterations, ran 30 % faster than in the run of 957e7b5 (5.80 against 8.28
+CPU minutes at tt) and about 6 % faster than in this run (6.17), so the
+machine's speed moves the CPU figure by more than its margin. The open item
 ci:signoff_time keeps the figures and the analysis of design note 16.20.
-Each bench's share in the run of f66fd87, in minutes of run time over all
+Each bench's share in the run of 3e78fcd, in minutes of run time over all
 its corners, samples and temperatures (from the first to the last file of
 each run folder; each deck is one ngspice process with one thread, and runs
 beside each other stretch each other's run time):
 
 | Bench | Run minutes | What takes the time |
 |---|---|---|
-| lane | 46.5 | four transistor lanes of 256 compared UI, each with its own pulse runs, PRBS9 run, plant and 16 detector samples for the training |
-| modes | 18.3 | at tt, its own training, then the long-channel deck and the short one side by side |
-| serializer | 18.0 | codes 0, calibrated and 127 at four corners, with the calibration search |
-| driver | 14.1 | eight transient runs: two temperatures at each corner |
-| model | 10.4 | its own pulse runs, the tap search, and a PRBS9 run and edge fit for each channel (2.7 CPU minutes a corner at tt and at ss_cold under /usr/bin/time) |
-| clock | 10.2 | at most 50 of the 128 codes at four corners |
-| startup | 6.3 | codes 64, 0 and 127 from reset at four corners |
-| flow | 3.7 | the logic through the stock OpenROAD flow |
-| driver_match | 2.4 | the driver's post-code sweep alone (benches/driver_match.sp) with eight mismatch samples at tt |
-| dcc, logic, driver_ac, window | 4.6 | sixteen detector samples, the cocotb cases, AC analyses at four corners and both temperatures, the window checks |
+| lane | 50.5 | four transistor lanes of 256 compared UI, each with its own pulse runs, PRBS9 run, plant and 16 detector samples for the training |
+| modes | 20.0 | at tt, its own training, then the long-channel deck and the short one side by side |
+| clock | 19.6 | at most 50 of the 128 codes and 24 carry steps with 150 ps of bit skew at four corners |
+| serializer | 18.7 | codes 0, calibrated and 127 at four corners, with the calibration search |
+| driver | 13.3 | eight transient runs: two temperatures at each corner |
+| model | 11.5 | its own pulse runs, the tap search, and a PRBS9 run and edge fit for each channel (2.7 CPU minutes a corner at tt and at ss_cold under /usr/bin/time, run of f66fd87) |
+| startup | 6.8 | codes 64, 0 and 127 from reset at four corners |
+| flow | 4.0 | the logic through the stock OpenROAD flow |
+| driver_match | 2.1 | the driver's post-code sweep alone (benches/driver_match.sp) with eight mismatch samples at tt |
+| dcc, logic, driver_ac, window | 5.0 | sixteen detector samples, the cocotb cases, AC analyses at four corners and both temperatures, the window checks |
 
 Other targets:
 
