@@ -1573,9 +1573,10 @@ give them.
      - -40 C
      - high, low
 
-The runs of 2026-12-20 on the tree of commit d394f75 gave the results below
-(44 runs). The window, dcc, driver_ac and driver benches ran at all eight
-crossings, and startup, serializer and clock at the first six. Five of the
+The runs of 2026-12-20 on the tree of commit d394f75 gave the window, dcc,
+driver_ac and driver results below (44 runs in all), at all eight crossings;
+startup, serializer and clock, which run at the first six, were run again on
+the present corrector. Five of the
 driver_ac runs were made again from commit 275389e after an edit of the deck
 in the working tree had stopped them (design note 15.1), and their figures
 are from that commit's deck.
@@ -1598,20 +1599,24 @@ are from that commit's deck.
      - every row met. Swing 0.702 Vppd at fs_cold_rclow (limit 0.6 Vppd), CM shift 15.9 mV
        and excursion 12.5 mV at ss_hot_rclow
    * - startup
-     - 128-code corrector (commit c692536): clk187 at 5.33 ns at codes 64, 0 and 127 at
-       ff_hot_low, ss_hot_rclow, sf_hot and fs_cold, and at codes 64 and 127 at
-       ss_cold_high, where it does not start at code 0; ff_cold_rchigh had not
-       finished when this table was written
+     - with the code register (``make crossed CROSSED_BENCHES="clock serializer
+       startup"`` on commit c426ed0, 2026-12-22): clk187 at 5.333 ns at codes 64, 0
+       and 127 at ff_hot_low, ss_hot_rclow, ff_cold_rchigh, sf_hot and fs_cold; at
+       ss_cold_high the bench finds no clk187 edge and prints nothing, as with the
+       corrector of commit c692536 at code 0 there
    * - serializer
-     - not rerun with the 128-code corrector; on the 64-code one it was
-       met at the calibrated code everywhere (least setup 0.156 ns at ss_hot_rclow).
-       At code 0 the tap generator misses at ff_hot_low (setup 0.108 ns), ss_cold_high
-       (0.089 ns, 257 bits out of place), fs_cold (0.087 ns, 256 bits) and gets no edges at
-       ss_hot_rclow and sf_hot. At code 63 setup is 0.149 ns at ss_hot_rclow
+     - same run: met at the calibrated code at all six crossings (codes 57 to 68,
+       least setup 0.153 ns at ss_hot_rclow, least hold 0.197 ns at ff_cold_rchigh, no
+       bit out of place). At the range ends it misses at code 0 at ss_cold_high (no
+       clock, 672 bits out of place), ss_hot_rclow (setup 0.128 ns), sf_hot (no edge on
+       the falling-phase hop) and fs_cold (0.127 ns), and at code 127 at ss_cold_high
+       (0.142 ns), ss_hot_rclow (no edge, 319 bits), sf_hot (0.124 ns) and fs_cold
+       (0.133 ns)
    * - clock
-     - 128-code corrector (commit c692536): range met everywhere (at least 104.2 ps).
-       Largest step 1.73 to 2.87 ps at ff_cold_rchigh, ff_hot_low, fs_cold and sf_hot,
-       3.25 ps at ss_hot_rclow and 39.8 ps at ss_cold_high, against 3 ps
+     - same run: no clk1500 period lost in the carry steps at any crossing; range met
+       everywhere (at least 104.1 ps). Largest step 1.72 to 2.87 ps at ff_cold_rchigh,
+       ff_hot_low, fs_cold and sf_hot, 3.25 ps at ss_hot_rclow and 36.98 ps at
+       ss_cold_high, against 3 ps
 
 The failures at the crossings are the ones already open at the locked
 corners: the serializer rows at the DCC range ends and the DCC step, both in
