@@ -3,14 +3,13 @@
 # ==============================================================================
 
 import json
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from dipdrive import edges, link, prbs
+from dipdrive import edges, prbs
+from edge_cases import CASES, case_pulses
 
-CASES = Path(__file__).resolve().parents[2] / "tests/cases"
 RUNS = sorted(CASES.glob("edge_runs_*.json"))
 PATTERNS = {"prbs9": prbs.prbs9, "prbs7": prbs.prbs7}
 LIMIT = 3e-12
@@ -18,10 +17,7 @@ LIMIT = 3e-12
 
 def load(path):
     case = json.loads(path.read_text())
-    step = link.UI / case["samples_per_ui"]
-    taps = {name: np.asarray(values) * 1e-3 for name, values in case["pulses_mv_per_unit"].items()}
-    time = case["pulse_start_ps"] * 1e-12 + step * np.arange(taps["main"].size)
-    pulses = {"time": time, **taps, "r_term": case["r_term_ohm"], "c_pad": case["c_pad_ff"] * 1e-15}
+    pulses, step = case_pulses(case)
     runs = {}
     for name, pattern in PATTERNS.items():
         pads = np.asarray(case[name]["pads_mv"]) * 1e-3

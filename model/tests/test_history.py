@@ -46,6 +46,12 @@ def ideal_far(model, gain=0.5):
                           responses=responses, pulse=pulse)
 
 
+def unit_pulses(model):
+    """Per-unit pulses whose 52 units give the model's pulse on every tap."""
+    unit = model.pulse / 52
+    return {"time": model.time, "main": unit, "post": unit, "pre": unit, "r_term": 50.0, "c_pad": 1e-15}
+
+
 def lane_of(model, far, bits, origin):
     """A lane's time axis, far end and pads, driven by the model itself."""
     pad_time, pads = edges.pad_waveform(model, bits, before=bits[0])
@@ -79,8 +85,7 @@ def test_fit_recovers_a_run_length_delay():
     truth = smooth_model(shift=-0.05 * UI)
     bits = prbs.prbs7(127)
     time, pads = edges.pad_waveform(truth, bits)
-    pulses = {"time": truth.time, "main": truth.pulse / 52, "post": truth.pulse / 52, "pre": truth.pulse / 52,
-              "r_term": 50.0, "c_pad": 1e-15}
+    pulses = unit_pulses(truth)
     model = edges.fit(pulses, 0, 0, time, pads, bits)
     fitted_time, fitted = edges.pad_waveform(model, bits)
     assert np.max(np.abs(np.interp(time, fitted_time, fitted) - pads)[time < 120 * UI]) < 1e-6
@@ -99,8 +104,7 @@ def test_fit_separates_an_even_odd_skew():
                             start=truth.start, pre=0, post=0, parity=np.tile(offset, (edges.CLASSES, 1)))
     bits = prbs.prbs9(96)
     time, pads = edges.pad_waveform(truth, bits, parity=True)
-    pulses = {"time": truth.time, "main": truth.pulse / 52, "post": truth.pulse / 52, "pre": truth.pulse / 52,
-              "r_term": 50.0, "c_pad": 1e-15}
+    pulses = unit_pulses(truth)
     model = edges.fit(pulses, 0, 0, time, pads, bits)
     assert model.fit_rms < 1e-6
     check = prbs.prbs7(127)
@@ -114,8 +118,7 @@ def test_fit_refuses_a_run_that_leaves_terms_undetermined():
     truth = smooth_model()
     bits = prbs.prbs7(24)
     time, pads = edges.pad_waveform(truth, bits)
-    pulses = {"time": truth.time, "main": truth.pulse / 52, "post": truth.pulse / 52, "pre": truth.pulse / 52,
-              "r_term": 50.0, "c_pad": 1e-15}
+    pulses = unit_pulses(truth)
     with pytest.raises(ValueError, match="identifiable"):
         edges.fit(pulses, 0, 0, time, pads, bits)
 
@@ -124,8 +127,7 @@ def test_fit_refuses_a_run_off_the_grid():
     truth = smooth_model()
     bits = prbs.prbs7(64)
     time, pads = edges.pad_waveform(truth, bits)
-    pulses = {"time": truth.time, "main": truth.pulse / 52, "post": truth.pulse / 52, "pre": truth.pulse / 52,
-              "r_term": 50.0, "c_pad": 1e-15}
+    pulses = unit_pulses(truth)
     with pytest.raises(ValueError):
         edges.fit(pulses, 0, 0, time[::3], pads[::3], bits)
 
