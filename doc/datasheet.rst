@@ -428,7 +428,9 @@ crossing by about 1/254 of the late start and the even-odd difference by about
 latch, the reset through two inverters so that both edges of c15_p pass two
 stages. The unit and ramp currents are mirrored from ibias, so range and step
 follow capacitance, supply and gate delay rather than the clock period
-(design notes 7.9 to 7.16).
+(design notes 7.9 to 7.16). An interpolation between the rising edges of
+ckb_p and ckb_n, whose step is a current ratio times the period, was tried
+and not kept (design note 7.18).
 
 The code reaches the steering pairs through a register inside tx_dcc, seven
 latches transparent while clk187 is low and holding while it is high. The

@@ -798,6 +798,37 @@ generator's falling-phase hop at code 0 at ss_cold has a clean clock again
 -162.7 ps before), so serializer_hold is met at every code and corner; why
 the register moved code 0 by 8 ps there was not looked into.
 
+7.18 An interpolation between the two clock phases did not fit the half period
+-----------------------------------------------------------------------------
+
+Symptom: with each phase interpolating between the rising edges of ckb_p and
+ckb_n (doc/attempts/dcc_step_6.txt), the span from code 0 to 127 was 166.8,
+172.3 and 177.9 ps at tt, ss_hot and ff_cold, against 351.4 and 186.4 ps at
+ss_hot and ff_cold for the corrector in the tree, but the range from code 64
+was 79.9 to 84.4 ps at tt and ss_cold against 90 ps, the steps at both range
+ends were 3 to 9 ps, and codes 126 and 127 gave no clock at ss_cold.
+
+Cause: the form's step is 2 T / N a code, a current ratio times the period,
+and needs no reference to settle, but the interpolating node has to cross,
+be sensed and be restored between the other clock's rising edge and the
+cell's own next one, which is the other phase's half period (300 ps for one
+of the two cells with a 45 % clock). The crossing comes up to 110 ps after
+that edge, the latch that stops the current and turns on the precharge two
+gates later, and the precharge last; at ss_cold that did not fit. With the
+code current near its top the node reaches the sense threshold while the
+late switch is still turning on, which makes the end steps. The mid-range
+slope was 1.3 ps a code against the 1.74 ps of the equation, cause not
+found. Making the output latch symmetric also showed that clk1500 follows
+c15_n, whose rising edge came four stages after the reset against one after
+the set, about +133 ps of even-odd difference at tt.
+
+Fix: none kept, and the corrector stays on the ramp mirrored from ibias.
+The form needs the sense, the latch and the precharge inside about
+150 ps at ss_cold, or two interpolating nodes a phase used on alternate
+periods, so that each has a whole period to recover. Exploratory runs on a
+scratch tree of 0d7578f at four corners, outside signoff; no divider,
+serializer or startup bench was run on it.
+
 8. Lane at the slow corner
 ==========================
 

@@ -145,7 +145,7 @@ pad_capacitance stays open.
 The duty-cycle corrector has 128 codes over 254 unit currents. The range
 from code 64 is 91.9 to 184.8 ps each way. The largest step is 2.02 ps at
 tt, 2.92 ps at ss_cold and 1.54 ps at ff_cold, but 3.81 ps at the top of the
-range at ss_hot, so dcc_step stays open with five recorded attempts. The
+range at ss_hot, so dcc_step stays open with six recorded attempts. The
 serializer keeps its margins at the calibrated code everywhere and at both
 range ends at tt and ff_cold, not at ss_hot and ss_cold (design note 7.13),
 and now puts no bit out of place at the calibrated code at any corner: the
@@ -154,7 +154,10 @@ and now puts no bit out of place at the calibrated code at any corner: the
 by clk187 inside tx_dcc, so a code step across a carry with 150 ps of skew
 between its bits loses no clk1500 period (design note 7.17). The plan's
 reference locked to the clock period was not built: two switched-capacitor
-trials were not kept (design notes 7.11 and 7.16, design review finding 39). The four planted faults (CM OTA inputs swapped,
+trials were not kept (design notes 7.11 and 7.16, design review finding 39),
+nor an interpolation between the rising edges of the two clock phases, whose
+span followed the period but whose node could not recover within the other
+phase's half period at ss_cold (design note 7.18). The four planted faults (CM OTA inputs swapped,
 post segments fed uninverted data, calibration with one detector order, a
 termination unit drawn at the wrong length) fail the cm_loop_margin,
 model_eye_width, logic_failures and lvs checks, as they must. Every open
