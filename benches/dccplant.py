@@ -35,21 +35,21 @@ SWING_CODE   = 4
 CODE_BITS    = 7
 CODE_EDGE    = 100e-12
 
-# Reset code first, as at power-up. Every corner balances within a few codes
-# of reset, and at the range ends the slow corners lose 1010 at main because
-# the tap generator's clock pulse gets too short, so the coarse sweep stays
-# 24 codes either side and the plant holds its end values beyond them.
-COARSE_CODES = [64, 40, 88]
+# Reset code first, as at power-up. The corrector balances below reset, from
+# about code 53 at tt down to 25 at ss_hot, where the n cell restores late, so
+# the coarse sweep runs up to 88 and then down to 16 with no jump over 48
+# codes, and the plant holds its end values beyond.
+COARSE_CODES = [64, 88, 40, 16]
 FINE_REACH   = 1
 
-# The first periods out of the operating point are lost and the corrector
-# then drifts by about 0.7 ps a period, so the first window opens at 4 ns or
-# later. At ss_cold a coarse jump is still a few ps off two periods after the
-# change, and the jump of 48 codes is the largest, so the coarse sweep waits
-# four. A step of one code is still half a step off one period after the
-# change, so the fine sweep waits two.
+# The first periods out of the operating point are lost, so the first window
+# opens at 4 ns or later. After a coarse jump the phase cell whose node restores latest (the
+# n cell with a 45 % clock) carries part of one period into the next, and at
+# ss_hot the skew still moved by 2.1 ps four periods after a jump of 48 codes,
+# so the coarse sweep waits eight. A step of one code is still half a step
+# off one period after the change, so the fine sweep waits two.
 STARTUP        = 4.0e-9
-COARSE_SETTLE  = 4 * CLOCK_PERIOD
+COARSE_SETTLE  = 8 * CLOCK_PERIOD
 FINE_SETTLE    = 2 * CLOCK_PERIOD
 MEASURED       = 2
 SETTLED_PS     = 2.0

@@ -262,10 +262,10 @@ set noaskquit
 * averages differ least, on either side of the sign change. The difference
 * rises with the code. The search keeps the highest code known to be below
 * balance (low) and the lowest known to be above it (high), where -1 and 128
-* stand for range ends not yet tried. Every corner balances within a few
-* codes of reset, so the first trial is code 64, and the second assumes
-* 2 ps a code. Every later trial is a secant step from the last two, kept
-* strictly between low and high, so the search always ends.
+* stand for range ends not yet tried. The first trial is the reset code 64,
+* and the second assumes 2 ps a code. Every later trial is a secant step
+* from the last two, kept strictly between low and high, so the search
+* always ends.
 *
 * The averages are taken over the last eight periods of a 9 ns run (one
 * clk187 period), because the even-odd difference on main moves by a few ps
@@ -505,7 +505,9 @@ foreach dcc_code 0 $calibrated 127
         if tnext - tlate < hop_hold
           let hop_hold = tnext - tlate
         end
-        let tc = trise + 1e-12
+        * The next search starts a quarter period on, since a search from
+        * 1 ps after an edge can find that edge again inside one time step.
+        let tc = trise + period/4
       end
     end
 

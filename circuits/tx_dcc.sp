@@ -1,127 +1,122 @@
 * ============================================================================
-* tx_dcc.sp  duty-cycle corrector, interpolating current-starved edges
+* tx_dcc.sp  duty-cycle corrector, edges interpolated between clock phases
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* One phase: starved edge interpolated between an early and a late start
+* One phase: starved node interpolated between the two clocks' rising edges
 * ----------------------------------------------------------------------------
 
-.subckt tx_dcc_phase in early0 early1 early2 early3 early4 early5 early6
-+ late0 late1 late2 late3 late4 late5 late6 vbn vbr vcas pulse vdd vss
+.subckt tx_dcc_phase in oth early0 early1 early2 early3 early4 early5 early6
++ late0 late1 late2 late3 late4 late5 late6 vbn vcas pulse pulse_b vdd vss
 
-* Second input complement for the window gate. The two inverters behind it
-* are its load and set how long after the falling input the window closes.
-* Without them the window closed before the code-0 crossing at ss_cold, and
-* with more load the other phase lost its recovery (design note 7.14).
-XMD1N in_d1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD1P in_d1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD2N in_d2 in_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD2P in_d2 in_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD3N in_d3 in_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD3P in_d3 in_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Both switches turn on two gates after their clocks rise, through the same
+* NOR, so the interpolation runs from edge to edge of the two input clocks.
+* a_on's NOR has its second input tied off to match b_on's load and delay.
+* clock inverters
+XMIN1N  in_b      in        vss       vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                $ drives a_on, the latch and the precharge gate
+XMIN1P  in_b      in        vdd       vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ twice the NMOS
+XMOTH1N oth_b     oth       vss       vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                $ as XMIN1N
+XMOTH1P oth_b     oth       vdd       vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* input complement, two copies at fanout 3.5 into the window gate
-XMIVN in_inv in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMIVP in_inv in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* early enable, own clock high
+XMANA   a_on      in_b      vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ pull-down, only turns the switch off
+XMANB   a_on      vss       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ tied off
+XMAPA   a_on      in_b      a_on_m    vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ series pair as strong as b_on's
+XMAPB   a_on_m    vss       vdd       vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ tied on
+XMAFN   a_off     a_on      vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAFP   a_off     a_on      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Window NAND, high from the rising input edge until both complements are
-* high. Its slow fall through the series NMOS still holds it open 170 to
-* 225 ps past the falling input at ss_cold, which the latest crossing needs
-* there, at the cost of recovery time for the other phase.
-* Its rise comes through the parallel PMOS, so the early edge stays sharp.
-XMWPA win in_inv vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
-XMWPB win in_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
-XMWNA win in_inv win_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMWNB win_m in_d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CWWIN win vss 2f
+* late enable, other clock high and not yet crossed
+XMBNA   b_on      oth_b     vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBNB   b_on      crossed   vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ stops the late current once crossed
+XMBPA   b_on      oth_b     b_on_m    vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ 8 um, a slow edge here bends the steps at the range ends
+XMBPB   b_on_m    crossed   vdd       vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBFN   b_off     b_on      vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBFP   b_off     b_on      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Local complement of the window. It falls one gate after win rises, so every
-* steering pair makes before it breaks and no source node dips at the crossing.
-XMIN in_b win vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMIP in_b win vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Crossed latch. Set when x falls through the NAND, held until the own clock
+* is high again and x has been restored. The lvt PMOS puts the sense point
+* near 1 V, where x still falls fast at the slow corners.
+XMC1NA  crossed   x         c1_m      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC1NB  c1_m      crossed_b vss       vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC1PA  crossed   x         vdd       vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ lvt, l 0.35 um is the kit's least
+XMC1PB  crossed   crossed_b vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2NA  crossed_b in_b      c2_m      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2NB  c2_m      crossed   vss       vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2PA  crossed_b in_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2PB  crossed_b crossed   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reference ramp
-XMRP ramp win vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMRS ramp win ramp_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRD vdd in_b ramp_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRK vdd vcas ramp_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRC ramp_s vcas ramp_c vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 80 devices (about 270 uA) into about 13 fF, sized for 90 ps of range at ff_cold
-XMRI ramp_c vbr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=80 mult=80
-XCR ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-* clamp, holds the ramp near 0.8 V once late has fired so it recovers sooner
-XRCL vdd late ramp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-CWRAMP ramp vss 0.5f
+* precharge gate, crossed and own clock low
+XMPNA   pre_b     crossed   p_m       vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPNB   p_m       in_b      vss       vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPPA   pre_b     crossed   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPPB   pre_b     in_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* late start, threshold near 1.1 V; complement at fanout 2
-XMLN late ramp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMLP late ramp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMLBN late_b late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMLBP late_b late vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* Interpolating node. x must cross, be sensed and be restored within the
+* other clock's high time (300 ps for one phase with a 45 % clock), so
+* XMXF starts the restore two stages after the crossing and XMXP holds it.
+XMXP    x         pre_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58                $ holds x at VDD until the own clock rises
+XMXF    x         pulse_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58                $ on while pulse is high, fights the late current for one gate
+XMXN    vdd       crossed   x         vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ lifts x one gate after the latch sets
+XCX x vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9                                                                                 $ the margin: 127 units for the longest half period stay above the sense point
+CWX x vss 2f                                                                                                                     $ x wiring
 
-* interpolating node, precharge restores 25 fF within the 300 ps low phase
-XMXP edge win vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMES edge win early_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMED vdd in_b early_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLS edge late late_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLD vdd late_b late_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* second dump, lifts late_s as soon as the window closes rather than after the ramp
-XMLE vdd in_b late_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCE edge vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-* clamp, holds the crossed node off the rail for the same reason
-XECL vdd pulse edge vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-CWEDGE edge vss 1f
+* early current, into x through XMEA before the other clock and XMEB after it
+XMEA    x         a_on      early_s   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ carries at most 127 units
+XMEB    x         b_on      early_s   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMED    vdd       e_off     early_s   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ dump while neither switch is on
+XMEON   e_on      a_off     e_m       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEOM   e_m       b_off     vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEOP   e_on      a_off     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEOQ   e_on      b_off     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEFN   e_off     e_on      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEFP   e_off     e_on      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMEK    vdd       vcas      early_s   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ clamp, keeps early_s up when the code leaves no current
+XMEC    early_s   vcas      early_c   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ cascode, holds the bit drains still
 CWEARLY early_s vss 0.5f
-CWLATE late_s vss 0.5f
 
-* cascodes hold the bit drains still while the switches move, and the
-* clamps catch the current once the node has crossed, so no source ever
-* leaves saturation and vbn sees no kick from the clock
-XMEK vdd vcas early_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLK vdd vcas late_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMEC early_s vcas early_c vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLC late_s vcas late_c vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* late current, into x from the other clock's edge until crossed
+XMLS    x         b_on      late_s    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ 4 um for up to 597 units
+XMLD    vdd       b_off     late_s    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ dump while the switch is off
+XMLK    vdd       vcas      late_s    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ clamp
+XMLC    late_s    vcas      late_c    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58                 $ cascode for 597 units
+CWLATE late_s vss 1f
 
-* Fixed halves of 64 and 63 units, so a code step moves 1/254 of the current.
-* With the code at either end, 191 units start early and the node still
-* crosses after the late start at every corner, which keeps the steps even.
-XMOE early_c vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
-XMOL late_c vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=63 mult=63
+* Fixed late units. With 470 of them the node carries N = 597 units after the
+* other clock's edge at every code, and a code moves the even-odd difference
+* by about 2 T / N.
+XMOL    late_c    vbn       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=470 mult=470        $ w 1, l 1 um as the DAC units
 
 * binary current DAC, unit 0.63 uA, L = 1 um for matching and output resistance
-XMB0 bit0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
-XMB1 bit1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-XMB2 bit2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-XMB3 bit3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
-XMB4 bit4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-XMB5 bit5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
-XMB6 bit6 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
+XMB0    bit0      vbn       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1    bit1      vbn       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+XMB2    bit2      vbn       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+XMB3    bit3      vbn       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+XMB4    bit4      vbn       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+XMB5    bit5      vbn       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
+XMB6    bit6      vbn       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
 
 * steering, scaled with the bit so every bit drain sits at the same voltage
-XMSE0 early_c early0 bit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1 mult=1
-XMSE1 early_c early1 bit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
-XMSE2 early_c early2 bit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
-XMSE3 early_c early3 bit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
-XMSE4 early_c early4 bit4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16
-XMSE5 early_c early5 bit5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32 mult=32
-XMSE6 early_c early6 bit6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64 mult=64
-XMSL0 late_c late0 bit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1 mult=1
-XMSL1 late_c late1 bit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
-XMSL2 late_c late2 bit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
-XMSL3 late_c late3 bit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
-XMSL4 late_c late4 bit4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16
-XMSL5 late_c late5 bit5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32 mult=32
-XMSL6 late_c late6 bit6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64 mult=64
+XMSE0   early_c   early0    bit0      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSE1   early_c   early1    bit1      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+XMSE2   early_c   early2    bit2      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+XMSE3   early_c   early3    bit3      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+XMSE4   early_c   early4    bit4      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+XMSE5   early_c   early5    bit5      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+XMSE6   early_c   early6    bit6      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
+XMSL0   late_c    late0     bit0      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSL1   late_c    late1     bit1      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+XMSL2   late_c    late2     bit2      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+XMSL3   late_c    late3     bit3      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+XMSL4   late_c    late4     bit4      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+XMSL5   late_c    late5     bit5      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+XMSL6   late_c    late6     bit6      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
 
-* sense NOR, threshold near 1 V so the crossing stays on the straight part of the ramp
-XMPN pulse edge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPP pulse edge pulse_m vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-
-* The window's end clears the pulse at once rather than after the edge node
-* has recovered, so the set and reset pulses never overlap at the fast corner.
-XMPG pulse_m in_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPC pulse in_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
+* pulse, high while x is below the inverter threshold
+XMS1N   pulse     x         vss       vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ drives the latch NMOS and XMS2
+XMS1P   pulse     x         vdd       vdd  sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2N   pulse_b   pulse     vss       vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ drives the latch PMOS and XMXF
+XMS2P   pulse_b   pulse     vdd       vdd  sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tx_dcc_phase
 
 * ----------------------------------------------------------------------------
@@ -142,11 +137,6 @@ XCVCAS vcas vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCVBN vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 CWVBN vbn vss 5f
 CWVCAS vcas vss 3f
-* ramp bias at four times ibias, apart from vbn so the ramp and the unit can be set alone
-XMBR vbr ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
-XMBRN vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 mult=48
-XCVBR vbr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-CWVBR vbr vss 5f
 
 * ----------------------------------------------------------------------------
 * Code register
@@ -280,25 +270,19 @@ XMC6BP code6_b     code6_t     vdd         vdd sky130_fd_pr__pfet_01v8 w=1.2  l=
 CWC6T code6_t vss 14.8f
 CWC6B code6_b vss 14.8f
 
-* phases; a higher code moves current to the late start of the n phase and
-* away from it in the p phase, which lengthens the high time of c15_p
-XPHP ckb_p code0_t code1_t code2_t code3_t code4_t code5_t code6_t
-+ code0_b code1_b code2_b code3_b code4_b code5_b code6_b vbn vbr vcas set vdd vss tx_dcc_phase
-XPHN ckb_n code0_b code1_b code2_b code3_b code4_b code5_b code6_b
-+ code0_t code1_t code2_t code3_t code4_t code5_t code6_t vbn vbr vcas reset vdd vss tx_dcc_phase
+* Phases. A higher code puts more current ahead of the other clock's edge in
+* the p phase and less in the n phase, which lengthens the high time of c15_p.
+XPHP ckb_p ckb_n code0_t code1_t code2_t code3_t code4_t code5_t code6_t
++ code0_b code1_b code2_b code3_b code4_b code5_b code6_b vbn vcas set set_b vdd vss tx_dcc_phase
+XPHN ckb_n ckb_p code0_b code1_b code2_b code3_b code4_b code5_b code6_b
++ code0_t code1_t code2_t code3_t code4_t code5_t code6_t vbn vcas reset reset_b vdd vss tx_dcc_phase
 
-* output latch, set by the p pulse and reset by the n pulse; pull-downs
-* three times the keeper PMOS so a pulse always flips it
+* Output latch. Each pulse pulls one side down and the other up, so neither
+* output waits for the keeper on either edge.
 XMSN c15_n set vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMRN c15_p reset_d vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* The set reaches c15_p through two stages (c15_n, then the keeper PMOS), so
-* the reset passes two inverters to match. Without them c15_p fell 60 ps
-* early, code 64 sat 50 ps below the input's own duty at ss_cold and the low
-* codes left clk1500 high for too short a time to clock clk1500b.
-XMRDN reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRDP reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMREN reset_d reset_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMREP reset_d reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP c15_p set_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMRN c15_p reset vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRP c15_n reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMLPN c15_p c15_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLPP c15_p c15_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XMLNN c15_n c15_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
