@@ -36,11 +36,12 @@ CODE_BITS    = 7
 CODE_EDGE    = 100e-12
 
 # Reset code first, as at power-up. The corrector balances below reset, from
-# about code 53 at tt down to 25 at ss_hot, where the n cell restores late, so
-# the coarse sweep runs up to 88 and then down to 16 with no jump over 48
-# codes, and the plant holds its end values beyond.
-COARSE_CODES = [64, 88, 40, 16]
+# about code 53 at tt down to about 15 at ss_cold, where the n cell restores
+# late, so the coarse sweep runs up to 88 and then down to 0 with no jump over
+# 48 codes.
+COARSE_CODES = [64, 88, 40, 16, 0]
 FINE_REACH   = 1
+FINE_PASSES  = 3
 
 # The first periods out of the operating point are lost, so the first window
 # opens at 4 ns or later. After a coarse jump the phase cell whose node restores latest (the
@@ -774,10 +775,21 @@ def run(header, netlist, folder, vdd, corner, coarse_codes=COARSE_CODES):
 
     coarse, levels, cpu_coarse = sweep(header, netlist, folder, vdd, coarse_codes, COARSE_SETTLE, "coarse")
     codes = sorted(coarse)
-    fine, _ = fine_codes(codes, [coarse[code]["vdiff_mv"] for code in codes])
-    extra = [code for code in fine if code not in coarse]
-    measured, _, cpu_fine = sweep(header, netlist, folder, vdd, extra, FINE_SETTLE, "fine")
-    records = coarse | measured
+    # The coarse codes bracket the null, but the plant bends between them, so
+    # the fine codes are centred again on every code measured until none is
+    # new. Only then do the decisions around the null show both outcomes.
+    records, cpu_fine = dict(coarse), 0.0
+    for attempt in range(FINE_PASSES + 1):
+        codes = sorted(records)
+        fine, _ = fine_codes(codes, [records[code]["vdiff_mv"] for code in codes])
+        extra = [code for code in fine if code not in records]
+        if not extra:
+            break
+        if attempt == FINE_PASSES:
+            raise PlantError(f"the fine codes still moved after {FINE_PASSES} passes")
+        measured, _, cpu = sweep(header, netlist, folder, vdd, extra, FINE_SETTLE, f"fine{attempt + 1}")
+        records |= measured
+        cpu_fine += cpu
     table, cpu_decisions = decisions(header, netlist, folder, vdd, {code: records[code] for code in fine}, levels)
     tau_ns, taus, cpu_tau = tau(header, netlist, folder, vdd, levels["vcmref_v"])
     offset, cpu_offset = offsets(headers, netlist, folder)
