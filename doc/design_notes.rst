@@ -406,6 +406,27 @@ the least margin). At the range ends of the slow corners the counts moved
 from 254 and 320 to 246 and 317 at ss_hot and from 288 and 330 to 272 and
 327 at ss_cold, which still fail for the reason of note 7.13.
 
+5.8 A hop search found the same clock edge twice
+-------------------------------------------------
+
+Symptom: on the interpolating corrector the serializer bench failed the
+tapgen_rise hop at code 127 at tt with "clock clk1500 crosses mid-rail more
+often than once a period", and the stage 3 hop at the calibrated code 25 at
+ss_hot with no clock edge found after 50.66 ns.
+
+Cause: each capture search started 1 ps after the edge just judged. Inside
+one 20 ps time step the search could find that same edge again, until the
+loop's limit of twice the periods of the run tripped. At ss_hot the loop's
+guard (search start plus one period before the end) let a search begin 1 ps
+after the run's last clk750 edge, 1.336 ns before the end, and the next
+edge fell at the end of the run.
+
+Fix: the next search starts a quarter period after the edge, so every
+capture edge of the run is judged once and none after its last one. At
+ss_hot the calibrated code then reads 0.155 ns of setup and 0.349 ns of
+hold, and at tt code 127 0.108 ns of setup (signoff sim serializer at both
+corners on the interpolating corrector, before and after).
+
 6. Predriver
 ============
 
@@ -829,6 +850,49 @@ periods, so that each has a whole period to recover. Exploratory runs on a
 scratch tree of 0d7578f at four corners, outside signoff; no divider,
 serializer or startup bench was run on it.
 
+7.19 Two-gate enables and an early restore made the interpolation fit
+---------------------------------------------------------------------
+
+Symptom: the interpolation of note 7.18 gave ranges of 79.9 to 84.4 ps at
+tt and ss_cold, steps of 3 to 9 ps at the range ends and no clock at codes
+126 and 127 at ss_cold.
+
+Cause: three things ate the other phase's half period. The precharge ran on
+after the own clock's edge until the crossed latch had cleared, two gates
+after the early current had started, which shortened the pre-discharge,
+and the gain was 1.3 ps a code against the 1.74 ps of the equation. A PMOS pull-up
+on x barely conducts at the sense point of a standard NAND at ss_cold, so
+the latch set about 100 ps after x crossed. And with the code current near
+its top the node crossed while the late switch was still turning on.
+
+Fix: each switch is driven by an inverter and a NOR, two gates from its
+clock, a_on through a NOR with one input tied off so that both edges see
+the same gate. The precharge PMOS is gated by the latch and the own clock
+being low, so it stops one gate after the own edge, before the early
+current starts. The NAND that sets the latch has an lvt PMOS on x, a second
+PMOS on pulse_b starts the restore two stages after the crossing, and an
+NMOS on the latch output lifts x one gate after it sets. The late switch's
+NOR has 8 um PMOS. A 3.9 by 3.9 um MIM on x keeps x above the sense point
+at B with 127 code units over the longer half period, and 470 fixed late
+units (N = 597) set the gain. The vbr ramp mirror is gone. The output latch
+keeps the symmetric drive of note 7.18. A phase cell has 72 MOSFETs and one
+MIM. In the clock bench at the four
+corners (signoff sim clock) the ranges are 91.75 and 120.02 ps at tt,
+120.93 and 103.55 ps at ss_hot, 106.14 and 109.40 ps at ss_cold and 117.01
+and 90.26 ps at ff_cold, the largest step 1.96 to 2.64 ps and no clk1500
+period is lost in the carry steps; the span from code 0 to 127 is 207 to
+225 ps at every corner, against 186 to 351 ps before. Variants with 455 fixed units
+(same MIM) and with 490 units and a 3.75 um MIM missed range high at
+ff_cold (88.8 ps) and the step at ss_cold (3.02 ps).
+
+The node still restores after the own clock's edge at every corner (design
+review finding 56), so each period starts from a level the one before left.
+That puts the balance code below reset, about 53 at tt and 25 at ss_hot, and
+the even-odd difference at code 64 at +25 ps at tt and +95 ps at ss_hot, and
+it makes the plant settle more slowly after a code jump (note 10.6). The
+reviewer's crossed corners, ripple and mismatch runs (findings 57 to 65)
+are not met by this form.
+
 8. Lane at the slow corner
 ==========================
 
@@ -1204,6 +1268,42 @@ to run on to code 0.
 Fix: codes beyond the measured ones hold the end value of the table, so the
 decision keeps the sign it has at the last measured code and the search runs
 on to the range end and sets the range flag.
+
+10.6 The plant sweep did not reach the balance at the slow corners
+------------------------------------------------------------------
+
+Symptom: on the interpolating corrector the plant at ss_hot, and in the
+release run of a0c39bf at ss_cold, stopped with "the skew keeps one sign
+over the codes", and a sweep that reached code 16 found the skew still
+moving by 2.1 to 3.4 ps within its windows.
+
+Cause: the corrector balances at about code 25 at ss_hot and 15 at ss_cold,
+below the coarse codes, because its n cell restores after its own clock's
+edge (note 7.19). The same carry-over from one period to the next makes the
+skew settle more slowly after a code jump than on the corrector before.
+
+Fix: the coarse sweep takes codes 64, 88, 40, 16 and 0, so no jump exceeds
+48 codes, and waits eight periods after each jump instead of four. The
+plant then balances at code 25.72 at ss_hot and 15.35 at ss_cold
+(benches/dccplant.py on the interpolating corrector, outside sign-off; at
+ss_hot with the four codes down to 16, 236 CPU seconds).
+
+10.7 The fine codes missed the null at tt
+-----------------------------------------
+
+Symptom: in the release run of a0c39bf the tt plant measured its decisions
+at codes 51 to 53, where both input orders gave one outcome each, and the
+calibration in the lane ran order 0 up to code 127 and parked with the range
+flag.
+
+Cause: the fine codes were centred on the null of the coarse codes alone,
+52.2 by interpolation between codes 40 and 64, while the bent plant of the
+interpolating corrector put the null at 53.4, outside the three fine codes.
+
+Fix: the fine codes are centred again on every code measured so far until a
+pass adds none (at most three passes). At tt the plant now measures 51 to 54
+and decides at 52 to 54, where both orders flip, with the null at 53.35
+(benches/dccplant.py at tt, before and after).
 
 11. Model
 =========

@@ -762,3 +762,116 @@ README.
        the CPU stays unmet as ci:signoff_time in signoff/pending.
      - the clean-clone run under /usr/bin/time -v, with its wall time, CPU
        and each bench's share in the README
+
+9. Review of the period-locked corrector
+========================================
+
+Before the interpolating corrector (design notes 7.18 and 7.19) was
+integrated, one reviewer with no part in it saw the specification, the
+plan, design note 7.11, finding 39, the netlist of tx_dcc with tx_clkbuf and
+tx_clkdist, a note of its equations and sizes, and the four clock-bench
+figures of that netlist. The reviewer ran ngspice decks of their own: all
+128 codes at tt, ss_hot and ss_cold and 22 codes (every binary carry and
+both range ends) at ff_cold and at ff_hot_lv (ff, 1.71 V, 105 C, low
+passives), ss_cold_hv (ss, 1.89 V, -40 C, high passives), sf_cold and
+fs_cold (1.71 V, -40 C, high passives), start-up from the operating point
+with either first edge and after 2 ns holds, ideal sources on vbn and vcas,
+50 % and 55 % input clocks, 5.6 ns clock stops, and eight fixed seeds of the
+kit's mismatch at tt on nine codes. Start-up at ss_cold code 127 (apart
+from the rising first edge) and at ff_cold, the longer confirming runs at
+sf_cold, ss_cold_hv and ff_cold, a supply step (the deck stopped at 4 ns
+with a time step too small), and the dividers and the serializer were not
+run. The mismatch figures are the kit's threshold mismatch only. The
+reviewer found tt start-up clean at every code and both first edges,
+settling within 1 ps in two to three periods, and full-swing clocks with no
+lost period at the range ends in steady state. Findings 56 to 65 continue
+the numbering of the record. The corrector was integrated as reviewed, so
+the fixes below are open unless the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 36 8 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+   * - 56
+     - The node misses its time budget at every corner and code run
+     - At ss_cold code 64 the p cell's x bottoms at 0.29 V 25 ps after its
+       own clock edge and is only at 0.86 VDD once the code current runs
+       again; 30 ps after the own edge x is at 0.30 to 0.47 V at ss_cold
+       codes 0, 1, 63, 64, 126 and 127 and 0.47 to 0.63 V at ss_hot. At tt
+       the p cell's restore ends 56 ps after its own edge. Each ramp starts
+       from a level the previous period left, so the gain is not 2 T / N.
+     - serious
+     - Open. At least 100 ps between the latest restore and the next own
+       edge at the worst corner and a 55 % clock: an earlier sense, a
+       smaller C dV / (N u), a precharge not cut by in_b, or a_on held
+       until x is restored (design note 7.19).
+   * - 57
+     - Range high under 90 ps at a crossed corner
+     - ss, 1.89 V, -40 C, high passives: range high 85.46 ps (86.55 ps
+       later in the run), low 103.47 ps. ff_cold 89.73 ps at 2 ns and
+       90.71 ps later.
+     - serious
+     - Open, with finding 56; nominal range of at least 110 ps each way.
+   * - 58
+     - Step over 3 ps at an sf corner
+     - sf, 1.71 V, -40 C, high passives: code 0 to 1 3.95 ps, 1 to 2
+       2.94 ps, read at 2 ns only.
+     - serious
+     - Open, with finding 56.
+   * - 59
+     - Ripple on vcas shapes the code gain
+     - vcas carries 24 to 42 mV and vbn 1.1 to 1.7 mV peak to peak after
+       3 ns. With ideal sources on both, range at tt moves from 91.7 and
+       120.0 ps to 98.0 and 141.1 ps, and at ss_cold range low from 106.8
+       to 132.7 ps and the step from 2.69 to 3.43 ps at code 0 to 1.
+     - serious
+     - Open. A vcas of low impedance (1 to 2 pF or a cascode bias a cell),
+       then the gain set again, since it now rests on this coupling.
+   * - 60
+     - The gain follows the input duty
+     - tt range high 87.57 ps with a 50 % clock (89.37 ps settled), 91.20
+       ps at 55 %, 120.0 ps at 45 %; ff_cold range low 93.7 ps at 55 %.
+     - moderate
+     - Open, follows from finding 56.
+   * - 61
+     - Slow settling at ss_cold
+     - Code 64 reads 82.6 ps at 2 ns and 92.3 ps settled; settled ranges
+       119.9 and 98.5 ps against 106.8 and 108.8 ps at 2 ns. After a 5.6 ns
+       clock stop the difference climbs over six periods to 90.5 ps.
+     - moderate
+     - Open, with findings 56 and 59. The plant now waits eight periods
+       after a coarse jump (design note 10.6).
+   * - 62
+     - Mismatch breaks range and step
+     - tt, kit mismatch, seeds 1 to 8 on nine codes: range low under 90 ps
+       in four seeds (84.40 to 89.82 ps), step over 3 ps in two (3.77 ps at
+       95/96, 3.66 ps at 63/64), a step of -0.26 ps at 63/64 in one.
+     - serious
+     - Open, as finding 36 for the corrector before it: larger units,
+       thermometer top bits and more nominal range.
+   * - 63
+     - Short first pulses at the top code
+     - ss_cold code 127: first clk1500 low pulse 155 ps against 238 ps
+       settled; tt 219 against 260 ps; 216 ps after a clock stop.
+     - moderate
+     - Open, with finding 56. The startup bench clocks the dividers at
+       codes 0, 64 and 127 at every locked corner.
+   * - 64
+     - A clock held high leaves one cell cycling
+     - With its clock held high a cell cycles x between 0.54 and 1.50 V
+       with three to five pulses in a 5.6 ns stop; the output does not
+       toggle. With the clock still, the operating point puts x mid-rail
+       and the reset pulse half on.
+     - minor
+     - Open. Gate the code current while crossed is set, or qualify a_on
+       with the other clock.
+   * - 65
+     - Compression at the top code at ss_hot
+     - Step 126 to 127 is 0.19 ps against about 1.5 ps nearby.
+     - minor
+     - Open, with finding 56.
