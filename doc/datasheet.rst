@@ -415,22 +415,85 @@ sink nodes, 1186 fF and 10.91 dB.
 5. Duty-cycle correction and common-mode check
 ==============================================
 
-The corrector interpolates between an early and a late current-starved edge.
-Each input phase has a cell whose interpolating node (about 25 fF) is
-precharged while its input is low and discharged while it is high by 254
-unit currents of 0.63 uA. An early group starts with the rising input edge and
-a late group with the crossing of a reference ramp, 130 to 170 ps later
-depending on corner. Fixed halves of 64 early and 63 late units and a 7-bit
-binary DAC of 127 units make the split. The code moves units into the early
-group of the p cell and the late group of the n cell, so a step moves each
-crossing by about 1/254 of the late start and the even-odd difference by about
-2 ps at tt. The p cell's pulse sets and the n cell's pulse resets an output
-latch, the reset through two inverters so that both edges of c15_p pass two
-stages. The unit and ramp currents are mirrored from ibias, so range and step
-follow capacitance, supply and gate delay rather than the clock period
-(design notes 7.9 to 7.16). An interpolation between the rising edges of
-ckb_p and ckb_n, whose step is a current ratio times the period, was tried
-and not kept (design note 7.18).
+The corrector interpolates in each phase between the rising edges of the
+two input clocks. Each phase cell has an interpolating node x (a 3.9 by
+3.9 um MIM and its devices) that is precharged to VDD. From the rising edge
+of its own clock (A) x is discharged by the code current alone, 0 to 127
+units of 0.63 uA from a 7-bit binary DAC. At the rising edge of the other
+clock (B) 470 fixed units and the rest of the DAC join it, so after B the
+node carries N = 597 units at every code, and x crosses the sense point at
+
+    t_x = t_B + (C dV - code u t_B) / (N u)
+
+where t_B is the time from A to B. A code moves the cell's edge by t_B / N.
+The p cell's pulse sets and the n cell's pulse resets an output latch, each
+pulse pulling one output down and the other up at once, and the two cells'
+t_B add up to the clock period T, so a code moves the even-odd difference of
+clk1500 by about 2 T / N (2.2 ps), a current ratio times the period. No
+reference has to settle, and the first clock edge after the operating point
+arms both cells. The code puts more current ahead of B in the p cell and
+less in the n cell, which lengthens the high time of c15_p.
+
+The node has to cross, be sensed and be restored within the other clock's
+high time (300 ps for the n cell with a 45 % clock). A NAND with an lvt PMOS
+on x sets a latch that stops the late current and turns on the precharge,
+and a second PMOS starts the restore two stages after the crossing. At every
+corner the restore still ends after the cell's own next edge (design review
+finding 56), so each period starts from a level that the one before left.
+That puts the balance below the reset code and the even-odd difference at
+code 64 at +25 ps at tt and +95 ps at ss_hot. The forms tried before, a ramp
+mirrored from ibias and two switched-capacitor references, are described in
+design notes 7.9 to 7.18, and this one in note 7.19.
+
+The clock bench gives the range and step below at each corner, with a 45 %
+1.5 GHz input clock, and the lane's calibrated code (release run on a
+clean clone of commit 754b81f).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Range low (ps)
+     - Range high (ps)
+     - Largest step (ps)
+     - Even-odd at code 64 (ps)
+     - Zero even-odd at code
+     - Lane's code
+   * - tt
+     - 91.75
+     - 120.02
+     - 2.00
+     - +25.4
+     - 50
+     - 53
+   * - ss_hot
+     - 120.93
+     - 103.55
+     - 1.96
+     - +94.8
+     - 15
+     - 25
+   * - ss_cold
+     - 106.14
+     - 109.40
+     - 2.64
+     - +82.0
+     - 14
+     - 15
+   * - ff_cold
+     - 117.01
+     - 90.26
+     - 2.09
+     - +24.3
+     - 50
+     - 48
+
+The limits are 90 ps each way from code 64 and 3 ps a step. No clk1500
+period is lost when the code steps across 31/32, 63/64 and 95/96 with
+150 ps of skew between its bits, at any corner. The lane's code at ss_cold
+leaves 15 codes, about 26 ps of skew at main, below the balance, so the
+calibration has little room there for a skew of the opposite sign.
 
 The code reaches the steering pairs through a register inside tx_dcc, seven
 latches transparent while clk187 is low and holding while it is high. The
@@ -772,13 +835,14 @@ to 124.2 ns. Both decks stop the transistor part one lossless channel delay
 before their last judged bit and carry the pads to the far end in a linear
 deck of the channel alone (design note 16.4).
 
-The results at tt below come from the modes bench of the clean-clone run of
-section 10 (commit 3e78fcd), in which the logic drove the tree through d_cosim.
-Those at ss_hot, ss_cold and ff_cold come from ``make modes-corners
-MODES_CORNERS="ss_hot ss_cold ff_cold"`` on the benches and circuits of
-commit 614e4b2 (the group-cell core and the 128-code corrector), which ran
-the three corners side by side in 13 minutes, 15.2 to 17.5 minutes of run
-time a corner. Every mode row was met at every corner.
+The results at tt below come from the modes bench of the release run of
+section 10 (commit 754b81f, the interpolating corrector), in which the logic
+drove the tree through d_cosim. Those at ss_hot, ss_cold and ff_cold come
+from ``make modes-corners MODES_CORNERS="ss_hot ss_cold ff_cold"`` on the
+benches and circuits of commit 614e4b2 (the group-cell core and the ramp
+corrector before it), which ran the three corners side by side in 13
+minutes, 15.2 to 17.5 minutes of run time a corner; they were not run again
+on the interpolating corrector. Every mode row was met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -790,7 +854,7 @@ time a corner. Every mode row was met at every corner.
      - ss_cold
      - ff_cold
    * - DCC code, long preset (pre, post), short preset
-     - 61, (2, 15), (0, 0)
+     - 53, (2, 15), (0, 0)
      - 60, (2, 15), (0, 0)
      - 63, (2, 15), (0, 0)
      - 70, (3, 15), (0, 0)
@@ -825,7 +889,7 @@ time a corner. Every mode row was met at every corner.
      - 0 of 6
      - 0 of 6
    * - Largest CM departure through idle and after return
-     - 2.79 mV
+     - 3.79 mV
      - 2.80 mV
      - 3.34 mV
      - 3.45 mV
@@ -835,12 +899,12 @@ time a corner. Every mode row was met at every corner.
      - 0 of 139 bits
      - 0 of 139 bits
    * - Short channel eye height, transistors and model
-     - 781.0 mV, 782.0 mV (0.1 %)
+     - 779.1 mV, 782.1 mV (0.4 %)
      - 818.4 mV, 814.7 mV (0.5 %)
      - 764.9 mV, 765.1 mV (0.0 %)
      - 707.4 mV, 711.1 mV (0.5 %)
    * - Short channel eye width, transistors and model
-     - 0.982 UI, 0.983 UI (0.0 %)
+     - 0.981 UI, 0.983 UI (0.2 %)
      - 0.924 UI, 0.932 UI (0.9 %)
      - 0.932 UI, 0.935 UI (0.2 %)
      - 0.991 UI, 0.990 UI (0.2 %)
@@ -868,8 +932,8 @@ The idle run judges the common mode by its largest departure from its value
 in data before idle, and the window checks by the decisions of tx_dcd with
 dcd_sel on the upper tap (must read 0) and the lower tap (must read 1),
 before idle and after the return. The same bench runs at every corner with
-``make modes-corners``, outside CI, and every corner has been run on the
-present circuits, as above.
+``make modes-corners``, outside CI; the corners other than tt were last run
+on the corrector before the present one, as above.
 
 8. Channels and far end
 =======================
@@ -1027,7 +1091,9 @@ error rate.
 The plant comes from transistor runs of the corner. The clock path, the
 dividers and the tap generator run with e high and o low, so main and mainb
 carry 1010 into their real loads (tx_output in idle and tx_dcd). A coarse
-sweep (codes 64, 40, 88) and three codes around the detector's null give
+sweep (codes 64, 88, 40, 16 and 0, eight periods after each jump) and three
+codes around the detector's null, centred again on every code measured
+until a pass adds none, give
 the even-odd difference of main - mainb and the difference of the averages of
 main and mainb. tx_dcd alone then decides at each of the fine codes in both
 input orders, with its inputs replaying the measured edges and its filter
@@ -1037,12 +1103,12 @@ sign in both orders, because the comparator's offset does not swap. The
 offset is measured with the dcc bench's own deck (benches/dcc.sp) at the
 plant's corner over 16 fixed mismatch seeds (1 to 16), and the plant keeps
 its mean, sample sigma and both bounds, mean - 3 sigma and mean + 3 sigma. The filter is one pole of the slow corner's mean delay
-(319 ns). Codes beyond 40 and 88 hold the values of those codes, so a search
-that walks past them runs on to the range end. The logic's calibration runs on this plant in Icarus,
+(319 ns). Codes beyond 0 and 88 hold the values of those codes, so a search
+that walks past 88 runs on to the range end. The logic's calibration runs on this plant in Icarus,
 once at each bound of the offset, and the lane uses the code whose plant
 skew is larger. The table below gives the offsets and codes of the plants
-built by the lane bench at each corner in the clean-clone run of section 10
-(commit 3e78fcd, with the code register of section 5).
+built by the lane bench at each corner in the release run of section 10
+(commit 754b81f, with the interpolating corrector of section 5).
 
 .. list-table::
    :header-rows: 1
@@ -1058,40 +1124,41 @@ built by the lane bench at each corner in the clean-clone run of section 10
      - 1.318
      - 5.061
      - -13.864, +16.501
-     - 60, 61
-     - -0.60, +0.95
+     - 53, 53
+     - -0.52
    * - ss_hot
      - 1.367
      - 5.270
      - -14.442, +17.177
-     - 60, 60
-     - -1.58
+     - 25, 25
+     - -1.45
    * - ss_cold
      - 1.294
      - 3.925
      - -10.481, +13.069
-     - 63, 63
-     - -1.39
+     - 15, 15
+     - -0.63
    * - ff_cold
      - 1.270
      - 5.259
      - -14.508, +17.047
-     - 70, 70
-     - -0.22
+     - 47, 48
+     - +0.33, +2.48
 
 10. Performance
 ===============
 
-The figures below come from the run of ``make test`` in a clean clone
-(``.ci/run``) of commit 3e78fcd on 2026-12-22. Its ``signoff run
-signoff/dipdrive.toml`` ended SIGNOFF OPEN and ``signoff run
-signoff/drvcore.toml`` SIGNOFF PASS. The driver core is simulated from its
+The figures below come from the release run (``signoff run --release``) of
+both configurations on a clean clone of commit 754b81f on 2026-12-22. Its
+dipdrive run ended SIGNOFF FAIL on the serializer rows at DCC code 127 and
+pad_capacitance, all three on the list of open items, and its drvcore run
+SIGNOFF PASS. The driver core is simulated from its
 extraction (capacitance only, fingers joined) in the lane, modes, model,
 driver, driver_match, driver_ac and drvcore_ac rows. Every other block is a schematic, the rows marked model
 come from the model, and the flow rows from the routed logic. Each figure is
 the worst over the four corners, the driver rows' two temperatures and the
-mismatch samples. The lane at tt draws 44.5 mW from the IP supply
-(14.83 pJ/bit).
+mismatch samples. The lane at tt draws 44.6 mW from the IP supply
+(14.87 pJ/bit).
 
 .. list-table::
    :header-rows: 1
@@ -1107,31 +1174,31 @@ mismatch samples. The lane at tt draws 44.5 mW from the IP supply
      - every corner
    * - Far-end eye height, trained preset
      - >= 80 mV
-     - 158.3 mV
+     - 157.6 mV
      - ff_cold
    * - Far-end eye width, trained preset
      - >= 0.5 UI
-     - 0.876 UI
+     - 0.875 UI
      - ff_cold
    * - Eye height at tt (stretch)
      - >= 120 mV
-     - 183.0 mV
+     - 182.9 mV
      - tt
    * - Even and odd UI difference at the pads, after calibration
      - <= 15 ps
-     - 3.68 ps
+     - 4.08 ps
      - ss_hot
    * - Energy
      - <= 24 pJ/bit
-     - 14.83 pJ/bit
+     - 14.87 pJ/bit
      - tt
    * - Model against transistors, eye height of the same bits
      - <= 20 %
-     - 6.9 %
+     - 7.5 %
      - ff_cold
    * - Model against transistors, eye width of the same bits
      - <= 20 %
-     - 1.3 %
+     - 2.1 %
      - ss_hot
    * - Statistical eye width at 1e-12 (model)
      - >= 0.25 UI
@@ -1237,35 +1304,35 @@ The project's own rows from the plan, from the same run, are listed below.
      - At
    * - DCC range from code 64, each way (clock bench)
      - >= 90 ps
-     - 91.9 ps
+     - 90.26 ps
      - ff_cold
    * - DCC largest step (clock bench)
      - <= 3 ps
-     - 3.81 ps, unmet (2.02 tt, 2.92 ss_cold, 1.54 ff_cold)
-     - ss_hot
+     - 2.64 ps
+     - ss_cold
    * - Serializer setup and hold at the calibrated code
      - >= 0.15 ns
-     - 0.150 / 0.199 ns
+     - 0.155 / 0.201 ns
      - ss_hot / ff_cold
    * - Serializer setup at codes 0 and 127
      - >= 0.15 ns
-     - met at tt and ff_cold; 0.086 and 0.072 ns at ss_hot, 0.093 and 0.104 ns at ss_cold, unmet
-     - 
+     - met at code 0 everywhere (least 0.157 ns at ss_hot) and at 127 at ff_cold (0.152 ns); 0.108, 0.096 and 0.103 ns at code 127 at tt, ss_hot and ss_cold, **unmet**
+     -
    * - Serializer hold at codes 0 and 127
      - >= 0.15 ns
-     - 0.196 ns
+     - 0.200 ns
      - ff_cold
    * - Serializer bits out of place
      - 0
-     - 0 at the calibrated code everywhere and at both ends at tt and ff_cold; 242 and 317 at codes 0 and 127 at ss_hot, 272 and 328 at ss_cold, unmet
-     - 
+     - 0 at the calibrated code and at code 0 everywhere and at code 127 at tt and ff_cold; 334 and 329 at code 127 at ss_hot and ss_cold, **unmet**
+     -
    * - clk1500 periods lost over 24 code steps across 31/32, 63/64 and 95/96 with 150 ps of bit skew
      - 0
      - 0
      - every corner
    * - clk187 period from reset with bias_en low, codes 64, 0 and 127
      - 5.2 to 5.5 ns
-     - 5.333 ns
+     - 5.332 to 5.334 ns
      - every corner
    * - CM window errors, vcmref from tx_bias
      - 0
@@ -1285,15 +1352,15 @@ The project's own rows from the plan, from the same run, are listed below.
      - tt
    * - CM window errors and CM departure through idle
      - 0, <= 50 mV
-     - 0 of 6, 2.79 mV
+     - 0 of 6, 3.79 mV
      - tt
    * - PRBS7 over the short channel, errors, eye height and width
      - 0, >= 80 mV, >= 0.5 UI
-     - 0 of 139 bits, 781.0 mV, 0.982 UI
+     - 0 of 139 bits, 779.1 mV, 0.981 UI
      - tt
    * - Short channel model agreement, height and width
      - <= 20 %
-     - 0.1 %, 0.0 %
+     - 0.4 %, 0.2 %
      - tt
 
 The lane at each corner ran on the DCC code that the logic found on that
@@ -1304,8 +1371,8 @@ model error is that of the model's eye of exactly the lane's bits, from time
 zero and without noise and jitter, against the transistor eye. The edge
 corrections of that model were fitted on PRBS9 (section 9.3), so the lane's
 PRBS7 is held out of the fit at every corner. The residual of the lane's pads
-against the model's pads into the same channel was 12.1, 11.9, 14.0 and
-10.9 mV rms at tt, ss_hot, ss_cold and ff_cold, against fit residuals of 1.09,
+against the model's pads into the same channel was 10.8, 10.9, 11.5 and
+10.5 mV rms at tt, ss_hot, ss_cold and ff_cold, against fit residuals of 1.09,
 1.58, 1.34 and 1.27 mV (most of it the lane's 4 % lower swing, design note
 11.20). The detector offset of each corner's plant and the logic's codes at
 both of its bounds are those of section 9.5.
@@ -1323,36 +1390,36 @@ both of its bounds are those of section 9.5.
      - Model error, height / width
      - Model eye at 1e-12
    * - tt
-     - 61
+     - 53
      - 0 of 255
-     - 183.0 mV
-     - 0.899 UI
-     - 1.1 ps
-     - 3.0 / 0.5 %
+     - 182.9 mV
+     - 0.897 UI
+     - 0.2 ps
+     - 3.0 / 0.3 %
      - 0.723 UI
    * - ss_hot
-     - 60
+     - 25
      - 0 of 255
-     - 186.3 mV
-     - 0.913 UI
-     - 3.7 ps
-     - 3.6 / 1.3 %
+     - 188.0 mV
+     - 0.906 UI
+     - 4.1 ps
+     - 2.7 / 2.1 %
      - 0.758 UI
    * - ss_cold
-     - 63
+     - 15
      - 0 of 255
-     - 169.2 mV
-     - 0.910 UI
-     - 2.3 ps
-     - 4.2 / 0.2 %
+     - 170.6 mV
+     - 0.907 UI
+     - 2.0 ps
+     - 3.1 / 0.5 %
      - 0.741 UI
    * - ff_cold
-     - 70
+     - 48
      - 0 of 255
-     - 158.3 mV
-     - 0.876 UI
-     - 1.0 ps
-     - 6.9 / 0.3 %
+     - 157.6 mV
+     - 0.875 UI
+     - 1.8 ps
+     - 7.5 / 0.3 %
      - 0.701 UI
 
 The table that follows gives every row of the configuration at each corner,
@@ -1362,17 +1429,19 @@ generated from the same run.
 
 The far-end eye at tt below was drawn by benches/lane.py (measure_lane) from
 the waveform of a ``make lane`` run on 2026-12-21 of the circuits and benches
-of commit c59f678, whose tt lane gave the same figures as the run above to
-every printed digit, as did the tt lane of commit f66fd87. The statistical
+of commit c59f678, on the corrector before the present one at code 61. Its
+eye (183.0 mV and 0.899 UI) differs from that of the run above at code 53
+(182.9 mV and 0.897 UI) by less than the plot shows; the plot was not drawn
+again. The statistical
 eye and bathtub of the long channel at tt were written by ``make model`` on
 the tree of commit f66fd87, whose edge corrections are fitted on PRBS9
 (pre 2, post 15, 0.723 UI at 1e-12, as in the run above). The training trace is the logic's
-calibration (tb/plot_training.py) on the tt plant of that ``make lane`` run,
-with the detector offset at +13.4 mV. The plot came out identical to the one
-drawn from the plant of the clean-clone CI run of commit d8cd680. The first
-strobes at code 64 are the sequencer's window checks. The search then steps down from code 64 with swap
-at 0 until the decision flips at code 58, searches up again with swap at 1
-(flip code 64), and sets code 61.
+calibration (tb/plot_training.py) on the tt plant of the release run above,
+with the detector offset at its high bound, +16.5 mV, the same calibration as
+that run's lane at that bound. The first strobes at code 64 are the
+sequencer's window checks. The search then steps down from code 64 with swap
+at 0 until the decision flips at code 49, searches up again with swap at 1
+(flip code 56), and sets code 53.
 
 .. image:: plots/lane_eye_tt.png
 
@@ -1578,7 +1647,7 @@ give them.
 The runs of 2026-12-20 on the tree of commit d394f75 gave the window, dcc,
 driver_ac and driver results below (44 runs in all), at all eight crossings;
 startup, serializer and clock, which run at the first six, were run again on
-the present corrector. Five of the
+the interpolating corrector. Five of the
 driver_ac runs were made again from commit 275389e after an edit of the deck
 in the working tree had stopped them (design note 15.1), and their figures
 are from that commit's deck.
@@ -1601,32 +1670,31 @@ are from that commit's deck.
      - every row met. Swing 0.702 Vppd at fs_cold_rclow (limit 0.6 Vppd), CM shift 15.9 mV
        and excursion 12.5 mV at ss_hot_rclow
    * - startup
-     - with the code register (``make crossed CROSSED_BENCHES="clock serializer
-       startup"`` on commit c426ed0, 2026-12-22): clk187 at 5.333 ns at codes 64, 0
-       and 127 at ff_hot_low, ss_hot_rclow, ff_cold_rchigh, sf_hot and fs_cold; at
-       ss_cold_high the bench finds no clk187 edge and prints nothing, as with the
-       corrector of commit c692536 at code 0 there
+     - on the interpolating corrector (``make crossed CROSSED_BENCHES="clock
+       serializer startup"`` on the tree of commit a0c39bf, 2026-12-22):
+       clk187 at 5.333 ns at codes 64, 0 and 127 at all six crossings, at
+       ss_cold_high too, where the corrector before gave no clk187 edge
    * - serializer
-     - same run: met at the calibrated code at all six crossings (codes 57 to 68,
-       least setup 0.153 ns at ss_hot_rclow, least hold 0.197 ns at ff_cold_rchigh, no
-       bit out of place). At the range ends it misses at code 0 at ss_cold_high (no
-       clock, 672 bits out of place), ss_hot_rclow (setup 0.128 ns), sf_hot (no edge on
-       the falling-phase hop) and fs_cold (0.127 ns), and at code 127 at ss_cold_high
-       (0.142 ns), ss_hot_rclow (no edge, 319 bits), sf_hot (0.124 ns) and fs_cold
-       (0.133 ns)
+     - same run: met at the calibrated code at all six crossings (codes 25 to
+       59, least setup 0.157 ns at ss_hot_rclow, least hold 0.200 ns at
+       ff_cold_rchigh, no bit out of place) and at code 0 at all six (least
+       setup 0.156 ns at ss_hot_rclow). At code 127 setup misses at
+       ff_hot_low (0.146 ns), ss_hot_rclow (0.106 ns, 333 bits out of place),
+       ff_cold_rchigh (0.142 ns), sf_hot (0.127 ns) and fs_cold (0.148 ns),
+       and is met at ss_cold_high (0.154 ns)
    * - clock
-     - same run: no clk1500 period lost in the carry steps at any crossing; range met
-       everywhere (at least 104.1 ps). Largest step 1.72 to 2.87 ps at ff_cold_rchigh,
-       ff_hot_low, fs_cold and sf_hot, 3.25 ps at ss_hot_rclow and 36.98 ps at
-       ss_cold_high, against 3 ps
+     - same run: no clk1500 period lost in the carry steps at any crossing;
+       largest step 1.59 to 2.60 ps everywhere. The range is met at ff_hot_low,
+       ss_hot_rclow, sf_hot and fs_cold (at least 105.0 ps) and misses at
+       ss_cold_high (range high 85.27 ps) and ff_cold_rchigh (84.85 and
+       82.10 ps), against 90 ps
 
-The failures at the crossings are the ones already open at the locked
-corners: the serializer rows at the DCC range ends and the DCC step, both in
-signoff/pending. At code 0 the high phase of clk1500 is short (-221 to
--338 ps of even-odd difference), and the tap generator's falling-phase hop
-either slips a UI (main switches 0.9 ns after the clock at the cold slow
-crossings) or never toggles (the inner nodes of the tap generator do not
-cross mid-rail at the hot slow-NMOS crossings).
+The failures at the crossings are the serializer rows at code 127, which
+are open at the locked corners too, and the corrector's range at the
+crossings of high supply and low temperature, which design review finding
+57 found first. The balance of the corrector lies below reset, so code 127
+sits 76 to 189 ps of even-odd difference above it and the tap generator's
+rising-phase hop loses its setup there (design note 7.13).
 
 11.3 Behavioural swaps
 ----------------------

@@ -34,38 +34,37 @@ is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The figures below come from the run of `make test` in a clean clone
-(`.ci/run`) of commit 3e78fcd on 2026-12-22, whose `signoff run
-signoff/dipdrive.toml` ended SIGNOFF OPEN and `signoff run
-signoff/drvcore.toml` SIGNOFF PASS. The dipdrive run passed 55 of 59 spec
-items, every failure on the list of open items, and the three planted faults.
-The driver core (tx_drvcore) is drawn as eight group cells of multi-finger
-devices, 78 devices in all, and simulated from its extraction (capacitance
-only, the fingers of each device joined into one multi-finger device) in
-every bench that holds it: the lane, modes, model, driver, driver_match,
-driver_ac and drvcore_ac rows. Every other block is a schematic with
-junction areas and estimated wire loads. Each value is the worst over the
-four corners tt, ss_hot, ss_cold and ff_cold, the driver rows' two
-temperatures and the mismatch samples. The lane at every corner ran on the
-DCC code that the logic found on that corner's plant (61 at tt, 60 at
-ss_hot, 63 at ss_cold, 70 at ff_cold, of 128) and on the model's preset of
-the long channel (pre 2, post 15, and pre 3, post 15 at ff_cold). The
-model that the agreement rows judge is fitted on 96 bits of PRBS9 at each
-channel's preset and never sees the PRBS7 it is compared on, and each
-corner's plant takes its detector offset from the dcc bench's own deck over
-16 mismatch seeds at that corner (datasheet sections 9.3 and 9.5). The
-datasheet gives every row at each corner (section 10).
+The figures below come from the release run (`signoff run --release`) of
+both configurations on a clean clone of commit 754b81f on 2026-12-22, quoted
+under Release below. The dipdrive run passed 56 of 59 spec items and the
+three planted faults, and the drvcore run passed every check. The driver
+core (tx_drvcore) is drawn as eight group cells of multi-finger devices, 78
+devices in all, and simulated from its extraction (capacitance only, the
+fingers of each device joined into one multi-finger device) in every bench
+that holds it: the lane, modes, model, driver, driver_match, driver_ac and
+drvcore_ac rows. Every other block is a schematic with junction areas and
+estimated wire loads. Each value is the worst over the four corners tt,
+ss_hot, ss_cold and ff_cold, the driver rows' two temperatures and the
+mismatch samples. The lane at every corner ran on the DCC code that the
+logic found on that corner's plant (53 at tt, 25 at ss_hot, 15 at ss_cold,
+48 at ff_cold, of 128) and on the model's preset of the long channel (pre 2,
+post 15, and pre 3, post 15 at ff_cold). The model that the agreement rows
+judge is fitted on 96 bits of PRBS9 at each channel's preset and never sees
+the PRBS7 it is compared on, and each corner's plant takes its detector
+offset from the dcc bench's own deck over 16 mismatch seeds at that corner
+(datasheet sections 9.3 and 9.5). The datasheet gives every row at each
+corner (section 10).
 
 | Row | Limit | Worst value | At |
 |---|---|---|---|
 | PRBS7 errors over the long channel, tt alone and every corner | 0 | 0 of 255 bits | every corner |
-| Far-end eye height, trained preset | >= 80 mV | 158.3 mV | ff_cold |
-| Far-end eye width, trained preset | >= 0.5 UI | 0.876 UI | ff_cold |
-| Eye height at tt (stretch) | >= 120 mV | 183.0 mV | tt |
-| Even and odd UI difference at the pads, after calibration | <= 15 ps | 3.68 ps | ss_hot |
-| Energy | <= 24 pJ/bit | 14.83 pJ/bit | tt |
-| Model against transistors, eye height of the same bits, fitted on another pattern | <= 20 % | 6.9 % | ff_cold |
-| Model against transistors, eye width of the same bits, fitted on another pattern | <= 20 % | 1.3 % | ss_hot |
+| Far-end eye height, trained preset | >= 80 mV | 157.6 mV | ff_cold |
+| Far-end eye width, trained preset | >= 0.5 UI | 0.875 UI | ff_cold |
+| Eye height at tt (stretch) | >= 120 mV | 182.9 mV | tt |
+| Even and odd UI difference at the pads, after calibration | <= 15 ps | 4.08 ps | ss_hot |
+| Energy | <= 24 pJ/bit | 14.87 pJ/bit | tt |
+| Model against transistors, eye height of the same bits, fitted on another pattern | <= 20 % | 7.5 % | ff_cold |
+| Model against transistors, eye width of the same bits, fitted on another pattern | <= 20 % | 2.1 % | ss_hot |
 | Statistical eye width at 1e-12 (model) | >= 0.25 UI | 0.701 UI | ff_cold |
 | Low-frequency swing, nominal and 8 mismatch samples | >= 0.6 Vppd | 0.742 Vppd | ff_cold temp=-40 |
 | De-emphasis at post code 0 | +-0.5 dB | -0.11 / +0.02 dB | ff_cold temp=105 / ss_hot temp=105 |
@@ -97,21 +96,21 @@ The project's own rows from the plan:
 
 | Row | Limit | Worst value | At |
 |---|---|---|---|
-| DCC range from code 64, each way (clock bench) | >= 90 ps | 91.9 ps | ff_cold |
-| DCC largest step (clock bench) | <= 3 ps | 3.81 ps, **unmet**, five attempts recorded (2.92 ps at ss_cold, 2.02 ps at tt) | ss_hot |
-| Serializer setup and hold at the calibrated code | >= 0.15 ns | 0.150 / 0.199 ns | ss_hot / ff_cold |
-| Serializer setup at codes 0 and 127 | >= 0.15 ns | met at tt and ff_cold; 0.086 and 0.072 ns at ss_hot, 0.093 and 0.104 ns at ss_cold, **unmet** | |
-| Serializer hold at codes 0 and 127 | >= 0.15 ns | 0.196 ns | ff_cold |
-| Serializer bits out of place | 0 | 0 at the calibrated code everywhere and at both ends at tt and ff_cold; 242 and 317 at codes 0 and 127 at ss_hot, 272 and 328 at ss_cold, **unmet** | |
+| DCC range from code 64, each way (clock bench) | >= 90 ps | 90.26 ps | ff_cold |
+| DCC largest step (clock bench) | <= 3 ps | 2.64 ps | ss_cold |
+| Serializer setup and hold at the calibrated code | >= 0.15 ns | 0.155 / 0.201 ns | ss_hot / ff_cold |
+| Serializer setup at codes 0 and 127 | >= 0.15 ns | met at code 0 everywhere (least 0.157 ns at ss_hot) and at 127 at ff_cold (0.152 ns); 0.108, 0.096 and 0.103 ns at code 127 at tt, ss_hot and ss_cold, **unmet** |  |
+| Serializer hold at codes 0 and 127 | >= 0.15 ns | 0.200 ns | ff_cold |
+| Serializer bits out of place | 0 | 0 at the calibrated code and at code 0 everywhere and at code 127 at tt and ff_cold; 334 and 329 at code 127 at ss_hot and ss_cold, **unmet** |  |
 | clk1500 periods lost over 24 code steps across 31/32, 63/64 and 95/96 with 150 ps of bit skew | 0 | 0 | every corner |
-| clk187 period from reset with bias_en low, codes 64, 0 and 127 | 5.2 to 5.5 ns | 5.333 to 5.334 ns | every corner |
+| clk187 period from reset with bias_en low, codes 64, 0 and 127 | 5.2 to 5.5 ns | 5.332 to 5.334 ns | every corner |
 | CM window errors, vcmref from tx_bias | 0 | 0 | every corner |
 | On-die pad capacitance, either pad, data and idle | <= 900 fF | 1030.4 fF, **unmet**, three attempts recorded and the group cells measured (1058.8 fF before) | ff_cold temp=105 |
 | Statistical eye width at 1e-12, short channel with its own preset (model) | >= 0.25 UI | 0.850 UI | ss_hot |
 | Errors of PRBS7, idle and back, 1010, PRBS15 and mission data in one deck, logic under d_cosim, long channel | 0 | 0 of 136, 128, 45, 109 and 97 bits | tt |
-| CM window errors and CM departure through idle | 0, <= 50 mV | 0 of 6, 2.79 mV | tt |
-| PRBS7 over the short channel, errors, eye height and width | 0, >= 80 mV, >= 0.5 UI | 0 of 139 bits, 781.0 mV, 0.982 UI | tt |
-| Short channel model agreement, height and width | <= 20 % | 0.1 %, 0.0 % | tt |
+| CM window errors and CM departure through idle | 0, <= 50 mV | 0 of 6, 3.79 mV | tt |
+| PRBS7 over the short channel, errors, eye height and width | 0, >= 80 mV, >= 0.5 UI | 0 of 139 bits, 779.1 mV, 0.981 UI | tt |
+| Short channel model agreement, height and width | <= 20 % | 0.4 %, 0.2 % | tt |
 
 Outside CI, `make modes-corners MODES_CORNERS="ss_hot ss_cold ff_cold"`
 ran the modes bench on the benches and circuits of commit 614e4b2 (the
@@ -142,32 +141,61 @@ carries 1030.4 fF at ff_cold and 105 C, lower than the unit-column
 drawing's 1058.8 fF but still over the 900 fF of the plan, so
 pad_capacitance stays open.
 
-The duty-cycle corrector has 128 codes over 254 unit currents. The range
-from code 64 is 91.9 to 184.8 ps each way. The largest step is 2.02 ps at
-tt, 2.92 ps at ss_cold and 1.54 ps at ff_cold, but 3.81 ps at the top of the
-range at ss_hot, so dcc_step stays open with six recorded attempts. The
-serializer keeps its margins at the calibrated code everywhere and at both
-range ends at tt and ff_cold, not at ss_hot and ss_cold (design note 7.13),
-and now puts no bit out of place at the calibrated code at any corner: the
-6 bits at ss_cold were samples taken after the end of the bench's run
-(design note 5.7). The code enters the corrector through a register clocked
-by clk187 inside tx_dcc, so a code step across a carry with 150 ps of skew
-between its bits loses no clk1500 period (design note 7.17). The plan's
-reference locked to the clock period was not built: two switched-capacitor
-trials were not kept (design notes 7.11 and 7.16, design review finding 39),
-nor an interpolation between the rising edges of the two clock phases, whose
-span followed the period but whose node could not recover within the other
-phase's half period at ss_cold (design note 7.18). The four planted faults (CM OTA inputs swapped,
+The duty-cycle corrector interpolates in each phase between the rising
+edges of the two input clocks: the code current starts at the cell's own
+edge and the rest of 597 units at the other clock's edge, so a code moves
+the even-odd difference of clk1500 by about 2 T / N (2.2 ps), a current
+ratio times the period, with no reference to settle. Its range from code 64
+is 90.26 to 120.93 ps each way and its largest step 1.96 to 2.64 ps at the
+four corners, so dcc_range_low, dcc_range_high and dcc_step are met, and the
+span from code 0 to 127 is 207 to 225 ps at every corner, against 186 to
+351 ps for the ramp corrector before it (design notes 7.18 and 7.19). The
+code enters the corrector through a register clocked by clk187 inside
+tx_dcc, so a code step across a carry with 150 ps of skew between its bits
+loses no clk1500 period (design note 7.17). One reviewer with no part in it
+ran the corrector before it was integrated (design review section 9): its
+node restores after its own clock's next edge at every corner (finding 56),
+which puts the balance below reset (codes 53, 25, 15 and 48 at tt, ss_hot,
+ss_cold and ff_cold), and its range misses 90 ps at the crossed corners of
+high supply and low temperature, its step 3 ps at sf and -40 C, and both
+under the kit's mismatch at tt (findings 57, 58 and 62); these are open. The
+serializer keeps its margins at the calibrated code and at code 0 at every
+corner, but code 127 sits 140 to 203 ps of even-odd difference above the
+balance and misses setup at tt, ss_hot and ss_cold and puts bits out of
+place at the slow corners. The four planted faults (CM OTA inputs swapped,
 post segments fed uninverted data, calibration with one detector order, a
 termination unit drawn at the wrong length) fail the cm_loop_margin,
 model_eye_width, logic_failures and lvs checks, as they must. Every open
 item is listed in signoff/pending.
 
-No release run was made of the group-cell drawing. The last release runs,
-on b70b514 with the 64-code corrector and the unit-column drawing, ended
-SIGNOFF PASS for drvcore and SIGNOFF FAIL for dipdrive on dcc_step, the
-serializer rows at the range ends and pad_capacitance, which are still open,
-so the slice is not released.
+## Release
+
+`signoff run --release` was run on both configurations of a clean clone of
+commit 754b81f on 2026-12-22 (HOME empty, nothing else on the machine).
+signoff/drvcore.toml printed SIGNOFF PASS (lock, pex, lvs, spec, drc and
+faults passed) in 17 seconds. signoff/dipdrive.toml took 28.3 minutes and
+186.7 CPU minutes and printed:
+
+```
+PASS  lock         2 of 2 items passed, 0 s
+FAIL  spec         56 of 59 items passed, 1424 s
+        fail serializer_setup: 0.095857 ns (at least 0.15) at ss_hot; 12 values from 0.095857 to 0.2243, 3 outside [open: ...]
+        fail serializer_order: 334 bits (at most 0) at ss_hot; 6 values from 0 to 334, 2 outside [open: ...]
+        fail pad_capacitance: 1030.43 fF (at most 900) at ff_cold temp=105; 8 values from 659.33 to 1030.4, 3 outside [open: ...]
+PASS  faults       3 of 3 items passed, 270 s
+SIGNOFF FAIL dipdrive (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+(the N/A lines and notes are left out here; the bracketed reasons are the
+rows of signoff/pending). Three rows stop the release:
+
+| Row | Value | Reason |
+|---|---|---|
+| serializer_setup | 0.096 ns at code 127 at ss_hot (0.108 ns at tt, 0.103 ns at ss_cold), against 0.15 ns | the corrector balances below reset, so code 127 sits 140 to 203 ps of even-odd difference above the balance, beyond the tap generator's rising-phase hop (design note 7.13, design review finding 56); no attempt on the tap generator is recorded |
+| serializer_order | 334 and 329 bits out of place at code 127 at ss_hot and ss_cold, against 0 | the same |
+| pad_capacitance | 1030.4 fF at ff_cold and 105 C, against 900 fF | recorded as out of reach after three attempts (doc/attempts/pad_capacitance_*.txt), which the specification allows at a release; the serializer rows carry no such record |
+
+Only SIGNOFF PASS is signed off, so the slice is not released.
 
 ## Getting started
 
