@@ -843,7 +843,7 @@ found. Making the output latch symmetric also showed that clk1500 follows
 c15_n, whose rising edge came four stages after the reset against one after
 the set, about +133 ps of even-odd difference at tt.
 
-Fix: none kept, and the corrector stays on the ramp mirrored from ibias.
+Fix: none kept in this form (note 7.19 gives the form that was kept).
 The form needs the sense, the latch and the precharge inside about
 150 ps at ss_cold, or two interpolating nodes a phase used on alternate
 periods, so that each has a whole period to recover. Exploratory runs on a
