@@ -205,36 +205,39 @@ Two commands set everything up on a fresh machine with the tools below:
     make test     # pytest, then signoff run on every configuration, then the open items
 
 `make test` is what CI runs (`.ci/run`). In the clean-clone run of
-3e78fcd, `/usr/bin/time -v bash .ci/run` gave 28.7 minutes of wall time and
-168.0 CPU minutes (9901 s user, 179 s system) on 8 cores, with nothing else
-on the machine: 338 pytest cases, signoff/dipdrive.toml's benches in 22.7
-minutes and its three planted faults in 5.2, and signoff/drvcore.toml in
-under one. No bench reads another's runs and no store of runs is written.
-The wall time is within the plan's 60 minutes and the project's aim of 30,
-but the CPU misses the aim of 150 CPU minutes. The run of f66fd87, before
-the code register and the clock bench's carry steps, took 25.4 minutes and
-149.4 CPU minutes, yet its lane decks, with the same time points and Newton
-iterations, ran 30 % faster than in the run of 957e7b5 (5.80 against 8.28
-CPU minutes at tt) and about 6 % faster than in this run (6.17), so the
-machine's speed moves the CPU figure by more than its margin. The open item
-ci:signoff_time keeps the figures and the analysis of design note 16.20.
-Each bench's share in the run of 3e78fcd, in minutes of run time over all
-its corners, samples and temperatures (from the first to the last file of
-each run folder; each deck is one ngspice process with one thread, and runs
-beside each other stretch each other's run time):
+39ea942, `/usr/bin/time -v bash .ci/run` gave 28.0 minutes of wall time and
+177.6 CPU minutes (10471 s user, 182 s system) on 8 cores, with nothing else
+on the machine: 338 pytest cases, signoff/dipdrive.toml's spec items in 22.4
+minutes and its three planted faults in 4.7, and signoff/drvcore.toml in
+under one; it ended SIGNOFF OPEN (56 of 59 spec items, every failure on the
+list of open items) and SIGNOFF PASS. No bench reads another's runs and no
+store of runs is written. The wall time is within the plan's 60 minutes and
+the project's aim of 30, but the CPU misses the aim of 150 CPU minutes. The
+lane's plant grew with the interpolating corrector (five coarse codes, eight
+periods after each jump and a second fine pass), so the lane took 57.6 run
+minutes against 50.5 in the run of 3e78fcd (28.7 minutes, 168.0 CPU
+minutes). The run of f66fd87, before the code register and the clock bench's
+carry steps, took 25.4 minutes and 149.4 CPU minutes, yet its lane decks ran
+30 % faster than in the run of 957e7b5 with the same time points and Newton
+iterations, so the machine's speed moves the CPU figure by more than its
+margin. The open item ci:signoff_time keeps the figures and the analysis of
+design note 16.20. Each bench's share in the run of 39ea942, in minutes of
+run time over all its corners, samples and temperatures (from the first to
+the last file of each run folder; each deck is one ngspice process with one
+thread, and runs beside each other stretch each other's run time):
 
 | Bench | Run minutes | What takes the time |
 |---|---|---|
-| lane | 50.5 | four transistor lanes of 256 compared UI, each with its own pulse runs, PRBS9 run, plant and 16 detector samples for the training |
-| modes | 20.0 | at tt, its own training, then the long-channel deck and the short one side by side |
-| clock | 19.6 | at most 50 of the 128 codes and 24 carry steps with 150 ps of bit skew at four corners |
-| serializer | 18.7 | codes 0, calibrated and 127 at four corners, with the calibration search |
-| driver | 13.3 | eight transient runs: two temperatures at each corner |
+| lane | 57.6 | four transistor lanes of 256 compared UI, each with its own pulse runs, PRBS9 run, plant (coarse codes 64, 88, 40, 16 and 0) and 16 detector samples for the training |
+| modes | 22.1 | at tt, its own training, then the long-channel deck and the short one side by side |
+| clock | 20.9 | at most 50 of the 128 codes and 24 carry steps with 150 ps of bit skew at four corners |
+| serializer | 20.4 | codes 0, calibrated and 127 at four corners, with the calibration search |
+| driver | 12.8 | eight transient runs: two temperatures at each corner |
 | model | 11.5 | its own pulse runs, the tap search, and a PRBS9 run and edge fit for each channel (2.7 CPU minutes a corner at tt and at ss_cold under /usr/bin/time, run of f66fd87) |
-| startup | 6.8 | codes 64, 0 and 127 from reset at four corners |
-| flow | 4.0 | the logic through the stock OpenROAD flow |
-| driver_match | 2.1 | the driver's post-code sweep alone (benches/driver_match.sp) with eight mismatch samples at tt |
-| dcc, logic, driver_ac, window | 5.0 | sixteen detector samples, the cocotb cases, AC analyses at four corners and both temperatures, the window checks |
+| startup | 6.7 | codes 64, 0 and 127 from reset at four corners |
+| flow | 4.4 | the logic through the stock OpenROAD flow |
+| driver_match | 2.4 | the driver's post-code sweep alone (benches/driver_match.sp) with eight mismatch samples at tt |
+| dcc, logic, driver_ac, window | 4.4 | sixteen detector samples, the cocotb cases, AC analyses at four corners and both temperatures, the window checks |
 
 Other targets:
 
