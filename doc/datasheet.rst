@@ -421,7 +421,7 @@ two input clocks. Each phase cell has an interpolating node x (a 3.9 by
 of its own clock (A) x is discharged by the code current alone, 0 to 127
 units of 0.63 uA from a 7-bit binary DAC. At the rising edge of the other
 clock (B) 470 fixed units and the rest of the DAC join it, so after B the
-node carries N = 597 units at every code, and x crosses the sense point at
+node carries N = 597 units at every code, and x crosses the sense point at::
 
     t_x = t_B + (C dV - code u t_B) / (N u)
 
@@ -441,8 +441,8 @@ and a second PMOS starts the restore two stages after the crossing. At every
 corner the restore still ends after the cell's own next edge (design review
 finding 56), so each period starts from a level that the one before left.
 That puts the balance below the reset code and the even-odd difference at
-code 64 at +25 ps at tt and +95 ps at ss_hot. The forms tried before, a ramp
-mirrored from ibias and two switched-capacitor references, are described in
+code 64 at +25 ps at tt and +95 ps at ss_hot. A ramp mirrored from ibias, two
+switched-capacitor references and a first cut of this form are described in
 design notes 7.9 to 7.18, and this one in note 7.19.
 
 The clock bench gives the range and step below at each corner, with a 45 %
