@@ -72,13 +72,23 @@ layout-plot: layout
 # Lane at the typical corner
 # ----------------------------------------------------------------------------
 
-# signoff sim also judges the lane's rows, some of which are still open, so
-# the target succeeds when the lane printed its figures.
+# signoff sim judges the lane's rows, some of which may be open, so the
+# target succeeds when the lane's own output holds its figures and its plot.
+# The bench's progress lines are shown while it runs; signoff's output goes
+# to build/lane_tt.txt.
+LANE_RUN := build/lane_tt
+
 lane: venv layout
 	mkdir -p build/matplotlib
-	LANE_PLOT=$(CURDIR)/doc/plots/lane_eye_tt.png signoff sim $(CONFIG) lane --corner tt > build/lane_tt.txt 2>&1 || true
-	cat build/lane_tt.txt
-	grep -q '^lane tt: .*prbs_errors=' build/lane_tt.txt
+	rm -rf $(LANE_RUN) build/lane_tt.txt build/lane_eye_tt.png
+	@echo "lane: training and PRBS7 over the long channel at tt, about 15 minutes"
+	@LANE_PLOT=$(CURDIR)/build/lane_eye_tt.png signoff sim $(CONFIG) lane --corner tt --out $(LANE_RUN) > build/lane_tt.txt 2>&1 & \
+	  job=$$!; log=$(LANE_RUN)/spec/lane/tt/command.log; \
+	  while [ ! -f $$log ] && kill -0 $$job 2>/dev/null; do sleep 1; done; \
+	  if [ -f $$log ]; then tail -n +1 -F --pid=$$job $$log 2>/dev/null | grep --line-buffered '^lane: '; fi; \
+	  wait $$job || true
+	@$(PYTHON) benches/lane_summary.py $(LANE_RUN)/spec/lane/tt/command.log --corner tt --plot build/lane_eye_tt.png
+	@grep '^row ' build/lane_tt.txt || true
 
 # Model bench at the typical corner: block runs, tap search and the logic's
 # calibration; writes the statistical eye and bathtub of the long channel.
@@ -107,7 +117,7 @@ modes-corners: venv layout
 
 # Calibration trace of the logic on the plant of the tt lane run above
 training-plot: lane
-	$(PYTHON) tb/plot_training.py build/signoff/dipdrive.sim.lane/spec/lane/tt/plant.json doc/plots/training_tt.png
+	$(PYTHON) tb/plot_training.py $(LANE_RUN)/spec/lane/tt/plant.json doc/plots/training_tt.png
 
 # Logic bench: cocotb cases around the plant and the reset test, in Icarus
 logic: venv

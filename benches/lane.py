@@ -8,6 +8,7 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from datetime import datetime
 from pathlib import Path
 
 import numpy
@@ -292,7 +293,7 @@ def read_pads(folder):
     return time, txp - txn, supply
 
 
-def measure_lane(folder, vdd, plot=None, stop=STOP, start=START_COMPARE, channel="long"):
+def measure_lane(folder, vdd, plot=None, stop=STOP, start=START_COMPARE, channel="long", title="dipdrive lane"):
     time, far = read_far(folder)
     reference = prbs.prbs7(127)
 
@@ -326,11 +327,11 @@ def measure_lane(folder, vdd, plot=None, stop=STOP, start=START_COMPARE, channel
     except ValueError as error:
         print(f"lane: ui_skew_ps not measured: {error}", file=sys.stderr)
     if plot:
-        draw_eye(time, far, frame + eye["best_phase"], plot, stop, start)
+        draw_eye(time, far, frame + eye["best_phase"], plot, f"{title}, {compared} bits", stop, start)
     return figures, sent
 
 
-def draw_eye(time, far, centre, path, stop=STOP, start=START_COMPARE):
+def draw_eye(time, far, centre, path, title, stop=STOP, start=START_COMPARE):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -344,6 +345,7 @@ def draw_eye(time, far, centre, path, stop=STOP, start=START_COMPARE):
     axes.set_xlabel("time from the decision point (ps)")
     axes.set_ylabel("far-end differential (mV)")
     axes.set_xlim(-UI * 1e12, UI * 1e12)
+    axes.set_title(title, fontsize=8)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
@@ -366,6 +368,7 @@ def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plot
     # train, so it follows the pulse run while the plant is still running.
     # The edge model is fitted on a PRBS9 segment, never on the PRBS7 that
     # the lane and the model are compared on.
+    progress(f"training at {corner}: pulse runs" + (" and the corrector's plant" if dcc else ""))
     with ThreadPoolExecutor(max_workers=1 + len(channels)) as pool:
         pulse_run = pool.submit(pulse.run, header, netlist, folder / "pulse", vdd, SWING_CODE)
         plant_run = pool.submit(dccplant.run, header, netlist, folder / "plant", vdd, corner) if dcc else None
@@ -380,6 +383,7 @@ def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plot
         training[channel] |= {"linear_eye": training[channel]["eye"]} | edges.train(pulses, pads[channel], channel)
     figures, registers = eye_figures(training), {"pre": training["long"]["preset"][0],
                                                   "post": training["long"]["preset"][1]}
+    progress(f"training done, long channel preset pre {registers['pre']} post {registers['post']}")
     if plots:
         long = training["long"]
         Path(plots).mkdir(parents=True, exist_ok=True)
@@ -414,6 +418,7 @@ def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plot
                 and value is not None:
             figures[name] = value
     registers["dcc"] = runs[worse]["code"]
+    progress(f"calibration done, DCC code {registers['dcc']}")
     return figures, registers, training
 
 
@@ -475,7 +480,12 @@ def simulate_far(folder, channel, stop):
     return spice(folder, "far.sp", far_deck(folder, channel, stop, time, txp, txn), ("far.dat",))
 
 
+def progress(text):
+    print(f"lane: {datetime.now():%H:%M:%S} {text}", file=sys.stderr, flush=True)
+
+
 def spice(folder, name, text, outputs):
+    progress(f"{folder.name}/{name} started")
     try:
         log, cpu = spicerun.run(folder, name, text, outputs)
     except spicerun.SpiceError as error:
@@ -484,14 +494,15 @@ def spice(folder, name, text, outputs):
         raise SystemExit(f"lane: {error}")
     counts = spicerun.statistics(log)
     print(f"lane: {folder.name}/{name} took {cpu / 60:.2f} CPU min, " +
-          ", ".join(f"{key} {value:.6g}" for key, value in counts.items()), file=sys.stderr)
+          ", ".join(f"{key} {value:.6g}" for key, value in counts.items()), file=sys.stderr, flush=True)
     return log
 
 
-def run_lane(header, netlist, folder, vdd, behavioural, registers, plot):
+def run_lane(header, netlist, folder, vdd, behavioural, registers, plot, corner):
     simulate(folder, deck(header, netlist, folder, vdd, 0.2e-9, behavioural, registers))
     simulate_far(folder, "long", STOP)
-    return measure_lane(folder, vdd, plot)
+    title = f"dipdrive lane, {corner}, long channel, PRBS7, pre {registers['pre']} post {registers['post']}"
+    return measure_lane(folder, vdd, plot, title=title)
 
 
 def main():
@@ -550,7 +561,7 @@ def main():
         figures |= {"dcc_code": registers["dcc"], "pre_code": registers["pre"], "post_code": registers["post"]}
 
     plot = arguments.plot.format(corner=corner) if arguments.plot else None
-    lane, sent = run_lane(header, netlist, folder, vdd, behavioural, registers, plot)
+    lane, sent = run_lane(header, netlist, folder, vdd, behavioural, registers, plot, corner)
     figures |= lane
     if not arguments.fixed:
         height, width, residual = model_eye(training["long"], sent, folder)
