@@ -2624,6 +2624,27 @@ Fix: the bench passes the logic as a path from the run folder
 (../tx_pattern_cosim.vvp), which has no capitals wherever the project lies,
 and tests/test_modes.py runs the logic from a folder with capitals.
 
+15.13 make lane failed after a good run
+--------------------------------------
+
+Symptom: on a fresh clone with an empty HOME (7bff1f9), ``make lane`` ran
+255 bits with no error at tt (182.9 mV, 0.897 UI) and then ended with
+Error 1. For the 15 minutes of the run it printed nothing, and it wrote its
+eye plot over the committed doc/plots/lane_eye_tt.png (design review
+finding 68).
+
+Cause: the target looked for ``prbs_errors=`` in the summary line that
+signoff sim prints, and signoff cuts that line after a number of figures.
+
+Fix: the target reads the lane's own output in its run folder
+(build/lane_tt/spec/lane/tt/command.log) with benches/lane_summary.py,
+which prints errors and bits first and fails when a figure or the plot is
+missing. The bench prints a timed line as each stage starts and ends, and
+the target shows those lines while it runs. The plot goes to
+build/lane_eye_tt.png with corner, channel, pattern, preset and bits in its
+title. On a fresh clone of 1a1a641 the target took 11.1 minutes (12.6 CPU
+minutes) and ended with 0 errors in 255 bits.
+
 16. Sign-off time
 =================
 

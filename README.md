@@ -201,7 +201,7 @@ Only SIGNOFF PASS is signed off, so the slice is not released.
 
 Two commands set everything up on a fresh machine with the tools below:
 
-    make lane     # training and the lane at the typical corner, writes doc/plots/lane_eye_tt.png
+    make lane     # training and the lane at the typical corner, about 11 minutes, eye plot in build/lane_eye_tt.png
     make test     # pytest, then signoff run on every configuration, then the open items
 
 `make test` is what CI runs (`.ci/run`). In the clean-clone run of
