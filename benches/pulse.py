@@ -47,9 +47,8 @@ SETTLED_FROM  = 0.3e-9      # s, first clock edges through the tap generator
 # Tap generator registers and multiplexer latches start from e = o = 0.
 # Half of them hold while the clock is low at the operating point, where
 # they would otherwise start at 1 and take four clock edges to flush.
-TAPGEN_IC = {node: 0 for node in ["e1mid", "e1", "e2mid", "eb", "o1mid", "o1", "o2mid", "ob",
-                                  "o3mid", "o3", "o4mid", "oc"]}
-TAPGEN_IC |= {node: 1 for node in ["e2midn", "ebn", "o2midn", "obn", "o4midn", "ocn"]}
+TAPGEN_IC = {node: 0 for node in ["emid", "eq", "eb", "omid", "oq", "ob", "ocmid", "ocq", "oc"]}
+TAPGEN_IC |= {node: 1 for node in ["emidn", "eqn", "ebn", "omidn", "oqn", "obn", "ocmidn", "ocqn", "ocn"]}
 TAPGEN_IC |= {f"x{mux}.{latch}": level for mux, level in
               [("pre", 1), ("preb", 0), ("main", 1), ("mainb", 0), ("post", 1), ("postb", 0)]
               for latch in ("held0", "mid1", "held1")}

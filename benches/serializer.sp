@@ -250,7 +250,7 @@ Cpreb  preb  0 3f
 + v(xser.s1_4) v(xser.s1_5) v(xser.s1_6) v(xser.s1_7)
 + v(xser.s2_0) v(xser.s2_1) v(xser.s2_2) v(xser.s2_3)
 + v(e) v(o) v(xtap.en) v(xtap.eb) v(xtap.ebn) v(xtap.ob) v(xtap.obn)
-+ v(xtap.oc) v(xtap.ocn) v(xtap.e1) v(xtap.o1) v(xtap.o3)
++ v(xtap.oc) v(xtap.ocn)
 
 .control
 set noaskquit
@@ -405,7 +405,7 @@ foreach dcc_code 0 $calibrated 127
   let setup_min = 1
   let hold_min  = 1
 
-  foreach hop 1 2 3 4 5 6
+  foreach hop 1 2 3 4 5
     if $hop = 1
       set hopname = stage1
       set nodes = ( d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 )
@@ -439,13 +439,6 @@ foreach dcc_code 0 $calibrated 127
       set nodes = ( xtap.eb xtap.ebn xtap.ob xtap.obn xtap.oc xtap.ocn )
       set riser = clk1500
       set faller = clk1500b
-      let period = 2/3*1e-9
-    end
-    if $hop = 6
-      set hopname = tapgen_fall
-      set nodes = ( xtap.e1 xtap.o1 xtap.o3 )
-      set riser = clk1500b
-      set faller = clk1500
       let period = 2/3*1e-9
     end
 

@@ -14,42 +14,40 @@ XMN1 en  e  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2
 * ----------------------------------------------------------------------------
 * Registers
 * ----------------------------------------------------------------------------
-* e and o are captured on the clk1500 rising edge one full period after the
-* edge that moved them through the first divider and stage 3.
-* Each delay of one period is a rising-edge flip-flop followed by a
-* falling-edge one, so every register hop has half a period of hold and half
-* a period less one clock-to-output delay of setup. A chain of same-edge
-* flip-flops would leave only the clock-to-output delay as hold.
-* The falling-edge flip-flops have a second slave fed through an inverter.
-* Both slaves open on the same edge, so the true and complement outputs
-* move together.
+* Every register is a rising-edge flip-flop, captured by the final
+* multiplexers or the next register on the following rising edge, so no hop
+* depends on the clk1500 duty cycle. Three inverters after each slave hold
+* the outputs for about 0.2 ns after the edge at ff_cold, which is the hold
+* of the hop; a same-edge hop would otherwise have only the slave's delay.
+* Two slaves, one fed through an inverter from the master, open on the same
+* edge, so the true and complement outputs move together.
 
 * e one period back (eb, ebn)
-Xe1m   e      clk1500b clk1500  e1mid  vdd vss tx_tapgen_latch
-Xe1s   e1mid  clk1500  clk1500b e1     vdd vss tx_tapgen_latch
-Xe2m   e1     clk1500  clk1500b e2mid  vdd vss tx_tapgen_latch
-Xe2s   e2mid  clk1500b clk1500  eb     vdd vss tx_tapgen_latch
-Xe2sn  e2midn clk1500b clk1500  ebn    vdd vss tx_tapgen_latch
-XMP2 e2midn e2mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ must settle before the slave opens at ss
-XMN2 e2midn e2mid vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half the PMOS width
+Xem    e      clk1500b clk1500  emid   vdd vss tx_tapgen_latch
+Xes    emid   clk1500  clk1500b eq     vdd vss tx_tapgen_latch
+Xesn   emidn  clk1500  clk1500b eqn    vdd vss tx_tapgen_latch
+XMP2 emidn emid vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ settles while the master is open
+XMN2 emidn emid vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half the PMOS width
+Xed    eq     ebn    vdd vss tx_tapgen_delay
+Xedn   eqn    eb     vdd vss tx_tapgen_delay
 
 * o one period back (ob, obn)
-Xo1m   o      clk1500b clk1500  o1mid  vdd vss tx_tapgen_latch
-Xo1s   o1mid  clk1500  clk1500b o1     vdd vss tx_tapgen_latch
-Xo2m   o1     clk1500  clk1500b o2mid  vdd vss tx_tapgen_latch
-Xo2s   o2mid  clk1500b clk1500  ob     vdd vss tx_tapgen_latch
-Xo2sn  o2midn clk1500b clk1500  obn    vdd vss tx_tapgen_latch
-XMP3 o2midn o2mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ as in the e register
-XMN3 o2midn o2mid vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ as in the e register
+Xom    o      clk1500b clk1500  omid   vdd vss tx_tapgen_latch
+Xos    omid   clk1500  clk1500b oq     vdd vss tx_tapgen_latch
+Xosn   omidn  clk1500  clk1500b oqn    vdd vss tx_tapgen_latch
+XMP3 omidn omid vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ as in the e register
+XMN3 omidn omid vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ as in the e register
+Xod    oq     obn    vdd vss tx_tapgen_delay
+Xodn   oqn    ob     vdd vss tx_tapgen_delay
 
 * o two periods back (oc, ocn)
-Xo3m   ob     clk1500b clk1500  o3mid  vdd vss tx_tapgen_latch
-Xo3s   o3mid  clk1500  clk1500b o3     vdd vss tx_tapgen_latch
-Xo4m   o3     clk1500  clk1500b o4mid  vdd vss tx_tapgen_latch
-Xo4s   o4mid  clk1500b clk1500  oc     vdd vss tx_tapgen_latch
-Xo4sn  o4midn clk1500b clk1500  ocn    vdd vss tx_tapgen_latch
-XMP4 o4midn o4mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ as in the e register
-XMN4 o4midn o4mid vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ as in the e register
+Xocm   ob     clk1500b clk1500  ocmid  vdd vss tx_tapgen_latch
+Xocs   ocmid  clk1500  clk1500b ocq    vdd vss tx_tapgen_latch
+Xocsn  ocmidn clk1500  clk1500b ocqn   vdd vss tx_tapgen_latch
+XMP4 ocmidn ocmid vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ as in the e register
+XMN4 ocmidn ocmid vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ as in the e register
+Xocd   ocq    ocn    vdd vss tx_tapgen_delay
+Xocdn  ocqn   oc     vdd vss tx_tapgen_delay
 
 * ----------------------------------------------------------------------------
 * Final multiplexers
@@ -70,17 +68,20 @@ Xpostb oc  eb  clk1500 clk1500b postb vdd vss tx_tapgen_mux drive=2
 CWe    e    vss 4f   $ 40 um to the e register and the pre multiplexer
 CWen   en   vss 4f   $ 40 um to the preb multiplexer
 CWo    o    vss 3f   $ 30 um to the o register
-CWe1   e1   vss 1f   $ 10 um between flip-flops
-CWo1   o1   vss 1f   $ 10 um between flip-flops
-CWo3   o3   vss 1f   $ 10 um between flip-flops
+CWeq   eq   vss 1f   $ 10 um slave to delay
+CWeqn  eqn  vss 1f   $ 10 um slave to delay
+CWoq   oq   vss 1f   $ 10 um slave to delay
+CWoqn  oqn  vss 1f   $ 10 um slave to delay
+CWocq  ocq  vss 1f   $ 10 um slave to delay
+CWocqn ocqn vss 1f   $ 10 um slave to delay
 CWeb   eb   vss 5f   $ 50 um to two multiplexers
 CWebn  ebn  vss 5f   $ 50 um to two multiplexers
 CWob   ob   vss 6f   $ 60 um to two multiplexers and a register
 CWobn  obn  vss 5f   $ 50 um to two multiplexers
 CWoc   oc   vss 3f   $ 30 um to one multiplexer
 CWocn  ocn  vss 3f   $ 30 um to one multiplexer
-CWclk  clk1500  vss 25f  $ 250 um spine over 33 latches and 12 switches
-CWclkb clk1500b vss 25f  $ 250 um spine over 33 latches and 12 switches
+CWclk  clk1500  vss 25f  $ 250 um spine over 27 latches and 12 switches
+CWclkb clk1500b vss 25f  $ 250 um spine over 27 latches and 12 switches
 
 .ends tx_tapgen
 
@@ -109,6 +110,21 @@ XMN5 x    clkb nfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XMN4 nfb  q    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, only holds x
 
 .ends tx_tapgen_latch
+
+* ============================================================================
+* Register delay, three inverters
+* ============================================================================
+
+.subckt tx_tapgen_delay a y vdd vss
+
+XMP1 a1   a    vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.4  ad=0.365 as=0.365 pd=3.10 ps=3.10  $ long channel sets most of the delay, three times the NMOS for equal edges
+XMN1 a1   a    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum width, long channel
+XMP2 a2   a1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26  $ lighter load than the first stage, shorter channel
+XMN2 a2   a1   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum width, long channel
+XMP3 y    a2   vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ two or three latch inputs and 60 um of wire
+XMN3 y    a2   vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ half the PMOS width
+
+.ends tx_tapgen_delay
 
 * ============================================================================
 * Final multiplexer with inverting output driver
