@@ -14,13 +14,14 @@ XMN1 en  e  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2
 * ----------------------------------------------------------------------------
 * Registers
 * ----------------------------------------------------------------------------
-* Every register is a rising-edge flip-flop, captured by the final
-* multiplexers or the next register on the following rising edge, so no hop
-* depends on the clk1500 duty cycle. Three inverters after each slave hold
-* the outputs for about 0.2 ns after the edge at ff_cold, which is the hold
-* of the hop; a same-edge hop would otherwise have only the slave's delay.
-* Two slaves, one fed through an inverter from the master, open on the same
-* edge, so the true and complement outputs move together.
+* e and o are captured on the clk1500 rising edge one full period after the
+* edge that moved them through the first divider and stage 3.
+* Every register is a rising-edge flip-flop captured one period later, so
+* no hop moves with the clk1500 duty cycle. The delay after each slave holds
+* its output for at least 0.15 ns after the edge at ff_cold; a same-edge hop
+* would otherwise have only the slave's delay as hold.
+* The complement slave takes the master through an inverter, so the true
+* and complement outputs move together.
 
 * e one period back (eb, ebn)
 Xem    e      clk1500b clk1500  emid   vdd vss tx_tapgen_latch
@@ -88,8 +89,8 @@ CWclkb clk1500b vss 25f  $ 250 um spine over 27 latches and 12 switches
 * ============================================================================
 * Register latch, transparent while clk is high
 * ============================================================================
-* Twice the widths of tx_latch, because every register hop gets only half a
-* period less this latch's clock-to-output delay as setup.
+* Twice the widths of tx_latch. The masters keep the load on e and o that
+* the stage 3 hop is timed with, and the clock spine keeps most of its load.
 
 .subckt tx_tapgen_latch d clk clkb q vdd vss
 
