@@ -427,6 +427,43 @@ ss_hot the calibrated code then reads 0.155 ns of setup and 0.349 ns of
 hold, and at tt code 127 0.108 ns of setup (signoff sim serializer at both
 corners on the interpolating corrector, before and after).
 
+5.9 The register hops moved with the clock's duty cycle
+-------------------------------------------------------
+
+Symptom: serializer_setup failed at DCC code 127 at tt, ss_hot and ss_cold
+(0.108, 0.096 and 0.103 ns, clk1500 even-odd difference +140.8, +198.7 and
++202.5 ps) and serializer_order at code 127 at the slow corners (334 and
+329 bits out of place), while the calibrated code and code 0 passed.
+
+Cause: each one-period delay in tx_tapgen was a rising-edge flip-flop
+followed by a falling-edge one, so both register hops were half-period
+hops that moved by half the even-odd difference in opposite directions
+(note 7.13).
+
+Fix: every register is one rising-edge flip-flop (master, slave and a
+second slave behind an inverter, so the true and complement outputs move
+together) followed by three inverters (1.26/0.42 um at L 0.4, 0.84/0.42 um
+at L 0.3, then 2/1 um) that hold the outputs still for at least 0.15 ns
+after the edge at ff_cold. Every register hop is a full period, rising edge
+to rising edge, and the serializer bench's tapgen_fall hop is gone because
+nothing captures on the falling edge. Ports, final multiplexers, latency
+and polarities are unchanged, the block has 374 MOSFETs against 398, and
+its clock load fell by 14 to 16 %. The first cut, two inverters at L 0.5,
+held the outputs 0.50 to 0.60 ns at ss and left tapgen_rise 0.060 ns of
+setup at ss_cold.
+
+In signoff sim serializer at the four corners on the corrector of 7bff1f9,
+every hop keeps at least 0.157 ns of setup and 0.199 ns of hold at codes 0,
+calibrated and 127, and no bit is out of place. An exploratory deck with
+ideal complementary clk1500 sources (not committed) holds every hop's
+margins from -400 to +400 ps of even-odd difference at every corner. The
+bits stay in place from -210 to +210 ps at ss_cold, -250 to +210 ps at
+ss_hot, -300 to +300 ps at tt and -400 to +300 ps at ff_cold. Beyond that
+pre and preb, which leave the final multiplexers 70 to 110 ps ahead of main
+because of their lighter load per unit of drive, are sampled at main's
+delay after they have moved on; that skew was there before and is not
+changed.
+
 6. Predriver
 ============
 
@@ -708,8 +745,8 @@ directions, so both stay at 0.15 ns only for even-odd differences from +41 to
 so at least one end misses by 60 ps or more whatever the corrector does. At
 tt the window is -121 to +155 ps and at ss_cold -76 to +107 ps.
 
-Status: open. Meeting it needs a tap generator about 60 ps faster on each
-half-period hop at ss_hot.
+Status: closed by the rising-edge registers of note 5.9, whose hops no
+longer move with the even-odd difference.
 
 7.14 clk1500b stopped at the lowest codes at ss_cold
 ----------------------------------------------------
