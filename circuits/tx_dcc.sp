@@ -3,91 +3,139 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* One phase: starved node interpolated between the two clocks' rising edges
+* One phase: two interpolating nodes used on alternate periods
 * ----------------------------------------------------------------------------
 
 .subckt tx_dcc_phase in oth early0 early1 early2 early3 early4 early5 early6
 + late0 late1 late2 late3 late4 late5 late6 vbn vcas pulse pulse_b vdd vss
 
-* Both switches turn on two gates after their clocks rise, through the same
-* NOR, so the interpolation runs from edge to edge of the two input clocks.
-* a_on's NOR has its second input tied off to match b_on's load and delay.
+* Each node ramps on every second period, so it has more than a whole period
+* to be restored before its next own edge. The DAC, the cascodes and the
+* dumps are shared; each node has its own switches, sense latch and
+* precharge, and the pulse to the output latch is the NAND of both nodes.
+
 * clock inverters
-XMIN1N  in_b      in        vss       vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                $ drives a_on, the latch and the precharge gate
-XMIN1P  in_b      in        vdd       vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ twice the NMOS
-XMOTH1N oth_b     oth       vss       vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                $ as XMIN1N
-XMOTH1P oth_b     oth       vdd       vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMIN1N  in_b          in            vss           vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ two a_on NORs and two precharge gates
+XMIN1P  in_b          in            vdd           vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ twice the NMOS
+XMOTH1N oth_b         oth           vss           vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ as XMIN1N
+XMOTH1P oth_b         oth           vdd           vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* early enable, own clock high
-XMANA   a_on      in_b      vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ pull-down, only turns the switch off
-XMANB   a_on      vss       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ tied off
-XMAPA   a_on      in_b      a_on_m    vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ series pair as strong as b_on's
-XMAPB   a_on_m    vss       vdd       vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ tied on
-XMAFN   a_off     a_on      vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAFP   a_off     a_on      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Select latch. It flips when the late switch of the node in use turns on,
+* so the waiting node is chosen half a period before the next own edge,
+* while the node in use keeps its late current through its armed latch.
+XMSAN   sel_a         b_on_xa       vss           vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58        $ xa's late start selects xb
+XMSAM   sel_a         sel_b         vss           vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ keepers skewed 1 to 0.6, so the operating point
+XMSAP   sel_a         b_on_xa       sel_p1        vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 16 um of gates in xb's enables
+XMSAQ   sel_p1        sel_b         vdd           vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ lvt keepers regenerate from mid-rail at ss_cold
+XMSBN   sel_b         b_on_xb       vss           vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58        $ xb's late start selects xa
+XMSBM   sel_b         sel_a         vss           vss  sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ selects xa
+XMSBP   sel_b         b_on_xb       sel_p2        vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSBQ   sel_p2        sel_a         vdd           vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CWSELA  sel_a vss 2f
+CWSELB  sel_b vss 2f
 
-* late enable, other clock high and not yet crossed
-XMBNA   b_on      oth_b     vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBNB   b_on      crossed   vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ stops the late current once crossed
-XMBPA   b_on      oth_b     b_on_m    vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ 8 um, a slow edge here bends the steps at the range ends
-XMBPB   b_on_m    crossed   vdd       vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBFN   b_off     b_on      vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBFP   b_off     b_on      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* early enable of xa, own clock high and xa selected
+XMANA   a_on_xa       in_b          vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ pull-down, only turns the switch off
+XMAMA   a_on_xa       sel_b         vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAPA   a_on_xa       in_b          a_m_xa        vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ series pair as strong as b_on's
+XMAQA   a_m_xa        sel_b         vdd           vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ select, still at the own edge
 
-* Crossed latch. Set when x falls through the NAND, held until the own clock
-* is high again and x has been restored. The lvt PMOS puts the sense point
-* near 1 V, where x still falls fast at the slow corners.
-XMC1NA  crossed   x         c1_m      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC1NB  c1_m      crossed_b vss       vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC1PA  crossed   x         vdd       vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ lvt, l 0.35 um is the kit's least
-XMC1PB  crossed   crossed_b vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2NA  crossed_b in_b      c2_m      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2NB  c2_m      crossed   vss       vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2PA  crossed_b in_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2PB  crossed_b crossed   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* late enable of xa, other clock high and xa armed
+XMBNA   b_on_xa       oth_b         vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBMA   b_on_xa       crossed_xa    vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ stops the late current once crossed
+XMBPA   b_on_xa       oth_b         b_m_xa        vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 8 um, a slow edge here bends the range ends
+XMBQA   b_m_xa        crossed_xa    vdd           vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* precharge gate, crossed and own clock low
-XMPNA   pre_b     crossed   p_m       vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPNB   p_m       in_b      vss       vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPPA   pre_b     crossed   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPPB   pre_b     in_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Crossed latch of xa, set when xa falls through the NAND. Its feedback
+* is the precharge gate, so the latch holds while xa is precharged and
+* clears at the own edge that finds xa selected.
+XMCNA   crossed_xa    xa            c_m_xa        vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCMA   c_m_xa        pre_b_xa      vss           vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCPA   crossed_xa    xa            vdd           vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ lvt puts the sense point near 1 V
+XMCQA   crossed_xa    pre_b_xa      vdd           vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Interpolating node. x must cross, be sensed and be restored within the
-* other clock's high time (300 ps for one phase with a 45 % clock), so
-* XMXF starts the restore two stages after the crossing and XMXP holds it.
-XMXP    x         pre_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58                $ holds x at VDD until the own clock rises
-XMXF    x         pulse_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58                $ on while pulse is high, fights the late current for one gate
-XMXN    vdd       crossed   x         vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ lifts x one gate after the latch sets
-XCX x vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9                                                                                 $ the margin: 127 units for the longest half period stay above the sense point
-CWX x vss 2f                                                                                                                     $ x wiring
+* Precharge once crossed, while xa waits or the own clock is low. The
+* second term also restores a node that the operating point left low.
+XMRNA   pre_b_xa      crossed_xa    r_m_xa        vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRMA   r_m_xa        sel_b         vss           vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRLA   r_m_xa        in_b          vss           vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRPA   pre_b_xa      crossed_xa    vdd           vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRQA   pre_b_xa      sel_b         r_p_xa        vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 4 um, clears the latch with a_on's delay
+XMRRA   r_p_xa        in_b          vdd           vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* early current, into x through XMEA before the other clock and XMEB after it
-XMEA    x         a_on      early_s   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ carries at most 127 units
-XMEB    x         b_on      early_s   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMED    vdd       e_off     early_s   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ dump while neither switch is on
-XMEON   e_on      a_off     e_m       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEOM   e_m       b_off     vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEOP   e_on      a_off     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEOQ   e_on      b_off     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEFN   e_off     e_on      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMEFP   e_off     e_on      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMEK    vdd       vcas      early_s   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ clamp, keeps early_s up when the code leaves no current
-XMEC    early_s   vcas      early_c   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ cascode, holds the bit drains still
-CWEARLY early_s vss 0.5f
+* node xa and its switches
+XMXPA   xa            pre_b_xa      vdd           vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 8 um restores in under 200 ps at ss_cold, no booster
+XCXA    xa vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5                                                                            $ 127 units over the longest half period stay above the sense point
+CWXA    xa vss 2f
+XMEAA   xa            a_on_xa       early_s       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ carries at most 128 units
+XMEBA   xa            b_on_xa       early_s       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLSA   xa            b_on_xa       late_s        vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 4 um for up to 687 units
 
-* late current, into x from the other clock's edge until crossed
-XMLS    x         b_on      late_s    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ 4 um for up to 597 units
-XMLD    vdd       b_off     late_s    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ dump while the switch is off
-XMLK    vdd       vcas      late_s    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ clamp
-XMLC    late_s    vcas      late_c    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58                 $ cascode for 597 units
-CWLATE late_s vss 1f
+* early enable of xb, own clock high and xb selected
+XMANB   a_on_xb       in_b          vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ pull-down, only turns the switch off
+XMAMB   a_on_xb       sel_a         vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAPB   a_on_xb       in_b          a_m_xb        vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ series pair as strong as b_on's
+XMAQB   a_m_xb        sel_a         vdd           vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ select, still at the own edge
 
-* Fixed late units. With 470 of them the node carries N = 597 units after the
-* other clock's edge at every code, and a code moves the even-odd difference
-* by about 2 T / N.
-XMOL    late_c    vbn       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=470 mult=470        $ w 1, l 1 um as the DAC units
+* late enable of xb, other clock high and xb armed
+XMBNB   b_on_xb       oth_b         vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBMB   b_on_xb       crossed_xb    vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ stops the late current once crossed
+XMBPB   b_on_xb       oth_b         b_m_xb        vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 8 um, a slow edge here bends the range ends
+XMBQB   b_m_xb        crossed_xb    vdd           vdd  sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* binary current DAC, unit 0.63 uA, L = 1 um for matching and output resistance
+* Crossed latch of xb, set when xb falls through the NAND. Its feedback
+* is the precharge gate, so the latch holds while xb is precharged and
+* clears at the own edge that finds xb selected.
+XMCNB   crossed_xb    xb            c_m_xb        vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCMB   c_m_xb        pre_b_xb      vss           vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCPB   crossed_xb    xb            vdd           vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ lvt puts the sense point near 1 V
+XMCQB   crossed_xb    pre_b_xb      vdd           vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Precharge once crossed, while xb waits or the own clock is low. The
+* second term also restores a node that the operating point left low.
+XMRNB   pre_b_xb      crossed_xb    r_m_xb        vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRMB   r_m_xb        sel_a         vss           vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRLB   r_m_xb        in_b          vss           vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRPB   pre_b_xb      crossed_xb    vdd           vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRQB   pre_b_xb      sel_a         r_p_xb        vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 4 um, clears the latch with a_on's delay
+XMRRB   r_p_xb        in_b          vdd           vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* node xb and its switches
+XMXPB   xb            pre_b_xb      vdd           vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 8 um restores in under 200 ps at ss_cold, no booster
+XCXB    xb vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5                                                                            $ 127 units over the longest half period stay above the sense point
+CWXB    xb vss 2f
+XMEAB   xb            a_on_xb       early_s       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ carries at most 128 units
+XMEBB   xb            b_on_xb       early_s       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLSB   xb            b_on_xb       late_s        vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 4 um for up to 687 units
+
+* early dump while no switch of either node is on
+XMEON1  e_off         a_on_xa       vss           vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEON2  e_off         b_on_xa       vss           vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEON3  e_off         a_on_xb       vss           vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEON4  e_off         b_on_xb       vss           vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEOP1  e_off         a_on_xa       e_p1          vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ four in series, only the dump's turn-on waits on them
+XMEOP2  e_p1          b_on_xa       e_p2          vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEOP3  e_p2          a_on_xb       e_p3          vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEOP4  e_p3          b_on_xb       vdd           vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMED    vdd           e_off         early_s       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEK    vdd           vcas          early_s       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ clamp, keeps early_s up when the code leaves no current
+XMEC    early_s       vcas          early_c       vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ cascode, holds the bit drains still
+CWEARLY early_s vss 1f
+
+* Late dump while the other clock is low. Once the node has crossed the
+* late current rests on the clamp until the other clock falls.
+XMLD    vdd           oth_b         late_s        vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLK    vdd           vcas          late_s        vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ clamp
+XMLC    late_s        vcas          late_c        vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ cascode for 687 units
+CWLATE  late_s vss 2f
+
+* Fixed units. With 559 late and one early a node carries N = 687 units
+* after the other clock's edge at every code, and a code moves the even-odd
+* difference by about 2 T / N.
+XMOL    late_c        vbn           vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=559 mult=559 $ w 1, l 1 um as the DAC units
+XMOE    early_c       vbn           vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ one unit always early, so code 0 is no special case
+
+* binary current DAC, unit 0.8 uA, L = 1 um for matching and output resistance
 XMB0    bit0      vbn       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB1    bit1      vbn       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 XMB2    bit2      vbn       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
@@ -112,11 +160,15 @@ XMSL4   late_c    late4     bit4      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMSL5   late_c    late5     bit5      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
 XMSL6   late_c    late6     bit6      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
 
-* pulse, high while x is below the inverter threshold
-XMS1N   pulse     x         vss       vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ drives the latch NMOS and XMS2
-XMS1P   pulse     x         vdd       vdd  sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2N   pulse_b   pulse     vss       vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ drives the latch PMOS and XMXF
-XMS2P   pulse_b   pulse     vdd       vdd  sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pulse, high while the node in use is below the NAND threshold
+XMS1N   pulse         xa            s_m1          vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ two stacks in opposite order, so xa and xb
+XMS1M   s_m1          xb            vss           vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ see the same NAND
+XMS1K   pulse         xb            s_m2          vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS1L   s_m2          xa            vss           vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS1P   pulse         xa            vdd           vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ drives the latch NMOS and XMS2
+XMS1Q   pulse         xb            vdd           vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2N   pulse_b       pulse         vss           vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ drives the latch PMOS
+XMS2P   pulse_b       pulse         vdd           vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tx_dcc_phase
 
 * ----------------------------------------------------------------------------
@@ -128,12 +180,13 @@ XMS2P   pulse_b   pulse     vdd       vdd  sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 
 * bias from the ibias sink; vbn carries the unit current of the interpolators
 XMBD ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBM vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 20 uA into 32 units gives the 0.63 uA unit
-XMBN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
+* 20 uA into 25 units gives the 0.8 uA unit
+XMBN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25 mult=25
 XMBC vcas ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBK vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* decoupling, keeps the clock ripple on both bias lines under a few mV
-XCVCAS vcas vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* Decoupling. vcas carries the cascodes of both phases, whose switching kicked
+* it by tens of mV on 50 fF and bent the gain; 1.5 pF holds it to a few mV.
+XCVCAS vcas vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCVBN vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 CWVBN vbn vss 5f
 CWVCAS vcas vss 3f
