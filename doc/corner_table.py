@@ -26,6 +26,8 @@ SOURCES = {
     "startup":    "schematic",
     "window":     "schematic",
     "dcc":        "schematic",
+    "dcc_duty":   "schematic",
+    "dcc_match":  "schematic",
     "logic":      "RTL (Icarus)",
     "flow":       "routed logic (OpenROAD)",
 }

@@ -930,6 +930,64 @@ it makes the plant settle more slowly after a code jump (note 10.6). The
 reviewer's crossed corners, ripple and mismatch runs (findings 57 to 65)
 are not met by this form.
 
+7.20 One interpolating node a phase had no time to be restored
+--------------------------------------------------------------
+
+Symptom: with a 45 % clock the logic balanced the corrector of note 7.19 at
+codes 53, 25, 15 and 48 at tt, ss_hot, ss_cold and ff_cold, 38 codes apart,
+and code 127 then sat 140 to 203 ps of even-odd difference above the
+balance (design review findings 56 and 66).
+
+Cause: a node must cross, be sensed and be restored between the other
+clock's rising edge and its own next one, which is the other phase's half
+period, 300 ps for one cell with a 55 % or 45 % clock. The crossing alone
+can come 100 ps after the other clock's edge, so the node was restored
+after its own edge and every ramp started from a level the period before
+had left.
+
+Fix: two interpolating nodes a phase (xa and xb) used on alternate
+periods, so each node has more than a whole period to be restored. Each
+node has its own MIM (5.5 by 5.5 um, since 127 units over the longest half
+period must stay above the sense point), an 8 um precharge PMOS, its own
+early and late switches, enables and crossed latch; the DAC, cascodes and
+dumps are shared, and the pulse to the output latch is the NAND of both
+nodes. A select latch with lvt keepers is flipped by the late enable of
+the node in use, half a period before the next own edge. vcas sits on
+about 1.5 pF of MIM, which takes its ripple from 24 to 42 mV down to 2 to
+4 mV (finding 59). N is 687 units of 0.8 uA: 559 fixed late units, one early
+unit that is always on (without it code 0 passed no early current and the
+step from 0 to 1 was 4.7 ps at tt and 9.4 ps at ss_hot) and the 127 code
+units. The cell has 293 MOSFET instances.
+
+Failures on the way, in order: a select latch flipped by the node's own
+crossing changed 190 to 220 ps after the other clock's edge, too late for
+the next own edge, so one node was used every period; the late current
+started 105 ps after the other edge until its dump was gated by the other
+clock rather than one stage after the enable; a node left low and selected
+by the operating point was never precharged until the precharge gate took
+an own-clock-low term; the pulse NAND's series NMOS were too weak and the
+reset pulse peaked at 0.87 V, so clk1500 ran at half rate; xa and xb crossed
+4 to 5 ps apart and the even-odd difference alternated by 23 ps until the
+NAND took two stacks in opposite order; and the select latch's operating
+point sat at 0.8 V, which left the n cell silent for 2.4 ns at ss_cold until
+its keepers were made lvt. Some codes still drop or stretch a period in the
+first nanoseconds, so the clock decks read the even-odd difference from
+3.5 ns.
+
+Result (signoff sim clock, dcc_duty, dcc_match and startup on the netlist
+of 586e797): range 128.9 and 124.1 ps at tt, 119.4 and 116.4 ps at ss_hot,
+140.3 and 143.0 ps at ss_cold and 126.9 and 124.8 ps at ff_cold; largest
+step 2.23, 2.17, 4.23 (codes 125 to 126) and 2.02 ps; restore margin with a
+55 % clock 467, 301, 310 and 574 ps; even-odd difference at code 64 with a
+50 % clock +1.7, +12.6, -3.1 and -7.1 ps; no period lost in the carry steps;
+clk187 from reset at every code and corner. The 45 % clock balances at
+codes 29, 21, 31 and 37, 16 codes apart against 38. A 55 % clock balances
+at 97 and 101 at tt and ss_cold, but a 40 % clock does not balance inside
+the range (code 0 reads +11.1 and +0.2 ps), because the even-odd difference
+at code 64 moves by 139 ps from 50 to 40 % against the 108 ps that
+2T (1 - 129/N) gives. Under the kit's mismatch at tt (8 samples) the
+ranges hold and the step at 63/64 reaches 4.77 ps in one sample.
+
 8. Lane at the slow corner
 ==========================
 
