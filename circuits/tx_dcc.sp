@@ -179,9 +179,12 @@ XMS2P   pulse_b       pulse         vdd           vdd  sky130_fd_pr__pfet_01v8 w
 
 * bias from the ibias sink; vbn carries the unit current of the interpolators
 XMBD ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBM vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 20 uA into 25 units gives the 0.8 uA unit
-XMBN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25 mult=25
+XMBM vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
+* 160 uA into 200 units gives the 0.8 uA unit. vbn carries about 12 pF of
+* unit gates and settles below its operating point, so a 20 uA diode left
+* the delay drifting by 34 ps over the first 60 ns at ss_cold; eight times
+* the current settles it within 20 ns.
+XMBN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=200 mult=200
 XMBC vcas ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBK vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Decoupling. vcas carries the cascodes of both phases, whose switching kicked
