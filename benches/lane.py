@@ -54,8 +54,10 @@ PAD_MARGIN = 0.1e-9
 # Register values of runs that skip training (behavioural swap runs and
 # --fixed). Sign-off runs take the DCC code from the logic's calibration of
 # the corner's plant and the taps from the model's search. The fixed DCC
-# code is the reset code, within a few codes of balance at every corner.
-DCC_CODE = 64
+# code is near the balance of the 45 % bench clock, which the clock bench
+# finds between codes 21 (ss_hot) and 37 (ff_cold); it leaves up to about
+# 20 ps of even-odd difference there.
+DCC_CODE = 30
 POST_CODE = 15
 PRE_CODE = 3
 SWING_CODE = 4

@@ -988,6 +988,27 @@ at code 64 moves by 139 ps from 50 to 40 % against the 108 ps that
 2T (1 - 129/N) gives. Under the kit's mismatch at tt (8 samples) the
 ranges hold and the step at 63/64 reaches 4.77 ps in one sample.
 
+7.21 The corrector's delay drifted for 60 ns after start-up
+---------------------------------------------------------
+
+Symptom: the first lane at ss_cold on the two-node corrector ran 255 bits
+with no error, but its far-end eye was 0.806 UI wide against the model's
+0.912 UI (13.1 % apart, 0.5 % before), and the pad crossings drifted late
+by about 27 ps from 20 to 85 ns with no pattern of 2, 4 or 16 UI.
+
+Cause: vbn, the gate line of every DAC and fixed unit (about 12 pF of
+gates), settles about 9 mV below its operating point once the clock runs,
+and its 20 uA diode gave it a time constant of tens of nanoseconds. An
+exploratory deck of the clock path at ss_cold (code 64, 60 ns) put the
+clk1500 delay at 266.5 ps at 5 ns, 281.0 ps at 20 ns and 300.6 ps at 58 ns
+with vbn moving from 0.729 to 0.721 V. vcas moved by less than 1 mV. The
+clock benches read two periods from 3.5 ns and did not see it.
+
+Fix: vbn from 160 uA into 200 units (the same 0.8 uA unit). In the same
+deck the delay reads 291.1, 302.9 and 307.3 ps at 5, 10 and 20 ns and
+307.8 ps at 58 ns; 80 uA into 100 units settled by 30 ns. It costs
+0.25 mW.
+
 8. Lane at the slow corner
 ==========================
 

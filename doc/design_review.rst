@@ -875,3 +875,156 @@ the fixes below are open unless the column says otherwise.
      - Step 126 to 127 is 0.19 ps against about 1.5 ps nearby.
      - minor
      - Open, with finding 56.
+
+10. Record findings 66 to 70
+============================
+
+The plan's review of the group-cell core, the out-of-sample model and the
+interpolating corrector (findings 66 to 70 of the plan's record) was made
+by one reviewer with no part in the slice, with runs of their own. The
+table gives what was done here and the run or test that covers each. The
+clean-clone run is the ``.ci/run`` recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 40 32
+
+   * - #
+     - Finding
+     - Done here
+     - Covered by
+   * - 66
+     - The corrector's own offset spent its range
+     - Two interpolating nodes a phase used on alternate periods, so every
+       node is restored a period ahead of its next use (design note 7.20).
+       The 45 % clock balances within 16 codes over the corners, against 38.
+     - clock bench rows dcc_restore_margin (55 % clock, codes 0, 64 and
+       127) and dcc_offset (code 64, 50 % clock) at every corner;
+       serializer rows at codes 0, calibrated and 127
+   * - 67
+     - The corrector under mismatch
+     - A deck of its own (benches/dcc_match.sp) with 8 fixed samples at
+       tt. The thermometer-coded top bits and larger units were built and
+       simulated in three recorded attempts and not kept, because they
+       broke the step and start-up at ss_cold
+       (doc/attempts/dcc_match_step_max_1.txt to _3.txt). Open.
+     - rows dcc_match_range_low, dcc_match_range_high, dcc_match_step_min
+       and dcc_match_step_max; dcc_match_step_max is on signoff/pending
+   * - 68
+     - The main command failed after a good run
+     - The target reads the lane's own output and prints errors and bits
+       first, shows the bench's progress and writes its plot under build/
+       (design note 15.13).
+     - tests/test_lane_summary.py; ``make lane`` on a fresh clone of
+       1a1a641 (0 errors in 255 bits, 11.1 minutes)
+   * - 69
+     - The input duty window at ss_cold was 43 to 57 %
+     - A deck of its own (benches/dcc_duty.sp) finds the balance code for
+       40, 45, 50 and 55 % clocks at tt and ss_cold. 45 to 55 % balance
+       inside the range; 40 % does not (design note 7.20). A lower N met
+       the 40 % clock in a recorded attempt and broke start-up at ss_cold
+       code 127 and the step (doc/attempts/dcc_step_8.txt). Open.
+     - rows dcc_balance_code_min and dcc_balance_code_max at tt and
+       ss_cold; dcc_balance_code_min is on signoff/pending
+   * - 70
+     - A comment said that code 64 is near balance at every corner
+     - The comment of the fixed code in benches/lane.py gives the balance
+       of the 45 % clock at each corner and what code 64 leaves.
+     - read in benches/lane.py; the runs without training are outside CI
+
+11. Review of the two-node corrector
+====================================
+
+Before the two-node corrector (design note 7.20) was integrated, one
+reviewer with no part in it saw the specification, the plan's section on
+duty-cycle correction, findings 56 to 65, the netlists of tx_clkbuf,
+tx_dcc and tx_clkdist and a description of the design with the designer's
+figures. The reviewer ran ngspice decks of their own on the kit's models:
+range and steps at the four corners and at ss, 1.89 V, -40 C and sf and
+fs at 1.71 V, -40 C; start-up from the operating point with either first
+edge at tt, ss_cold, ff_cold and the crossed corners; the restore budget
+with 55 and 60 % clocks; the 40 % clock at codes 0 and 8; the kit's
+threshold mismatch in 8 seeds at tt on codes 0, 63, 64 and 127; a clock
+held high for 5.85 ns; and one-code steps across 63 and 64. Supply steps,
+the dividers, the serializer and runs longer than 11 ns were not run. The
+reviewer found range, steps, restore budget (407 ps least in steady state
+with a 55 % clock) and the offset at code 64 with a 50 % clock (0.9 to
+1.1 ps at eight corners) sound. The corrector was integrated as reviewed,
+with the bias of note 7.21; the fixes below are open unless the column
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 36 8 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+   * - 71
+     - No clock for up to 8 periods after start-up at sf and -40 C
+     - sf, 1.71 V, -40 C, code 127, 45 % clock: the operating point leaves
+       the n cell's nodes at 0.84 V and its select at 0.81 V, and clk1500
+       stays high from 0 to 5.75 ns; first edge at 3.75 ns at code 120 and
+       2.47 ns at code 0.
+     - serious
+     - Open. A defined state at reset (all nodes precharged, both selects
+       set); the startup bench at the crossed corners covers it.
+   * - 72
+     - The output latch starts metastable at ff_cold
+     - ff_cold, falling first edge, code 0: c15_p and c15_n at 0.89 V, both
+       clocks at 1.38 V until 0.43 ns, then slivers of 61 and 11 ps and a
+       first high UI of 577 ps.
+     - moderate
+     - Open, with finding 71.
+   * - 73
+     - A 40 % clock has no balance code
+     - Code 0 reads +10.9 ps at tt and +4.0 ps at ss_cold, so the balance
+       lies below code 0.
+     - serious
+     - Open. More gain (N near 560) was tried as N = 539 and broke
+       start-up and the step at ss_cold (doc/attempts/dcc_step_8.txt).
+   * - 74
+     - The two nodes alternate
+     - The even-odd difference alternates from period to period by 5.0 ps
+       at ff_cold code 0, 8.1 ps at ss_cold code 0 with a 60 % clock and up
+       to 6.93 ps in a mismatch seed at tt. The detector averages it away
+       and the code cannot remove it.
+     - moderate
+     - Open. Match the two nodes' sense paths; the lane's UI skew row
+       carries what reaches the pads.
+   * - 75
+     - After a clock held high the node in use is reused early
+     - Clock held high for 5.85 ns: restore margin 134 ps at tt code 64 and
+       66 ps at ss_cold code 127 at the restart, one output edge during the
+       stop.
+     - moderate
+     - Open. Precharge a node whose own clock is low and whose late switch
+       is off, and flip the select on a missing late start.
+   * - 76
+     - A step across 63 and 64 disturbs three periods
+     - tt: low UI 289 against 299 ps at the step, high UI 377 against
+       369 ps two periods later, settled by the fourth.
+     - minor
+     - Open. The calibration changes the code with the driver in idle.
+   * - 77
+     - The 63/64 step breaks 3 ps under mismatch
+     - tt, 8 threshold-mismatch seeds: 0.11 to 3.04 ps at 63/64.
+     - serious
+     - Open, as finding 67.
+   * - 78
+     - Slow settling at the range ends
+     - ss_cold code 127: 174.3 ps in the first period, 205.3 ps at 2.5 ns,
+       210.1 ps at 7.1 ns.
+     - minor
+     - vbn carries about 12 pF of unit gates and settled over tens of
+       nanoseconds; it now runs from 160 uA (design note 7.21).
+   * - 79
+     - The designer's figures did not reproduce
+     - ss_cold step 125/126 4.23 against 2.12 ps, ss_hot code 64 at 50 %
+       +12.60 against +0.92 ps.
+     - minor
+     - The project's clock bench reads two periods from 3.5 ns, the
+       reviewer from 4.6 ns, and vbn was still settling (finding 78). The
+       figures of record are the clean-clone run's.
