@@ -55,12 +55,39 @@ Xocdn  ocqn   oc     vdd vss tx_tapgen_delay
 * ----------------------------------------------------------------------------
 
 * The output driver inverts, so every multiplexer takes the complement data.
-Xpre   obn en  clk1500 clk1500b pre   vdd vss tx_tapgen_mux drive=1
-Xpreb  ob  e   clk1500 clk1500b preb  vdd vss tx_tapgen_mux drive=1
-Xmain  ebn obn clk1500 clk1500b main  vdd vss tx_tapgen_mux drive=5
-Xmainb eb  ob  clk1500 clk1500b mainb vdd vss tx_tapgen_mux drive=5
-Xpost  ocn ebn clk1500 clk1500b post  vdd vss tx_tapgen_mux drive=2
-Xpostb oc  eb  clk1500 clk1500b postb vdd vss tx_tapgen_mux drive=2
+Xpre   obn en  clk1500 clk1500b pre   pre_selb   vdd vss tx_tapgen_mux drive=1
+Xpreb  ob  e   clk1500 clk1500b preb  preb_selb  vdd vss tx_tapgen_mux drive=1
+Xmain  ebn obn clk1500 clk1500b main  main_selb  vdd vss tx_tapgen_mux drive=5
+Xmainb eb  ob  clk1500 clk1500b mainb mainb_selb vdd vss tx_tapgen_mux drive=5
+Xpost  ocn ebn clk1500 clk1500b post  post_selb  vdd vss tx_tapgen_mux drive=2
+Xpostb oc  eb  clk1500 clk1500b postb postb_selb vdd vss tx_tapgen_mux drive=2
+
+* ----------------------------------------------------------------------------
+* Output timing loads
+* ----------------------------------------------------------------------------
+* The middle stage of a multiplexer grows with its drive, so the first
+* driver stage of main carries five times the gate load of pre's. Spare
+* middle stages on the lighter multiplexers bring their first stage to
+* main's load, and small gate loads on the outputs take up the rest of the
+* difference, so all six outputs leave within a few ps of each other.
+
+XMP9  pre_spare   pre_selb   vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ four spare middle-stage units, main has five and pre one
+XMN9  pre_spare   pre_selb   vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ half the PMOS width
+XMP10 preb_spare  preb_selb  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ as on pre
+XMN10 preb_spare  preb_selb  vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ as on pre
+XMP11 post_spare  post_selb  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3  $ three spare middle-stage units, post has two
+XMN11 post_spare  post_selb  vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3  $ half the PMOS width
+XMP12 postb_spare postb_selb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3  $ as on post
+XMN12 postb_spare postb_selb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3  $ as on post
+
+XMN5 vss pre   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 3 fF, sets pre against main at tt
+XMP5 vdd pre   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ twice the NMOS, as a predriver input
+XMN6 vss preb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as on pre
+XMP6 vdd preb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ as on pre
+XMN7 vss post  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 3 fF, as on pre
+XMP7 vdd post  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ twice the NMOS, as a predriver input
+XMN8 vss postb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as on post
+XMP8 vdd postb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ as on post
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -136,7 +163,7 @@ XMN3 y    a2   vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  p
 * preb those of the pre ladder (about 25 fF). The predrivers' inputs grow with
 * the drawn core's gate lines.
 
-.subckt tx_tapgen_mux d0 d1 clk clkb q vdd vss drive=1
+.subckt tx_tapgen_mux d0 d1 clk clkb q selb vdd vss drive=1
 
 * d0 held while clk is high, d1 through a flip-flop
 Xhold0   d0    clkb clk  held0  vdd vss tx_latch
