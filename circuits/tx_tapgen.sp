@@ -162,6 +162,8 @@ XMN3 y    a2   vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  p
 * post and postb the tap inputs of the post ladder (about 75 fF), pre and
 * preb those of the pre ladder (about 25 fF). The predrivers' inputs grow with
 * the drawn core's gate lines.
+* selb comes out so that the lighter multiplexers can carry spare middle
+* stages and match main's delay.
 
 .subckt tx_tapgen_mux d0 d1 clk clkb q selb vdd vss drive=1
 
