@@ -464,6 +464,36 @@ because of their lighter load per unit of drive, are sampled at main's
 delay after they have moved on; that skew was there before and is not
 changed.
 
+5.10 pre and post left the tap generator up to 98 ps ahead of main
+-----------------------------------------------------------------
+
+Symptom: on an exploratory deck with ideal clk1500 sources (not committed),
+pre and preb crossed mid-rail 63 to 98 ps and post and postb 34 to 68 ps
+ahead of main at the four corners, and beyond +-210 ps of even-odd
+difference at ss_cold the order check found pre and preb already moved on
+at main's sampling point (note 5.9). The same skew reaches the predrivers,
+so the pre- and post-cursor taps switched ahead of the main tap.
+
+Cause: the middle stage of each multiplexer's output driver grows with its
+drive, but the stage before it is the same in every multiplexer, so main's
+first stage carried about five times the load of pre's and two and a half
+times that of post's. Output load alone could not close it: 2 and 3 um
+gate loads on pre took the skew at tt from -77 only to -57 and -48 ps.
+
+Fix: tx_tapgen_mux brings out its selb node, and pre and preb each get a
+spare middle stage of four units (2/1 um, m=4), post and postb one of
+three, so every first stage sees main's load; a 0.42/0.84 um gate load at
+L 0.5 on each of the four outputs takes up the rest. The spare stages
+drive nothing. pre, preb, post and postb now cross within 5 ps of main at
+every corner, main's own delay is unchanged (217.2 ps rising and 226.1 ps
+falling at tt), and the block has 390 MOSFETs. With ideal clocks every
+bit is in place from -280 to +280 ps at tt, ss_cold and ff_cold; at ss_hot
+4 and 28 bits are out of place at -280 and +280 ps, cause not found. In
+signoff sim serializer at the four corners on the two-node corrector
+(21ac556) every hop keeps at least 0.159 ns of setup and 0.198 ns of hold
+at codes 0, calibrated and 127, with clk1500 even-odd differences from
+-79.3 to +258.8 ps, and no bit is out of place.
+
 6. Predriver
 ============
 
