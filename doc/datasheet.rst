@@ -150,7 +150,10 @@ of their own. The ports of tx_lane are listed in the next table.
 The dividers toggle on the rising edge of their input. Stages 1 and 2 sample
 on the falling edge of their clock, half a period after the edge that moved
 their inputs, and stage 3 samples on the rising edge of clk750. The tap
-generator captures stage 3 a full clk1500 period after launch. A word
+generator captures stage 3 a full clk1500 period after launch, and every
+register inside it is a rising-edge flip-flop followed by three inverters,
+so no register hop moves with the clk1500 duty cycle. pre, post and main
+leave its final multiplexers within 5 ps of each other. A word
 launched on clk187 rising shows its bit 0 on main 20 UI after the clk1500
 edge that made that clk187 edge (6.1 ns at tt). The TSPC stages have no
 reset, so the word framing is fixed only to within the divider phase, and a
@@ -416,84 +419,47 @@ sink nodes, 1186 fF and 10.91 dB.
 ==============================================
 
 The corrector interpolates in each phase between the rising edges of the
-two input clocks. Each phase cell has an interpolating node x (a 3.9 by
-3.9 um MIM and its devices) that is precharged to VDD. From the rising edge
-of its own clock (A) x is discharged by the code current alone, 0 to 127
-units of 0.63 uA from a 7-bit binary DAC. At the rising edge of the other
-clock (B) 470 fixed units and the rest of the DAC join it, so after B the
-node carries N = 597 units at every code, and x crosses the sense point at::
+two input clocks. From the rising edge of its own clock (A) an interpolating
+node, precharged to VDD, is discharged by the code current alone: the code's
+units of 0.8 uA from a 7-bit binary DAC and one unit that is always on. At
+the rising edge of the other clock (B) 559 fixed units and the rest of the
+DAC join it, so after B the node carries N = 687 units at every code, and
+it crosses the sense point at::
 
-    t_x = t_B + (C dV - code u t_B) / (N u)
+    t_x = t_B + (C dV - (code + 1) u t_B) / (N u)
 
 where t_B is the time from A to B. A code moves the cell's edge by t_B / N.
-The p cell's pulse sets and the n cell's pulse resets an output latch, each
-pulse pulling one output down and the other up at once, and the two cells'
-t_B add up to the clock period T, so a code moves the even-odd difference of
-clk1500 by about 2 T / N (2.2 ps), a current ratio times the period. No
-reference has to settle, and the first clock edge after the operating point
-arms both cells. The code puts more current ahead of B in the p cell and
-less in the n cell, which lengthens the high time of c15_p.
+The p cell's pulse sets and the n cell's pulse resets an output latch, and
+the two cells' t_B add up to the clock period T, so a code moves the
+even-odd difference of clk1500 by about 2 T / N (1.9 ps), a current ratio
+times the period, with no reference to settle. A higher code lengthens the
+high time of c15_p.
 
-The node has to cross, be sensed and be restored within the other clock's
-high time (300 ps for the n cell with a 45 % clock). A NAND with an lvt PMOS
-on x sets a latch that stops the late current and turns on the precharge,
-and a second PMOS starts the restore two stages after the crossing. At every
-corner the restore still ends after the cell's own next edge (design review
-finding 56), so each period starts from a level that the one before left.
-That puts the balance below the reset code and the even-odd difference at
-code 64 at +25 ps at tt and +95 ps at ss_hot. A ramp mirrored from ibias, two
-switched-capacitor references and a first cut of this form are described in
-design notes 7.9 to 7.18, and this one in note 7.19.
+Each cell has two interpolating nodes (xa and xb, each a 5.5 by 5.5 um MIM
+and its switches, enables, sense latch and precharge) that are used on
+alternate periods. A select latch flips when the late current of the node
+in use starts, half a period before the next own edge, so a node crosses,
+is sensed and then has more than a whole period to be restored before it is
+used again. The DAC, its cascodes and dumps are shared. vbn runs from
+160 uA into 200 units and vcas sits on about 1.5 pF, so the bias settles
+within 20 ns of the operating point and carries a few mV of clock ripple.
+The forms before this one are described in design notes 7.9 to 7.19, this
+one in notes 7.20 and 7.21.
 
-The clock bench gives the range and step below at each corner, with a 45 %
-1.5 GHz input clock, and the lane's calibrated code (release run on a
-clean clone of commit 754b81f).
+The clock bench gives the range, step, restore margin and offset below at
+each corner, the range and step with a 45 % 1.5 GHz input clock, the
+restore margin with a 55 % clock at codes 0, 64 and 127, and the offset at
+code 64 with a 50 % clock (SEE_RUN).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+SEE_TABLE
 
-   * - Corner
-     - Range low (ps)
-     - Range high (ps)
-     - Largest step (ps)
-     - Even-odd at code 64 (ps)
-     - Zero even-odd at code
-     - Lane's code
-   * - tt
-     - 91.75
-     - 120.02
-     - 2.00
-     - +25.4
-     - 50
-     - 53
-   * - ss_hot
-     - 120.93
-     - 103.55
-     - 1.96
-     - +94.8
-     - 15
-     - 25
-   * - ss_cold
-     - 106.14
-     - 109.40
-     - 2.64
-     - +82.0
-     - 14
-     - 15
-   * - ff_cold
-     - 117.01
-     - 90.26
-     - 2.09
-     - +24.3
-     - 50
-     - 48
+The limits are 90 ps each way from code 64, 3 ps a step, 100 ps of restore
+margin and +-20 ps of offset. The step misses 3 ps at ss_cold at the top of
+the range, where the last codes are still settling in the bench's window.
+No clk1500 period is lost when the code steps across 31/32, 63/64 and
+95/96 with 150 ps of skew between its bits, at any corner.
 
-The limits are 90 ps each way from code 64 and 3 ps a step. No clk1500
-period is lost when the code steps across 31/32, 63/64 and 95/96 with
-150 ps of skew between its bits, at any corner. The lane's code at ss_cold
-leaves 15 codes, about 26 ps of skew at main, below the balance, so the
-calibration has little room there for a skew of the opposite sign.
+SEE_DUTY
 
 The code reaches the steering pairs through a register inside tx_dcc, seven
 latches transparent while clk187 is low and holding while it is high. The

@@ -3743,3 +3743,25 @@ which the 50 ps largest step gives the latency crossing (with a 5 ps step
 step (0.76648 dB) come from the same samples as before. A sample takes about
 18 CPU seconds against 31. The driver bench keeps its whole stimulus with
 idle for the rows it judges at both temperatures.
+
+16.23 The serializer and the clock bench started last
+-----------------------------------------------------
+
+Symptom: in a clean-clone run of 7bff1f9 on a machine about 2.2 times
+slower than usual, the serializer and clock benches started 28 to 31
+minutes into the run, and the serializer ended it.
+
+Cause: signoff queues the runs of every row in the order of the rows, the
+locked rows first, and the rows of the project's own came in the order in
+which they were written, with the serializer after the clock and before
+the short benches only by chance.
+
+Fix: the project's rows are ordered by the length of their decks: the
+serializer, the clock path, the corrector's mismatch samples and its duty
+window, then startup and the rest. The locked rows keep their order.
+In the clean-clone run of 21ac556 the benches took 28.3 minutes and the
+planted faults 5.6, 34.7 minutes for the whole of .ci/run and 199.3 CPU
+minutes, with three one-core runs of make crossed beside it for its last
+22 minutes. The two-node corrector's decks are longer (note 7.20), so the
+clock bench took 45.1 run minutes over its four corners against 20.9 in
+the run of 39ea942, and dcc_match 17.0 and dcc_duty 3.8 more.
