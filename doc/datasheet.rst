@@ -1613,7 +1613,7 @@ give them.
 The runs of 2026-12-20 on the tree of commit d394f75 gave the window, dcc,
 driver_ac and driver results below (44 runs in all), at all eight crossings;
 startup, serializer and clock, which run at the first six, were run again on
-the interpolating corrector. Five of the
+the two-node corrector. Five of the
 driver_ac runs were made again from commit 275389e after an edit of the deck
 in the working tree had stopped them (design note 15.1), and their figures
 are from that commit's deck.
@@ -1636,31 +1636,25 @@ are from that commit's deck.
      - every row met. Swing 0.702 Vppd at fs_cold_rclow (limit 0.6 Vppd), CM shift 15.9 mV
        and excursion 12.5 mV at ss_hot_rclow
    * - startup
-     - on the interpolating corrector (``make crossed CROSSED_BENCHES="clock
-       serializer startup"`` on the tree of commit a0c39bf, 2026-12-22):
-       clk187 at 5.333 ns at codes 64, 0 and 127 at all six crossings, at
-       ss_cold_high too, where the corrector before gave no clk187 edge
+     - on the two-node corrector and the rising-edge tap generator (``make
+       crossed CROSSED_BENCHES="clock serializer startup"`` on the tree of
+       commit 21ac556, 2026-12-22): clk187 at 5.334 to 5.340 ns at codes
+       64, 0 and 127 at all six crossings
    * - serializer
-     - same run: met at the calibrated code at all six crossings (codes 25 to
-       59, least setup 0.157 ns at ss_hot_rclow, least hold 0.200 ns at
-       ff_cold_rchigh, no bit out of place) and at code 0 at all six (least
-       setup 0.156 ns at ss_hot_rclow). At code 127 setup misses at
-       ff_hot_low (0.146 ns), ss_hot_rclow (0.106 ns, 333 bits out of place),
-       ff_cold_rchigh (0.142 ns), sf_hot (0.127 ns) and fs_cold (0.148 ns),
-       and is met at ss_cold_high (0.154 ns)
+     - same run: met at codes 0, calibrated (25 to 30) and 127 at all six
+       crossings, with clk1500 even-odd differences from -81.1 to
+       +222.6 ps; least setup 0.158 ns at ss_hot_rclow, least hold 0.199 ns
+       at ff_cold_rchigh, no bit out of place
    * - clock
-     - same run: no clk1500 period lost in the carry steps at any crossing;
-       largest step 1.59 to 2.60 ps everywhere. The range is met at ff_hot_low,
-       ss_hot_rclow, sf_hot and fs_cold (at least 105.0 ps) and misses at
-       ss_cold_high (range high 85.27 ps) and ff_cold_rchigh (84.85 and
-       82.10 ps), against 90 ps
+     - same run: every row met at every crossing. Range at least 110.0 ps
+       each way (ss_hot_rclow), largest step 2.01 to 2.92 ps (fs_cold),
+       restore margin with a 55 % clock at least 336 ps, even-odd difference
+       at code 64 with a 50 % clock -8.0 to +12.7 ps, no clk1500 period lost
+       in the carry steps. The 45 % clock balances at codes 20 to 36
 
-The failures at the crossings are the serializer rows at code 127, which
-are open at the locked corners too, and the corrector's range at the
-crossings of high supply and low temperature, which design review finding
-57 found first. The balance of the corrector lies below reset, so code 127
-sits 76 to 189 ps of even-odd difference above it and the tap generator's
-rising-phase hop loses its setup there (design note 7.13).
+Nothing fails at the six crossings that were run. Design review finding 71
+(no clock for up to 8 periods from start-up at sf, 1.71 V, -40 C) lies at a
+crossing that the list above does not hold, and it is open.
 
 11.3 Behavioural swaps
 ----------------------

@@ -1028,3 +1028,11 @@ says otherwise.
      - The project's clock bench reads two periods from 3.5 ns, the
        reviewer from 4.6 ns, and vbn was still settling (finding 78). The
        figures of record are the clean-clone run's.
+
+On the two-node corrector, ``make crossed CROSSED_BENCHES="clock serializer
+startup"`` on the tree of 21ac556 met every clock, serializer and startup
+row at ss, 1.89 V, -40 C and the five other crossings of datasheet section
+11.2: range high 136.0 ps there against 85.5 ps for finding 57, and a
+largest step of 2.92 ps at fs, 1.71 V, -40 C. sf at 1.71 V and -40 C, the
+crossing of finding 58, is not in that list and was run only by the
+reviewer above (steps 1.69 to 2.08 ps, range 132.5 ps each way).

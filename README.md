@@ -143,26 +143,26 @@ pad_capacitance stays open.
 
 The duty-cycle corrector interpolates in each phase between the rising
 edges of the two input clocks: the code current starts at the cell's own
-edge and the rest of 597 units at the other clock's edge, so a code moves
-the even-odd difference of clk1500 by about 2 T / N (2.2 ps), a current
-ratio times the period, with no reference to settle. Its range from code 64
-is 90.26 to 120.93 ps each way and its largest step 1.96 to 2.64 ps at the
-four corners, so dcc_range_low, dcc_range_high and dcc_step are met, and the
-span from code 0 to 127 is 207 to 225 ps at every corner, against 186 to
-351 ps for the ramp corrector before it (design notes 7.18 and 7.19). The
-code enters the corrector through a register clocked by clk187 inside
-tx_dcc, so a code step across a carry with 150 ps of skew between its bits
-loses no clk1500 period (design note 7.17). One reviewer with no part in it
-ran the corrector before it was integrated (design review section 9): its
-node restores after its own clock's next edge at every corner (finding 56),
-which puts the balance below reset (codes 53, 25, 15 and 48 at tt, ss_hot,
-ss_cold and ff_cold), and its range misses 90 ps at the crossed corners of
-high supply and low temperature, its step 3 ps at sf and -40 C, and both
-under the kit's mismatch at tt (findings 57, 58 and 62); these are open. The
-serializer keeps its margins at the calibrated code and at code 0 at every
-corner, but code 127 sits 140 to 203 ps of even-odd difference above the
-balance and misses setup at tt, ss_hot and ss_cold and puts bits out of
-place at the slow corners. The four planted faults (CM OTA inputs swapped,
+edge and the rest of 687 units at the other clock's edge, so a code moves
+the even-odd difference of clk1500 by about 2 T / N (1.9 ps), a current
+ratio times the period, with no reference to settle. Each phase has two
+interpolating nodes used on alternate periods, so every node is restored
+more than a period before it is used again (design note 7.20): the least
+restore margin with a 55 % clock is RESTORE_MIN, the even-odd difference at
+code 64 with a 50 % clock lies within OFFSET_RANGE at every corner, and the
+45 % bench clock balances between codes BAL_RANGE instead of 15 to 53. One
+reviewer with no part in it ran the corrector before it was integrated
+(design review section 11, findings 71 to 79). Three rows of the
+corrector stay open: the largest step at ss_cold (STEP_SS_COLD, at the top of
+the range, where the last codes still settle in the bench's window), a
+40 % input clock, which does not balance inside the range at tt and
+ss_cold, and the 63/64 step under the kit's mismatch at tt (MATCH_STEP in the
+worst of 8 samples); the attempts on them are recorded in doc/attempts and
+none was kept. The tap generator's registers now clock on rising edges only
+and pre, post and main leave it together (design notes 5.9 and 5.10), so
+the serializer keeps its margins and its bit order at codes 0, calibrated
+and 127 at every corner, with clk1500 even-odd differences from SER_EO.
+The four planted faults (CM OTA inputs swapped,
 post segments fed uninverted data, calibration with one detector order, a
 termination unit drawn at the wrong length) fail the cm_loop_margin,
 model_eye_width, logic_failures and lvs checks, as they must. Every open
