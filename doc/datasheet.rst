@@ -449,9 +449,57 @@ one in notes 7.20 and 7.21.
 The clock bench gives the range, step, restore margin and offset below at
 each corner, the range and step with a 45 % 1.5 GHz input clock, the
 restore margin with a 55 % clock at codes 0, 64 and 127, and the offset at
-code 64 with a 50 % clock (SEE_RUN).
+code 64 with a 50 % clock, with the lane's calibrated code (release run on a clean clone of commit 21ac556).
 
-SEE_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11 11
+
+   * - Corner
+     - Range low (ps)
+     - Range high (ps)
+     - Largest step (ps)
+     - Restore margin, 55 % (ps)
+     - Even-odd at code 64, 50 % (ps)
+     - Even-odd at code 64, 45 % (ps)
+     - Zero even-odd at code, 45 %
+     - Lane's code
+   * - tt
+     - 127.46
+     - 123.99
+     - 2.17
+     - 456.5
+     - +1.8
+     - +71.2
+     - 28
+     - 28
+   * - ss_hot
+     - 121.86
+     - 118.92
+     - 2.24
+     - 297.5
+     - +12.6
+     - +85.8
+     - 20
+     - 25
+   * - ss_cold
+     - 139.34
+     - 149.74
+     - 5.20
+     - 311.0
+     - -3.0
+     - +77.1
+     - 29
+     - 25
+   * - ff_cold
+     - 132.58
+     - 124.25
+     - 2.17
+     - 561.9
+     - -7.2
+     - +56.6
+     - 37
+     - 32
 
 The limits are 90 ps each way from code 64, 3 ps a step, 100 ps of restore
 margin and +-20 ps of offset. The step misses 3 ps at ss_cold at the top of
@@ -459,7 +507,35 @@ the range, where the last codes are still settling in the bench's window.
 No clk1500 period is lost when the code steps across 31/32, 63/64 and
 95/96 with 150 ps of skew between its bits, at any corner.
 
-SEE_DUTY
+The duty deck finds the balance code for input clocks of 40, 45, 50 and
+55 % at tt and ss_cold (same run). The limit is codes 8 to 119.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - 40 %
+     - 45 %
+     - 50 %
+     - 55 %
+   * - tt
+     - none (code 0 reads +14.2 ps)
+     - 28
+     - 63
+     - 98
+   * - ss_cold
+     - none (code 0 reads +9.9 ps)
+     - 29
+     - 65
+     - 102
+
+A 40 % clock needs about 30 % more range below code 64 than the equation
+gives, because the late current takes over about 100 ps after the other
+clock's edge (design note 7.20), and stays open. Under the kit's mismatch
+at tt (8 samples) the range is at least 125.4 ps low and 121.5 ps high, and
+the step at the top-bit carries lies from 0.11 to 4.76 ps, over the 3 ps
+limit in three samples at 63/64.
 
 The code reaches the steering pairs through a register inside tx_dcc, seven
 latches transparent while clk187 is low and holding while it is high. The

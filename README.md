@@ -35,8 +35,8 @@ is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from the release run (`signoff run --release`) of
-both configurations on a clean clone of commit 754b81f on 2026-12-22, quoted
-under Release below. The dipdrive run passed 56 of 59 spec items and the
+both configurations on a clean clone of commit 21ac556 on 2026-12-22, quoted
+under Release below. The dipdrive run passed 63 of 67 spec items and the
 three planted faults, and the drvcore run passed every check. The driver
 core (tx_drvcore) is drawn as eight group cells of multi-finger devices, 78
 devices in all, and simulated from its extraction (capacitance only, the
@@ -46,26 +46,26 @@ drvcore_ac rows. Every other block is a schematic with junction areas and
 estimated wire loads. Each value is the worst over the four corners tt,
 ss_hot, ss_cold and ff_cold, the driver rows' two temperatures and the
 mismatch samples. The lane at every corner ran on the DCC code that the
-logic found on that corner's plant (53 at tt, 25 at ss_hot, 15 at ss_cold,
-48 at ff_cold, of 128) and on the model's preset of the long channel (pre 2,
-post 15, and pre 3, post 15 at ff_cold). The model that the agreement rows
-judge is fitted on 96 bits of PRBS9 at each channel's preset and never sees
-the PRBS7 it is compared on, and each corner's plant takes its detector
-offset from the dcc bench's own deck over 16 mismatch seeds at that corner
-(datasheet sections 9.3 and 9.5). The datasheet gives every row at each
-corner (section 10).
+logic found on that corner's plant (28 at tt, 25 at ss_hot, 25 at ss_cold,
+32 at ff_cold, of 128) and on the model's preset of the long channel (pre 1,
+post 15 at tt; pre 2, post 14 at ss_hot and ss_cold; pre 2, post 15 at
+ff_cold). The model that the agreement rows judge is fitted on 96 bits of
+PRBS9 at each channel's preset and never sees the PRBS7 it is compared on,
+and each corner's plant takes its detector offset from the dcc bench's own
+deck over 16 mismatch seeds at that corner (datasheet sections 9.3 and
+9.5). The datasheet gives every row at each corner (section 10).
 
 | Row | Limit | Worst value | At |
 |---|---|---|---|
 | PRBS7 errors over the long channel, tt alone and every corner | 0 | 0 of 255 bits | every corner |
-| Far-end eye height, trained preset | >= 80 mV | 157.6 mV | ff_cold |
-| Far-end eye width, trained preset | >= 0.5 UI | 0.875 UI | ff_cold |
-| Eye height at tt (stretch) | >= 120 mV | 182.9 mV | tt |
-| Even and odd UI difference at the pads, after calibration | <= 15 ps | 4.08 ps | ss_hot |
-| Energy | <= 24 pJ/bit | 14.87 pJ/bit | tt |
-| Model against transistors, eye height of the same bits, fitted on another pattern | <= 20 % | 7.5 % | ff_cold |
-| Model against transistors, eye width of the same bits, fitted on another pattern | <= 20 % | 2.1 % | ss_hot |
-| Statistical eye width at 1e-12 (model) | >= 0.25 UI | 0.701 UI | ff_cold |
+| Far-end eye height, trained preset | >= 80 mV | 152.8 mV | ss_cold |
+| Far-end eye width, trained preset | >= 0.5 UI | 0.870 UI | ff_cold |
+| Eye height at tt (stretch) | >= 120 mV | 167.7 mV | tt |
+| Even and odd UI difference at the pads, after calibration | <= 15 ps | 2.15 ps | ss_hot |
+| Energy | <= 24 pJ/bit | 15.34 pJ/bit | tt |
+| Model against transistors, eye height of the same bits, fitted on another pattern | <= 20 % | 2.8 % | ff_cold |
+| Model against transistors, eye width of the same bits, fitted on another pattern | <= 20 % | 0.5 % | ss_cold |
+| Statistical eye width at 1e-12 (model) | >= 0.25 UI | 0.697 UI | ff_cold |
 | Low-frequency swing, nominal and 8 mismatch samples | >= 0.6 Vppd | 0.742 Vppd | ff_cold temp=-40 |
 | De-emphasis at post code 0 | +-0.5 dB | -0.11 / +0.02 dB | ff_cold temp=105 / ss_hot temp=105 |
 | Largest de-emphasis | >= 6 dB | 7.20 dB | ff_cold temp=105 |
@@ -96,19 +96,23 @@ The project's own rows from the plan:
 
 | Row | Limit | Worst value | At |
 |---|---|---|---|
-| DCC range from code 64, each way (clock bench) | >= 90 ps | 90.26 ps | ff_cold |
-| DCC largest step (clock bench) | <= 3 ps | 2.64 ps | ss_cold |
-| Serializer setup and hold at the calibrated code | >= 0.15 ns | 0.155 / 0.201 ns | ss_hot / ff_cold |
-| Serializer setup at codes 0 and 127 | >= 0.15 ns | met at code 0 everywhere (least 0.157 ns at ss_hot) and at 127 at ff_cold (0.152 ns); 0.108, 0.096 and 0.103 ns at code 127 at tt, ss_hot and ss_cold, **unmet** |  |
-| Serializer hold at codes 0 and 127 | >= 0.15 ns | 0.200 ns | ff_cold |
-| Serializer bits out of place | 0 | 0 at the calibrated code and at code 0 everywhere and at code 127 at tt and ff_cold; 334 and 329 at code 127 at ss_hot and ss_cold, **unmet** |  |
+| DCC range from code 64, each way (clock bench) | >= 90 ps | 118.9 ps | ss_hot |
+| DCC largest step (clock bench) | <= 3 ps | 5.20 ps at ss_cold, **unmet**; 2.17 to 2.24 ps at the other corners | ss_cold |
+| DCC restore margin, 55 % clock, codes 0, 64 and 127 | >= 100 ps | 297.5 ps | ss_hot |
+| DCC even-odd difference at code 64, 50 % clock | +-20 ps | -7.2 / +12.6 ps | ff_cold / ss_hot |
+| DCC balance codes for 40, 45, 50 and 55 % clocks, tt and ss_cold | 8 to 119 | 28 to 102 for 45 to 55 %; none for 40 % (code 0 reads +14.2 ps), **unmet** | tt |
+| DCC range under mismatch, 8 samples at tt | >= 90 ps | 121.5 ps | tt sample 6 |
+| DCC step at the top-bit carries under mismatch, 8 samples at tt | 0 to 3 ps | 0.11 to 4.76 ps, **unmet** in 3 samples | tt sample 5 |
+| Serializer setup at codes 0, calibrated and 127 | >= 0.15 ns | 0.159 ns | ss_hot |
+| Serializer hold at codes 0, calibrated and 127 | >= 0.15 ns | 0.198 ns | ff_cold |
+| Serializer bits out of place at codes 0, calibrated and 127 | 0 | 0 | every corner |
 | clk1500 periods lost over 24 code steps across 31/32, 63/64 and 95/96 with 150 ps of bit skew | 0 | 0 | every corner |
-| clk187 period from reset with bias_en low, codes 64, 0 and 127 | 5.2 to 5.5 ns | 5.332 to 5.334 ns | every corner |
+| clk187 period from reset with bias_en low, codes 64, 0 and 127 | 5.2 to 5.5 ns | 5.334 to 5.338 ns | every corner |
 | CM window errors, vcmref from tx_bias | 0 | 0 | every corner |
 | On-die pad capacitance, either pad, data and idle | <= 900 fF | 1030.4 fF, **unmet**, three attempts recorded and the group cells measured (1058.8 fF before) | ff_cold temp=105 |
 | Statistical eye width at 1e-12, short channel with its own preset (model) | >= 0.25 UI | 0.850 UI | ss_hot |
 | Errors of PRBS7, idle and back, 1010, PRBS15 and mission data in one deck, logic under d_cosim, long channel | 0 | 0 of 136, 128, 45, 109 and 97 bits | tt |
-| CM window errors and CM departure through idle | 0, <= 50 mV | 0 of 6, 3.79 mV | tt |
+| CM window errors and CM departure through idle | 0, <= 50 mV | 0 of 6, 3.52 mV | tt |
 | PRBS7 over the short channel, errors, eye height and width | 0, >= 80 mV, >= 0.5 UI | 0 of 139 bits, 779.1 mV, 0.981 UI | tt |
 | Short channel model agreement, height and width | <= 20 % | 0.4 %, 0.2 % | tt |
 
@@ -148,20 +152,20 @@ the even-odd difference of clk1500 by about 2 T / N (1.9 ps), a current
 ratio times the period, with no reference to settle. Each phase has two
 interpolating nodes used on alternate periods, so every node is restored
 more than a period before it is used again (design note 7.20): the least
-restore margin with a 55 % clock is RESTORE_MIN, the even-odd difference at
-code 64 with a 50 % clock lies within OFFSET_RANGE at every corner, and the
-45 % bench clock balances between codes BAL_RANGE instead of 15 to 53. One
+restore margin with a 55 % clock is 297.5 ps (ss_hot), the even-odd difference at
+code 64 with a 50 % clock lies within -7.2 to +12.6 ps at every corner, and the
+45 % bench clock balances between codes 20 and 37 instead of 15 to 53. One
 reviewer with no part in it ran the corrector before it was integrated
 (design review section 11, findings 71 to 79). Three rows of the
-corrector stay open: the largest step at ss_cold (STEP_SS_COLD, at the top of
+corrector stay open: the largest step at ss_cold (5.20 ps, at the top of
 the range, where the last codes still settle in the bench's window), a
 40 % input clock, which does not balance inside the range at tt and
-ss_cold, and the 63/64 step under the kit's mismatch at tt (MATCH_STEP in the
+ss_cold, and the 63/64 step under the kit's mismatch at tt (4.76 ps in the
 worst of 8 samples); the attempts on them are recorded in doc/attempts and
 none was kept. The tap generator's registers now clock on rising edges only
 and pre, post and main leave it together (design notes 5.9 and 5.10), so
 the serializer keeps its margins and its bit order at codes 0, calibrated
-and 127 at every corner, with clk1500 even-odd differences from SER_EO.
+and 127 at every corner, with clk1500 even-odd differences from -79 to +259 ps.
 The four planted faults (CM OTA inputs swapped,
 post segments fed uninverted data, calibration with one detector order, a
 termination unit drawn at the wrong length) fail the cm_loop_margin,
@@ -171,29 +175,32 @@ item is listed in signoff/pending.
 ## Release
 
 `signoff run --release` was run on both configurations of a clean clone of
-commit 754b81f on 2026-12-22 (HOME empty, nothing else on the machine).
-signoff/drvcore.toml printed SIGNOFF PASS (lock, pex, lvs, spec, drc and
-faults passed) in 17 seconds. signoff/dipdrive.toml took 28.3 minutes and
-186.7 CPU minutes and printed:
+commit 21ac556 on 2026-12-22 (HOME empty), in the clone of the CI run
+recorded under Getting started. signoff/drvcore.toml printed SIGNOFF PASS
+(lock, pex, lvs, spec, drc and faults passed) in 33 seconds, beside that CI
+run. signoff/dipdrive.toml took 35.5 minutes and 214.7 CPU minutes, with
+`make crossed` beside it for its first 23 minutes, and printed:
 
 ```
 PASS  lock         2 of 2 items passed, 0 s
-FAIL  spec         56 of 59 items passed, 1424 s
-        fail serializer_setup: 0.095857 ns (at least 0.15) at ss_hot; 12 values from 0.095857 to 0.2243, 3 outside [open: ...]
-        fail serializer_order: 334 bits (at most 0) at ss_hot; 6 values from 0 to 334, 2 outside [open: ...]
+FAIL  spec         63 of 67 items passed, 1817 s
+        fail dcc_step: 5.197 ps (at most 3) at ss_cold; 4 values from 2.169 to 5.197, 1 outside [open: ...]
+        fail dcc_match_step_max: 4.764 ps (at most 3) at tt sample 5; 8 values from 2.181 to 4.764, 3 outside [open: ...]
+        fail dcc_balance_code_min: 0 code (at least 8) at tt; 2 values from 0 to 0, 2 outside [open: ...]
         fail pad_capacitance: 1030.43 fF (at most 900) at ff_cold temp=105; 8 values from 659.33 to 1030.4, 3 outside [open: ...]
-PASS  faults       3 of 3 items passed, 270 s
+PASS  faults       3 of 3 items passed, 313 s
 SIGNOFF FAIL dipdrive (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
 (the N/A lines and notes are left out here; the bracketed reasons are the
-rows of signoff/pending). Three rows stop the release:
+rows of signoff/pending). Four rows stop the release:
 
 | Row | Value | Reason |
 |---|---|---|
-| serializer_setup | 0.096 ns at code 127 at ss_hot (0.108 ns at tt, 0.103 ns at ss_cold), against 0.15 ns | the corrector balances below reset, so code 127 sits 140 to 203 ps of even-odd difference above the balance, beyond the tap generator's rising-phase hop (design note 7.13, design review finding 56); no attempt on the tap generator is recorded |
-| serializer_order | 334 and 329 bits out of place at code 127 at ss_hot and ss_cold, against 0 | the same |
-| pad_capacitance | 1030.4 fF at ff_cold and 105 C, against 900 fF | recorded as out of reach after three attempts (doc/attempts/pad_capacitance_*.txt), which the specification allows at a release; the serializer rows carry no such record |
+| dcc_step | 5.20 ps between codes 125 and 126 at ss_cold, against 3 ps | the top codes at ss_cold still settle in the clock bench's window (design review findings 78 and 79); three attempts are recorded (doc/attempts/dcc_step_7.txt to _9.txt) but the row is not shown out of reach |
+| dcc_match_step_max | 4.76 ps at 63/64 in one of 8 mismatch samples at tt, against 3 ps | the binary DAC of 1 by 1 um units; thermometer-coded top bits and larger units were tried in three recorded attempts and broke other rows (doc/attempts/dcc_match_step_max_1.txt to _3.txt) |
+| dcc_balance_code_min | a 40 % clock has no balance inside the range at tt and ss_cold | the late current takes over about 100 ps after the other clock's edge, so a duty error passes 30 % more strongly than the equation gives (design note 7.20); a lower N met it and broke start-up at ss_cold (doc/attempts/dcc_step_8.txt) |
+| pad_capacitance | 1030.4 fF at ff_cold and 105 C, against 900 fF | recorded as out of reach after three attempts (doc/attempts/pad_capacitance_*.txt), which the specification allows at a release |
 
 Only SIGNOFF PASS is signed off, so the slice is not released.
 
@@ -205,39 +212,37 @@ Two commands set everything up on a fresh machine with the tools below:
     make test     # pytest, then signoff run on every configuration, then the open items
 
 `make test` is what CI runs (`.ci/run`). In the clean-clone run of
-39ea942, `/usr/bin/time -v bash .ci/run` gave 28.0 minutes of wall time and
-177.6 CPU minutes (10471 s user, 182 s system) on 8 cores, with nothing else
-on the machine: 338 pytest cases, signoff/dipdrive.toml's spec items in 22.4
-minutes and its three planted faults in 4.7, and signoff/drvcore.toml in
-under one; it ended SIGNOFF OPEN (56 of 59 spec items, every failure on the
-list of open items) and SIGNOFF PASS. No bench reads another's runs and no
-store of runs is written. The wall time is within the plan's 60 minutes and
-the project's aim of 30, but the CPU misses the aim of 150 CPU minutes. The
-lane's plant grew with the interpolating corrector (five coarse codes, eight
-periods after each jump and a second fine pass), so the lane took 57.6 run
-minutes against 50.5 in the run of 3e78fcd (28.7 minutes, 168.0 CPU
-minutes). The run of f66fd87, before the code register and the clock bench's
-carry steps, took 25.4 minutes and 149.4 CPU minutes, yet its lane decks ran
-30 % faster than in the run of 957e7b5 with the same time points and Newton
-iterations, so the machine's speed moves the CPU figure by more than its
-margin. The open item ci:signoff_time keeps the figures and the analysis of
-design note 16.20. Each bench's share in the run of 39ea942, in minutes of
-run time over all its corners, samples and temperatures (from the first to
-the last file of each run folder; each deck is one ngspice process with one
-thread, and runs beside each other stretch each other's run time):
+21ac556, `/usr/bin/time -v bash .ci/run` gave 34.7 minutes of wall time and
+199.3 CPU minutes (11763 s user, 194 s system) on 8 cores: 349 pytest
+cases, signoff/dipdrive.toml's spec items in 28.3 minutes and its three
+planted faults in 5.6, and signoff/drvcore.toml in under one; it ended
+SIGNOFF OPEN (63 of 67 spec items, every failure on the list of open items)
+and SIGNOFF PASS. Three one-core runs of `make crossed` ran beside it for
+its last 22 minutes, so the wall time is somewhat long. No bench reads
+another's runs and no store of runs is written. The wall time is within
+the 35 minutes kept for CI, but misses the project's aim of 30, and the
+CPU misses the aim of 150 CPU minutes: the two-node corrector's clock decks
+run each code for 5.75 ns instead of 4.25 ns and its new rows add two decks
+(design note 16.23). The open item ci:signoff_time keeps the figures. Each
+bench's share in that run, in minutes of run time over all its corners,
+samples and temperatures (from the first to the last file of each run
+folder; each deck is one ngspice process with one thread, and runs beside
+each other stretch each other's run time):
 
 | Bench | Run minutes | What takes the time |
 |---|---|---|
-| lane | 57.6 | four transistor lanes of 256 compared UI, each with its own pulse runs, PRBS9 run, plant (coarse codes 64, 88, 40, 16 and 0) and 16 detector samples for the training |
-| modes | 22.1 | at tt, its own training, then the long-channel deck and the short one side by side |
-| clock | 20.9 | at most 50 of the 128 codes and 24 carry steps with 150 ps of bit skew at four corners |
-| serializer | 20.4 | codes 0, calibrated and 127 at four corners, with the calibration search |
-| driver | 12.8 | eight transient runs: two temperatures at each corner |
-| model | 11.5 | its own pulse runs, the tap search, and a PRBS9 run and edge fit for each channel (2.7 CPU minutes a corner at tt and at ss_cold under /usr/bin/time, run of f66fd87) |
-| startup | 6.7 | codes 64, 0 and 127 from reset at four corners |
-| flow | 4.4 | the logic through the stock OpenROAD flow |
-| driver_match | 2.4 | the driver's post-code sweep alone (benches/driver_match.sp) with eight mismatch samples at tt |
-| dcc, logic, driver_ac, window | 4.4 | sixteen detector samples, the cocotb cases, AC analyses at four corners and both temperatures, the window checks |
+| lane | 56.6 | four transistor lanes of 256 compared UI, each with its own pulse runs, PRBS9 run, plant (coarse codes 64, 88, 40, 16 and 0) and 16 detector samples for the training |
+| clock | 45.1 | at most 50 of the 128 codes, 24 carry steps with 150 ps of bit skew, the 55 % restore runs at three codes and the 50 % offset run, at four corners |
+| serializer | 27.0 | codes 0, calibrated and 127 at four corners, with the calibration search |
+| modes | 24.3 | at tt, its own training, then the long-channel deck and the short one side by side |
+| dcc_match | 17.0 | the corrector's range ends and top-bit carries in eight mismatch samples at tt |
+| driver | 11.6 | eight transient runs: two temperatures at each corner |
+| model | 10.5 | its own pulse runs, the tap search, and a PRBS9 run and edge fit for each channel |
+| startup | 8.6 | codes 64, 0 and 127 from reset at four corners |
+| flow | 3.9 | the logic through the stock OpenROAD flow |
+| dcc_duty | 3.8 | balance searches for 40, 45, 50 and 55 % clocks at tt and ss_cold |
+| driver_match | 2.0 | the driver's post-code sweep alone (benches/driver_match.sp) with eight mismatch samples at tt |
+| dcc, logic, driver_ac, window | 4.3 | sixteen detector samples, the cocotb cases, AC analyses at four corners and both temperatures, the window checks |
 
 Other targets:
 
@@ -246,7 +251,7 @@ Other targets:
 | `make layout` | draws the driver core into build/layout/tx_drvcore.gds and extracts it into build/layout/tx_drvcore.spice, the fingers of each device joined |
 | `make layout-plot` | renders doc/plots/drvcore_layout.png from the drawing |
 | `make model` | the model bench at tt, with the statistical eye and bathtub plots |
-| `make training-plot` | the logic's calibration trace on the plant of the tt lane run (doc/plots/training_tt.png) |
+| `make training-plot` | the logic's calibration trace on the plant of the tt lane run of `make lane` (doc/plots/training_tt.png) |
 | `make logic` | the logic bench |
 | `make flow` | the logic through the stock OpenROAD flow, outside signoff |
 | `make modes-corners` | the modes bench at every corner, side by side (15 to 18 minutes of run time a corner on commit 614e4b2) |
