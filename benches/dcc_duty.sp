@@ -105,8 +105,11 @@ while index < 4
         end
       end
     end
+    * A search that has not settled after 16 runs decides nothing, so the
+    * run ends with an error rather than a code.
     if count > 16
-      let balance = trial
+      echo no balance found in 16 runs at duty $&level
+      quit 1
     end
   end
 
