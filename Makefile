@@ -206,12 +206,20 @@ pending:
 	@grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # Every step runs, so the pending list is printed after a failed sign-off too.
+# The verdicts and failing lines of each sign-off are repeated last, where the
+# tail of a long log still shows them.
 test: venv channel layout
-	mkdir -p build/matplotlib
+	mkdir -p build/matplotlib build/logs
 	status=0; \
 	$(PYTHON) -m pytest -q model tests || status=1; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for config in $(CONFIGS); do \
+	  log=build/logs/signoff-$$(basename $$config .toml).log; \
+	  { signoff run $$config; echo $$? > $$log.status; } 2>&1 | tee $$log; \
+	  [ "$$(cat $$log.status)" = 0 ] || status=1; \
+	done; \
 	$(MAKE) --no-print-directory pending; \
+	echo "Sign-off verdicts and failing lines:"; \
+	grep -h -E '^(FAIL|ERROR) |^ +fail |^SIGNOFF ' build/logs/signoff-*.log; \
 	exit $$status
 
 clean:
