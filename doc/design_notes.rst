@@ -2791,6 +2791,28 @@ build/lane_eye_tt.png with corner, channel, pattern, preset and bits in its
 title. On a fresh clone of 1a1a641 the target took 11.1 minutes (12.6 CPU
 minutes) and ended with 0 errors in 255 bits.
 
+15.14 The project's CI failed on a tree that passed a clean clone here
+---------------------------------------------------------------------
+
+Symptom: the project's CI run of 21e4db7 ended after 2011 s with dipdrive
+SIGNOFF FAIL: spec failed on a row outside signoff/pending, and the
+planted fault post_not_inverted failed because model_eye_width failed
+without the fault too. A clean clone of the same commit here (.ci/run with
+an empty HOME) ended with SIGNOFF OPEN, spec 63 of 67 with only the four
+pending rows, faults 3 of 3, model_eye_width 0.697 to 0.743 UI.
+
+Cause: not found. The part of the CI log on record is its tail, which
+holds the pending list and the drvcore sign-off but not the spec lines of
+dipdrive. requirements.txt named its packages without versions, so a
+machine could install a different NumPy, SciPy or scikit-rf than the runs
+here, and the model bench is the one that leans on all three.
+
+Fix: requirements.txt pins every package to the set of the clean-clone run
+here (NumPy 2.5.5, SciPy 1.18.1, scikit-rf 2.3.0, Matplotlib 3.11.2,
+pytest 9.2.0, cocotb 2.0.1 and their dependencies), and ``make test``
+repeats each sign-off's verdict and failing lines after the pending list,
+so the tail of a log names what failed.
+
 16. Sign-off time
 =================
 
