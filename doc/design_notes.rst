@@ -280,7 +280,7 @@ Fix: a PMOS input pair and a ladder centred on vcmref (note 4.7).
 
 Symptom: dcd_out stayed high for every window case (window_errors 5).
 
-Cause: pfet_01v8 has |Vt| near 1 V at ss and -40 C. At W 16 um, L 0.35 um
+Cause: pfet_01v8 has a threshold magnitude near 1 V at ss and -40 C. At W 16 um, L 0.35 um
 and 1.0 V of source-gate voltage it drew 0.75 uA, against 435 uA for the
 lvt device.
 
@@ -465,7 +465,7 @@ delay after they have moved on; that skew was there before and is not
 changed.
 
 5.10 pre and post left the tap generator up to 98 ps ahead of main
------------------------------------------------------------------
+------------------------------------------------------------------
 
 Symptom: on an exploratory deck with ideal clk1500 sources (not committed),
 pre and preb crossed mid-rail 63 to 98 ps and post and postb 34 to 68 ps
@@ -887,7 +887,7 @@ generator's falling-phase hop at code 0 at ss_cold has a clean clock again
 the register moved code 0 by 8 ps there was not looked into.
 
 7.18 An interpolation between the two clock phases did not fit the half period
------------------------------------------------------------------------------
+------------------------------------------------------------------------------
 
 Symptom: with each phase interpolating between the rising edges of ckb_p and
 ckb_n (doc/attempts/dcc_step_6.txt), the span from code 0 to 127 was 166.8,
@@ -1019,7 +1019,7 @@ at code 64 moves by 139 ps from 50 to 40 % against the 108 ps that
 ranges hold and the step at 63/64 reaches 4.77 ps in one sample.
 
 7.21 The corrector's delay drifted for 60 ns after start-up
----------------------------------------------------------
+-----------------------------------------------------------
 
 Symptom: the first lane at ss_cold on the two-node corrector ran 255 bits
 with no error, but its far-end eye was 0.806 UI wide against the model's
@@ -1038,6 +1038,59 @@ Fix: vbn from 160 uA into 200 units (the same 0.8 uA unit). In the same
 deck the delay reads 291.1, 302.9 and 307.3 ps at 5, 10 and 20 ns and
 307.8 ps at 58 ns; 80 uA into 100 units settled by 30 ns. It costs
 0.25 mW.
+
+7.22 A 40 % clock had no balance code
+-------------------------------------
+
+Symptom: on the corrector of note 7.21, a 40 % input clock read +14.2 ps
+of even-odd difference at code 0 at tt and +9.9 ps at ss_cold, so it had
+no balance inside the range (design review finding 73). At code 64 the
+difference moved 139 ps from 50 to 40 %, more than the input's own
+133.3 ps, where 2T (1 - 129/N) gives 108 ps.
+
+Cause: an exploratory deck of the clock path at tt and code 64 timed each
+stage from the input crossings at 40, 45 and 50 %. tx_clkbuf passes the
+duty through (ckb_p high 2.8 to 2.9 ps longer than the input at every
+duty), and the early and late enables turn on at the same delays in both
+phases at every duty. The late current did not: the node in use bottoms
+near 0.3 V and stayed on the late current until the other clock fell, and
+how long it rested there followed the input duty. With a 40 % clock the
+late current of the phase with the shorter own half period took over about
+8 % faster (8.0 against 7.3 mV/ps), so the two phases' nodes crossed 0.9 V
+1.9 ps apart instead of about 10 ps, and the corrector added about 6 ps to
+the duty error instead of taking 25 ps off.
+
+Fix: the late dump of each phase is gated by NAND(oth, NAND(crossed_xa,
+crossed_xb)) in place of oth_b, so the late current also goes to its dump
+once the node in use has crossed (eight MOSFETs a phase, 309 in the
+corrector). At tt the difference at code 64 then moves 93.2 ps from 50 to
+40 %. The gain at ss_cold rose with it to 2.4 to 3.1 ps a code (largest
+step 3.09 ps at 119/120), so N went from 687 to 727 (599 fixed late
+units). At ss_cold the crossed latch of the phase with the shorter own
+half period also clears late and its late current starts about 14 ps
+later, and the corrector there takes out nearly all of the input's duty
+error: the 40 to 55 % clocks balance at codes 61 to 68.
+
+Failures on the way, in order: a dump gated by a NOR of the two late
+enables stayed on until the weak NOR pull-down followed them, so the late
+switch first had to pull late_s down from about 0.7 V and took over about
+50 ps later; an 8 um late-enable pull-down held b_on low while the crossed
+latch of the shorter phase cleared late at ss_cold with a 40 % clock, so
+code 0 read -190 ps (kept at 1 um); 8 um lvt sense PMOS left no clock at
+ss_cold with 40 and 55 % clocks (cause not looked into, dropped); 8 um late
+switches made the 40 % change 2.7 ps larger (dropped); 18 pF more on vbn
+changed nothing.
+
+Result (signoff sim on the design round's netlist, integrated as
+3c758d8): range 113.9 / 111.8, 138.1 / 146.7, 122.0 / 118.5 and
+124.7 / 115.0 ps, largest step 2.06, 2.61, 2.30 and 1.99 ps, restore margin
+444.6, 308.7, 283.6 and 548.9 ps, offset +1.39, -3.25, +12.04 and -7.47 ps
+at tt, ss_cold, ss_hot and ff_cold, no period lost in the carry steps;
+balance codes 12, 33, 63 and 94 at tt and 61, 63, 66 and 68 at ss_cold for
+40, 45, 50 and 55 %; under the kit's mismatch at tt the largest carry step
+is 3.09 ps in one sample of 8 (4.76 ps before); start-up holds at the four
+corners. The crossed corners, a clock held high (finding 75) and sf at
+-40 C (finding 71) were not run on it in the design round.
 
 8. Lane at the slow corner
 ==========================
@@ -2771,7 +2824,7 @@ Fix: the bench passes the logic as a path from the run folder
 and tests/test_modes.py runs the logic from a folder with capitals.
 
 15.13 make lane failed after a good run
---------------------------------------
+---------------------------------------
 
 Symptom: on a fresh clone with an empty HOME (7bff1f9), ``make lane`` ran
 255 bits with no error at tt (182.9 mV, 0.897 UI) and then ended with
@@ -2792,7 +2845,7 @@ title. On a fresh clone of 1a1a641 the target took 11.1 minutes (12.6 CPU
 minutes) and ended with 0 errors in 255 bits.
 
 15.14 The project's CI failed on a tree that passed a clean clone here
----------------------------------------------------------------------
+----------------------------------------------------------------------
 
 Symptom: the project's CI run of 21e4db7 ended after 2011 s with dipdrive
 SIGNOFF FAIL: spec failed on a row outside signoff/pending, and the

@@ -920,12 +920,14 @@ clean-clone run is the ``.ci/run`` recorded in the README.
    * - 69
      - The input duty window at ss_cold was 43 to 57 %
      - A deck of its own (benches/dcc_duty.sp) finds the balance code for
-       40, 45, 50 and 55 % clocks at tt and ss_cold. 45 to 55 % balance
-       inside the range; 40 % does not (design note 7.20). A lower N met
-       the 40 % clock in a recorded attempt and broke start-up at ss_cold
-       code 127 and the step (doc/attempts/dcc_step_8.txt). Open.
+       40, 45, 50 and 55 % clocks at tt and ss_cold. On the two-node
+       corrector 45 to 55 % balanced inside the range and 40 % did not
+       (design note 7.20); a lower N (539) brought the 40 % clock to codes
+       9 and 7 and broke the step (doc/attempts/dcc_balance_code_min_2.txt).
+       With the late current dumped once the node in use has crossed
+       (design note 7.22) all four balance inside codes 8 to 119.
      - rows dcc_balance_code_min and dcc_balance_code_max at tt and
-       ss_cold; dcc_balance_code_min is on signoff/pending
+       ss_cold
    * - 70
      - A comment said that code 64 is near balance at every corner
      - The comment of the fixed code in benches/lane.py gives the balance
@@ -950,8 +952,10 @@ the dividers, the serializer and runs longer than 11 ns were not run. The
 reviewer found range, steps, restore budget (407 ps least in steady state
 with a 55 % clock) and the offset at code 64 with a 50 % clock (0.9 to
 1.1 ps at eight corners) sound. The corrector was integrated as reviewed,
-with the bias of note 7.21; the fixes below are open unless the column
-says otherwise.
+with the bias of note 7.21; the late dump of note 7.22 came after the
+review and was not reviewed. The fixes below are open unless the column
+says otherwise, and the failing cases of the open ones were run on the
+corrector before the late dump.
 
 .. list-table::
    :header-rows: 1
@@ -983,8 +987,10 @@ says otherwise.
      - Code 0 reads +10.9 ps at tt and +4.0 ps at ss_cold, so the balance
        lies below code 0.
      - serious
-     - Open. More gain (N near 560) was tried as N = 539 and broke
-       start-up and the step at ss_cold (doc/attempts/dcc_step_8.txt).
+     - Fixed after the review: the late current goes to its dump once the
+       node in use has crossed, and N is 727 (design note 7.22,
+       doc/attempts/dcc_balance_code_min_3.txt); dcc_duty rows at tt and
+       ss_cold.
    * - 74
      - The two nodes alternate
      - The even-odd difference alternates from period to period by 5.0 ps
@@ -1036,3 +1042,34 @@ row at ss, 1.89 V, -40 C and the five other crossings of datasheet section
 largest step of 2.92 ps at fs, 1.71 V, -40 C. sf at 1.71 V and -40 C, the
 crossing of finding 58, is not in that list and was run only by the
 reviewer above (steps 1.69 to 2.08 ps, range 132.5 ps each way).
+
+12. The plan's duty window
+==========================
+
+A fault found in the plan while the duty window was built. The plan's
+section on duty-cycle correction was read against the duty deck's runs;
+no reviewer outside the design saw it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 36 8 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+   * - 80
+     - The plan counts a duty error once in the even-odd difference
+     - The plan holds that a range of +-90 ps covers inputs from about 38
+       to 62 %. The even-odd UI difference of a clock of duty D and period
+       T is (2D - 1) T, 13.3 ps for each per cent at 1.5 GHz, so +-90 ps
+       covers about 43 to 57 %. dcc_duty at tt on the corrector of design
+       note 7.21: +139.0, +70.5, +1.7 and -67.1 ps at code 64 for 40, 45,
+       50 and 55 %. A window of 40 to 55 % inside codes 8 to 119 needs
+       about 139 ps between code 64 and code 8, about 2.5 ps a code near
+       40 % with a 50 % balance at code 63, against the 3 ps of dcc_step.
+     - moderate
+     - The window is held by the late dump of design note 7.22, which
+       makes the corrector take part of the duty error out at tt and
+       nearly all of it at ss_cold; dcc_duty rows at tt and ss_cold.
