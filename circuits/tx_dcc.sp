@@ -69,7 +69,7 @@ XCXA    xa vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5                           
 CWXA    xa vss 2f
 XMEAA   xa            a_on_xa       early_s       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ carries at most 128 units
 XMEBA   xa            b_on_xa       early_s       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLSA   xa            b_on_xa       late_s        vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 4 um for up to 727 units
+XMLSA   xa            b_on_xa       late_s        vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 4 um for up to 687 units
 
 * early enable of xb, own clock high and xb selected
 XMANB   a_on_xb       in_b          vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ pull-down, only turns the switch off
@@ -106,7 +106,7 @@ XCXB    xb vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5                           
 CWXB    xb vss 2f
 XMEAB   xb            a_on_xb       early_s       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ carries at most 128 units
 XMEBB   xb            b_on_xb       early_s       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLSB   xb            b_on_xb       late_s        vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 4 um for up to 727 units
+XMLSB   xb            b_on_xb       late_s        vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 4 um for up to 687 units
 
 * early dump while no switch of either node is on
 XMEON1  e_off         a_on_xa       vss           vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -122,33 +122,17 @@ XMEK    vdd           vcas          early_s       vss  sky130_fd_pr__nfet_01v8 w
 XMEC    early_s       vcas          early_c       vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ cascode, holds the bit drains still
 CWEARLY early_s vss 1f
 
-* Late dump while the other clock is low and again once the node in use has
-* crossed, which is when both crossed latches are set. Left on the node in
-* use, which bottoms near 0.3 V, until the other clock fell, the late current
-* of the phase with the shorter own half period took over about 8 % faster
-* at its next edge with a 40 % clock, which cancelled nearly all of the
-* correction of the input duty at code 64.
-XMLD    vdd           l_dump        late_s        vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Late dump while the other clock is low. Once the node has crossed the
+* late current rests on the clamp until the other clock falls.
+XMLD    vdd           oth_b         late_s        vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLK    vdd           vcas          late_s        vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ clamp
-XMLC    late_s        vcas          late_c        vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ cascode for 727 units
+XMLC    late_s        vcas          late_c        vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ cascode for 687 units
 CWLATE  late_s vss 2f
 
-* late dump gate
-XMLUN1  both_b        crossed_xa    both_m        vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ NAND of the crossed latches, one gate of load
-XMLUN2  both_m        crossed_xb    vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLUPA  both_b        crossed_xa    vdd           vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ only the dump's turn-on waits on it
-XMLUPB  both_b        crossed_xb    vdd           vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLGN1  l_dump        oth           l_m           vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ oth on the output side, so the dump stops one gate after the other clock's edge
-XMLGN2  l_m           both_b        vss           vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLGPO  l_dump        oth           vdd           vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 4 um of dump gate and the wire
-XMLGPB  l_dump        both_b        vdd           vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWLDUMP l_dump vss 1f
-
-* Fixed units. With 599 late and one early a node carries N = 727 units
+* Fixed units. With 559 late and one early a node carries N = 687 units
 * after the other clock's edge at every code, and a code moves the even-odd
-* difference by about 2 T / N. The late dump at the crossing raised the gain
-* at ss_cold, so N went from 687 to 727 to keep its steps within 3 ps.
-XMOL    late_c        vbn           vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=599 mult=599 $ w 1, l 1 um as the DAC units
+* difference by about 2 T / N.
+XMOL    late_c        vbn           vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=559 mult=559 $ w 1, l 1 um as the DAC units
 XMOE    early_c       vbn           vss           vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ one unit always early, so code 0 is no special case
 
 * binary current DAC, unit 0.8 uA, L = 1 um for matching and output resistance
