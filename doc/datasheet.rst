@@ -530,12 +530,19 @@ The duty deck finds the balance code for input clocks of 40, 45, 50 and
      - 65
      - 102
 
-A 40 % clock needs about 30 % more range below code 64 than the equation
-gives, because the late current takes over about 100 ps after the other
-clock's edge (design note 7.20), and stays open. Under the kit's mismatch
-at tt (8 samples) the range is at least 125.4 ps low and 121.5 ps high, and
-the step at the top-bit carries lies from 0.11 to 4.76 ps, over the 3 ps
-limit in three samples at 63/64.
+A 40 % clock moves the even-odd difference at code 64 by 139 ps from
+50 %, more than the input's own 133 ps, where the equation gives 108 ps:
+the late current stays on the node in use until the other clock falls and
+takes over faster in the phase with the shorter half period (design note
+7.22). The row stays open after three recorded attempts
+(doc/attempts/dcc_balance_code_min_1.txt to _3.txt): N = 539 brought the
+40 % clock to codes 9 and 7, and a late dump at the node's crossing to 12
+and 61, but that dump left the lane's calibration sweep unsettled at
+ss_hot and ss_cold.
+
+Under the kit's mismatch at tt (8 samples) the range is at least 125.4 ps
+low and 121.5 ps high, and the step at the top-bit carries lies from 0.11
+to 4.76 ps, over the 3 ps limit in three samples at 63/64.
 
 The code reaches the steering pairs through a register inside tx_dcc, seven
 latches transparent while clk187 is low and holding while it is high. The

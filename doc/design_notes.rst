@@ -1039,8 +1039,8 @@ deck the delay reads 291.1, 302.9 and 307.3 ps at 5, 10 and 20 ns and
 307.8 ps at 58 ns; 80 uA into 100 units settled by 30 ns. It costs
 0.25 mW.
 
-7.22 A 40 % clock had no balance code
--------------------------------------
+7.22 A late dump at the crossing met the 40 % clock and broke the lane
+-----------------------------------------------------------------------
 
 Symptom: on the corrector of note 7.21, a 40 % input clock read +14.2 ps
 of even-odd difference at code 0 at tt and +9.9 ps at ss_cold, so it had
@@ -1053,44 +1053,39 @@ stage from the input crossings at 40, 45 and 50 %. tx_clkbuf passes the
 duty through (ckb_p high 2.8 to 2.9 ps longer than the input at every
 duty), and the early and late enables turn on at the same delays in both
 phases at every duty. The late current did not: the node in use bottoms
-near 0.3 V and stayed on the late current until the other clock fell, and
-how long it rested there followed the input duty. With a 40 % clock the
+near 0.3 V and stays on the late current until the other clock falls, and
+how long it rests there follows the input duty. With a 40 % clock the
 late current of the phase with the shorter own half period took over about
 8 % faster (8.0 against 7.3 mV/ps), so the two phases' nodes crossed 0.9 V
 1.9 ps apart instead of about 10 ps, and the corrector added about 6 ps to
 the duty error instead of taking 25 ps off.
 
-Fix: the late dump of each phase is gated by NAND(oth, NAND(crossed_xa,
+Tried: the late dump of each phase gated by NAND(oth, NAND(crossed_xa,
 crossed_xb)) in place of oth_b, so the late current also goes to its dump
-once the node in use has crossed (eight MOSFETs a phase, 309 in the
-corrector). At tt the difference at code 64 then moves 93.2 ps from 50 to
-40 %. The gain at ss_cold rose with it to 2.4 to 3.1 ps a code (largest
-step 3.09 ps at 119/120), so N went from 687 to 727 (599 fixed late
-units). At ss_cold the crossed latch of the phase with the shorter own
-half period also clears late and its late current starts about 14 ps
-later, and the corrector there takes out nearly all of the input's duty
-error: the 40 to 55 % clocks balance at codes 61 to 68.
+once the node in use has crossed (eight MOSFETs a phase), and N from 687
+to 727, because the dump raised the gain at ss_cold to a largest step of
+3.09 ps. It met every clock, duty, mismatch-range and start-up row at the
+four corners, with balance codes 12 to 94 at tt and 61 to 68 at ss_cold,
+a largest step of 2.61 ps at ss_cold and a carry step under mismatch of
+3.09 ps. On a clean clone of it (3c758d8) the lane at tt ran with no error,
+but at ss_hot and ss_cold main's even-odd difference in the corrector plant
+moved by 6.7 to 20.1 ps within each code's window, against 2 ps for a
+settled code, and at ff_cold clk187 had moved its phase so that a code
+change met its high phase; the lane could not be calibrated at those three
+corners (doc/attempts/dcc_balance_code_min_3.txt).
+
+Not kept: 3fff3f0 restores the netlist of note 7.21. A dump that follows
+only the node in use, timed so that it settles period to period, is not
+built.
 
 Failures on the way, in order: a dump gated by a NOR of the two late
 enables stayed on until the weak NOR pull-down followed them, so the late
 switch first had to pull late_s down from about 0.7 V and took over about
 50 ps later; an 8 um late-enable pull-down held b_on low while the crossed
 latch of the shorter phase cleared late at ss_cold with a 40 % clock, so
-code 0 read -190 ps (kept at 1 um); 8 um lvt sense PMOS left no clock at
-ss_cold with 40 and 55 % clocks (cause not looked into, dropped); 8 um late
-switches made the 40 % change 2.7 ps larger (dropped); 18 pF more on vbn
-changed nothing.
-
-Result (signoff sim on the design round's netlist, integrated as
-3c758d8): range 113.9 / 111.8, 138.1 / 146.7, 122.0 / 118.5 and
-124.7 / 115.0 ps, largest step 2.06, 2.61, 2.30 and 1.99 ps, restore margin
-444.6, 308.7, 283.6 and 548.9 ps, offset +1.39, -3.25, +12.04 and -7.47 ps
-at tt, ss_cold, ss_hot and ff_cold, no period lost in the carry steps;
-balance codes 12, 33, 63 and 94 at tt and 61, 63, 66 and 68 at ss_cold for
-40, 45, 50 and 55 %; under the kit's mismatch at tt the largest carry step
-is 3.09 ps in one sample of 8 (4.76 ps before); start-up holds at the four
-corners. The crossed corners, a clock held high (finding 75) and sf at
--40 C (finding 71) were not run on it in the design round.
+code 0 read -190 ps; 8 um lvt sense PMOS left no clock at ss_cold with 40
+and 55 % clocks (cause not looked into); 8 um late switches made the 40 %
+change 2.7 ps larger; 18 pF more on vbn changed nothing.
 
 8. Lane at the slow corner
 ==========================

@@ -924,10 +924,11 @@ clean-clone run is the ``.ci/run`` recorded in the README.
        corrector 45 to 55 % balanced inside the range and 40 % did not
        (design note 7.20); a lower N (539) brought the 40 % clock to codes
        9 and 7 and broke the step (doc/attempts/dcc_balance_code_min_2.txt).
-       With the late current dumped once the node in use has crossed
-       (design note 7.22) all four balance inside codes 8 to 119.
+       A late dump at the node's crossing balanced all four inside codes
+       8 to 119 and broke the lane's calibration at three corners (design
+       note 7.22, doc/attempts/dcc_balance_code_min_3.txt). Open.
      - rows dcc_balance_code_min and dcc_balance_code_max at tt and
-       ss_cold
+       ss_cold; dcc_balance_code_min is on signoff/pending
    * - 70
      - A comment said that code 64 is near balance at every corner
      - The comment of the fixed code in benches/lane.py gives the balance
@@ -952,10 +953,8 @@ the dividers, the serializer and runs longer than 11 ns were not run. The
 reviewer found range, steps, restore budget (407 ps least in steady state
 with a 55 % clock) and the offset at code 64 with a 50 % clock (0.9 to
 1.1 ps at eight corners) sound. The corrector was integrated as reviewed,
-with the bias of note 7.21; the late dump of note 7.22 came after the
-review and was not reviewed. The fixes below are open unless the column
-says otherwise, and the failing cases of the open ones were run on the
-corrector before the late dump.
+with the bias of note 7.21; the fixes below are open unless the column
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -987,10 +986,10 @@ corrector before the late dump.
      - Code 0 reads +10.9 ps at tt and +4.0 ps at ss_cold, so the balance
        lies below code 0.
      - serious
-     - Fixed after the review: the late current goes to its dump once the
-       node in use has crossed, and N is 727 (design note 7.22,
-       doc/attempts/dcc_balance_code_min_3.txt); dcc_duty rows at tt and
-       ss_cold.
+     - Open. N = 539 gave codes 9 and 7 at tt and ss_cold; a late dump at
+       the node's crossing with N = 727 gave 12 and 61 and left the lane's
+       plant sweep unsettled at ss_hot and ss_cold (design note 7.22,
+       doc/attempts/dcc_balance_code_min_2.txt and _3.txt).
    * - 74
      - The two nodes alternate
      - The even-odd difference alternates from period to period by 5.0 ps
@@ -1070,6 +1069,6 @@ no reviewer outside the design saw it.
        about 139 ps between code 64 and code 8, about 2.5 ps a code near
        40 % with a 50 % balance at code 63, against the 3 ps of dcc_step.
      - moderate
-     - The window is held by the late dump of design note 7.22, which
-       makes the corrector take part of the duty error out at tt and
-       nearly all of it at ss_cold; dcc_duty rows at tt and ss_cold.
+     - Open. The corrector must take part of the duty error out itself,
+       as the late dump of design note 7.22 did at tt and ss_cold before
+       it broke the lane; dcc_duty rows at tt and ss_cold.

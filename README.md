@@ -199,7 +199,7 @@ rows of signoff/pending). Four rows stop the release:
 |---|---|---|
 | dcc_step | 5.20 ps between codes 125 and 126 at ss_cold, against 3 ps | the top codes at ss_cold still settle in the clock bench's window (design review findings 78 and 79); three attempts are recorded (doc/attempts/dcc_step_7.txt to _9.txt) but the row is not shown out of reach |
 | dcc_match_step_max | 4.76 ps at 63/64 in one of 8 mismatch samples at tt, against 3 ps | the binary DAC of 1 by 1 um units; thermometer-coded top bits and larger units were tried in three recorded attempts and broke other rows (doc/attempts/dcc_match_step_max_1.txt to _3.txt) |
-| dcc_balance_code_min | a 40 % clock has no balance inside the range at tt and ss_cold | the late current takes over about 100 ps after the other clock's edge, so a duty error passes 30 % more strongly than the equation gives (design note 7.20); a lower N met it and broke start-up at ss_cold (doc/attempts/dcc_step_8.txt) |
+| dcc_balance_code_min | a 40 % clock has no balance inside the range at tt and ss_cold | the late current, left on the node in use until the other clock falls, takes over faster in the phase with the shorter half period, so a duty error passes more strongly than the equation gives (design note 7.22); N = 539 gave codes 9 and 7, and a late dump at the node's crossing met the row and broke the lane's calibration at three corners (doc/attempts/dcc_balance_code_min_1.txt to _3.txt) |
 | pad_capacitance | 1030.4 fF at ff_cold and 105 C, against 900 fF | recorded as out of reach after three attempts (doc/attempts/pad_capacitance_*.txt), which the specification allows at a release |
 
 Only SIGNOFF PASS is signed off, so the slice is not released.
