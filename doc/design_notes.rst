@@ -2859,7 +2859,11 @@ Fix: requirements.txt pins every package to the set of the clean-clone run
 here (NumPy 2.5.5, SciPy 1.18.1, scikit-rf 2.3.0, Matplotlib 3.11.2,
 pytest 9.2.0, cocotb 2.0.1 and their dependencies), and ``make test``
 repeats each sign-off's verdict and failing lines after the pending list,
-so the tail of a log names what failed.
+so the tail of a log names what failed. A clean clone of 3fff3f0 with the
+pinned set passed .ci/run here (SIGNOFF OPEN 63 of 67 and PASS). The
+machine's memory in use, read every 10 s during that run, peaked at
+17.8 GB of 23 GB, with two ngspice runs of a design round beside it; a
+machine with less memory than that may lose a bench to its kernel.
 
 16. Sign-off time
 =================

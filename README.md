@@ -37,7 +37,11 @@ is [doc/datasheet.rst](doc/datasheet.rst).
 The figures below come from the release run (`signoff run --release`) of
 both configurations on a clean clone of commit 21ac556 on 2026-12-22, quoted
 under Release below. The dipdrive run passed 63 of 67 spec items and the
-three planted faults, and the drvcore run passed every check. The driver
+three planted faults, and the drvcore run passed every check. The
+circuits and benches are those of 3fff3f0 but for the duty deck's search
+limit, and the clean-clone CI run of 3fff3f0 (Getting started) gave the
+same verdicts and every figure within 1 %, apart from idle differentials
+under 0.1 mV. The driver
 core (tx_drvcore) is drawn as eight group cells of multi-finger devices, 78
 devices in all, and simulated from its extraction (capacitance only, the
 fingers of each device joined into one multi-finger device) in every bench
@@ -175,8 +179,8 @@ item is listed in signoff/pending.
 ## Release
 
 `signoff run --release` was run on both configurations of a clean clone of
-commit 21ac556 on 2026-12-22 (HOME empty), in the clone of the CI run
-recorded under Getting started. signoff/drvcore.toml printed SIGNOFF PASS
+commit 21ac556 on 2026-12-22 (HOME empty), in the clone of its own CI run
+(34.7 minutes and 199.3 CPU minutes, SIGNOFF OPEN and PASS). signoff/drvcore.toml printed SIGNOFF PASS
 (lock, pex, lvs, spec, drc and faults passed) in 33 seconds, beside that CI
 run. signoff/dipdrive.toml took 35.5 minutes and 214.7 CPU minutes, with
 `make crossed` beside it for its first 23 minutes, and printed:
@@ -212,37 +216,41 @@ Two commands set everything up on a fresh machine with the tools below:
     make test     # pytest, then signoff run on every configuration, then the open items
 
 `make test` is what CI runs (`.ci/run`). In the clean-clone run of
-21ac556, `/usr/bin/time -v bash .ci/run` gave 34.7 minutes of wall time and
-199.3 CPU minutes (11763 s user, 194 s system) on 8 cores: 349 pytest
-cases, signoff/dipdrive.toml's spec items in 28.3 minutes and its three
-planted faults in 5.6, and signoff/drvcore.toml in under one; it ended
-SIGNOFF OPEN (63 of 67 spec items, every failure on the list of open items)
-and SIGNOFF PASS. Three one-core runs of `make crossed` ran beside it for
-its last 22 minutes, so the wall time is somewhat long. No bench reads
-another's runs and no store of runs is written. The wall time is within
-the 35 minutes kept for CI, but misses the project's aim of 30, and the
-CPU misses the aim of 150 CPU minutes: the two-node corrector's clock decks
-run each code for 5.75 ns instead of 4.25 ns and its new rows add two decks
-(design note 16.23). The open item ci:signoff_time keeps the figures. Each
-bench's share in that run, in minutes of run time over all its corners,
-samples and temperatures (from the first to the last file of each run
-folder; each deck is one ngspice process with one thread, and runs beside
-each other stretch each other's run time):
+3fff3f0, `/usr/bin/time -v .ci/run` with an empty HOME gave 34.6 minutes of
+wall time and 205.7 CPU minutes (12150 s user, 192 s system) on 8 cores:
+349 pytest cases, signoff/dipdrive.toml's spec items in 28.0 minutes and
+its three planted faults in 5.3, and signoff/drvcore.toml in under one; it
+ended SIGNOFF OPEN (63 of 67 spec items, every failure on the list of open
+items) and SIGNOFF PASS. Two one-thread ngspice runs of a corrector design
+round ran beside it for most of its run, so both figures are somewhat
+high. No bench reads another's runs and no store of runs is written. The
+wall time is within the 35 minutes kept for CI, but misses the project's
+aim of 30, and the CPU misses the aim of 150 CPU minutes: the two-node
+corrector's clock decks run each code for 5.75 ns instead of 4.25 ns and
+its rows add two decks (design note 16.23). The open item ci:signoff_time
+keeps the figures. Each bench's share in that run, in minutes of run time
+over all its corners, samples and temperatures (from the first to the last
+file of each run folder; each deck is one ngspice process with one thread,
+and runs beside each other stretch each other's run time):
 
 | Bench | Run minutes | What takes the time |
 |---|---|---|
-| lane | 56.6 | four transistor lanes of 256 compared UI, each with its own pulse runs, PRBS9 run, plant (coarse codes 64, 88, 40, 16 and 0) and 16 detector samples for the training |
-| clock | 45.1 | at most 50 of the 128 codes, 24 carry steps with 150 ps of bit skew, the 55 % restore runs at three codes and the 50 % offset run, at four corners |
-| serializer | 27.0 | codes 0, calibrated and 127 at four corners, with the calibration search |
-| modes | 24.3 | at tt, its own training, then the long-channel deck and the short one side by side |
-| dcc_match | 17.0 | the corrector's range ends and top-bit carries in eight mismatch samples at tt |
-| driver | 11.6 | eight transient runs: two temperatures at each corner |
-| model | 10.5 | its own pulse runs, the tap search, and a PRBS9 run and edge fit for each channel |
-| startup | 8.6 | codes 64, 0 and 127 from reset at four corners |
-| flow | 3.9 | the logic through the stock OpenROAD flow |
-| dcc_duty | 3.8 | balance searches for 40, 45, 50 and 55 % clocks at tt and ss_cold |
-| driver_match | 2.0 | the driver's post-code sweep alone (benches/driver_match.sp) with eight mismatch samples at tt |
-| dcc, logic, driver_ac, window | 4.3 | sixteen detector samples, the cocotb cases, AC analyses at four corners and both temperatures, the window checks |
+| lane | 64.6 | four transistor lanes of 256 compared UI, each with its own pulse runs, PRBS9 run, plant (coarse codes 64, 88, 40, 16 and 0) and 16 detector samples for the training |
+| clock | 35.4 | at most 50 of the 128 codes, 24 carry steps with 150 ps of bit skew, the 55 % restore runs at three codes and the 50 % offset run, at four corners |
+| modes | 24.6 | at tt, its own training, then the long-channel deck and the short one side by side |
+| serializer | 22.5 | codes 0, calibrated and 127 at four corners, with the calibration search |
+| driver | 17.2 | eight transient runs: two temperatures at each corner |
+| dcc_match | 14.5 | the corrector's range ends and top-bit carries in eight mismatch samples at tt |
+| model | 12.2 | its own pulse runs, the tap search, and a PRBS9 run and edge fit for each channel |
+| startup | 7.2 | codes 64, 0 and 127 from reset at four corners |
+| flow | 4.8 | the logic through the stock OpenROAD flow |
+| dcc_duty | 3.0 | balance searches for 40, 45, 50 and 55 % clocks at tt and ss_cold |
+| driver_match | 2.1 | the driver's post-code sweep alone (benches/driver_match.sp) with eight mismatch samples at tt |
+| logic, dcc, driver_ac, window | 4.8 | the cocotb cases, sixteen detector samples, AC analyses at four corners and both temperatures, the window checks |
+
+`make test` repeats each sign-off's verdict and failing lines after the
+list of open items, so the tail of a CI log names what failed. The Python
+packages are pinned in requirements.txt to the set of that run.
 
 Other targets:
 
