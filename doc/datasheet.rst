@@ -1198,7 +1198,11 @@ built by the lane bench at each corner in the release run of section 10
 ===============
 
 The figures below come from the release run (``signoff run --release``) of
-both configurations on a clean clone of commit 754b81f on 2026-12-22. Its
+both configurations on a clean clone of commit 754b81f on 2026-12-22. The
+README's table of results, section 5 and the corner table come from the
+later release run of 21ac556, in which the serializer rows are met at
+codes 0 and 127 on the two-node corrector; this section's tables are not
+redone from it. Its
 dipdrive run ended SIGNOFF FAIL on the serializer rows at DCC code 127 and
 pad_capacitance, all three on the list of open items, and its drvcore run
 SIGNOFF PASS. The driver core is simulated from its
