@@ -1202,8 +1202,7 @@ both configurations on a clean clone of commit 754b81f on 2026-12-22. The
 README's table of results, section 5 and the corner table come from the
 later release run of 21ac556, in which the serializer rows are met at
 codes 0 and 127 on the two-node corrector; this section's tables are not
-redone from it. The dipdrive run of 754b81f
-dipdrive run ended SIGNOFF FAIL on the serializer rows at DCC code 127 and
+redone from it. The dipdrive run of 754b81f ended SIGNOFF FAIL on the serializer rows at DCC code 127 and
 pad_capacitance, all three on the list of open items, and its drvcore run
 SIGNOFF PASS. The driver core is simulated from its
 extraction (capacitance only, fingers joined) in the lane, modes, model,
