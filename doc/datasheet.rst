@@ -538,7 +538,8 @@ takes over faster in the phase with the shorter half period (design note
 (doc/attempts/dcc_balance_code_min_1.txt to _3.txt): N = 539 brought the
 40 % clock to codes 9 and 7, and a late dump at the node's crossing to 12
 and 61, but that dump left the lane's calibration sweep unsettled at
-ss_hot and ss_cold.
+ss_hot and ss_cold. A settled form of it met the window and the lane in a
+fourth attempt and is not integrated (doc/attempts/dcc_balance_code_min_4.txt).
 
 Under the kit's mismatch at tt (8 samples) the range is at least 125.4 ps
 low and 121.5 ps high, and the step at the top-bit carries lies from 0.11

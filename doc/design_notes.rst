@@ -1074,9 +1074,19 @@ settled code, and at ff_cold clk187 had moved its phase so that a code
 change met its high phase; the lane could not be calibrated at those three
 corners (doc/attempts/dcc_balance_code_min_3.txt).
 
-Not kept: 3fff3f0 restores the netlist of note 7.21. A dump that follows
-only the node in use, timed so that it settles period to period, is not
-built.
+Not kept: 3fff3f0 restores the netlist of note 7.21. The plant's window
+showed a clean two-period alternation (at ss_cold code 64 main's even-odd
+difference read 18.5, 5.7, 18.4, 5.8 ps): the crossed latch of the node in
+use cleared only 9 to 10 ps before the other clock's edge, so the dump's
+turn-off waited on the NAND of the two latches, whose single stack let
+xb's dump go 18.6 ps later than xa's. A later round (attempt 4, not
+integrated) drew that NAND as two stacks in opposite order, put the select
+PMOS of each latch's clear on the supply side, made the NAND's pull-ups
+0.8 um and added weak pull-ups that set the latches at the operating
+point; the plant settled to 1.2 ps and the lane ran with no error at
+ss_cold, ss_hot and ff_cold, but the same pull-up sets both the duty
+correction and the ss_cold gain, and a 0.2 um change of it turns the
+ss_cold correction over (doc/attempts/dcc_balance_code_min_4.txt).
 
 Failures on the way, in order: a dump gated by a NOR of the two late
 enables stayed on until the weak NOR pull-down followed them, so the late

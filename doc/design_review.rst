@@ -988,8 +988,9 @@ says otherwise.
      - serious
      - Open. N = 539 gave codes 9 and 7 at tt and ss_cold; a late dump at
        the node's crossing with N = 727 gave 12 and 61 and left the lane's
-       plant sweep unsettled at ss_hot and ss_cold (design note 7.22,
-       doc/attempts/dcc_balance_code_min_2.txt and _3.txt).
+       plant sweep unsettled at ss_hot and ss_cold; a settled form of that
+       dump met the window and the lane and was not integrated (design
+       note 7.22, doc/attempts/dcc_balance_code_min_2.txt to _4.txt).
    * - 74
      - The two nodes alternate
      - The even-odd difference alternates from period to period by 5.0 ps

@@ -203,7 +203,7 @@ rows of signoff/pending). Four rows stop the release:
 |---|---|---|
 | dcc_step | 5.20 ps between codes 125 and 126 at ss_cold, against 3 ps | the top codes at ss_cold still settle in the clock bench's window (design review findings 78 and 79); three attempts are recorded (doc/attempts/dcc_step_7.txt to _9.txt) but the row is not shown out of reach |
 | dcc_match_step_max | 4.76 ps at 63/64 in one of 8 mismatch samples at tt, against 3 ps | the binary DAC of 1 by 1 um units; thermometer-coded top bits and larger units were tried in three recorded attempts and broke other rows (doc/attempts/dcc_match_step_max_1.txt to _3.txt) |
-| dcc_balance_code_min | a 40 % clock has no balance inside the range at tt and ss_cold | the late current, left on the node in use until the other clock falls, takes over faster in the phase with the shorter half period, so a duty error passes more strongly than the equation gives (design note 7.22); N = 539 gave codes 9 and 7, and a late dump at the node's crossing met the row and broke the lane's calibration at three corners (doc/attempts/dcc_balance_code_min_1.txt to _3.txt) |
+| dcc_balance_code_min | a 40 % clock has no balance inside the range at tt and ss_cold | the late current, left on the node in use until the other clock falls, takes over faster in the phase with the shorter half period, so a duty error passes more strongly than the equation gives (design note 7.22); N = 539 gave codes 9 and 7, and a late dump at the node's crossing met the row and broke the lane's calibration at three corners, and a settled form of it met the row and the lane but was not integrated (doc/attempts/dcc_balance_code_min_1.txt to _4.txt) |
 | pad_capacitance | 1030.4 fF at ff_cold and 105 C, against 900 fF | recorded as out of reach after three attempts (doc/attempts/pad_capacitance_*.txt), which the specification allows at a release |
 
 Only SIGNOFF PASS is signed off, so the slice is not released.
@@ -222,8 +222,8 @@ wall time and 205.7 CPU minutes (12150 s user, 192 s system) on 8 cores:
 its three planted faults in 5.3, and signoff/drvcore.toml in under one; it
 ended SIGNOFF OPEN (63 of 67 spec items, every failure on the list of open
 items) and SIGNOFF PASS. Two one-thread ngspice runs of a corrector design
-round ran beside it for most of its run, so both figures are somewhat
-high. No bench reads another's runs and no store of runs is written. The
+round ran beside it for most of its run, and six for about 10 s near its
+end, so both figures are somewhat high. No bench reads another's runs and no store of runs is written. The
 wall time is within the 35 minutes kept for CI, but misses the project's
 aim of 30, and the CPU misses the aim of 150 CPU minutes: the two-node
 corrector's clock decks run each code for 5.75 ns instead of 4.25 ns and
