@@ -1064,8 +1064,8 @@ no reviewer outside the design saw it.
      - The plan holds that a range of +-90 ps covers inputs from about 38
        to 62 %. The even-odd UI difference of a clock of duty D and period
        T is (2D - 1) T, 13.3 ps for each per cent at 1.5 GHz, so +-90 ps
-       covers about 43 to 57 %. dcc_duty at tt on the corrector of design
-       note 7.21: +139.0, +70.5, +1.7 and -67.1 ps at code 64 for 40, 45,
+       covers about 43 to 57 %. dcc_duty at tt in the clean-clone run of
+       3fff3f0: +140.9, +70.5, +1.7 and -67.1 ps at code 64 for 40, 45,
        50 and 55 %. A window of 40 to 55 % inside codes 8 to 119 needs
        about 139 ps between code 64 and code 8, about 2.5 ps a code near
        40 % with a 50 % balance at code 63, against the 3 ps of dcc_step.
