@@ -1065,9 +1065,9 @@ no reviewer outside the design saw it.
        to 62 %. The even-odd UI difference of a clock of duty D and period
        T is (2D - 1) T, 13.3 ps for each per cent at 1.5 GHz, so +-90 ps
        covers about 43 to 57 %. dcc_duty at tt in the clean-clone run of
-       3fff3f0: +140.9, +70.5, +1.7 and -67.1 ps at code 64 for 40, 45,
+       3fff3f0: +141.4, +71.2, +1.8 and -67.7 ps at code 64 for 40, 45,
        50 and 55 %. A window of 40 to 55 % inside codes 8 to 119 needs
-       about 139 ps between code 64 and code 8, about 2.5 ps a code near
+       about 141 ps between code 64 and code 8, about 2.5 ps a code near
        40 % with a 50 % balance at code 63, against the 3 ps of dcc_step.
      - moderate
      - Open. The corrector must take part of the duty error out itself,
