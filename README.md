@@ -216,37 +216,39 @@ Two commands set everything up on a fresh machine with the tools below:
     make test     # pytest, then signoff run on every configuration, then the open items
 
 `make test` is what CI runs (`.ci/run`). In the clean-clone run of
-3fff3f0, `/usr/bin/time -v .ci/run` with an empty HOME gave 34.6 minutes of
-wall time and 205.7 CPU minutes (12150 s user, 192 s system) on 8 cores:
-349 pytest cases, signoff/dipdrive.toml's spec items in 28.0 minutes and
-its three planted faults in 5.3, and signoff/drvcore.toml in under one; it
+054404e, with ../shared beside it and nothing else on the machine,
+`/usr/bin/time -v bash .ci/run` with an empty HOME gave 27.5 minutes of
+wall time and 182.9 CPU minutes (10787 s user, 184 s system) on 8 cores:
+349 pytest cases, signoff/dipdrive.toml's spec items in 22.3 minutes and
+its three planted faults in 4.4, and signoff/drvcore.toml in under one; it
 ended SIGNOFF OPEN (63 of 67 spec items, every failure on the list of open
-items) and SIGNOFF PASS. Two one-thread ngspice runs of a corrector design
-round ran beside it for most of its run, and six for about 10 s near its
-end, so both figures are somewhat high. No bench reads another's runs and no store of runs is written. The
-wall time is within the 35 minutes kept for CI, but misses the project's
-aim of 30, and the CPU misses the aim of 150 CPU minutes: the two-node
-corrector's clock decks run each code for 5.75 ns instead of 4.25 ns and
-its rows add two decks (design note 16.23). The open item ci:signoff_time
-keeps the figures. Each bench's share in that run, in minutes of run time
-over all its corners, samples and temperatures (from the first to the last
-file of each run folder; each deck is one ngspice process with one thread,
-and runs beside each other stretch each other's run time):
+items) and SIGNOFF PASS. Its circuits and benches are those of 3fff3f0, whose
+clean-clone run (34.6 minutes and 205.7 CPU minutes) had a design round's
+ngspice runs beside it. No bench reads another's runs and no store of runs
+is written. The wall time is within the 35 minutes kept for CI and the
+project's aim of 30, but the CPU misses the aim of 150 CPU minutes: the
+two-node corrector's clock decks run each code for 5.75 ns instead of
+4.25 ns and its rows add two decks (design note 16.23). The open item
+ci:signoff_time keeps the figures. Each bench's share in that run, in
+minutes of run time over all its corners, samples and temperatures (from
+the first to the last file of each run folder; each deck is one ngspice
+process with one thread, and runs beside each other stretch each other's
+run time):
 
 | Bench | Run minutes | What takes the time |
 |---|---|---|
-| lane | 64.6 | four transistor lanes of 256 compared UI, each with its own pulse runs, PRBS9 run, plant (coarse codes 64, 88, 40, 16 and 0) and 16 detector samples for the training |
-| clock | 35.4 | at most 50 of the 128 codes, 24 carry steps with 150 ps of bit skew, the 55 % restore runs at three codes and the 50 % offset run, at four corners |
-| modes | 24.6 | at tt, its own training, then the long-channel deck and the short one side by side |
-| serializer | 22.5 | codes 0, calibrated and 127 at four corners, with the calibration search |
-| driver | 17.2 | eight transient runs: two temperatures at each corner |
-| dcc_match | 14.5 | the corrector's range ends and top-bit carries in eight mismatch samples at tt |
-| model | 12.2 | its own pulse runs, the tap search, and a PRBS9 run and edge fit for each channel |
-| startup | 7.2 | codes 64, 0 and 127 from reset at four corners |
-| flow | 4.8 | the logic through the stock OpenROAD flow |
-| dcc_duty | 3.0 | balance searches for 40, 45, 50 and 55 % clocks at tt and ss_cold |
-| driver_match | 2.1 | the driver's post-code sweep alone (benches/driver_match.sp) with eight mismatch samples at tt |
-| logic, dcc, driver_ac, window | 4.8 | the cocotb cases, sixteen detector samples, AC analyses at four corners and both temperatures, the window checks |
+| lane | 51.9 | four transistor lanes of 256 compared UI, each with its own pulse runs, PRBS9 run, plant (coarse codes 64, 88, 40, 16 and 0) and 16 detector samples for the training |
+| clock | 29.2 | at most 50 of the 128 codes, 24 carry steps with 150 ps of bit skew, the 55 % restore runs at three codes and the 50 % offset run, at four corners |
+| modes | 19.3 | at tt, its own training, then the long-channel deck and the short one side by side |
+| serializer | 17.6 | codes 0, calibrated and 127 at four corners, with the calibration search |
+| driver | 12.2 | eight transient runs: two temperatures at each corner |
+| dcc_match | 11.7 | the corrector's range ends and top-bit carries in eight mismatch samples at tt |
+| model | 9.5 | its own pulse runs, the tap search, and a PRBS9 run and edge fit for each channel |
+| startup | 4.9 | codes 64, 0 and 127 from reset at four corners |
+| flow | 3.8 | the logic through the stock OpenROAD flow |
+| dcc_duty | 2.4 | balance searches for 40, 45, 50 and 55 % clocks at tt and ss_cold |
+| driver_match | 2.2 | the driver's post-code sweep alone (benches/driver_match.sp) with eight mismatch samples at tt |
+| logic, dcc, driver_ac, window | 4.2 | the cocotb cases, sixteen detector samples, AC analyses at four corners and both temperatures, the window checks |
 
 `make test` repeats each sign-off's verdict and failing lines after the
 list of open items, so the tail of a CI log names what failed. The Python
