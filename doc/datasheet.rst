@@ -530,16 +530,16 @@ The duty deck finds the balance code for input clocks of 40, 45, 50 and
      - 65
      - 102
 
-A 40 % clock moves the even-odd difference at code 64 by 139 ps from
-50 %, more than the input's own 133 ps, where the equation gives 108 ps:
-the late current stays on the node in use until the other clock falls and
-takes over faster in the phase with the shorter half period (design note
-7.22). The row stays open after three recorded attempts
-(doc/attempts/dcc_balance_code_min_1.txt to _3.txt): N = 539 brought the
+A 40 % clock moves the even-odd difference at code 64 by about 140 ps
+from 50 %, more than the input's own 133 ps, where the equation gives
+108 ps: the late current stays on the node in use until the other clock
+falls and takes over faster in the phase with the shorter half period
+(design note 7.22). The row stays open after four recorded attempts
+(doc/attempts/dcc_balance_code_min_1.txt to _4.txt): N = 539 brought the
 40 % clock to codes 9 and 7, and a late dump at the node's crossing to 12
 and 61, but that dump left the lane's calibration sweep unsettled at
-ss_hot and ss_cold. A settled form of it met the window and the lane in a
-fourth attempt and is not integrated (doc/attempts/dcc_balance_code_min_4.txt).
+ss_hot and ss_cold. A settled form of it met the window and the lane in
+the fourth attempt and is not integrated.
 
 Under the kit's mismatch at tt (8 samples) the range is at least 125.4 ps
 low and 121.5 ps high, and the step at the top-bit carries lies from 0.11

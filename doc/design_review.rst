@@ -925,8 +925,10 @@ clean-clone run is the ``.ci/run`` recorded in the README.
        (design note 7.20); a lower N (539) brought the 40 % clock to codes
        9 and 7 and broke the step (doc/attempts/dcc_balance_code_min_2.txt).
        A late dump at the node's crossing balanced all four inside codes
-       8 to 119 and broke the lane's calibration at three corners (design
-       note 7.22, doc/attempts/dcc_balance_code_min_3.txt). Open.
+       8 to 119 and broke the lane's calibration at three corners; a
+       settled form of it met the window and the lane and is not
+       integrated (design note 7.22, doc/attempts/dcc_balance_code_min_3.txt
+       and _4.txt). Open.
      - rows dcc_balance_code_min and dcc_balance_code_max at tt and
        ss_cold; dcc_balance_code_min is on signoff/pending
    * - 70
