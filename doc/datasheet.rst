@@ -564,9 +564,12 @@ sequencer's common-mode check.
 
 The window taps sit one ladder unit above and below vcmref on a ladder
 centred on vcmref, and the window comparison uses an lvt PMOS input pair,
-which keeps its gate drive at vcmref near 0.70 V at ss and -40 C. The
-measured trip points lie within -81.4 and +79.1 mV of vcmref at every corner
-(window bench).
+which keeps its gate drive at vcmref near 0.70 V at ss and -40 C. With the
+strobe as tx_detect drives it, high for two clk187 cycles after each
+settling wait, the measured trip points lie within -81.4 and +79.1 mV of
+vcmref at every corner (window bench). A strobe that runs continuously at
+187.5 MHz charges the tap ladder and moves the lower trip point below this
+range.
 
 6. Control logic
 ================
@@ -648,7 +651,8 @@ rdata[7:0]). Read data appear one cycle after the address.
      - 2
      - RW
    * - 0x7
-     - status: range flag, CM time-out, bias time-out, calibration done, running
+     - status: range flag (bit 0), CM time-out (1), bias time-out (2),
+       calibration done (3), running (4)
      - 4:0
      - 0
      - RO
