@@ -206,8 +206,10 @@ pending:
 	@grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # Every step runs, so the pending list is printed after a failed sign-off too.
-# The verdicts and failing lines of each sign-off are repeated last, where the
-# tail of a long log still shows them.
+# The failing lines of each sign-off are repeated last, where the tail of a
+# long log still shows them: those of open rows first, then the last lines of
+# each project command's log that holds a Python traceback, then every other
+# failing line and the verdicts.
 test: venv channel layout
 	mkdir -p build/matplotlib build/logs
 	status=0; \
@@ -218,8 +220,13 @@ test: venv channel layout
 	  [ "$$(cat $$log.status)" = 0 ] || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
-	echo "Sign-off verdicts and failing lines:"; \
-	grep -h -E '^(FAIL|ERROR) |^ +fail |^SIGNOFF ' build/logs/signoff-*.log; \
+	echo "Failing lines of open rows:"; \
+	grep -h -E '^ +fail .*\[open' build/logs/signoff-*.log; \
+	for log in build/signoff/*/spec/*/*/command.log; do \
+	  if [ -f $$log ] && grep -q -E '^Traceback|^[A-Za-z.]+Error: ' $$log; then echo "Last lines of $$log:"; tail -n 12 $$log; fi; \
+	done; \
+	echo "Sign-off verdicts and other failing lines:"; \
+	grep -h -E '^(FAIL|ERROR) |^ +fail |^SIGNOFF ' build/logs/signoff-*.log | grep -v -E '^ +fail .*\[open'; \
 	exit $$status
 
 clean:

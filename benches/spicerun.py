@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -120,6 +121,21 @@ def statistics(log):
     return found
 
 
+def write_spiceinit(folder):
+    """ngspice's init file in folder, replaced whole.
+
+    Decks of one folder run side by side (the model's two fit runs). A plain
+    rewrite empties the file before it fills it, so an ngspice starting
+    beside it could read it empty and run without HSPICE compatibility and
+    on every core. A new file renamed over the old one leaves a reader the
+    old file or the new, each whole.
+    """
+    folder = Path(folder)
+    temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    temporary.write_text(SPICEINIT)
+    os.replace(temporary, folder / ".spiceinit")
+
+
 def run(folder, name, text, outputs=()):
     """Writes deck name into folder and runs it there in batch mode.
 
@@ -132,7 +148,7 @@ def run(folder, name, text, outputs=()):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     (folder / name).write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
 
     # The process's own rusage, because benches run decks from several threads.
     with open(log_path, "w") as log_file:

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -71,6 +72,16 @@ def test_missing_output_raises(tmp_path):
     with pytest.raises(spicerun.SpiceError, match="missing"):
         spicerun.run(tmp_path, "rc.sp", rc_deck(tmp_path, netlist(tmp_path / "cells.spice")),
                      outputs=("never.dat",))
+
+
+def test_side_by_side_runs_in_one_folder_read_the_init_file(tmp_path):
+    # each run rewrites .spiceinit while the others start
+    text = "* init check\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho behaviour $ngbehavior threads $num_threads\n.endc\n.end\n"
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        logs = list(pool.map(lambda index: spicerun.run(tmp_path, f"init_{index}.sp", text)[0], range(32)))
+    for log in logs:
+        assert "behaviour hsa threads 1" in log
+    assert sorted(path.name for path in tmp_path.glob(".spiceinit*")) == [".spiceinit"]
 
 
 # -----------------------------------------------------------------------------
