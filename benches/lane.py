@@ -367,20 +367,21 @@ def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plot
     """
     # The pulse and plant runs are separate ngspice processes, run side by
     # side. The PRBS run of each channel needs the preset that the pulses
-    # train, so it follows the pulse run while the plant is still running.
+    # train, so the PRBS runs follow the pulse run while the plant is still
+    # running, one after the other: sign-off runs this bench at four corners
+    # beside the lanes, and each PRBS deck holds about 1 GB.
     # The edge model is fitted on a PRBS9 segment, never on the PRBS7 that
     # the lane and the model are compared on.
     progress(f"training at {corner}: pulse runs" + (" and the corrector's plant" if dcc else ""))
-    with ThreadPoolExecutor(max_workers=1 + len(channels)) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         pulse_run = pool.submit(pulse.run, header, netlist, folder / "pulse", vdd, SWING_CODE)
         plant_run = pool.submit(dccplant.run, header, netlist, folder / "plant", vdd, corner) if dcc else None
         pulses = pulse_run.result()
         training = stateye.train(pulses, channels)
-        fit_runs = {channel: pool.submit(pulse.run_prbs, header, netlist, folder / "pulse", vdd, SWING_CODE,
-                                         training[channel]["preset"], prbs.prbs9(pulse.FIT_BITS), f"fit_{channel}")
-                    for channel in channels}
+        pads = {channel: pulse.run_prbs(header, netlist, folder / "pulse", vdd, SWING_CODE,
+                                        training[channel]["preset"], prbs.prbs9(pulse.FIT_BITS), f"fit_{channel}")
+                for channel in channels}
         plant = plant_run.result() if dcc else None
-        pads = {channel: run.result() for channel, run in fit_runs.items()}
     for channel in channels:
         training[channel] |= {"linear_eye": training[channel]["eye"]} | edges.train(pulses, pads[channel], channel)
     figures, registers = eye_figures(training), {"pre": training["long"]["preset"][0],

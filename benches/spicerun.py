@@ -124,11 +124,11 @@ def statistics(log):
 def write_spiceinit(folder):
     """ngspice's init file in folder, replaced whole.
 
-    Decks of one folder run side by side (the model's two fit runs). A plain
-    rewrite empties the file before it fills it, so an ngspice starting
-    beside it could read it empty and run without HSPICE compatibility and
-    on every core. A new file renamed over the old one leaves a reader the
-    old file or the new, each whole.
+    A bench may run decks of one folder side by side. A plain rewrite
+    empties the file before it fills it, so an ngspice starting beside it
+    could read it empty, and run without HSPICE compatibility and on two
+    threads, or read half of it and stop on an error. A new file renamed
+    over the old one leaves a reader the old file or the new, each whole.
     """
     folder = Path(folder)
     temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"

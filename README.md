@@ -250,8 +250,10 @@ run time):
 | driver_match | 2.2 | the driver's post-code sweep alone (benches/driver_match.sp) with eight mismatch samples at tt |
 | logic, dcc, driver_ac, window | 4.2 | the cocotb cases, sixteen detector samples, AC analyses at four corners and both temperatures, the window checks |
 
-`make test` repeats each sign-off's verdict and failing lines after the
-list of open items, so the tail of a CI log names what failed. The Python
+After the list of open items, `make test` repeats the failing lines of
+open rows, then the last lines of each project command's log that holds a
+Python traceback, then each sign-off's other failing lines and its verdict,
+so the tail of a CI log names what failed (design note 15.15). The Python
 packages are pinned in requirements.txt to the set of that run.
 
 Other targets:
