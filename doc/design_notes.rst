@@ -2903,7 +2903,13 @@ Fix: spicerun writes .spiceinit under a name of its own and renames it over
 the old one, so a starting ngspice reads one whole file. The model runs
 its two PRBS decks one after the other: one deck's time more a corner
 (about 33 s at tt), off the critical path, and 1 GB less at each corner's
-peak; its tt figures are unchanged (signoff sim, model, tt). ``make test`` prints
+peak; its tt figures are unchanged (signoff sim, model, tt). The
+clean-clone run of c89f02b (``/usr/bin/time -v bash .ci/run``, empty HOME)
+passed with the same verdicts and model_eye_width 0.697 to 0.743 UI; its
+memory in use peaked at 15.0 GB against 17.7 GB for da8b2a4, and it took
+30.4 minutes and 193.3 CPU minutes against 28.2 and 193.8, the planted
+faults 6.2 minutes against 3.9 (the faulted model runs each corner's two
+PRBS decks one after the other too). ``make test`` prints
 the failing lines of open rows first, then the last lines of each project
 command's log that holds a Python traceback, then the other failing lines
 and the verdicts, so that the tail of the next failing log names its

@@ -250,6 +250,16 @@ run time):
 | driver_match | 2.2 | the driver's post-code sweep alone (benches/driver_match.sp) with eight mismatch samples at tt |
 | logic, dcc, driver_ac, window | 4.2 | the cocotb cases, sixteen detector samples, AC analyses at four corners and both temperatures, the window checks |
 
+The clean-clone run of c89f02b, made the same way, whose model bench runs
+its two PRBS decks one after the other to lower the memory peak (design
+note 15.15), took 30.4 minutes and 193.3 CPU minutes (11489 s user, 111 s
+system): 350 pytest cases, SIGNOFF OPEN with the same 63 of 67 spec items,
+faults 3 of 3, and SIGNOFF PASS. Against the clean-clone run of da8b2a4,
+which differs only in running those decks side by side (28.2 minutes,
+193.8 CPU minutes), the spec items took the same 23.5 minutes, the planted
+faults 6.2 minutes instead of 3.9, and the memory in use, read every 2 s,
+peaked at 15.0 GB of 23.5 GB instead of 17.7 GB.
+
 After the list of open items, `make test` repeats the failing lines of
 open rows, then the last lines of each project command's log that holds a
 Python traceback, then each sign-off's other failing lines and its verdict,
