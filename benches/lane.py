@@ -368,8 +368,8 @@ def train(header, netlist, folder, vdd, corner, channels=("short", "long"), plot
     # The pulse and plant runs are separate ngspice processes, run side by
     # side. The PRBS run of each channel needs the preset that the pulses
     # train, so the PRBS runs follow the pulse run while the plant is still
-    # running, one after the other: sign-off runs this bench at four corners
-    # beside the lanes, and each PRBS deck holds about 1 GB.
+    # running. They run one after the other, because sign-off runs this
+    # bench at four corners beside the lanes and each PRBS deck holds 1 GB.
     # The edge model is fitted on a PRBS9 segment, never on the PRBS7 that
     # the lane and the model are compared on.
     progress(f"training at {corner}: pulse runs" + (" and the corrector's plant" if dcc else ""))

@@ -122,13 +122,10 @@ def statistics(log):
 
 
 def write_spiceinit(folder):
-    """ngspice's init file in folder, replaced whole.
+    """ngspice's init file in folder, renamed over the old one.
 
-    A bench may run decks of one folder side by side. A plain rewrite
-    empties the file before it fills it, so an ngspice starting beside it
-    could read it empty, and run without HSPICE compatibility and on two
-    threads, or read half of it and stop on an error. A new file renamed
-    over the old one leaves a reader the old file or the new, each whole.
+    A plain rewrite empties the file first, so an ngspice starting beside it
+    in the same folder could read it empty or cut short.
     """
     folder = Path(folder)
     temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"

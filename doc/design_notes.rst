@@ -2883,37 +2883,35 @@ tree was the datasheet, ended after 1477 s as in 15.14: model_eye_width
 failed without the planted fault too. Two clean clones of fbc88c6 here
 passed .ci/run, with model_eye_width 0.697 to 0.743 UI.
 
-Cause: not found; the part of the CI log on record again holds no dipdrive
-spec line. Three causes were tried here and none moves the row near 0.25 UI.
-NumPy and OpenBLAS held to AVX2 kernels (NPY_DISABLE_CPU_FEATURES and
-OPENBLAS_CORETYPE=Haswell) give the model's figures of the clean clone at
-all four corners to the printed digit. The model's two PRBS decks ran side
-by side in one folder, and each rewrote .spiceinit as the other started:
-of 32 small decks started that way, at least one read an empty file in
-each of five tries (tests/test_spicerun.py before the fix), and a file cut
-after "num_threads=" ends a run on "num_threads equals what?". A PRBS deck of the model run without the file moves the pads by at
-most 15 mV, and the tt eye by 0.0001 UI. The machine's memory in use, read
-every 2 s through the clean-clone run of da8b2a4, peaked at 17.7 GB of
-23.5 GB, at about 540 s; a listing soon after showed six lane and mode
-decks of 1.65 GB each beside five of the model's PRBS decks of about 1 GB; a
-machine that runs the benches in another order, or has less memory, may
-lose a deck to its kernel.
+Cause: not found, because the part of the CI log on record again holds no
+dipdrive spec line. Three causes were tried here, and none moves the row
+near 0.25 UI.
+
+* NumPy and OpenBLAS held to AVX2 kernels (NPY_DISABLE_CPU_FEATURES and
+  OPENBLAS_CORETYPE=Haswell) give the model's figures of the clean clone
+  at all four corners to the printed digit.
+* The model's two PRBS decks ran side by side in one folder, and each
+  rewrote .spiceinit as the other started. Of 32 small decks started that
+  way, at least one read an empty file in each of five tries, and a file
+  cut after "num_threads=" ends a run on "num_threads equals what?". A PRBS
+  deck of the model run without the file moves the pads by at most 15 mV
+  and the tt eye by 0.0001 UI.
+* The memory in use, read every 2 s through the clean-clone run of
+  da8b2a4, peaked at 17.7 GB of 23.5 GB. A listing near the peak showed six
+  lane and mode decks of 1.65 GB each beside five of the model's PRBS decks
+  of about 1 GB, so a machine that runs the benches in another order, or
+  has less memory, may lose a deck to its kernel.
 
 Fix: spicerun writes .spiceinit under a name of its own and renames it over
-the old one, so a starting ngspice reads one whole file. The model runs
-its two PRBS decks one after the other: one deck's time more a corner
-(about 33 s at tt), off the critical path, and 1 GB less at each corner's
-peak; its tt figures are unchanged (signoff sim, model, tt). The
-clean-clone run of c89f02b (``/usr/bin/time -v bash .ci/run``, empty HOME)
-passed with the same verdicts and model_eye_width 0.697 to 0.743 UI; its
-memory in use peaked at 15.0 GB against 17.7 GB for da8b2a4, and it took
-30.4 minutes and 193.3 CPU minutes against 28.2 and 193.8, the planted
-faults 6.2 minutes against 3.9 (the faulted model runs each corner's two
-PRBS decks one after the other too). ``make test`` prints
-the failing lines of open rows first, then the last lines of each project
-command's log that holds a Python traceback, then the other failing lines
-and the verdicts, so that the tail of the next failing log names its
-cause.
+the old one, so a starting ngspice reads one whole file
+(tests/test_spicerun.py fails on the old write). The model runs its two
+PRBS decks one after the other, which costs one deck's time a corner (about
+33 s at tt) off the critical path and saves 1 GB at each corner's peak. Its
+tt figures are unchanged (signoff sim, model, tt), and the README gives the
+clean-clone runs before and after. ``make test`` prints the failing lines
+of open rows first, then the last lines of each project command's log that
+holds a Python traceback, then the other failing lines and the verdicts, so
+that the tail of the next failing log names its cause.
 
 16. Sign-off time
 =================

@@ -76,7 +76,8 @@ def test_missing_output_raises(tmp_path):
 
 def test_side_by_side_runs_in_one_folder_read_the_init_file(tmp_path):
     # each run rewrites .spiceinit while the others start
-    text = "* init check\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho behaviour $ngbehavior threads $num_threads\n.endc\n.end\n"
+    text = ("* init check\nv1 a 0 1\nr1 a 0 1k\n"
+            ".control\nop\necho behaviour $ngbehavior threads $num_threads\n.endc\n.end\n")
     with ThreadPoolExecutor(max_workers=8) as pool:
         logs = list(pool.map(lambda index: spicerun.run(tmp_path, f"init_{index}.sp", text)[0], range(32)))
     for log in logs:
