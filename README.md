@@ -258,7 +258,11 @@ faults 3 of 3, and SIGNOFF PASS. Against the clean-clone run of da8b2a4,
 which differs only in running those decks side by side (28.2 minutes,
 193.8 CPU minutes), the spec items took the same 23.5 minutes, the planted
 faults 6.2 minutes instead of 3.9, and the memory in use, read every 2 s,
-peaked at 15.0 GB of 23.5 GB instead of 17.7 GB.
+peaked at 15.0 GB of 23.5 GB instead of 17.7 GB. Two later clean-clone
+runs with the same benches gave the same verdicts in 28.0 minutes and
+180.6 CPU minutes (10fad1f) and in 33.6 minutes and 216.3 CPU minutes
+(ada1bfd, 12844 s user and 132 s system), the spread of one run on this
+machine.
 
 After the list of open items, `make test` repeats the failing lines of
 open rows, then the last lines of each project command's log that holds a
